@@ -1,0 +1,33 @@
+# Every view of the 28 GHz LNA, built from the design records by dependency
+
+AMIRES := tclsh bin/amires
+RECORD := designs/lna28.tcl
+PACKAGE := $(wildcard lib/amires/*.tcl)
+DRAWING := layout/transformer.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+
+CELLS := xfmr1
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
+
+.PHONY: all views test signoff clean
+
+all: views
+
+views: $(VIEWS)
+
+build/gds/%.gds build/layout/%.measure: $(RECORD) $(PACKAGE) $(DRAWING)
+	$(AMIRES) layout $*
+
+cells/%.spice: build/layout/%.measure $(RECORD) $(PACKAGE)
+	$(AMIRES) netlist $*
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl $(PACKAGE)
+	$(AMIRES) extract $*
+
+test: views
+	tclsh tests/all.tcl
+
+signoff: views
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

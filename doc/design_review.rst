@@ -1,0 +1,105 @@
+Design review table
+===================
+
+The plan was reviewed once before design work began (R1 to R12), and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ngspice ``.pz`` gives up on the proof networks in physical units and returns only the lower pole pair at B1, so a correct engine would print PROVE FAIL.
+     - high
+     - ``.pz`` runs on a copy with L and C scaled by 1e9, roots scaled back; the proof fails unless 4 poles and 3 zeros return.
+     - The Release 1 proof at every case. Not built yet (amires:prove).
+   * - R2
+     - The first tolerances fail a correct engine: equation (3) is 7% off at X1, (6), (7) and the derived G2 are 5 to 11% off at B3, and |Z21| has one peak at A2, B1 and B3.
+     - high
+     - (3) and (6) to (8) are proved at xi = 1 only, with 8%, 12% and 15%; G3 of Z21 only at A1 and B2.
+     - The Release 1 proof and a test just past each tolerance. Not built yet (amires:prove).
+   * - R3
+     - k computed as M/(L1 L2) in SI units is near 9e8, so sqrt(1 - k^2) raises a Tcl domain error, a crash rather than PROVE FAIL.
+     - high
+     - Every Tcl error inside the proof is caught and printed as PROVE FAIL.
+     - The fault k_without_sqrt through ``make prove``. Not built yet (lna:faults:k_without_sqrt).
+   * - R4
+     - The kit's LVS deck makes no inductor without the TEXT label ``inductor3``, numbers its ports by x position (LA, LC, LB and substrate), wants LA and LB on TopMetal1 and LC on TopMetal2, and measures one w, s, d and nr_r per IND area.
+     - high
+     - xfmr1 is drawn with the TEXT label, IND, IND:pin and IND:text, the ports in that x order on those metals, and an instance whose w, s, d and nr_r are measured by the deck's own region operations.
+     - signoff's drc, lvs and pex of xfmr1 in .ci/run; tests layout-deck-order and layout-deck-d. Built.
+   * - R5
+     - Rows with samples are judged at the typical corner only, so RF rows with samples alone never see slow_hot or fast_cold.
+     - high
+     - Each RF row is in the specification twice: at three corners without samples, and over 20 samples at typ.
+     - The locked specification. The rows are not met yet (lna:spec rows).
+   * - R6
+     - Re{Zin} is not wT Le. rb, re and the Miller feedback give 15 to 25 ohm before Le, so Le of 20 to 30 pH reaches only about -9 dB, and halving it leaves S11 near -11 dB.
+     - high
+     - Le (60 to 80 pH) and the pi match are sized from the simulated input impedance with the real stage-1 load; the netlist with Le halved must miss S11 by 1 dB before the fault is committed.
+     - The Le/2 run at typ and signoff's half_degeneration fault. Not built yet (lna:faults:half_degeneration).
+   * - R7
+     - A plain rppd feed moves the stage current by x1.63 at fast_cold, and a fully PTAT current at fast_hot is x1.31, which would pass 15 mA from 11.8 mA.
+     - high
+     - Typical total of 10.8 mA, a supply-independent reference, and the fast_hot corner for the dc and startup rows.
+     - The dc bench at fast_hot and the crossings run. Not built yet (lna:spec:supply_current, study:crossings).
+   * - R8
+     - S21 at slow_hot falls by about 5.8 dB against a 4 dB margin.
+     - high
+     - Typical target of 26.5 dB, N x Rb in the reference base lead, and a gain budget from simulated gm.
+     - The rf bench at slow_hot. Not built yet (lna:spec:s21_peak).
+   * - R9
+     - CI would run over 60 minutes with 2 s per rf point, faults that re-run 20-sample rows, and a full rebuild per fault.
+     - high
+     - Faults at corners only, at most 8 search analyses in one ngspice session, one final ``.sp`` with noise, ``make views`` by dependency, and phase times printed by .ci/run.
+     - The phase times of .ci/run. Built for the phases that exist; the rf and fault phases are not built yet.
+   * - R10
+     - The coil series R ignored the TopMetal temperature coefficient and the sheet spread, so Q at slow_hot (x0.62) and fast_cold (x1.34) went unseen.
+     - medium
+     - The inductor models scale their series R by ``metal_resistance`` and by tc1 (3.8e-3 for TopMetal2, 3.7e-3 for TopMetal1, weighted per winding).
+     - Test model-hot-slow-metal (R at 85 C and 1.32). The rf bench at the corners is not built yet.
+   * - R11
+     - The trim range about code 8 is asymmetric (+9.1%, -6.3%), leaving one LSB at fast_cold.
+     - medium
+     - The banks are sized in frequency: at least 8% each way from code 8 at every corner.
+     - A trim range test at each corner. Not built yet (amires:trim).
+   * - R12
+     - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
+     - medium
+     - A startup row, an active-low reset to code 8, the stability_codes row at bank codes 0 and 15, and a register test with codes 1, 3 and 11.
+     - The startup and stab benches and the register test. Not built yet (lna:spec:startup, lna:spec:stability, amires:register).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The low secondary Q existed only as a model value. The drawn secondary of xfmr1 has a Q of 10.8 at 30 GHz (``amires coil``), not the tank's Q2 = 5, and neither LVS nor the geometry check compared q2 with the metal.
+     - high
+     - The instance's l1, l2, k, q1, q2 and capacitances are those of the drawn coils, and ``amires check-layout`` fails when they differ by more than 1%. The rest of the loss must be a drawn rppd resistor in the secondary tank (about 550 ohm).
+     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. The rppd of tank1 is not built yet (lna:spec:ripple).
+   * - S2
+     - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
+     - high
+     - MIM decoupling to local ground at each load's common end, and rf, stab and transient benches with stated VCC and VSS lead inductances, the rail between stages included.
+     - The rf and stab benches. Not built yet (lna:spec:stability).
+   * - S3
+     - mu of 1 or more proves stability only when the terminated amplifier has no growing natural mode. Three common-emitter stages without cascodes can oscillate at fast_cold with banks at 0 and 15 while ``.sp`` still reports mu above 1.
+     - high
+     - The stab bench kicks the amplifier at every corner and each of the eight codes, with a step that resolves 100 GHz, and reports mu_min = 0 when a kick does not decay.
+     - The stab bench. Not built yet (lna:spec:stability).

@@ -1,0 +1,40 @@
+# Run by amires extract inside Magic. The coil cell is cut down to its pin
+# stubs and kept as a black box, so that Magic extracts only the wiring
+# around it; amires puts the inductor3 instance in its place.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib amires record.tcl]
+source [file join $root lib amires coil.tcl]
+source [file join $root layout transformer.tcl]
+
+set record [amires::record::read $env(AMIRES_RECORD)]
+set cell $env(AMIRES_CELL)
+set out $env(AMIRES_OUT)
+set drawing [amires::coil::xfmr_drawing [dict get $record $cell]]
+
+gds read $env(AMIRES_GDS)
+load ${cell}_coil
+select top cell
+erase metal6
+erase metal7
+erase via6
+set number 0
+set ypin [dict get $drawing ypin]
+foreach {pin metal left right} [dict get $drawing pins] {
+    amires::layout::rect $left $ypin $right [expr {$ypin + 2.0}]
+    paint [amires::layout::type $metal]
+    label $pin c [amires::layout::type $metal]
+    select area label
+    port make [incr number]
+}
+property device primitive
+
+# ext2spice reads the .ext files from the working folder
+load $cell
+cd $out
+extract all
+ext2spice hierarchy on
+ext2spice blackbox on
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o [file join $out $cell.spice]
+quit -noprompt

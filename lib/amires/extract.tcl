@@ -1,0 +1,76 @@
+namespace eval amires::extract {}
+
+# The project's own extraction of a cell that holds a kit inductor: Magic's
+# wiring capacitance around the coil, the coil as one inductor3 instance
+# with csub1 = csub2 = 0, and the coils' capacitance to substrate as C
+# elements at its terminals, so that it is counted once
+proc amires::extract::run {name record_path} {
+    set spec [amires::netlist::block $name]
+    set gds [file join $amires::root build gds $name.gds]
+    if {![file exists $gds]} {
+        error "$gds is missing: build the layout first (amires layout $name)"
+    }
+    set work [file join $amires::root build extract $name]
+    file delete -force $work
+    file mkdir $work
+    amires::tools::magic [file join $amires::root layout extract.tcl] $work/magic.log \
+        [list AMIRES_RECORD [file normalize $record_path] AMIRES_CELL $name AMIRES_OUT $work AMIRES_GDS $gds]
+    if {![file exists $work/$name.spice]} {
+        error "magic wrote no netlist for $name (see $work/magic.log)"
+    }
+    set record [amires::record::read $record_path]
+    set model [amires::coil::model [dict get $record $name]]
+    set deck [dict get [amires::netlist::measured $name] deck]
+    set values [amires::netlist::inductor3 $model $deck]
+    dict set values csub1 0
+    dict set values csub2 0
+    set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model]
+    set out [file join $amires::root build extracted $name.spice]
+    amires::tools::write_file $out $text
+    return $out
+}
+
+proc amires::extract::rewrite {name magic spec values model} {
+    set ports [dict get $spec ports]
+    set pins [dict get $spec pins]
+    set sub [dict get $pins SUB]
+    set body {}
+    set coils 0
+    set found_ports {}
+    foreach line [split $magic \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            "" - {\**} - .ends {}
+            .subckt {
+                set found_ports [lrange $words 2 end]
+            }
+            X* {
+                if {[lindex $words end] ne "${name}_coil" || [llength $words] != 5} {
+                    error "unexpected subcircuit call in Magic's netlist: $line"
+                }
+                lassign [lrange $words 1 3] la lc lb
+                lappend body [amires::netlist::line [list XT1 $la $lc $lb $sub inductor3] $values]
+                set spice amires::tools::spice
+                lappend body "Csub1 $la $sub [$spice [expr {[dict get $model csub1] / 2}]]"
+                lappend body "Csub2 $lc $sub [$spice [expr {([dict get $model csub1] + [dict get $model csub2]) / 2}]]"
+                lappend body "Csub3 $lb $sub [$spice [expr {[dict get $model csub2] / 2}]]"
+                incr coils
+            }
+            C* {
+                lappend body $line
+            }
+            default {
+                error "unexpected line in Magic's netlist: $line"
+            }
+        }
+    }
+    if {$coils != 1} {
+        error "Magic's netlist of $name holds $coils coil instances, not 1"
+    }
+    if {[lsort $found_ports] ne [lsort $ports]} {
+        error "Magic's netlist of $name has ports '$found_ports', not '$ports'"
+    }
+    set text "* $name, own extraction by amires extract: Magic's wiring capacitance, the coil as one inductor3\n"
+    append text ".subckt $name [join $ports]\n[join $body \n]\n.ends $name\n"
+    return $text
+}

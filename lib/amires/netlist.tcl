@@ -1,0 +1,83 @@
+namespace eval amires::netlist {
+    # How far the coil model of the drawn geometry may stray from the record
+    variable tolerance {L1 0.03 L2 0.03 k 0.05}
+    variable blocks {xfmr1 {kind transformer ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
+        about "stage-1 transformer of the 28 GHz LNA"}}
+}
+
+proc amires::netlist::block {name} {
+    variable blocks
+    if {![dict exists $blocks $name]} {
+        error "no block '$name'; known blocks: [join [dict keys $blocks] {, }]"
+    }
+    return [dict get $blocks $name]
+}
+
+# The record's load values against the model of the drawn coils
+proc amires::netlist::traced {path name load model} {
+    variable tolerance
+    foreach {key of} {L1 l1 L2 l2 k k} {
+        set stated [dict get $load $key]
+        set computed [dict get $model $of]
+        if {abs($computed - $stated) > [dict get $tolerance $key] * $stated} {
+            error "$path: $name.$key: the record states [amires::tools::spice $stated] but the drawn coils give\
+                [amires::tools::spice $computed] (tolerance [expr {100 * [dict get $tolerance $key]}]%)"
+        }
+    }
+}
+
+# Instance values of an inductor3: the deck's w, s, d, nr_r of the drawn
+# shapes and the model of the drawn coils
+proc amires::netlist::inductor3 {model deck} {
+    set spice amires::tools::spice
+    return [list \
+        w [$spice [expr {[dict get $deck w] * 1e-6}]] \
+        s [$spice [expr {[dict get $deck s] * 1e-6}]] \
+        d [$spice [expr {[dict get $deck d] * 1e-6}]] \
+        nr_r [dict get $deck nr_r] \
+        l1 [$spice [dict get $model l1]] \
+        l2 [$spice [dict get $model l2]] \
+        k [format %.4g [dict get $model k]] \
+        q1 [format %.4g [dict get $model q1]] \
+        q2 [format %.4g [dict get $model q2]] \
+        f0 [$spice [dict get $model f0]] \
+        csub1 [$spice [dict get $model csub1]] \
+        csub2 [$spice [dict get $model csub2]] \
+        tc1a [format %.4g [dict get $model tc1a]] \
+        tc1b [format %.4g [dict get $model tc1b]] \
+    ]
+}
+
+proc amires::netlist::line {words values} {
+    set text [join $words]
+    foreach {key value} $values {
+        append text " $key=$value"
+    }
+    return $text
+}
+
+proc amires::netlist::measured {name} {
+    set path [file join $amires::root build layout $name.measure]
+    if {![file exists $path]} {
+        error "$path is missing: build the layout first (amires layout $name)"
+    }
+    return [amires::tools::read_file $path]
+}
+
+proc amires::netlist::write {name record_path out} {
+    set spec [block $name]
+    set record [amires::record::read $record_path]
+    set load [dict get $record $name]
+    set model [amires::coil::model $load]
+    traced $record_path $name $load $model
+    set deck [dict get [measured $name] deck]
+    set pins [dict get $spec pins]
+    set values [inductor3 $model $deck]
+    set text "* $name: [dict get $spec about]\n"
+    append text "* Written by amires netlist from [file tail $record_path] and the drawn layout; edit the record, not this file.\n"
+    append text ".subckt $name [join [dict get $spec ports]]\n"
+    append text [line [list XT1 [dict get $pins LA] [dict get $pins LC] [dict get $pins LB] [dict get $pins SUB] inductor3] $values]\n
+    append text ".ends $name\n"
+    amires::tools::write_file $out $text
+    return $out
+}

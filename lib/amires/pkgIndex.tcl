@@ -1,0 +1,1 @@
+package ifneeded amires 0.1 [list source [file join $dir amires.tcl]]

@@ -1,0 +1,113 @@
+namespace eval amires::tools {}
+
+proc amires::tools::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+        error "PDK_ROOT must name the folder that holds ihp-sg13g2"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc amires::tools::python {} {
+    if {![info exists ::env(PYTHON_EXE)] || ![file executable $::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE must name a Python with the klayout module"
+    }
+    return $::env(PYTHON_EXE)
+}
+
+# Runs Magic in batch on a script, with the given environment, and keeps
+# its output in a log beside the results
+proc amires::tools::magic {script log environment} {
+    set rc [file join [pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    set saved [array get ::env]
+    foreach {key value} $environment {
+        set ::env($key) $value
+    }
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]
+    array unset ::env
+    array set ::env $saved
+    if {$failed} {
+        error "magic failed on $script (see $log): $message"
+    }
+}
+
+proc amires::tools::run_python {script args} {
+    set command [list [python] [file join $amires::root layout $script] {*}$args]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "$script failed: $output"
+    }
+    return $output
+}
+
+proc amires::tools::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
+proc amires::tools::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# SPICE-style number with four significant digits
+proc amires::tools::spice {value} {
+    if {$value == 0} {
+        return 0
+    }
+    foreach {scale suffix} {1e9 g 1e6 meg 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f 1e-18 a} {
+        if {abs($value) >= $scale * 0.9995 || $suffix eq "a"} {
+            set mantissa [format %.4g [expr {$value / $scale}]]
+            return $mantissa$suffix
+        }
+    }
+}
+
+# Runs ngspice in batch on a deck in its own folder, one thread, and returns
+# the 'name = number' lines it printed as a dict. A missing ngspice, an exit
+# code, an error line or a deck that prints nothing is an error.
+proc amires::tools::ngspice {folder deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    file mkdir $folder
+    write_file [file join $folder deck.sp] $deck
+    set saved [pwd]
+    cd $folder
+    set env_saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
+    array unset ::env OMP_NUM_THREADS
+    array set ::env $env_saved
+    cd $saved
+    set log [read_file [file join $folder run.log]]
+    if {$failed} {
+        error "ngspice failed in $folder: $message"
+    }
+    return [parse_values $log [file join $folder run.log]]
+}
+
+proc amires::tools::parse_values {text source} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*could not find*" $line]} {
+            error "ngspice reported in $source: [string trim $line]"
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_()\[\].]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$source: '$name' is not a number: $value"
+            }
+            dict set values $name $value
+        }
+    }
+    if {![dict size $values]} {
+        error "$source holds no 'name = number' line"
+    }
+    return $values
+}

@@ -1,0 +1,135 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set gds [file join $::root build gds xfmr1.gds]
+if {![file exists $gds] || ![file exists [file join $::root build layout xfmr1.measure]]} {
+    amires::layout::build xfmr1 [file join $::root designs lna28.tcl]
+}
+set netlist [file join $::root cells xfmr1.spice]
+
+proc check {args} {
+    lassign [amires_run check-layout xfmr1 {*}$args] code output
+    return "$code [lindex [split $output \n] end]"
+}
+
+proc perturbed {name args} {
+    set out [file join [scratch] $name.gds]
+    exec [amires::tools::python] [file join $::cases perturb_gds.py] $::gds xfmr1 $out {*}$args
+    return $out
+}
+
+proc netlist_with {name key value} {
+    set text [amires::tools::read_file $::netlist]
+    regsub "\\m$key=\\S+" $text "$key=$value" text
+    set out [file join [scratch] $name.spice]
+    amires::tools::write_file $out $text
+    return $out
+}
+
+set pass "0 CHECK-LAYOUT PASS"
+set fail "1 CHECK-LAYOUT FAIL"
+
+# THE CLEAN LAYOUT
+test layout-clean {the drawn transformer agrees with the record and the netlist} -body {
+    check
+} -result $pass
+
+test layout-deck-order {the deck numbers the ports LA, LC, LB by x} -body {
+    dict get [amires::netlist::measured xfmr1] deck order
+} -result {LA LC LB}
+
+# THE RECORD AGAINST THE DRAWING
+test layout-turn-off {a record one turn off fails} -body {
+    check --record [record_with {xfmr1 secondary turns} 3]
+} -result $fail
+
+test layout-width-10nm {a record 10 nm wider fails} -body {
+    check --record [record_with {xfmr1 secondary width} 2.51u]
+} -result $fail
+
+test layout-width-5nm {a record one 5 nm grid step wider passes} -body {
+    check --record [record_with {xfmr1 secondary width} 2.505u]
+} -result $pass
+
+test layout-diameter-10nm {a record with the primary 10 nm larger fails} -body {
+    check --record [record_with {xfmr1 primary diameter} 100.01u]
+} -result $fail
+
+test layout-garbled-record {a garbled record fails} -body {
+    check --record [file join $::cases record_garbled.tcl]
+} -result $fail
+
+# THE DRAWING AGAINST THE RECORD
+test layout-missing-coil {a layout without its secondary fails} -body {
+    check --gds [perturbed no-secondary drop 0 47]
+} -result $fail
+
+test layout-inner-ring-wider {the secondary's inner ring 10 nm wider than its outer ring fails} -body {
+    check --gds [perturbed inner-wider widen 17 21.75 5]
+} -result $fail
+
+test layout-outer-ring-wider {the secondary's outer ring 10 nm wider than its inner ring fails} -body {
+    check --gds [perturbed outer-wider widen 21.75 27 5]
+} -result $fail
+
+test layout-garbled-gds {a GDS that is not one fails} -body {
+    set out [file join [scratch] garbled.gds]
+    amires::tools::write_file $out "not a GDS file\n"
+    check --gds $out
+} -result $fail
+
+test layout-missing-gds {a missing GDS fails} -body {
+    check --gds [file join [scratch] no-such.gds]
+} -result $fail
+
+# THE NETLIST AGAINST THE DRAWING
+test layout-q2-of-tank {an instance with the tank's Q2 in place of the coil's fails} -body {
+    check --netlist [netlist_with q2-tank q2 5]
+} -result $fail
+
+test layout-q2-past {an instance q2 1.5% above the drawn coil's fails} -body {
+    set q2 [dict get [amires::check::instance $netlist] q2]
+    check --netlist [netlist_with q2-past q2 [expr {$q2 * 1.015}]]
+} -result $fail
+
+test layout-q2-within {an instance q2 0.5% above the drawn coil's passes} -body {
+    set q2 [dict get [amires::check::instance $netlist] q2]
+    check --netlist [netlist_with q2-within q2 [expr {$q2 * 1.005}]]
+} -result $pass
+
+test layout-deck-d {an instance d off the deck's measure fails} -body {
+    check --netlist [netlist_with deck-d d 110u]
+} -result $fail
+
+test layout-missing-netlist {a missing netlist fails} -body {
+    check --netlist [file join [scratch] no-such.spice]
+} -result $fail
+
+# TRACING THE RECORD TO THE DRAWN COILS
+test netlist-l1-past {a record whose L1 is 4% off the drawn coil is refused} -body {
+    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.tcl]] xfmr1]] l1]
+    amires::netlist::write xfmr1 [record_with {xfmr1 L1} [expr {$l1 * 1.04}]] [file join [scratch] l1-past.spice]
+} -returnCodes error -match glob -result "*xfmr1.L1: the record states*"
+
+test netlist-l1-within {a record whose L1 is 2% off the drawn coil is taken} -body {
+    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.tcl]] xfmr1]] l1]
+    file tail [amires::netlist::write xfmr1 [record_with {xfmr1 L1} [expr {$l1 * 1.02}]] [file join [scratch] l1-within.spice]]
+} -result l1-within.spice
+
+# THE OWN EXTRACTION
+test extract-rewrite {Magic's netlist becomes the inductor3 with its C elements, in the schematic's port order} -body {
+    set magic "* NGSPICE file\n.subckt xfmr1 P S VCC VSS\nXxfmr1_coil_0 P VCC S xfmr1_coil\nC0 P VSS 1f\n.ends\n"
+    set text [amires::extract::rewrite xfmr1 $magic [amires::netlist::block xfmr1] {l1 1 csub1 0} {csub1 40e-15 csub2 20e-15}]
+    lrange [split $text \n] 1 end-1
+} -result {{.subckt xfmr1 P VCC S VSS} {XT1 P VCC S VSS inductor3 l1=1 csub1=0} {Csub1 P VSS 20f} {Csub2 VCC VSS 30f} {Csub3 S VSS 10f} {C0 P VSS 1f} {.ends xfmr1}}
+
+test extract-no-coil {Magic's netlist without the coil call fails} -body {
+    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nC0 P VSS 1f\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1}
+} -returnCodes error -result "Magic's netlist of xfmr1 holds 0 coil instances, not 1"
+
+test extract-garbled {a line Magic should not write fails} -body {
+    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nM1 a b c d nmos\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1}
+} -returnCodes error -match glob -result "unexpected line in Magic's netlist*"
+
+cleanupTests

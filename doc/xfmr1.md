@@ -1,0 +1,49 @@
+# xfmr1: the stage-1 transformer
+
+xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8 um TopMetal2 encloses a two-turn secondary of 2.5 um TopMetal2. Both coils share one end, LC, which goes to VCC. The primary's hot end LA takes the collector of stage 1, and the secondary's hot end LB takes the secondary tank. The kit's LVS deck reads the drawing as one `inductor3` device, and the project's models/inductors.lib gives that device its inductances, coupling, loss and capacitance to substrate.
+
+## Geometry
+
+All values are the record's (designs/lna28.tcl, block xfmr1).
+
+| coil | metal | turns | width | spacing | inner diameter (flat to flat) |
+|---|---|---|---|---|---|
+| primary | TopMetal2 | 1 | 8 um | | 100 um |
+| secondary | TopMetal2 | 2 | 2.5 um | 2.5 um | 36 um |
+| underpass | TopMetal1 | | 3 um | | |
+
+The coils are octagons with their flat sides on the axes. Every lead leaves on the bottom side. The secondary's inner end drops to TopMetal1 and runs under its own outer ring and out through the primary's gap. A TopMetal2 bar joins the secondary's outer end to the primary's LC lead, and the LB lead passes under the LC lead on TopMetal1. Both windings run clockwise from their hot ends, so M is positive. At the edge of the IND area the ports lie in the x order LA, LC, LB, with LA and LB on TopMetal1 and LC on TopMetal2, as the deck expects. The cell's own ports P, VCC and S are labelled on the leads outside the IND area, and a substrate tie carries VSS.
+
+The primary is the outer coil. The plan placed it inside the secondary, but that cannot be tuned at k near 0.18. With the record's primary, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, a quarter of what the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of the first reference (Section III-C), and C2 is scaled to 90 fF to keep xi = 1.
+
+## Model of the drawn coils
+
+`tclsh bin/amires coil` computes the model from the drawn centre-line paths, leads included. L and M come from Greenhouse's method (self inductance of each straight segment and the mutual inductance of every pair). Loss is the sheet resistance with the skin depth taken on both faces of the strip, and capacitance is the kit's area and fringe values of Magic's extraction rules.
+
+| quantity | value | record |
+|---|---|---|
+| L1 | 225.2 pH | 225p |
+| L2 | 312.1 pH | 312p |
+| k | 0.182 | 0.182 |
+| R1, R2 at 30 GHz | 1.54 ohm, 5.45 ohm | |
+| coil Q1, Q2 at 30 GHz | 27.5, 10.8 | tank Q1 = 10, Q2 = 5 |
+| capacitance to substrate | 32.9 fF, 30.6 fF | |
+
+`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (second review, case 1). At the secondary, Q2 = 5 needs a parallel resistance of about 550 ohm across the 30 GHz tank, which is an rppd resistor of about two squares in tank1.
+
+The Greenhouse sums are checked against the current-sheet formula on a 5-turn spiral (within 10%) and against a circular loop of equal area for one turn (within 5%). The closed forms for parallel filaments and for filaments meeting at a corner are checked against Neumann's integral.
+
+## Netlist and LVS
+
+cells/xfmr1.spice is written by `amires netlist` and committed. Its instance carries two kinds of values:
+
+- w, s, d and nr_r, measured from the GDS by layout/measure.py with the region operations of the kit's inductor extractor, so that the deck's values are met (2.5 um, 2.475 um, 111 um and 1);
+- l1, l2, k, q1, q2, f0, csub1, csub2, tc1a and tc1b of the model above.
+
+The model's series resistors scale with the corner parameter `metal_resistance` and with temperature through tc1, weighted by the resistance of each metal in the winding. Each coil's capacitance to substrate is split half to each of its ends.
+
+`amires check-layout xfmr1` measures the coils in the GDS (turns, width, spacing and inner diameter along the top, left and right axes) and compares them with the record to one 5 nm grid step. It then recomputes the model of the measured coils and fails when the netlist's instance differs by more than 1%, and it compares the instance's w, s, d and nr_r with the deck's measure.
+
+## Own extraction
+
+Magic does not extract the kit's inductors, so `amires extract` reads the GDS into Magic, cuts the coil cell down to its pin stubs, keeps it as a black box, and extracts the wiring around it. The netlist in build/extracted/xfmr1.spice holds the inductor3 instance with csub1 = csub2 = 0, and the coils' capacitance to substrate as C elements at LA, LC and LB, so that it is counted once. Signoff's pex compares it with the schematic and with Magic's flat extraction of the cell.
