@@ -9,9 +9,8 @@ set cell $env(AMIRES_CELL)
 set out $env(AMIRES_OUT)
 file mkdir $out
 
-# Fixed seed and no date stamp, so that the GDS is the same on every build
+# Fixed seed; Magic still stamps the time, which gds_marks.py drops
 random seed 1
-catch {gds datestamp 0}
 
 switch -- $cell {
     xfmr1 {

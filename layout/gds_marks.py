@@ -33,7 +33,10 @@ def main(source, marks, cell_name, target):
                 raise ValueError
         except ValueError:
             sys.exit(f"gds_marks: {marks} line {number} is not a mark: {' '.join(words)}")
-    layout.write(target)
+    # No time stamps, so that every build of the same record is the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(target, options)
 
 
 if __name__ == "__main__":
