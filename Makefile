@@ -3,7 +3,7 @@
 AMIRES := tclsh bin/amires
 RECORD := designs/lna28.tcl
 PACKAGE := $(wildcard lib/amires/*.tcl)
-DRAWING := layout/transformer.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+DRAWING := lib/amires/netlist.tcl layout/magic_setup.tcl layout/transformer.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
 CELLS := xfmr1
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
@@ -20,7 +20,7 @@ build/gds/%.gds build/layout/%.measure: $(RECORD) $(PACKAGE) $(DRAWING)
 cells/%.spice: build/layout/%.measure $(RECORD) $(PACKAGE)
 	$(AMIRES) netlist $*
 
-build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl $(PACKAGE)
+build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl layout/extract.tcl $(PACKAGE)
 	$(AMIRES) extract $*
 
 test: views

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed once before design work began (R1 to R12), and a second reading of the plan and the specification added three cases (S1 to S3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, and a second reading added three cases (S1 to S3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------

@@ -1,12 +1,5 @@
 # Run by amires layout inside Magic: magic -dnull -noconsole -rcfile KIT build.tcl
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib amires record.tcl]
-source [file join $root lib amires coil.tcl]
-source [file join $root layout transformer.tcl]
-
-set record [amires::record::read $env(AMIRES_RECORD)]
-set cell $env(AMIRES_CELL)
-set out $env(AMIRES_OUT)
+source [file join [file dirname [info script]] magic_setup.tcl]
 file mkdir $out
 
 # Fixed seed; Magic still stamps the time, which gds_marks.py drops
@@ -16,7 +9,7 @@ switch -- $cell {
     xfmr1 {
         set drawing [amires::coil::xfmr_drawing [dict get $record xfmr1]]
         amires::layout::coil xfmr1_coil $drawing [file join $out xfmr1.marks]
-        amires::layout::xfmr xfmr1 xfmr1_coil $drawing {LA P LC VCC LB S SUB VSS}
+        amires::layout::xfmr xfmr1 xfmr1_coil $drawing [dict get [amires::netlist::block xfmr1] pins]
     }
     default {
         puts stderr "no layout generator for cell '$cell'"

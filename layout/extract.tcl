@@ -1,14 +1,7 @@
 # Run by amires extract inside Magic. The coil cell is cut down to its pin
 # stubs and kept as a black box, so that Magic extracts only the wiring
 # around it; amires puts the inductor3 instance in its place.
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib amires record.tcl]
-source [file join $root lib amires coil.tcl]
-source [file join $root layout transformer.tcl]
-
-set record [amires::record::read $env(AMIRES_RECORD)]
-set cell $env(AMIRES_CELL)
-set out $env(AMIRES_OUT)
+source [file join [file dirname [info script]] magic_setup.tcl]
 set drawing [amires::coil::xfmr_drawing [dict get $record $cell]]
 
 gds read $env(AMIRES_GDS)

@@ -1,14 +1,11 @@
-* amires models of the kit's custom inductor devices
+* amires models of the kit's inductor2 and inductor3 devices
 *
-* The kit's LVS deck recognises a drawn coil as inductor2 (LA LB) or
-* inductor3 (LA LC LB) with a substrate terminal, and measures w, s, d and
-* nr_r. The kit gives no model, so these subcircuits carry the project's:
-* each coil is an inductor with its loss as a series resistor, which gives
-* the coil's Q at f0 at the typical corner and 27 C. The resistor follows
-* the corner parameter metal_resistance, which the including deck must
-* define, and the temperature through tc1 (per coil: 3.8e-3 for TopMetal2,
-* 3.7e-3 for TopMetal1). Each coil's capacitance to substrate is split
-* between its two ends. w, s, d and nr_r are for LVS only.
+* The kit's LVS deck measures w, s, d and nr_r of a drawn coil; the model
+* ignores them. Each coil is its inductance with its loss as a series R,
+* set from the coil's Q at f0 at 27 C, and half of each coil's capacitance
+* to substrate sits at each of its ends. The R follows the temperature
+* through tc1 and the corner through metal_resistance, which the including
+* deck must define (1 at typ).
 
 .subckt inductor2 LA LB SUB w=2u s=2.1u d=25.35u nr_r=1 l=200p q=10 f0=30g csub=0 tc1a=3.8e-3
 L1 LA 1 {l}

@@ -2,9 +2,12 @@
 # A failing test listed in signoff/pending as tests:miss:NAME is reported but
 # does not fail the run.
 package require tcltest 2
-set here [file normalize [file dirname [info script]]]
-set root [file dirname $here]
+set root [file dirname [file normalize [file dirname [info script]]]]
 lappend auto_path [file join $root lib amires]
+
+# The harness test points these at its own cases
+set here [expr {[info exists env(AMIRES_TEST_DIR)] ? $env(AMIRES_TEST_DIR) : [file join $root tests]}]
+set pending [expr {[info exists env(AMIRES_PENDING)] ? $env(AMIRES_PENDING) : [file join $root signoff pending]}]
 
 tcltest::configure -testdir $here -singleproc 1 -verbose e {*}$argv
 set failures {}
@@ -25,10 +28,17 @@ proc tcltest::test {name args} {
         dict incr ::counts skipped
     }
 }
-tcltest::runAllTests
+# Each file is sourced here, so that a file that fails to load counts
+set file_errors {}
+foreach file [lsort [glob -directory $here *.test]] {
+    puts [file tail $file]
+    if {[catch {uplevel #0 [list source $file]} message]} {
+        puts "error in [file tail $file]: $message"
+        lappend file_errors [file tail $file]
+    }
+}
 
 set listed {}
-set pending [file join $root signoff pending]
 if {[file exists $pending]} {
     set channel [open $pending]
     foreach line [split [read $channel] \n] {
@@ -50,5 +60,5 @@ set skipped [dict get $counts skipped]
 if {$skipped} {
     puts "skipped tests count as failed: $skipped"
 }
-puts "[dict get $counts passed] passed, [expr {[llength $failures] + $skipped}] failed"
-exit [expr {[llength $unlisted] > 0 || $skipped > 0}]
+puts "[dict get $counts passed] passed, [expr {[llength $failures] + $skipped + [llength $file_errors]}] failed"
+exit [expr {[llength $unlisted] > 0 || $skipped > 0 || [llength $file_errors] > 0}]

@@ -82,7 +82,7 @@ test coil-record-traced {the record's L1, L2 and k are those of the drawn coils}
         [expr {abs([dict get $model k] / [dict get $design k] - 1) < 0.05}]
 } -result {1 1 1}
 
-# LOSS AND CAPACITANCE BY HAND
+# LOSS AND CAPACITANCE IN CLOSED FORM
 test coil-resistance-dc {a 100 by 10 um TopMetal2 strip is 10 squares of 11 mohm} -body {
     format %.4f [amires::coil::resistance {{TopMetal2 10.0 0 0 100 0}} 0]
 } -result 0.1100

@@ -17,20 +17,37 @@ proc amires_run {args} {
     return [list 0 $output]
 }
 
-# A copy of the design record with one value replaced, in a scratch folder
-proc record_with {path value} {
-    set record [amires::tools::read_file [file join $::root designs lna28.tcl]]
+# Copies of the design record with one change, in the scratch folder
+proc design_record {} {
     set kept {}
-    foreach line [split $record \n] {
+    foreach line [split [amires::tools::read_file [file join $::root designs lna28.tcl]] \n] {
         if {![regexp {^\s*#} $line]} {
             lappend kept $line
         }
     }
-    set record [join $kept \n]
-    dict set record {*}$path $value
-    set out [file join [scratch] record-[join $path -].tcl]
-    amires::tools::write_file $out $record
+    return [join $kept \n]
+}
+
+proc record_file {name text} {
+    set out [file join [scratch] record-$name.tcl]
+    amires::tools::write_file $out $text
     return $out
+}
+
+proc record_with {path value} {
+    set record [design_record]
+    dict set record {*}$path $value
+    return [record_file [join $path -]-$value $record]
+}
+
+proc record_without {path} {
+    set record [design_record]
+    dict unset record {*}$path
+    return [record_file without-[join $path -] $record]
+}
+
+proc record_garbled {} {
+    return [record_file garbled "kit ihp-sg13g2\nxfmr1 \{f0 30g L1 225p\n"]
 }
 
 proc scratch {} {

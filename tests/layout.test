@@ -57,7 +57,7 @@ test layout-diameter-10nm {a record with the primary 10 nm larger fails} -body {
 } -result $fail
 
 test layout-garbled-record {a garbled record fails} -body {
-    check --record [file join $::cases record_garbled.tcl]
+    check --record [record_garbled]
 } -result $fail
 
 # THE DRAWING AGAINST THE RECORD

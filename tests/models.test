@@ -9,7 +9,7 @@ proc model_deck {text} {
     return "* amires inductor model test\n.include $::library\n[join $lines \n]\n.end\n"
 }
 
-# The network by hand: Z11 = Z1 + (w M)^2 / Z2 with the secondary shorted,
+# The network in closed form: Z11 = Z1 + (w M)^2 / Z2 with the secondary shorted,
 # each Z the coil's series R and L, R = w0 L / Q
 proc z11 {f l1 l2 k q1 q2 f0} {
     set w [expr {2 * acos(-1) * $f}]

@@ -7,16 +7,17 @@ test record-design {the design record is valid} -body {
 } -result 0
 
 foreach {name file key} {
-    record-missing-key     record_missing_key.tcl     "xfmr1.Q2: missing key"
-    record-unknown-key     record_unknown_key.tcl     "xfmr1.Q3: unknown key"
-    record-non-numeric     record_non_numeric.tcl     "xfmr1.L1: not a number"
-    record-negative-width  record_negative_width.tcl  "xfmr1.secondary.width: must be above 0"
-    record-zero-turns      record_zero_turns.tcl      "xfmr1.secondary.turns: must be at least 1"
-    record-garbled         record_garbled.tcl         "the record is not a dict"
+    record-missing-key     {record_without {xfmr1 Q2}}                         "xfmr1.Q2: missing key"
+    record-unknown-key     {record_with {xfmr1 Q3} 4}                          "xfmr1.Q3: unknown key"
+    record-non-numeric     {record_with {xfmr1 L1} 225pH}                      "xfmr1.L1: not a number"
+    record-negative-width  {record_with {xfmr1 secondary width} -2.5u}         "xfmr1.secondary.width: must be above 0"
+    record-zero-turns      {record_with {xfmr1 secondary turns} 0}             "xfmr1.secondary.turns: must be at least 1"
+    record-garbled         {record_garbled}                                    "the record is not a dict"
 } {
     test $name "a bad record fails and names the file and key" -body {
-        lassign [amires_run record [file join $::cases $file]] code output
-        list $code [string match "*$file: $key*" $output]
+        set path [eval $file]
+        lassign [amires_run record $path] code output
+        list $code [string match "*$path: $key*" $output]
     } -result {1 1}
 }
 

@@ -63,6 +63,7 @@ proc amires::coil::spiral_path {turns width space diameter} {
         set xout [expr {-$pitch / 2.0 - $width / 2.0}]
         set xin [expr {$pitch / 2.0 + $width / 2.0}]
     } else {
+        # A 45 degree jog needs (1 + 1/sqrt 2) w and sqrt 2 s to either lead, plus 1 um
         set xout [expr {-1.7072 * $width - 1.4143 * $space - 1.0}]
         set xin [expr {($turns - 3) * $pitch + 1.7072 * $width + $space + 1.0}]
     }
