@@ -14,7 +14,7 @@ All values are the record's (designs/lna28.tcl, block xfmr1).
 
 The coils are octagons with their flat sides on the axes. Every lead leaves on the bottom side. The secondary's inner end drops to TopMetal1 and runs under its own outer ring and out through the primary's gap. A TopMetal2 bar joins the secondary's outer end to the primary's LC lead, and the LB lead passes under the LC lead on TopMetal1. Both windings run clockwise from their hot ends, so M is positive. At the edge of the IND area the ports lie in the x order LA, LC, LB, with LA and LB on TopMetal1 and LC on TopMetal2, as the deck expects. The cell's own ports P, VCC and S are labelled on the leads outside the IND area, and a substrate tie carries VSS.
 
-The primary is the outer coil. The plan placed it inside the secondary, but that cannot be tuned at k near 0.18. With the record's primary, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, a quarter of what the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of the first reference (Section III-C), and C2 is scaled to 90 fF to keep xi = 1.
+The primary is the outer coil. The plan placed it inside the secondary, but that cannot be tuned at k near 0.18. With the record's primary, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, under a quarter of the 95 fF that the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of "A Millimeter-Wave Receiver Using a Wideband Low-Noise Amplifier With One-Port Coupled Resonator Loads" (Section III-C), and C2 is scaled to 90 fF to keep xi = 1.
 
 ## Model of the drawn coils
 
@@ -29,7 +29,7 @@ The primary is the outer coil. The plan placed it inside the secondary, but that
 | coil Q1, Q2 at 30 GHz | 27.5, 10.8 | tank Q1 = 10, Q2 = 5 |
 | capacitance to substrate | 32.9 fF, 30.6 fF | |
 
-`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (second review, case 1). At the secondary, Q2 = 5 needs a parallel resistance of about 550 ohm across the 30 GHz tank, which is an rppd resistor of about two squares in tank1.
+`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 5 needs a parallel resistance of about 550 ohm across the 30 GHz tank, which is an rppd resistor of about two squares in tank1.
 
 The Greenhouse sums are checked against the current-sheet formula on a 5-turn spiral (within 10%) and against a circular loop of equal area for one turn (within 5%). The closed forms for parallel filaments and for filaments meeting at a corner are checked against Neumann's integral.
 
