@@ -6,9 +6,9 @@ The first block is `xfmr1`, the nested transformer of the stage-1 Z11 load. Its 
 
 ## Set-up
 
-The machine needs Tcl with tcllib, GNU make, Magic, ngspice, KLayout's Python module and the IHP SG13G2 kit:
+The machine needs Tcl, GNU make, Magic, ngspice, KLayout's Python module and the IHP SG13G2 kit:
 
-    apt-get install -y --no-install-recommends tcl tcllib make rsync
+    apt-get install -y --no-install-recommends tcl make rsync
     export PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
 
 PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout module.
