@@ -9,7 +9,7 @@ lappend auto_path [file join $root lib amires]
 set here [expr {[info exists env(AMIRES_TEST_DIR)] ? $env(AMIRES_TEST_DIR) : [file join $root tests]}]
 set pending [expr {[info exists env(AMIRES_PENDING)] ? $env(AMIRES_PENDING) : [file join $root signoff pending]}]
 
-tcltest::configure -testdir $here -singleproc 1 -verbose e {*}$argv
+tcltest::configure -singleproc 1 -verbose e {*}$argv
 set failures {}
 set counts {passed 0 skipped 0}
 rename tcltest::test tcltest::test_plain

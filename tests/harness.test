@@ -11,9 +11,8 @@ proc harness {name files pending} {
         amires::tools::write_file [file join $folder $file] $text
     }
     amires::tools::write_file [file join $folder pending] $pending
-    set code [catch {exec env AMIRES_TEST_DIR=$folder AMIRES_PENDING=[file join $folder pending] \
-        tclsh [file join $::root tests all.tcl] 2>@1} output]
-    regsub {\nchild process exited abnormally$} $output {} output
+    lassign [run_command env AMIRES_TEST_DIR=$folder AMIRES_PENDING=[file join $folder pending] \
+        tclsh [file join $::root tests all.tcl]] code output
     return [list $code [lindex [split $output \n] end]]
 }
 

@@ -3,9 +3,9 @@ package require amires
 set ::root $amires::root
 set ::cases [file join $::root tests cases]
 
-# Runs bin/amires and returns {exit-code output}
-proc amires_run {args} {
-    set code [catch {exec tclsh [file join $::root bin amires] {*}$args 2>@1} output options]
+# Runs a command and returns {exit-code output}, stderr included
+proc run_command {args} {
+    set code [catch {exec {*}$args 2>@1} output options]
     if {$code} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status eq "CHILDSTATUS"} {
@@ -15,6 +15,10 @@ proc amires_run {args} {
         return [list 1 $output]
     }
     return [list 0 $output]
+}
+
+proc amires_run {args} {
+    return [run_command tclsh [file join $::root bin amires] {*}$args]
 }
 
 # Copies of the design record with one change, in the scratch folder
