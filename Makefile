@@ -3,12 +3,12 @@
 AMIRES := tclsh bin/amires
 RECORD := designs/lna28.tcl
 PACKAGE := $(wildcard lib/amires/*.tcl)
-DRAWING := lib/amires/netlist.tcl layout/magic_setup.tcl layout/transformer.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
-CELLS := xfmr1
+CELLS := xfmr1 tank1
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
 
-.PHONY: all views test signoff clean
+.PHONY: all views test signoff study clean
 
 all: views
 
@@ -28,6 +28,12 @@ test: views
 
 signoff: views
 	signoff run signoff/lna.toml
+
+# Studies outside CI, each writing a report that names its run
+study: reports/tank1_q2.md
+
+reports/tank1_q2.md: benches/tank_q2.tcl benches/tank.sp $(VIEWS)
+	tclsh benches/tank_q2.tcl
 
 clean:
 	rm -rf build

@@ -21,3 +21,14 @@ xfmr1 {
     secondary {metal TopMetal2 turns 2 width 2.5u spacing 2.5u diameter 36u}
     underpass {metal TopMetal1 width 3u}
 }
+
+# Stage-1 tank: xfmr1 with a cap_cmim and an rppd across each coil. The
+# MIMs and the rppd lengths follow from xfmr1's C1, C2, Q1 and Q2 and the
+# model of its drawn coils. The wiring capacitance at the primary's and
+# the secondary's hot end is that of the own extraction of tank1; a test
+# holds it to the extraction.
+tank1 {
+    load xfmr1
+    rppd {width 2u}
+    wiring {C1 8f C2 8.4f}
+}

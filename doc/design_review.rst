@@ -61,10 +61,10 @@ Findings of the first review
      - Faults at corners only, at most 8 search analyses in one ngspice session, one final ``.sp`` with noise, ``make views`` by dependency, and phase times printed by .ci/run.
      - The phase times of .ci/run. Built for the phases that exist; the rf and fault phases are not built yet.
    * - R10
-     - The coil series R ignored the TopMetal temperature coefficient and the sheet spread, so Q at slow_hot (x0.62) and fast_cold (x1.34) went unseen.
+     - The coil series R ignored the TopMetal temperature coefficient and the sheet spread, so Q at slow_hot (x0.62) and fast_cold (x1.97) went unseen.
      - medium
      - The inductor models scale their series R by ``metal_resistance`` and by tc1 (3.8e-3 for TopMetal2, 3.7e-3 for TopMetal1, weighted per winding).
-     - Test model-hot-slow-metal (R at 85 C and 1.32). The rf bench at the corners is not built yet.
+     - Test model-hot-slow-metal (R at 85 C and 1.32), and the tank bench of tank1 at every corner. The rf bench at the corners is not built yet.
    * - R11
      - The trim range about code 8 is asymmetric (+9.1%, -6.3%), leaving one LSB at fast_cold.
      - medium
@@ -92,7 +92,7 @@ Cases of the second review
      - The low secondary Q existed only as a model value. The drawn secondary of xfmr1 has a Q of 10.8 at 30 GHz (``amires coil``), not the tank's Q2 = 5, and neither LVS nor the geometry check compared q2 with the metal.
      - high
      - The instance's l1, l2, k, q1, q2 and capacitances are those of the drawn coils, and ``amires check-layout`` fails when they differ by more than 1%. The rest of the loss must be a drawn rppd resistor in the secondary tank (about 550 ohm).
-     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. The rppd of tank1 is not built yet (lna:spec:ripple).
+     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. tank1 draws the rest of the loss as a 553 ohm rppd across the secondary (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. The LNA's ripple rows are not built yet (lna:spec:ripple).
    * - S2
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high

@@ -5,15 +5,17 @@ file mkdir $out
 # Fixed seed; Magic still stamps the time, which gds_marks.py drops
 random seed 1
 
-switch -- $cell {
-    xfmr1 {
-        set drawing [amires::coil::xfmr_drawing [dict get $record xfmr1]]
-        amires::layout::coil xfmr1_coil $drawing [file join $out xfmr1.marks]
-        amires::layout::xfmr xfmr1 xfmr1_coil $drawing [dict get [amires::netlist::block xfmr1] pins]
+set load [amires::netlist::load_of $record $cell]
+set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
+amires::layout::coil ${load}_coil $drawing [file join $out ${load}_coil.marks]
+set pins [dict get [amires::netlist::block $cell] pins]
+switch -- [dict get [amires::netlist::block $cell] kind] {
+    transformer {
+        amires::layout::xfmr $cell ${load}_coil $drawing $pins
     }
-    default {
-        puts stderr "no layout generator for cell '$cell'"
-        quit -noprompt
+    tank {
+        set tank [amires::tank::of $record $cell]
+        amires::layout::tank $cell ${load}_coil $drawing [dict get $tank devices] $pins [file join $out $cell.marks]
     }
 }
 load $cell

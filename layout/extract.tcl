@@ -1,11 +1,16 @@
 # Run by amires extract inside Magic. The coil cell is cut down to its pin
 # stubs and kept as a black box, so that Magic extracts only the wiring
-# around it; amires puts the inductor3 instance in its place.
+# and the kit devices around it; amires puts the inductor3 instance in its
+# place. The tank's MIM and rppd cells are flattened on reading, so that
+# their devices sit in the top cell.
 source [file join [file dirname [info script]] magic_setup.tcl]
-set drawing [amires::coil::xfmr_drawing [dict get $record $cell]]
+set load [amires::netlist::load_of $record $cell]
+set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
 
+gds flatglob ${cell}_mim*
+gds flatglob ${cell}_rppd*
 gds read $env(AMIRES_GDS)
-load ${cell}_coil
+load ${load}_coil
 select top cell
 erase metal6
 erase metal7

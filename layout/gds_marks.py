@@ -1,6 +1,6 @@
-"""Adds the marks that Magic has no layer for to a cell of a GDS file.
+"""Adds the marks that Magic has no layer for to cells of a GDS file.
 
-usage: gds_marks.py IN.gds MARKS CELL OUT.gds
+usage: gds_marks.py IN.gds OUT.gds MARKS CELL [MARKS CELL ...]
 
 MARKS holds lines 'box LAYER DATATYPE X0 Y0 X1 Y1' and
 'text LAYER DATATYPE STRING X Y', in um.
@@ -10,12 +10,10 @@ import sys
 import klayout.db as db
 
 
-def main(source, marks, cell_name, target):
-    layout = db.Layout()
-    layout.read(source)
+def mark(layout, marks, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
-        sys.exit(f"gds_marks: no cell {cell_name} in {source}")
+        sys.exit(f"gds_marks: no cell {cell_name} for the marks of {marks}")
     with open(marks) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
@@ -33,6 +31,13 @@ def main(source, marks, cell_name, target):
                 raise ValueError
         except ValueError:
             sys.exit(f"gds_marks: {marks} line {number} is not a mark: {' '.join(words)}")
+
+
+def main(source, target, pairs):
+    layout = db.Layout()
+    layout.read(source)
+    for marks, cell_name in zip(pairs[::2], pairs[1::2]):
+        mark(layout, marks, cell_name)
     # No time stamps, so that every build of the same record is the same file
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
@@ -40,6 +45,6 @@ def main(source, marks, cell_name, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) < 5 or len(sys.argv) % 2 == 0:
         sys.exit(__doc__.strip())
-    main(*sys.argv[1:])
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])

@@ -7,9 +7,13 @@ proc amires::layout::um {value} {
     return [format %.3fum $value]
 }
 
+# Magic's type of a kit metal name; Magic's own names pass unchanged
 proc amires::layout::type {metal} {
     variable magic_type
-    return [dict get $magic_type $metal]
+    if {[dict exists $magic_type $metal]} {
+        return [dict get $magic_type $metal]
+    }
+    return $metal
 }
 
 proc amires::layout::rect {x0 y0 x1 y1} {

@@ -120,16 +120,16 @@ test netlist-l1-within {a record whose L1 is 2% off the drawn coil is taken} -bo
 # THE OWN EXTRACTION
 test extract-rewrite {Magic's netlist becomes the inductor3 with its C elements, in the schematic's port order} -body {
     set magic "* NGSPICE file\n.subckt xfmr1 P S VCC VSS\nXxfmr1_coil_0 P VCC S xfmr1_coil\nC0 P VSS 1f\n.ends\n"
-    set text [amires::extract::rewrite xfmr1 $magic [amires::netlist::block xfmr1] {l1 1 csub1 0} {csub1 40e-15 csub2 20e-15}]
+    set text [amires::extract::rewrite xfmr1 $magic [amires::netlist::block xfmr1] {l1 1 csub1 0} {csub1 40e-15 csub2 20e-15} xfmr1_coil]
     lrange [split $text \n] 1 end-1
 } -result {{.subckt xfmr1 P VCC S VSS} {XT1 P VCC S VSS inductor3 l1=1 csub1=0} {Csub1 P VSS 20f} {Csub2 VCC VSS 30f} {Csub3 S VSS 10f} {C0 P VSS 1f} {.ends xfmr1}}
 
 test extract-no-coil {Magic's netlist without the coil call fails} -body {
-    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nC0 P VSS 1f\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1}
+    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nC0 P VSS 1f\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1} xfmr1_coil
 } -returnCodes error -result "Magic's netlist of xfmr1 holds 0 coil instances, not 1"
 
 test extract-garbled {a line Magic should not write fails} -body {
-    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nM1 a b c d nmos\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1}
+    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nM1 a b c d nmos\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1} xfmr1_coil
 } -returnCodes error -match glob -result "unexpected line in Magic's netlist*"
 
 cleanupTests

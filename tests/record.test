@@ -13,6 +13,9 @@ foreach {name file key} {
     record-negative-width  {record_with {xfmr1 secondary width} -2.5u}         "xfmr1.secondary.width: must be above 0"
     record-zero-turns      {record_with {xfmr1 secondary turns} 0}             "xfmr1.secondary.turns: must be at least 1"
     record-garbled         {record_garbled}                                    "the record is not a dict"
+    record-tank-wiring     {record_without {tank1 wiring C2}}                  "tank1.wiring.C2: missing key"
+    record-tank-load       {record_with {tank1 load} xfmr9}                    "tank1.load: must be one of xfmr1"
+    record-tank-narrow     {record_with {tank1 rppd width} 0.495u}             "tank1.rppd.width: must be at least"
 } {
     test $name "a bad record fails and names the file and key" -body {
         set path [eval $file]

@@ -43,7 +43,7 @@ proc amires::check::layout {name record_path gds netlist} {
     set lines {}
     set ok 1
     set record [amires::record::read $record_path]
-    set load [dict get $record $name]
+    set load [dict get $record [amires::netlist::load_of $record $name]]
     set measured [amires::tools::run_python measure.py $gds $name]
     set drawn [dict get $measured coils]
     set sides {primary secondary}

@@ -1,4 +1,7 @@
-namespace eval amires::extract {}
+namespace eval amires::extract {
+    # Kit devices that Magic extracts and the kit's models simulate
+    variable kit_devices {cap_cmim rppd}
+}
 
 # The project's own extraction of a cell that holds a kit inductor: Magic's
 # wiring capacitance around the coil, the coil as one inductor3 instance
@@ -19,22 +22,30 @@ proc amires::extract::run {name record_path} {
         error "magic wrote no netlist for $name (see $work/magic.log)"
     }
     set record [amires::record::read $record_path]
-    set model [amires::coil::model [dict get $record $name]]
+    set model [amires::coil::model [dict get $record [amires::netlist::load_of $record $name]]]
     set deck [dict get [amires::netlist::measured $name] deck]
     set values [amires::netlist::inductor3 $model $deck]
     dict set values csub1 0
     dict set values csub2 0
-    set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model]
+    set coil [amires::netlist::load_of $record $name]_coil
+    set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model $coil]
     set out [file join $amires::root build extracted $name.spice]
     amires::tools::write_file $out $text
     return $out
 }
 
-proc amires::extract::rewrite {name magic spec values model} {
+# Magic's netlist with the coil's black box replaced by the inductor3
+# instance. A node that reaches no device and no port (the body of an
+# rppd, whose capacitance the kit's model already holds) would leave the
+# DC solution singular, so its capacitances are left out and counted.
+proc amires::extract::rewrite {name magic spec values model coil} {
+    variable kit_devices
     set ports [dict get $spec ports]
     set pins [dict get $spec pins]
     set sub [dict get $pins SUB]
     set body {}
+    set capacitors {}
+    set wired [dict create]
     set coils 0
     set found_ports {}
     foreach line [split $magic \n] {
@@ -45,10 +56,23 @@ proc amires::extract::rewrite {name magic spec values model} {
                 set found_ports [lrange $words 2 end]
             }
             X* {
-                if {[lindex $words end] ne "${name}_coil" || [llength $words] != 5} {
+                # The subcircuit's name is the last word that is not a parameter
+                set plain [lsearch -all -inline -not -glob $words *=*]
+                set kind [lindex $plain end]
+                if {$kind in $kit_devices} {
+                    foreach node [lrange $plain 1 end-1] {
+                        dict set wired $node 1
+                    }
+                    lappend body $line
+                    continue
+                }
+                if {$kind ne $coil || [llength $words] != 5} {
                     error "unexpected subcircuit call in Magic's netlist: $line"
                 }
                 lassign [lrange $words 1 3] la lc lb
+                foreach node [list $la $lc $lb] {
+                    dict set wired $node 1
+                }
                 lappend body [amires::netlist::line [list XT1 $la $lc $lb $sub inductor3] $values]
                 set spice amires::tools::spice
                 lappend body "Csub1 $la $sub [$spice [expr {[dict get $model csub1] / 2}]]"
@@ -57,7 +81,10 @@ proc amires::extract::rewrite {name magic spec values model} {
                 incr coils
             }
             C* {
-                lappend body $line
+                if {[llength $words] < 4} {
+                    error "unexpected line in Magic's netlist: $line"
+                }
+                lappend capacitors [lrange $words 0 3]
             }
             default {
                 error "unexpected line in Magic's netlist: $line"
@@ -70,7 +97,22 @@ proc amires::extract::rewrite {name magic spec values model} {
     if {[lsort $found_ports] ne [lsort $ports]} {
         error "Magic's netlist of $name has ports '$found_ports', not '$ports'"
     }
+    foreach port $ports {
+        dict set wired $port 1
+    }
+    set dropped 0
+    foreach capacitor $capacitors {
+        lassign $capacitor - a b
+        if {[dict exists $wired $a] && [dict exists $wired $b]} {
+            lappend body [join $capacitor]
+        } else {
+            incr dropped
+        }
+    }
     set text "* $name, own extraction by amires extract: Magic's wiring capacitance, the coil as one inductor3\n"
+    if {$dropped} {
+        append text "* $dropped capacitances of nodes on no device or port are left out\n"
+    }
     append text ".subckt $name [join $ports]\n[join $body \n]\n.ends $name\n"
     return $text
 }

@@ -1,8 +1,12 @@
 namespace eval amires::netlist {
     # How far the coil model of the drawn geometry may stray from the record
     variable tolerance {L1 0.03 L2 0.03 k 0.05}
-    variable blocks {xfmr1 {kind transformer ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
-        about "stage-1 transformer of the 28 GHz LNA"}}
+    variable blocks {
+        xfmr1 {kind transformer ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
+            about "stage-1 transformer of the 28 GHz LNA"}
+        tank1 {kind tank ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
+            about "stage-1 tank of the 28 GHz LNA"}
+    }
 }
 
 proc amires::netlist::block {name} {
@@ -64,12 +68,44 @@ proc amires::netlist::measured {name} {
     return [amires::tools::read_file $path]
 }
 
+# A length in m as a SPICE number in um, to the 5 nm grid
+proc amires::netlist::um {value} {
+    set text [string trimright [format %.3f [expr {$value * 1e6}]] 0]
+    return [string trimright $text .]u
+}
+
+# The transformer block under a cell: the cell itself or the load of a tank
+proc amires::netlist::load_of {record name} {
+    if {[dict get [block $name] kind] eq "tank"} {
+        return [dict get $record $name load]
+    }
+    return $name
+}
+
+# The kit devices of a tank, one line each, on the cell's pins
+proc amires::netlist::tank_devices {record name} {
+    set pins [dict get [block $name] pins]
+    set devices [dict get [amires::tank::of $record $name] devices]
+    set lines {}
+    foreach side {1 2} hot {LA LB} {
+        set a [um [dict get $devices $side cmim_side]]
+        lappend lines "XC$side [dict get $pins $hot] [dict get $pins LC] cap_cmim w=$a l=$a"
+    }
+    foreach side {1 2} hot {LA LB} {
+        set device [dict get $devices $side]
+        lappend lines "XR$side [dict get $pins $hot] [dict get $pins LC] [dict get $pins SUB] rppd\
+            w=[um [dict get $device rppd_w]] l=[um [dict get $device rppd_l]]"
+    }
+    return $lines
+}
+
 proc amires::netlist::write {name record_path out} {
     set spec [block $name]
     set record [amires::record::read $record_path]
-    set load [dict get $record $name]
+    set load_name [load_of $record $name]
+    set load [dict get $record $load_name]
     set model [amires::coil::model $load]
-    traced $record_path $name $load $model
+    traced $record_path $load_name $load $model
     set deck [dict get [measured $name] deck]
     set pins [dict get $spec pins]
     set values [inductor3 $model $deck]
@@ -77,6 +113,9 @@ proc amires::netlist::write {name record_path out} {
     append text "* Written by amires netlist from [file tail $record_path] and the drawn layout; edit the record, not this file.\n"
     append text ".subckt $name [join [dict get $spec ports]]\n"
     append text [line [list XT1 [dict get $pins LA] [dict get $pins LC] [dict get $pins LB] [dict get $pins SUB] inductor3] $values]\n
+    if {[dict get $spec kind] eq "tank"} {
+        append text [join [tank_devices $record $name] \n]\n
+    }
     append text ".ends $name\n"
     amires::tools::write_file $out $text
     return $out

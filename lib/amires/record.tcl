@@ -26,9 +26,15 @@ namespace eval amires::record {
         secondary $coil \
         underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}} \
     ]
+    variable tank {
+        load      {= {xfmr1} "" ""}
+        rppd      {width {= num 0.5e-6 ""}}
+        wiring    {C1 {= num 0 ""} C2 {= num 0 ""}}
+    }
     variable top [dict create \
         kit       {= {ihp-sg13g2} "" ""} \
         xfmr1     $transformer \
+        tank1     $tank \
     ]
 }
 

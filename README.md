@@ -2,7 +2,14 @@
 
 amires sizes transformer-coupled resonator loads for mm-wave amplifiers and proves them on a 28 GHz LNA in IHP SG13G2. It is a Tcl package and command for plain tclsh 8.6. It reads design records, draws the layout with Magic Tcl, writes the LVS netlists, runs ngspice through control scripts, and makes its own extraction of cells that hold the kit's inductor devices.
 
-The first block is `xfmr1`, the nested transformer of the stage-1 Z11 load. Its design note is doc/xfmr1.md.
+The blocks built so far are the two parts of the stage-1 Z11 load:
+
+| cell | contents | design note |
+|---|---|---|
+| xfmr1 | the nested transformer, one kit `inductor3` device | doc/xfmr1.md |
+| tank1 | xfmr1 with a cap_cmim and an rppd across each coil | doc/tank1.md |
+
+The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). The primary-inside arrangement stays open in signoff/pending (amires:primary_inside) until it is built or three recorded attempts show it out of reach.
 
 ## Set-up
 
@@ -20,6 +27,8 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
 
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `tclsh benches/tank_q2.tcl` repeats the bench at typ on a copy whose record sets Q2 to Q1 and writes reports/tank1_q2.md.
+
 ## Sign-off
 
 The project needs the command `signoff`, which is installed on the machine and is not part of this repository:
@@ -33,9 +42,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | folder | contents |
 |---|---|
 | bin/amires | the command |
-| lib/amires/ | the package: record, coil model, netlist, layout, extraction, checks |
+| lib/amires/ | the package: record, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
 | layout/ | Magic Tcl generators and the KLayout scripts that mark and measure the GDS |
 | designs/ | design records |
+| benches/ | ngspice decks of the sign-off benches and the scripts of studies |
+| reports/ | short generated reports, each naming its run |
 | models/ | the models of the kit's inductor devices (spice.include of the sign-off) |
 | cells/ | LVS netlists written by `amires netlist` |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |

@@ -29,7 +29,7 @@ The primary is the outer coil. The plan placed it inside the secondary, but that
 | coil Q1, Q2 at 30 GHz | 27.5, 10.8 | tank Q1 = 10, Q2 = 5 |
 | capacitance to substrate | 32.9 fF, 30.6 fF | |
 
-`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 5 needs a parallel resistance of about 550 ohm across the 30 GHz tank, which is an rppd resistor of about two squares in tank1.
+`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 5 needs a parallel resistance of 553 ohm across the 30 GHz tank, which tank1 draws as an rppd of two squares (doc/tank1.md).
 
 The Greenhouse sums are checked against the current-sheet formula on a 5-turn spiral (within 10%) and against a circular loop of equal area for one turn (within 5%). The closed forms for parallel filaments and for filaments meeting at a corner are checked against Neumann's integral.
 
