@@ -124,6 +124,25 @@ test extract-rewrite {Magic's netlist becomes the inductor3 with its C elements,
     lrange [split $text \n] 1 end-1
 } -result {{.subckt xfmr1 P VCC S VSS} {XT1 P VCC S VSS inductor3 l1=1 csub1=0} {Csub1 P VSS 20f} {Csub2 VCC VSS 30f} {Csub3 S VSS 10f} {C0 P VSS 1f} {.ends xfmr1}}
 
+test extract-kit-devices {kit devices are kept, and the capacitances of a node on no device are left out and counted} -body {
+    set magic [join {
+        ".subckt xfmr1 P S VCC VSS"
+        "Xxfmr1_coil_0 P VCC S xfmr1_coil"
+        "X0 P VCC VSS rppd l=4.9u w=2u"
+        "X1 S VCC cap_cmim l=6.6u w=6.6u"
+        "C0 P a_1_2# 0.2f"
+        "C1 a_1_2# VSS 1.3f $ **FLOATING"
+        "C2 P VSS 7f"
+        ".ends"
+    } \n]
+    set lines [split [amires::extract::rewrite xfmr1 $magic [amires::netlist::block xfmr1] {} {csub1 0 csub2 0} xfmr1_coil] \n]
+    list [lindex $lines 1] [lsearch -all -inline -glob $lines X*] [lsearch -all -inline -glob $lines {C[0-9]*}]
+} -result {{* 2 capacitances of nodes on no device or port are left out} {{XT1 P VCC S VSS inductor3} {X0 P VCC VSS rppd l=4.9u w=2u} {X1 S VCC cap_cmim l=6.6u w=6.6u}} {{C2 P VSS 7f}}}
+
+test extract-unknown-device {a subcircuit that is neither the coil nor a kit device fails} -body {
+    amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nX0 P VCC sg13_lv_nmos w=1u l=1u\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1} xfmr1_coil
+} -returnCodes error -match glob -result "unexpected subcircuit call in Magic's netlist: X0 P VCC sg13_lv_nmos*"
+
 test extract-no-coil {Magic's netlist without the coil call fails} -body {
     amires::extract::rewrite xfmr1 ".subckt xfmr1 P S VCC VSS\nC0 P VSS 1f\n.ends\n" [amires::netlist::block xfmr1] {} {csub1 1 csub2 1} xfmr1_coil
 } -returnCodes error -result "Magic's netlist of xfmr1 holds 0 coil instances, not 1"

@@ -86,9 +86,13 @@ test tank-q-just-below {a tank Q just below the coil's own Q takes a shunt of ov
     expr {[amires::tank::shunt secondary 312e-12 10.79 10.7 1.885e11] > 10 * 1.885e11 * 312e-12 * 10.79}
 } -result 1
 
-test tank-mim-too-large {a MIM beyond the kit's 30 um side is refused} -body {
-    amires::tank::cmim_side 2e-12
-} -returnCodes error -match glob -result "a cap_cmim of 2000.0 fF needs a side of *outside the kit's 2.0 to 30.0 um"
+test tank-mim-too-large {a MIM just beyond the kit's 30 um side is refused} -body {
+    amires::tank::cmim_side 1.356e-12
+} -returnCodes error -match glob -result "a cap_cmim of 1356.0 fF needs a side of 30.010 um, outside the kit's 2.0 to 30.0 um"
+
+test tank-mim-largest {a MIM just within the kit's 30 um side is taken} -body {
+    format %.2f [expr {[amires::tank::cmim_side 1.354e-12] * 1e6}]
+} -result 29.99
 
 test tank-rppd-heads {an rppd asked for less than its heads' resistance is refused} -body {
     amires::tank::rppd_length 30 2e-6
