@@ -92,6 +92,9 @@ proc amires::layout::tank {name coil drawing devices ports marks} {
         set l [expr {[dict get $devices $side rppd_l] * 1e6}]
         set y [expr {$top - $stack / 2.0 - $tank_gap - $l / 2.0}]
         device ${name}_rppd$side sg13g2::rppd $x $y w $w l $l guard 0 bar 0
+
+        # The generator's head metal lies 0.095 to 0.385 um past each end of
+        # the body, and its pSD 0.61 um, which the EXTBlock mark covers
         set left [expr {$x - $w / 2.0 + 0.02}]
         set right [expr {$x + $w / 2.0 - 0.02}]
         paint_rect metal1 $left [expr {$y + $l / 2.0 + 0.1}] $right $top

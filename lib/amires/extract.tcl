@@ -22,13 +22,13 @@ proc amires::extract::run {name record_path} {
         error "magic wrote no netlist for $name (see $work/magic.log)"
     }
     set record [amires::record::read $record_path]
-    set model [amires::coil::model [dict get $record [amires::netlist::load_of $record $name]]]
+    set load [amires::netlist::load_of $record $name]
+    set model [amires::coil::model [dict get $record $load]]
     set deck [dict get [amires::netlist::measured $name] deck]
     set values [amires::netlist::inductor3 $model $deck]
     dict set values csub1 0
     dict set values csub2 0
-    set coil [amires::netlist::load_of $record $name]_coil
-    set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model $coil]
+    set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model ${load}_coil]
     set out [file join $amires::root build extracted $name.spice]
     amires::tools::write_file $out $text
     return $out

@@ -68,7 +68,7 @@ proc amires::netlist::measured {name} {
     return [amires::tools::read_file $path]
 }
 
-# A length in m as a SPICE number in um, to the 5 nm grid
+# A length in m as a SPICE number in um, to 1 nm
 proc amires::netlist::um {value} {
     set text [string trimright [format %.3f [expr {$value * 1e6}]] 0]
     return [string trimright $text .]u
