@@ -30,10 +30,18 @@ signoff: views
 	signoff run signoff/lna.toml
 
 # Studies outside CI, each writing a report that names its run
-study: reports/tank1_q2.md
+STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
-reports/tank1_q2.md: benches/tank_q2.tcl benches/tank.sp $(VIEWS)
+study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md
+
+reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
+
+reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
+	tclsh benches/tank_own_loss.tcl
+
+reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STUDY)
+	tclsh benches/primary_inside.tcl
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A first round of review of the plan and the locked specification found R1 to R12 before design work began, and a second reading added three cases (S1 to S3). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, and a second reading added five cases (S1 to S5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -64,7 +64,7 @@ Findings of the first review
      - The coil series R ignored the TopMetal temperature coefficient and the sheet spread, so Q at slow_hot (x0.62) and fast_cold (x1.97) went unseen.
      - medium
      - The inductor models scale their series R by ``metal_resistance`` and by tc1 (3.8e-3 for TopMetal2, 3.7e-3 for TopMetal1, weighted per winding).
-     - Test model-hot-slow-metal (R at 85 C and 1.32), and the tank bench of tank1 at every corner. The rf bench at the corners is not built yet.
+     - Tests model-hot-slow-metal (R at 85 C and 1.32) and model-cold-fast-metal (R at -40 C and 0.68), and the tank bench of tank1 at every corner. The rf bench at the corners is not built yet.
    * - R11
      - The trim range about code 8 is asymmetric (+9.1%, -6.3%), leaving one LSB at fast_cold.
      - medium
@@ -103,3 +103,13 @@ Cases of the second review
      - high
      - The stab bench kicks the amplifier at every corner and each of the eight codes, with a step that resolves 100 GHz, and reports mu_min = 0 when a kick does not decay.
      - The stab bench. Not built yet (lna:spec:stability).
+   * - S4
+     - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical, 12.5 dB with both x1.97, and 4.7 dB with Q1 alone raised (figures of the second reading, not rerun here because the network engine of Release 1 is not built). A Q2 set by the coil's own loss follows the metal.
+     - high
+     - The factor is corrected in R10. tank1 sets Q2 mainly with a drawn rppd (553 ohm across the secondary, whose coil alone has a Q of 10.8), and k and Q2 are chosen for the ripple at typ, slow_hot and fast_cold.
+     - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. The tank bench on tank1's extraction at fast_cold gives a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl). The rows tank1_ripple and tank1_band run at every corner.
+   * - S5
+     - Noise figure is defined against a 290 K source, but ngspice gives the 50 ohm source resistor the circuit temperature. At slow_hot (85 C) a true 5.9 dB reads 5.2 dB and passes the 5.5 dB limit, and ``.noise``, the second computation, shares the hot source.
+     - high
+     - Noise figure is the amplifier's added noise against a 290 K source at every corner. The rule stands in the reason of lna:spec:nf in signoff/pending.
+     - The calculation on a resistive attenuator at 85 C against its hand-computed noise figure, which comes with the rf bench. Not built yet (lna:spec:nf).

@@ -70,6 +70,31 @@ test model-hot-slow-metal {R1 at 85 C and metal_resistance 1.32 is R0 x 1.32 x (
     expr {abs([dict get $values r1] / ($r0 * 1.32 * (1 + 3.8e-3 * 58)) - 1) < 1e-4}
 } -result 1
 
+test model-cold-fast-metal {R1 and R2 at -40 C and metal_resistance 0.68 are 0.507 of typical within 1%} -body {
+    # Hand value 0.68 x (1 - 3.8e-3 x 67) = 0.5069; each run drives one coil
+    set ratios {}
+    foreach coil {a b} {
+        set runs {}
+        foreach {corner temp} {1 27 0.68 -40} {
+            set values [amires::tools::ngspice [file join [scratch] model-cold-$coil-$temp] [model_deck [string map \
+                [list @corner $corner @temp $temp @coil $coil] {
+                .param metal_resistance=@corner
+                .temp @temp
+                X1 a 0 b 0 inductor3 l1=225p l2=312p k=0.18 q1=27 q2=10 f0=30g tc1a=3.8e-3 tc1b=3.8e-3
+                I1 0 @coil dc 1
+                .control
+                op
+                let r = v(@coil)
+                print r
+                .endc
+            }]]]
+            lappend runs [dict get $values r]
+        }
+        lappend ratios [expr {[lindex $runs 1] / [lindex $runs 0]}]
+    }
+    lmap ratio $ratios {expr {abs($ratio / (0.68 * (1 - 3.8e-3 * 67)) - 1) < 0.01}}
+} -result {1 1}
+
 test model-csub {csub1 and csub2 load the terminals: half of each coil's capacitance at its ends} -body {
     # Coils of 1 uH are open at 100 GHz, so each source sees its terminal's C
     set values [amires::tools::ngspice [file join [scratch] model-csub] [model_deck {

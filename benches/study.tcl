@@ -1,0 +1,76 @@
+# Shared by the studies in benches/: copies of the project, runs of the
+# tank bench through signoff sim, and the name of the run for the reports
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib amires]
+package require amires
+cd $root
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        error "[join $args] failed:\n$output"
+    }
+    return $output
+}
+
+# A copy of every file that git knows in the project, in build/study/NAME
+proc copy_project {name} {
+    set copy [file join $::root build study $name]
+    file delete -force $copy
+    foreach path [split [run git ls-files -co --exclude-standard] \n] {
+        if {[file isfile $path]} {
+            file mkdir [file join $copy [file dirname $path]]
+            file copy $path [file join $copy $path]
+        }
+    }
+    return $copy
+}
+
+# The design record without its comments, as a dict
+proc record_dict {path} {
+    set kept {}
+    foreach line [split [amires::tools::read_file $path] \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+# The figures of the tank bench at one corner, as signoff sim prints them.
+# It exits non-zero when a row is missed, which some studies mean to do.
+proc tank_figures {folder corner args} {
+    set saved [pwd]
+    cd $folder
+    catch {exec signoff sim signoff/lna.toml tank --corner $corner {*}$args 2>@1} output
+    cd $saved
+    if {![regexp -line "^tank $corner: (.*)\$" $output -> line]} {
+        error "signoff sim in $folder printed no figures of the tank bench at $corner:\n$output"
+    }
+    set figures {}
+    foreach pair [split $line ,] {
+        lassign [split [string trim $pair] =] name value
+        dict set figures $name $value
+    }
+    foreach name {z11_peak_ohm z11_low_ghz z11_high_ghz z11_band_ghz z11_ripple_db} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "signoff sim in $folder gave no number for $name at $corner: $line"
+        }
+    }
+    return $figures
+}
+
+# The commit and date that a report names
+proc run_name {} {
+    set commit [string trim [run git rev-parse --short HEAD]]
+    if {[string trim [run git status --porcelain --untracked-files=no]] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return [list $commit [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+}
+
+# One row of a table of tank bench figures
+proc figure_cells {figures} {
+    return [format "%.1f ohm | %.2f to %.2f GHz | %.2f GHz | %.2f dB" \
+        [dict get $figures z11_peak_ohm] [dict get $figures z11_low_ghz] [dict get $figures z11_high_ghz] \
+        [dict get $figures z11_band_ghz] [dict get $figures z11_ripple_db]]
+}
