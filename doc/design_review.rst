@@ -107,7 +107,7 @@ Cases of the second review
      - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical, 12.5 dB with both x1.97, and 4.7 dB with Q1 alone raised (figures of the second reading, not rerun here because the network engine of Release 1 is not built). A Q2 set by the coil's own loss follows the metal.
      - high
      - The factor is corrected in R10. tank1 sets Q2 mainly with a drawn rppd (553 ohm across the secondary, whose coil alone has a Q of 10.8), and k and Q2 are chosen for the ripple at typ, slow_hot and fast_cold.
-     - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. The tank bench on tank1's extraction at fast_cold gives a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl). The rows tank1_ripple and tank1_band run at every corner.
+     - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. The tank bench on tank1's extraction at fast_cold gives a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl at commit 380b59e). The rows tank1_ripple and tank1_band run at every corner.
    * - S5
      - Noise figure is defined against a 290 K source, but ngspice gives the 50 ohm source resistor the circuit temperature. At slow_hot (85 C) a true 5.9 dB reads 5.2 dB and passes the 5.5 dB limit, and ``.noise``, the second computation, shares the hot source.
      - high

@@ -9,7 +9,7 @@ The blocks built so far are the two parts of the stage-1 Z11 load:
 | xfmr1 | the nested transformer, one kit `inductor3` device | doc/xfmr1.md |
 | tank1 | xfmr1 with a cap_cmim and an rppd across each coil | doc/tank1.md |
 
-The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). The primary-inside arrangement stays open in signoff/pending (amires:primary_inside) until it is built or three recorded attempts show it out of reach.
+The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). Of three attempts with the primary inside (doc/xfmr1.md), only a primary of 59 pH leaves room for the trim bank, and its Z11 peak is a quarter of tank1's. That attempt is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
 
 ## Set-up
 
@@ -27,7 +27,7 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `tclsh benches/tank_q2.tcl` repeats the bench at typ on a copy whose record sets Q2 to Q1 and writes reports/tank1_q2.md.
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, and three tanks with the primary inside the secondary.
 
 ## Sign-off
 

@@ -57,3 +57,5 @@ The figures below are those of the sign-off run in .ci/run on a clean clone of c
 The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 0.7 dB to the 4 dB row. The MIM corners move the whole band by about 5% each way, which the rows do not judge and the trim bank of a later issue must take.
 
 With the record's Q2 set to Q1 (10), the secondary's rppd becomes 8.1 kohm and the ripple at typ rises from 2.33 dB to 7.66 dB (reports/tank1_q2.md, written by `tclsh benches/tank_q2.tcl`). This is the first look at what the q2_restored_to_q1 fault will do to the LNA's ripple rows.
+
+Without the secondary's rppd, the secondary tank has only the coil's own loss, which follows the metal. The ripple is then 9.08 dB at typ and 16.20 dB at fast_cold, against 2.33 dB and 3.30 dB with the rppd (reports/tank1_own_loss.md, written by `tclsh benches/tank_own_loss.tcl` at commit 380b59e).

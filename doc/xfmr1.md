@@ -14,7 +14,7 @@ All values are the record's (designs/lna28.tcl, block xfmr1).
 
 The coils are octagons with their flat sides on the axes. Every lead leaves on the bottom side. The secondary's inner end drops to TopMetal1 and runs under its own outer ring and out through the primary's gap. A TopMetal2 bar joins the secondary's outer end to the primary's LC lead, and the LB lead passes under the LC lead on TopMetal1. Both windings run clockwise from their hot ends, so M is positive. At the edge of the IND area the ports lie in the x order LA, LC, LB, with LA and LB on TopMetal1 and LC on TopMetal2, as the deck expects. The cell's own ports P, VCC and S are labelled on the leads outside the IND area, and a substrate tie carries VSS.
 
-The primary is the outer coil. The plan placed it inside the secondary, but that cannot be tuned at k near 0.18. With the record's primary, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, under a quarter of the 95 fF that the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of "A Millimeter-Wave Receiver Using a Wideband Low-Noise Amplifier With One-Port Coupled Resonator Loads" (Section III-C), and C2 is scaled to 90 fF to keep xi = 1.
+The primary is the outer coil, unlike the specification's text, which places it inside the secondary. With the record's primary inside, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, under a quarter of the 95 fF that the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of "A Millimeter-Wave Receiver Using a Wideband Low-Noise Amplifier With One-Port Coupled Resonator Loads" (Section III-C), and C2 is scaled to 90 fF to keep xi = 1. Three attempts at the primary inside are recorded below.
 
 ## Model of the drawn coils
 
@@ -47,3 +47,25 @@ The model's series resistors scale with the corner parameter `metal_resistance` 
 ## Own extraction
 
 Magic does not extract the kit's inductors, so `amires extract` reads the GDS into Magic, cuts the coil cell down to its pin stubs, keeps it as a black box, and extracts the wiring around it. The netlist in build/extracted/xfmr1.spice holds the inductor3 instance with csub1 = csub2 = 0, and the coils' capacitance to substrate as C elements at LA, LC and LB, so that it is counted once. Signoff's pex compares it with the schematic and with Magic's flat extraction of the cell.
+
+## A primary inside the secondary
+
+We took three geometries with the primary inside through the tank bench at typ (`tclsh benches/primary_inside.tcl`, run at commit 380b59e on 2026-12-20, report in reports/primary_inside.md). They are modelled with the coil model and are not drawn. The primary is an octagon open at its top, with TopMetal1 leads under the secondary. The secondary is the two-turn spiral of `amires coil`, with its inner end on TopMetal1. The gap between the coils is set for xfmr1's k of 0.182. Each tank is sized as tank1 is (f0 = 30 GHz, xi = 1, Q1 = 10, Q2 = 5, tank1's wiring of 8.0 and 8.4 fF). A side whose coil and wiring already exceed the C of xi = 1 gets no MIM. xfmr1 runs the same way for comparison, and it gives the figures of its extraction within 0.3 ohm and 0.01 GHz.
+
+| | primary (width, inner diameter) | secondary (width, spacing) | gap | L1 | L2 | coil Q1, Q2 |
+|---|---|---|---|---|---|---|
+| xfmr1 | outside | | | 225.2 pH | 312.1 pH | 27.5, 10.8 |
+| A | 8 um, 100 um | 2.5 um, 2.5 um | 38.54 um | 271.2 pH | 1970.4 pH | 17.4, 20.9 |
+| B | 8 um, 44 um | 2 um, 2 um | 18.89 um | 114.5 pH | 882.1 pH | 13.3, 14.4 |
+| C | 10 um, 20 um | 2 um, 2 um | 9.02 um | 58.8 pH | 464.0 pH | 11.1, 12.2 |
+
+The room for the trim bank is the share of the tank's C left after the coil's own capacitance at its hot end and the wiring. A bank that raises f by 8% from code 8 needs at least 14.3% of it, with ideal switches.
+
+| | C2 for xi = 1 | secondary to substrate | C2 MIM | room, secondary | Z11 peak | -3 dB band | ripple |
+|---|---|---|---|---|---|---|---|
+| xfmr1 | 90.2 fF | 30.6 fF | 66.4 fF | 74% | 204.2 ohm | 25.52 to 35.38 GHz | 2.32 dB |
+| A | 14.3 fF | 94.4 fF | none | -289% | 478.2 ohm | 29.03 to 32.16 GHz | 0.00 dB |
+| B | 31.9 fF | 48.1 fF | none | -2% | 103.2 ohm | 25.47 to 35.44 GHz | 2.42 dB |
+| C | 60.7 fF | 30.0 fF | 37.2 fF | 61% | 53.3 ohm | 25.46 to 35.30 GHz | 2.38 dB |
+
+A keeps the record's primary. Its secondary's own capacitance is 6.6 times the C2 of xi = 1, so the secondary resonates far below the primary, Z11 has one narrow peak, and the band of 3.14 GHz misses tank1_band. B is tuned by the coil's own capacitance alone, 2% past xi = 1, and meets tank1's rows, but it leaves nothing for a bank. C meets tank1_ripple and tank1_band at typ with 61% of C2 left for the bank and 97% of C1. It does so with a primary of 58.8 pH, so its Z11 peak is 53.3 ohm against 204.2 ohm, 11.7 dB less gain in stage 1 at the same current. C is not drawn, so amires:primary_inside stays open.
