@@ -6,16 +6,12 @@ source [file join [file dirname [info script]] study.tcl]
 
 set corners {typ fast_cold}
 
-# THE COPY WITHOUT THE SECONDARY RPPD
-set copy [copy_project own_loss]
-run make views
-run make -C $copy views
 # Signoff holds the extraction to the schematic, so both lose the rppd
-proc drop_secondary_rppd {path pattern} {
+proc drop_secondary_rppd {path} {
     set kept {}
     set dropped 0
     foreach line [split [amires::tools::read_file $path] \n] {
-        if {[regexp $pattern $line]} {
+        if {[regexp {^X\S+ S VCC VSS rppd } $line]} {
             incr dropped
         } else {
             lappend kept $line
@@ -26,8 +22,13 @@ proc drop_secondary_rppd {path pattern} {
     }
     amires::tools::write_file $path [join $kept \n]
 }
-drop_secondary_rppd [file join $copy build extracted tank1.spice] {^X\S+ S VCC VSS rppd }
-drop_secondary_rppd [file join $copy cells tank1.spice] {^X\S+ S VCC VSS rppd }
+
+# THE COPY WITHOUT THE SECONDARY RPPD
+set copy [copy_project own_loss]
+run make views
+run make -C $copy views
+drop_secondary_rppd [file join $copy build extracted tank1.spice]
+drop_secondary_rppd [file join $copy cells tank1.spice]
 
 foreach corner $corners {
     dict set design $corner [tank_figures $root $corner]
