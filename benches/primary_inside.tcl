@@ -68,7 +68,10 @@ proc model_of {primary secondary gap} {
     set l2 [inductance $two $two]
     set m [inductance $one $two]
     set w [expr {2 * acos(-1) * $::f0}]
-    return [dict create gap $gap l1 $l1 l2 $l2 k [expr {abs($m) / sqrt($l1 * $l2)}] \
+    lassign $primary wp dp
+    lassign $secondary ws ss
+    set deck [dict create w $ws s $ss d [expr {$dp + 2 * $wp + 2 * $gap}] nr_r 2]
+    return [dict create gap $gap deck $deck l1 $l1 l2 $l2 k [expr {abs($m) / sqrt($l1 * $l2)}] \
         q1 [expr {$w * $l1 / [resistance $one $::f0]}] q2 [expr {$w * $l2 / [resistance $two $::f0]}] \
         tc1a [tc1 $one $::f0] tc1b [tc1 $two $::f0] \
         csub1 [substrate_cap $one] csub2 [substrate_cap $two] f0 $::f0]
@@ -120,10 +123,8 @@ proc tank_netlist {model tank} {
     set um amires::netlist::um
     set text "* tank1 of a primary-inside attempt, written by benches/primary_inside.tcl\n"
     append text ".subckt tank1 P VCC S VSS\n"
-    append text "XT1 P VCC S VSS inductor3 l1=[$spice [dict get $model l1]] l2=[$spice [dict get $model l2]]\
-        k=[format %.4g [dict get $model k]] q1=[format %.4g [dict get $model q1]] q2=[format %.4g [dict get $model q2]]\
-        f0=[$spice $::f0] csub1=[$spice [dict get $model csub1]] csub2=[$spice [dict get $model csub2]]\
-        tc1a=[format %.4g [dict get $model tc1a]] tc1b=[format %.4g [dict get $model tc1b]]\n"
+    append text [amires::netlist::line {XT1 P VCC S VSS inductor3} \
+        [amires::netlist::inductor3 $model [dict get $model deck]]]\n
     foreach side {1 2} hot {P S} {
         set device [dict get $tank $side]
         if {[dict get $device cmim_side] > 0} {
@@ -140,7 +141,10 @@ proc tank_netlist {model tank} {
 # THE RUNS
 set copy [copy_project primary_inside]
 set cell [file join $copy cells tank1.spice]
-set designs [list xfmr1 [dict create model [amires::coil::model $load]]]
+run make views
+set model [amires::coil::model $load]
+dict set model deck [dict get [amires::netlist::measured xfmr1] deck]
+set designs [list xfmr1 [dict create model $model]]
 foreach {name attempt} $attempts {
     set gap [gap_for [dict get $attempt primary] [dict get $attempt secondary] [dict get $load k]]
     dict set attempt model [model_of [dict get $attempt primary] [dict get $attempt secondary] $gap]

@@ -25,17 +25,6 @@ proc copy_project {name} {
     return $copy
 }
 
-# The design record without its comments, as a dict
-proc record_dict {path} {
-    set kept {}
-    foreach line [split [amires::tools::read_file $path] \n] {
-        if {![regexp {^\s*#} $line]} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
-}
-
 # The figures of the tank bench at one corner, as signoff sim prints them.
 # It exits non-zero when a row is missed, which some studies mean to do.
 proc tank_figures {folder corner args} {

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] study.tcl]
 
 # THE COPY WITH Q2 = Q1
 set copy [copy_project q2_restored]
-set record [record_dict designs/lna28.tcl]
+set record [amires::record::text designs/lna28.tcl]
 set q1 [dict get $record xfmr1 Q1]
 dict set record xfmr1 Q2 $q1
 amires::tools::write_file [file join $copy designs lna28.tcl] "$record\n"

@@ -23,13 +23,7 @@ proc amires_run {args} {
 
 # Copies of the design record with one change, in the scratch folder
 proc design_record {} {
-    set kept {}
-    foreach line [split [amires::tools::read_file [file join $::root designs lna28.tcl]] \n] {
-        if {![regexp {^\s*#} $line]} {
-            lappend kept $line
-        }
-    }
-    return [join $kept \n]
+    return [amires::record::text [file join $::root designs lna28.tcl]]
 }
 
 proc record_file {name text} {

@@ -53,8 +53,7 @@ proc amires::record::number {text} {
 
 # READING
 # The file is a Tcl dict with '#' comment lines; it is parsed, never sourced.
-proc amires::record::read {path} {
-    variable top
+proc amires::record::text {path} {
     if {![file readable $path]} {
         error "$path: cannot read the design record"
     }
@@ -67,7 +66,12 @@ proc amires::record::read {path} {
             lappend kept $line
         }
     }
-    set text [join $kept \n]
+    return [join $kept \n]
+}
+
+proc amires::record::read {path} {
+    variable top
+    set text [text $path]
     if {[catch {dict size $text}]} {
         error "$path: the record is not a dict of keys and values"
     }
