@@ -8,7 +8,7 @@ DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/
 CELLS := xfmr1 tank1
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
 
-.PHONY: all views test signoff study clean
+.PHONY: all views test prove signoff study clean
 
 all: views
 
@@ -24,7 +24,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl la
 	$(AMIRES) extract $*
 
 test: views
+	$(AMIRES) prove
 	tclsh tests/all.tcl
+
+# The Release 1 proof, with its report
+prove:
+	$(AMIRES) prove --report reports/release1.md
 
 signoff: views
 	signoff run signoff/lna.toml
@@ -32,7 +37,8 @@ signoff: views
 # Studies outside CI, each writing a report that names its run
 STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
-study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md
+study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md reports/search.md \
+	reports/search_benchmark.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -42,6 +48,12 @@ reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
 
 reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STUDY)
 	tclsh benches/primary_inside.tcl
+
+reports/search.md: benches/search_report.tcl $(PACKAGE)
+	tclsh benches/search_report.tcl
+
+reports/search_benchmark.md: benches/search_benchmark.tcl $(PACKAGE)
+	tclsh benches/search_benchmark.tcl
 
 clean:
 	rm -rf build

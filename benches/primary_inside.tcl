@@ -71,7 +71,7 @@ proc model_of {primary secondary gap} {
     lassign $primary wp dp
     lassign $secondary ws ss
     set deck [dict create w $ws s $ss d [expr {$dp + 2 * $wp + 2 * $gap}] nr_r 2]
-    return [dict create gap $gap deck $deck l1 $l1 l2 $l2 k [expr {abs($m) / sqrt($l1 * $l2)}] \
+    return [dict create gap $gap deck $deck l1 $l1 l2 $l2 k [amires::model::coupling [expr {abs($m)}] $l1 $l2] \
         q1 [expr {$w * $l1 / [resistance $one $::f0]}] q2 [expr {$w * $l2 / [resistance $two $::f0]}] \
         tc1a [tc1 $one $::f0] tc1b [tc1 $two $::f0] \
         csub1 [substrate_cap $one] csub2 [substrate_cap $two] f0 $::f0]

@@ -50,11 +50,7 @@ proc tank_figures {folder corner args} {
 
 # The commit and date that a report names
 proc run_name {} {
-    set commit [string trim [run git rev-parse --short HEAD]]
-    if {[string trim [run git status --porcelain --untracked-files=no]] ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return [list $commit [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+    return [amires::tools::run_name]
 }
 
 # One row of a table of tank bench figures

@@ -19,17 +19,17 @@ Findings of the first review
      - ngspice ``.pz`` gives up on the proof networks in physical units and returns only the lower pole pair at B1, so a correct engine would print PROVE FAIL.
      - high
      - ``.pz`` runs on a copy with L and C scaled by 1e9, roots scaled back; the proof fails unless 4 poles and 3 zeros return.
-     - The Release 1 proof at every case. Not built yet (amires:prove).
+     - ``amires prove`` at every case, in ``make test`` and ``make prove`` (reports/release1.md). Test prove-pz-physical runs B1 unscaled and sees ngspice give up; test prove-peak-count fails a case whose pole or peak count differs. Built.
    * - R2
      - The first tolerances fail a correct engine: equation (3) is 7% off at X1, (6), (7) and the derived G2 are 5 to 11% off at B3, and |Z21| has one peak at A2, B1 and B3.
      - high
      - (3) and (6) to (8) are proved at xi = 1 only, with 8%, 12% and 15%; G3 of Z21 only at A1 and B2.
-     - The Release 1 proof and a test just past each tolerance. Not built yet (amires:prove).
+     - ``amires prove`` at every case, where the largest errors are G1 of Z21 at B3 (-11.4% against 15%) and the derived G2 at B3 (-8.1% against 12%). Tests prove-past-QUANTITY put a value 1% past each tolerance, on either side, and see it fail. Built.
    * - R3
      - k computed as M/(L1 L2) in SI units is near 9e8, so sqrt(1 - k^2) raises a Tcl domain error, a crash rather than PROVE FAIL.
      - high
      - Every Tcl error inside the proof is caught and printed as PROVE FAIL.
-     - The fault k_without_sqrt through ``make prove``. Not built yet (lna:faults:k_without_sqrt).
+     - The fault k_without_sqrt through ``make prove`` in signoff's faults check. Tests prove-k-without-sqrt (k = 9e8) and prove-missing-parameter see a Tcl error end in PROVE FAIL, and prove-ngspice-missing and prove-ngspice-garbled see the same for a missing ngspice and a garbled output. Built.
    * - R4
      - The kit's LVS deck makes no inductor without the TEXT label ``inductor3``, numbers its ports by x position (LA, LC, LB and substrate), wants LA and LB on TopMetal1 and LC on TopMetal2, and measures one w, s, d and nr_r per IND area.
      - high
@@ -104,10 +104,10 @@ Cases of the second review
      - The stab bench kicks the amplifier at every corner and each of the eight codes, with a step that resolves 100 GHz, and reports mu_min = 0 when a kick does not decay.
      - The stab bench. Not built yet (lna:spec:stability).
    * - S4
-     - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical, 12.5 dB with both x1.97, and 4.7 dB with Q1 alone raised (figures of the second reading, not rerun here because the network engine of Release 1 is not built). A Q2 set by the coil's own loss follows the metal.
+     - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical and 4.7 dB with Q1 alone raised. With both x1.97 the larger peak is 12.5 dB over the dip, and the upper peak falls under the -3 dB level, so the band breaks to 1.6 GHz about the lower peak. A Q2 set by the coil's own loss follows the metal.
      - high
      - The factor is corrected in R10. tank1 sets Q2 mainly with a drawn rppd (553 ohm across the secondary, whose coil alone has a Q of 10.8), and k and Q2 are chosen for the ripple at typ, slow_hot and fast_cold.
-     - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. The tank bench on tank1's extraction at fast_cold gives a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl at commit 380b59e). The rows tank1_ripple and tank1_band run at every corner.
+     - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. Test search-fast-cold-q: the exact network gives 4.27 dB, 4.69 dB and the broken band. The tank bench on tank1's extraction at fast_cold gives a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl at commit 380b59e). The rows tank1_ripple and tank1_band run at every corner.
    * - S5
      - Noise figure is defined against a 290 K source, but ngspice gives the 50 ohm source resistor the circuit temperature. At slow_hot (85 C) a true 5.9 dB reads 5.2 dB and passes the 5.5 dB limit, and ``.noise``, the second computation, shares the hot source.
      - high

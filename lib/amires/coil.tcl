@@ -444,7 +444,7 @@ proc amires::coil::model {geom} {
     set r2 [resistance $secondary $f0]
     set w [expr {2 * acos(-1) * $f0}]
     set own [lrange $secondary 0 end-[llength $common]]
-    return [dict create l1 $l1 l2 $l2 m $m k [expr {$m / sqrt($l1 * $l2)}] \
+    return [dict create l1 $l1 l2 $l2 m $m k [amires::model::coupling $m $l1 $l2] \
         r1 $r1 r2 $r2 q1 [expr {$w * $l1 / $r1}] q2 [expr {$w * $l2 / $r2}] \
         rdc1 [resistance $primary 0] rdc2 [resistance $secondary 0] \
         tc1a [tc1 $primary $f0] tc1b [tc1 $secondary $f0] \

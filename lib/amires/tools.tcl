@@ -73,6 +73,12 @@ proc amires::tools::spice {value} {
 # the 'name = number' lines it printed as a dict. A missing ngspice, an exit
 # code, an error line or a deck that prints nothing is an error.
 proc amires::tools::ngspice {folder deck} {
+    set log [ngspice_log $folder $deck]
+    return [parse_values $log [file join $folder run.log]]
+}
+
+# The same run, returning what ngspice printed
+proc amires::tools::ngspice_log {folder deck} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -90,15 +96,23 @@ proc amires::tools::ngspice {folder deck} {
     if {$failed} {
         error "ngspice failed in $folder: $message"
     }
-    return [parse_values $log [file join $folder run.log]]
+    scan_errors $log [file join $folder run.log]
+    return $log
+}
+
+proc amires::tools::scan_errors {text source} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*could not find*" $line]
+                || [string match -nocase "*iteration limit*" $line]} {
+            error "ngspice reported in $source: [string trim $line]"
+        }
+    }
 }
 
 proc amires::tools::parse_values {text source} {
+    scan_errors $text $source
     set values {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*could not find*" $line]} {
-            error "ngspice reported in $source: [string trim $line]"
-        }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_()\[\].]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$source: '$name' is not a number: $value"
@@ -110,4 +124,16 @@ proc amires::tools::parse_values {text source} {
         error "$source holds no 'name = number' line"
     }
     return $values
+}
+
+# The commit and date that a generated report names
+proc amires::tools::run_name {} {
+    if {[catch {exec git -C $amires::root rev-parse --short HEAD 2>@1} commit]} {
+        set commit "no git checkout"
+    } elseif {[catch {exec git -C $amires::root status --porcelain --untracked-files=no} changes]} {
+        append commit " (git status failed)"
+    } elseif {[string trim $changes] ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return [list $commit [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
 }

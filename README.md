@@ -2,6 +2,8 @@
 
 amires sizes transformer-coupled resonator loads for mm-wave amplifiers and proves them on a 28 GHz LNA in IHP SG13G2. It is a Tcl package and command for plain tclsh 8.6. It reads design records, draws the layout with Magic Tcl, writes the LVS netlists, runs ngspice through control scripts, and makes its own extraction of cells that hold the kit's inductor devices.
 
+The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md.
+
 The blocks built so far are the two parts of the stage-1 Z11 load:
 
 | cell | contents | design note |
@@ -23,11 +25,14 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 ## Use
 
     make          # builds every view from the design records and prints what it wrote
-    make test     # the tests, ending with 'N passed, N failed'
+    make test     # the Release 1 proof, then the tests, ending with 'N passed, N failed'
+    make prove    # the Release 1 proof alone, writing reports/release1.md
 
 `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, and three tanks with the primary inside the secondary.
+`amires prove` compares the model and the exact series-loss network with ngspice `.ac` and `.pz` at the six cases of the plan and ends with `PROVE PASS` or `PROVE FAIL`. `amires search` finds the k and Q2 of the largest gain-bandwidth product of Z11 and of Z21 under a ripple limit, by default for the first reference's load of L = 200 pH, C = 155 fF and Q1 = 12.7; `--k 0.2` holds k.
+
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three tanks with the primary inside the secondary, the search on the first reference's load, and a benchmark of the search against an ngspice sweep of the same grid.
 
 ## Sign-off
 
@@ -42,7 +47,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | folder | contents |
 |---|---|
 | bin/amires | the command |
-| lib/amires/ | the package: record, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
+| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
 | layout/ | Magic Tcl generators and the KLayout scripts that mark and measure the GDS |
 | designs/ | design records |
 | benches/ | ngspice decks of the sign-off benches and the scripts of studies |
@@ -50,7 +55,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | models/ | the models of the kit's inductor devices (spice.include of the sign-off) |
 | cells/ | LVS netlists written by `amires netlist` |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | tcltest files; tests/cases/ holds the project's own test inputs |
+| tests/ | tcltest files; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults |
 | doc/ | design notes and the review table |
 
 CI is .ci/run.
