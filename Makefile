@@ -49,10 +49,10 @@ reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
 reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STUDY)
 	tclsh benches/primary_inside.tcl
 
-reports/search.md: benches/search_report.tcl $(PACKAGE)
+reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl
 
-reports/search_benchmark.md: benches/search_benchmark.tcl $(PACKAGE)
+reports/search_benchmark.md: benches/search_benchmark.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_benchmark.tcl
 
 clean:

@@ -1,9 +1,6 @@
 # amires search against a brute-force ngspice sweep of the same (k, Q2)
 # grid, one .ac per point, in one run. Writes reports/search_benchmark.md.
-set root [file normalize [file join [file dirname [info script]] ..]]
-lappend auto_path [file join $root lib amires]
-package require amires
-cd $root
+source [file join [file dirname [info script]] study.tcl]
 
 set base {L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 12.7}
 set limit 4
@@ -103,7 +100,7 @@ foreach k [amires::search::k_grid] {
 set sweep_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
 # REPORT
-lassign [amires::tools::run_name] commit date
+lassign [run_name] commit date
 set rows {}
 set agree 1
 foreach name {Z11 Z21} {

@@ -114,9 +114,9 @@ test network-split-model {the half split meets the proof's tolerances for (6) to
         set load [case_load $name]
         set model [amires::model::all $load]
         lassign [network_curves [amires::network::elements $load half]] -> z11 z21
-        lassign [amires::prove::maxima $z11] i j
+        lassign [amires::measure::maxima $z11] i j
         set measured [dict create G1_Z11 [lindex $z11 $i] G3_Z11 [lindex $z11 $j] \
-            G2_Z11 [tcl::mathfunc::min {*}[lrange $z11 $i $j]] G1_Z21 [lindex $z21 [lindex [amires::prove::maxima $z21] 0]]]
+            G2_Z11 [tcl::mathfunc::min {*}[lrange $z11 $i $j]] G1_Z21 [lindex $z21 [lindex [amires::measure::maxima $z21] 0]]]
         dict for {quantity value} $measured {
             if {![lindex [amires::prove::judge $quantity [dict get $model $quantity] $value] 1]} {
                 lappend failed $name-$quantity
@@ -284,9 +284,9 @@ test search-end-of-sweep {a curve whose largest value is at its end fails} -body
     tent_figures {{0 1} {100 10}}
 } -returnCodes error -result {the largest |Z| lies at an end of the sweep}
 
-test search-edge-outside {a curve whose edge is outside the sweep fails} -body {
+test search-edge-outside {a curve whose low edge is outside the sweep fails} -body {
     tent_figures {{0 9} {50 10} {100 1}}
-} -returnCodes error -result {an edge of the band lies outside the sweep}
+} -returnCodes error -result {the curve starts within 3 dB of its peak, so its low edge lies below the sweep}
 
 test search-garbled {a value that is not a number fails} -body {
     amires::search::features {tent {{0 1} {100 1}}} {1 2 3} {1 nan 1}

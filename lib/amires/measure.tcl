@@ -70,6 +70,30 @@ proc amires::measure::band {frequencies values} {
     }
     set level [expr {$peak / sqrt(2)}]
 
+    lassign [outer $values $level] first last
+    set low [crossing $frequencies $values [expr {$first - 1}] $first $level]
+    set high [crossing $frequencies $values $last [expr {$last + 1}] $level]
+
+    set peaks {}
+    foreach i [maxima $values] {
+        if {[lindex $values $i] >= $level} {
+            lappend peaks $i
+        }
+    }
+    set ripple 0.0
+    foreach a [lrange $peaks 0 end-1] b [lrange $peaks 1 end] {
+        set dip [tcl::mathfunc::min {*}[lrange $values $a $b]]
+        set larger [expr {max([lindex $values $a], [lindex $values $b])}]
+        set ripple [expr {max($ripple, 20 * log10(double($larger) / $dip))}]
+    }
+    return [dict create peak $peak peak_frequency [lindex $frequencies $top] \
+        low $low high $high band [expr {$high - $low}] ripple $ripple peaks [llength $peaks]]
+}
+
+# First and last sample at or above level. Either edge past the end of
+# the sweep is an error.
+proc amires::measure::outer {values level} {
+    set n [llength $values]
     set first 0
     while {[lindex $values $first] < $level} {
         incr first
@@ -84,24 +108,20 @@ proc amires::measure::band {frequencies values} {
     if {$last == $n - 1} {
         error "the curve ends within 3 dB of its peak, so its high edge lies above the sweep"
     }
-    set low [crossing $frequencies $values [expr {$first - 1}] $first $level]
-    set high [crossing $frequencies $values $last [expr {$last + 1}] $level]
+    return [list $first $last]
+}
 
-    set maxima {}
-    for {set i $first} {$i <= $last} {incr i} {
+# Indices of the local maxima of a sampled curve
+proc amires::measure::maxima {values} {
+    set found {}
+    set n [llength $values]
+    for {set i 1} {$i < $n - 1} {incr i} {
         set z [lindex $values $i]
-        if {$z >= $level && $z > [lindex $values [expr {$i - 1}]] && $z >= [lindex $values [expr {$i + 1}]]} {
-            lappend maxima $i
+        if {$z > [lindex $values [expr {$i - 1}]] && $z >= [lindex $values [expr {$i + 1}]]} {
+            lappend found $i
         }
     }
-    set ripple 0.0
-    foreach a [lrange $maxima 0 end-1] b [lrange $maxima 1 end] {
-        set dip [tcl::mathfunc::min {*}[lrange $values $a $b]]
-        set larger [expr {max([lindex $values $a], [lindex $values $b])}]
-        set ripple [expr {max($ripple, 20 * log10(double($larger) / $dip))}]
-    }
-    return [dict create peak $peak peak_frequency [lindex $frequencies $top] \
-        low $low high $high band [expr {$high - $low}] ripple $ripple peaks [llength $maxima]]
+    return $found
 }
 
 # The figures of the tank bench, as 'name = value' lines

@@ -3,8 +3,8 @@ namespace eval amires::network {}
 # ELEMENTS
 # The series-loss network of a load. Each tank's loss R = w L / Q, with w
 # its own resonance, so that the tank's circuit Q is Q1 or Q2. The split
-# 'inductor' puts all of R in series with the inductor; 'half' puts half
-# of it in series with the capacitor.
+# 'inductor' puts all of R in series with the inductor, and 'half' puts
+# half of it in series with the capacitor.
 proc amires::network::elements {load {split inductor}} {
     amires::model::check $load
     set tanks [amires::model::tanks $load]

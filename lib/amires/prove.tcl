@@ -31,12 +31,12 @@ namespace eval amires::prove {
     }
     variable equal_tanks 1e-6   ;# |xi - 1| below this is xi = 1
 
-    # .ac in physical units; .pz on L and C times scale
+    # .ac in physical units, .pz on L and C times scale
     variable sweep {20000 10e9 60e9}
     variable scale 1e9
 }
 
-# Verdict of one comparison: {error pass}, error relative
+# Verdict of one comparison as {error pass}, the error relative
 proc amires::prove::judge {quantity model measured} {
     variable tolerances
     if {![dict exists $tolerances $quantity]} {
@@ -163,19 +163,6 @@ proc amires::prove::roots {name poles zeros} {
     return [list {*}$pole_pairs [lindex $zero_pairs 0]]
 }
 
-# Local maxima of a sampled curve: {index ...}
-proc amires::prove::maxima {values} {
-    set found {}
-    set n [llength $values]
-    for {set i 1} {$i < $n - 1} {incr i} {
-        set z [lindex $values $i]
-        if {$z > [lindex $values [expr {$i - 1}]] && $z >= [lindex $values [expr {$i + 1}]]} {
-            lappend found $i
-        }
-    }
-    return $found
-}
-
 # ONE CASE
 # Lines of the proof for one case and whether every compared line passed
 proc amires::prove::case {name spec folder} {
@@ -227,7 +214,7 @@ proc amires::prove::case {name spec folder} {
     lappend rows [list Qz2 [dict get $model Qz2] $qz2]
 
     # Peaks and dip of the .ac curves
-    set peaks11 [maxima $z11]
+    set peaks11 [amires::measure::maxima $z11]
     if {[llength $peaks11] != 2} {
         error "$name: |Z11| of ngspice has [llength $peaks11] peaks, not 2"
     }
@@ -236,7 +223,7 @@ proc amires::prove::case {name spec folder} {
     lappend rows [list G3_Z11 [dict get $model G3_Z11] [lindex $z11 $j]]
     lappend rows [list G2_Z11 [dict get $model G2_Z11] [tcl::mathfunc::min {*}[lrange $z11 $i $j]]]
 
-    set peaks21 [maxima $z21]
+    set peaks21 [amires::measure::maxima $z21]
     if {[llength $peaks21] != [dict get $spec peaks]} {
         error "$name: |Z21| of ngspice has [llength $peaks21] peaks, not [dict get $spec peaks]"
     }
@@ -249,8 +236,8 @@ proc amires::prove::case {name spec folder} {
     return [judge_rows $name $rows]
 }
 
-# {lines ok} of a case's rows; a row is {quantity model ngspice} or
-# {quantity reason}
+# {lines ok} of a case's rows. A row is {quantity model ngspice}, or
+# {quantity reason} where nothing is compared.
 proc amires::prove::judge_rows {name rows} {
     variable tolerances
     set lines {}
@@ -271,7 +258,7 @@ proc amires::prove::judge_rows {name rows} {
 }
 
 # THE PROOF
-# Every case; a Tcl error anywhere is a failed proof with its message.
+# Every case. A Tcl error anywhere is a failed proof with its message.
 # Returns {lines ok}.
 proc amires::prove::run {folder {cases ""}} {
     if {$cases eq ""} {

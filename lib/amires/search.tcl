@@ -9,12 +9,11 @@ namespace eval amires::search {
 # FIGURES OF ONE CURVE
 # Gpeak is the largest |Z|, BW the distance between the outermost
 # frequencies where |Z| is 3 dB below Gpeak, and the ripple the larger of
-# two neighbouring peaks over the least |Z| between them, in dB; peaks
-# below the -3 dB level are not in the band. The curve is sampled at the
+# two neighbouring peaks over the least |Z| between them, in dB. A peak
+# below the -3 dB level is not in the band. The curve is sampled at the
 # given w, and every feature is then refined on the command, which returns
 # |Z| at w.
 proc amires::search::features {command ws zs} {
-    variable steps
     set n [llength $zs]
     if {$n < 3 || $n != [llength $ws]} {
         error "a curve needs at least 3 points and one |Z| per w"
@@ -36,12 +35,9 @@ proc amires::search::features {command ws zs} {
         error "the largest |Z| lies at an end of the sweep"
     }
     set maxima {}
-    for {set i 1} {$i < $n - 1} {incr i} {
-        set z [lindex $zs $i]
-        if {$z > [lindex $zs [expr {$i - 1}]] && $z >= [lindex $zs [expr {$i + 1}]]} {
-            lassign [golden $command [lindex $ws [expr {$i - 1}]] [lindex $ws [expr {$i + 1}]] 1] w z
-            lappend maxima [list $i $w $z]
-        }
+    foreach i [amires::measure::maxima $zs] {
+        lassign [golden $command [lindex $ws [expr {$i - 1}]] [lindex $ws [expr {$i + 1}]] 1] w z
+        lappend maxima [list $i $w $z]
     }
     set peak 0.0
     foreach maximum $maxima {
@@ -52,17 +48,7 @@ proc amires::search::features {command ws zs} {
     set level [expr {$peak / sqrt(2)}]
 
     # Outermost edges
-    set first 0
-    while {[lindex $zs $first] < $level} {
-        incr first
-    }
-    set last [expr {$n - 1}]
-    while {[lindex $zs $last] < $level} {
-        incr last -1
-    }
-    if {$first == 0 || $last == $n - 1} {
-        error "an edge of the band lies outside the sweep"
-    }
+    lassign [amires::measure::outer $zs $level] first last
     set low [crossing $command [lindex $ws [expr {$first - 1}]] [lindex $ws $first] $level]
     set high [crossing $command [lindex $ws $last] [lindex $ws [expr {$last + 1}]] $level]
 
@@ -170,7 +156,7 @@ proc amires::search::one {values which w} {
 # SEARCH
 # The largest GBW of Z11 and of Z21 with the ripple within limit: a grid
 # over k and Q2, then golden-section steps in Q2 about each best point.
-# base holds L1 L2 C1 C2 Q1; ks is the list of k to try.
+# base holds L1 L2 C1 C2 Q1, and ks is the list of k to try.
 proc amires::search::run {base ks limit} {
     variable refinements
     set q1 [dict get $base Q1]

@@ -28,7 +28,7 @@ The model only sees Q, so both splits must give the same figures to within the p
 
 `amires prove` writes each case as an ngspice deck of L, K, C and R. `.ac` runs in physical units at 20,000 points from 10 to 60 GHz, and the exact |Z11| and |Z21| are compared at every point. `.pz` runs on a copy with every L and C multiplied by 1e9, because in physical units it gives up at B1 after returning one pole pair (test prove-pz-physical). The proof fails unless `.pz` returns four poles and three zeros. G1, G3 and G2 are compared with the peaks and the dip of the `.ac` curves. The cases and tolerances are those of the plan and are listed in lib/amires/prove.tcl. A Tcl error anywhere in the proof ends it with its message and `PROVE FAIL`, so a missing ngspice, a garbled output or a missing parameter fails (tests prove-ngspice-missing, prove-ngspice-garbled and prove-missing-parameter).
 
-`make prove` writes reports/release1.md. In the run it names, the exact network agrees with `.ac` to better than 0.001% at every point, and the poles and zeros of (4) and (5) are within 0.7% of `.pz`. The largest errors of the approximations are at B3, the case with the lowest Q2: G1 of Z21 is 11.4% low (against 15%), G2 is 8.1% low (against 12%) and G3 of Z11 is 5.3% low (against 8%). G3 of Z21 is compared at A1 and B2 only, because |Z21| has a single peak at A2, B1 and B3; the proof fails if a case has another count of peaks than the one stated. At X1 (xi = 1.067) only (4) and (5) are compared.
+`make prove` writes reports/release1.md. In the run it names, the exact network agrees with `.ac` to better than 0.001% at every point, and the poles and zeros of (4) and (5) are within 0.7% of `.pz`. The largest errors of the approximations are at B3, the case with the lowest Q2: G1 of Z21 is 11.4% low (against 15%), G2 is 8.1% low (against 12%) and G3 of Z11 is 5.3% low (against 8%). G3 of Z21 is compared at A1 and B2 only, because |Z21| has a single peak at A2, B1 and B3. The proof fails if a case has another count of peaks than the one stated. At X1 (xi = 1.067) only (4) and (5) are compared.
 
 The planted fault k_without_sqrt takes k as M / (L1 L2) in both directions. The exact |Z21| of A1 then falls to 1e-8 ohm against 98.5 ohm from ngspice, and `make prove` prints `PROVE FAIL`.
 
@@ -42,5 +42,5 @@ reports/search_benchmark.md runs the same grid as a brute-force ngspice sweep, o
 
 ## Not covered
 
-- The search refines Q2 only; k stays on its grid of 0.005.
+- The search refines Q2 only, and k stays on its grid of 0.005.
 - The model and the search take one coupled pair of tanks with no interwinding capacitance. The device capacitance and the trim bank of a stage add to C1 and C2 and are sized by the stage, not here.
