@@ -280,6 +280,13 @@ test search-outer-edges {the band runs between the outermost edges, across a dip
         [within [tent_band $figures] [expr {70 + (8 - $level) / 7 * 10 - (30 + ($level - 1) / 9 * 10)}] 1e-6]
 } -result {10.4576 3 1}
 
+test search-peak-between-samples {a peak above the -3 dB level whose samples are all below it is in the band, and the high edge lies past it} -body {
+    set figures [tent_figures {{0 1} {30 1} {40 10} {50 5} {60 7.0} {60.5 7.2} {61 7.0} {70 1} {100 1}}]
+    set level [expr {10 / sqrt(2)}]
+    list [format %.4f [dict get $figures ripple_db]] [dict get $figures peaks] \
+        [within [tent_band $figures] [expr {60.5 + (7.2 - $level) / 0.4 - (30 + ($level - 1) / 9 * 10)}] 1e-6]
+} -result {6.0206 2 1}
+
 test search-end-of-sweep {a curve whose largest value is at its end fails} -body {
     tent_figures {{0 1} {100 10}}
 } -returnCodes error -result {the largest |Z| lies at an end of the sweep}

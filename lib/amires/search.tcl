@@ -47,18 +47,31 @@ proc amires::search::features {command ws zs} {
     }
     set level [expr {$peak / sqrt(2)}]
 
-    # Outermost edges
-    lassign [amires::measure::outer $zs $level] first last
-    set low [crossing $command [lindex $ws [expr {$first - 1}]] [lindex $ws $first] $level]
-    set high [crossing $command [lindex $ws $last] [lindex $ws [expr {$last + 1}]] $level]
-
-    # Ripple between neighbouring peaks in the band
     set kept {}
     foreach maximum $maxima {
         if {[lindex $maximum 2] >= $level} {
             lappend kept $maximum
         }
     }
+
+    # Outermost edges. A peak in the band can rise above the level between
+    # two samples that are below it, so the edge is then sought from the
+    # refined peak.
+    lassign [amires::measure::outer $zs $level] first last
+    lassign [lindex $kept 0] i w
+    if {$first <= $i} {
+        set low [crossing $command [lindex $ws [expr {$first - 1}]] [lindex $ws $first] $level]
+    } else {
+        set low [crossing $command [lindex $ws [expr {$i - 1}]] $w $level]
+    }
+    lassign [lindex $kept end] i w
+    if {$last >= $i} {
+        set high [crossing $command [lindex $ws $last] [lindex $ws [expr {$last + 1}]] $level]
+    } else {
+        set high [crossing $command $w [lindex $ws [expr {$i + 1}]] $level]
+    }
+
+    # Ripple between neighbouring peaks in the band
     set ripple 0.0
     foreach a [lrange $kept 0 end-1] b [lrange $kept 1 end] {
         lassign $a i -> za
