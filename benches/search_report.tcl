@@ -40,11 +40,18 @@ set z11 [dict get $fixed best Z11]
 set half [dict get [amires::search::load_figures [dict merge $base [dict create k 0.2 Q2 [dict get $z11 Q2]]] half] Z11]
 set z21 [dict get $fixed best Z21]
 set z21_paper [dict get $at_paper Z21]
-set next_q2 [expr {[dict get $fixed grid Z21 Q2] + 0.05}]
-set next [dict get [amires::search::load_figures [dict merge $base [dict create k 0.2 Q2 $next_q2]]] Z21]
-set z21_limit [format "Its ripple is %.2f dB. At the next grid step (Q2 = %.2f) |Z21| has %d peak(s) in the band, a band of %.2f GHz and a ripple of %.2f dB. At the paper's Q2 = 9.5 it has %d peak(s) in the band, a band of %.2f GHz and a GBW of %.0f ohm GHz." \
-    [dict get $z21 ripple_db] $next_q2 [dict get $next peaks] [expr {[dict get $next band_hz] / 1e9}] [dict get $next ripple_db] \
-    [dict get $z21_paper peaks] [expr {[dict get $z21_paper band_hz] / 1e9}] [expr {[dict get $z21_paper gbw] / 1e9}]]
+# Where the band of Z21 loses its upper peak, above the best grid point
+set collapse ""
+for {set q2 [expr {[dict get $fixed grid Z21 Q2] + 0.05}]} {$q2 <= [dict get $base Q1] + 1e-9} {set q2 [expr {$q2 + 0.05}]} {
+    set figures [dict get [amires::search::load_figures [dict merge $base [dict create k 0.2 Q2 $q2]]] Z21]
+    if {[dict get $figures peaks] < 2} {
+        set collapse [format "At Q2 = %.2f, the first grid step above it where |Z21| has one peak in the band, that peak is at %.2f GHz and the band is %.2f GHz." \
+            $q2 [expr {[dict get $figures peak_hz] / 1e9}] [expr {[dict get $figures band_hz] / 1e9}]]
+        break
+    }
+}
+set z21_limit [format "Its ripple is %.2f dB. %s At the paper's Q2 = 9.5 the band is %.2f GHz and the GBW %.0f ohm GHz." \
+    [dict get $z21 ripple_db] $collapse [expr {[dict get $z21_paper band_hz] / 1e9}] [expr {[dict get $z21_paper gbw] / 1e9}]]
 
 lassign [run_name] commit date
 set text "# Choice of Q2 and k for the first reference's load

@@ -317,6 +317,29 @@ test search-ngspice-gbw {GBW, ripple and band of the search at k = 0.2 and Q2 = 
     set result
 } -result {1 1 1 1 1 1}
 
+test search-high-q {with Q1 = Q2 = 200 and k = 0.02, whose peaks are narrower than the first sweep's spacing, the search's GBW and ripple agree with 40,000 samples of the exact network within 0.5% and 0.05 dB} -body {
+    set load {L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 200 Q2 200 k 0.02}
+    set search [amires::search::load_figures $load]
+    set elements [amires::network::elements $load]
+    set frequencies {}
+    set z11 {}
+    set z21 {}
+    for {set i 0} {$i < 40000} {incr i} {
+        set f [expr {20e9 + $i * 1e6}]
+        lassign [amires::network::z $elements [expr {2 * acos(-1) * $f}]] a b
+        lappend frequencies $f
+        lappend z11 $a
+        lappend z21 $b
+    }
+    set result {}
+    foreach name {Z11 Z21} curve [list $z11 $z21] {
+        set measured [amires::measure::band $frequencies $curve]
+        lappend result [within [dict get $search $name gbw] [expr {[dict get $measured peak] * [dict get $measured band]}] 0.005] \
+            [expr {abs([dict get $search $name ripple_db] - [dict get $measured ripple]) < 0.05}]
+    }
+    set result
+} -result {1 1 1 1}
+
 test search-paper-k {at k = 0.2 the search picks Q2 of 5.0 to 5.1 for Z11 and 8.0 to 8.1 for Z21, each within 4 dB of ripple, Z11 with the larger GBW} -body {
     set result [amires::search::run {L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 12.7} 0.2 4]
     set z11 [dict get $result best Z11]
