@@ -36,7 +36,7 @@ The planted fault k_without_sqrt takes k as M / (L1 L2) in both directions. The 
 
 `amires search` finds the largest GBW = Gpeak x BW of Z11 and of Z21 with the ripple within a limit (4 dB by default). Gpeak is the largest |Z|, BW the distance between the outermost frequencies where |Z| is 3 dB below Gpeak, and the ripple the larger of two neighbouring peaks over the least |Z| between them. A peak below the -3 dB level is not in the band and adds no ripple. Each point is first sampled at 241 frequencies from w0/3 to 3 w0, and each peak, dip and edge is then refined on the exact network by 48 golden-section or bisection steps. The grid runs k from 0.05 to 0.40 in steps of 0.005 and Q2 from 1 to Q1 in steps of 0.05, and 30 golden-section steps in Q2 then refine each best point.
 
-reports/search.md gives the figures for the first reference's load of Fig. 6(a) (L = 200 pH, C = 155 fF, Q1 = 12.7). In its run, at k = 0.2, we find Q2 = 5.03 for Z11 and 8.06 for Z21, where the paper reports 5.2 and 9.5. The GBWs are 1685 and 1265 ohm GHz against the paper's 1910 and 1607. Z11 has the larger GBW, as in the paper. The Z21 optimum is not set by the ripple (3.55 dB). Above it the band narrows faster than Gpeak rises. At Q2 = 8.20 the upper peak of |Z21|, which (7) puts near (1 - k) / (1 + k) times the lower one, falls under the -3 dB level, and the band collapses to the lower peak. At the free optimum Z11 takes k = 0.19 and Q2 = 5.36, and Z21 takes k = 0.175 with Q2 at Q1.
+reports/search.md gives the figures for the first reference's load of Fig. 6(a) (L = 200 pH, C = 155 fF, Q1 = 12.7). In its run at a9eae13, at k = 0.2, we find Q2 = 5.03 for Z11 and 8.06 for Z21, where the paper reports 5.2 and 9.5. The GBWs are 1685 and 1265 ohm GHz against the paper's 1910 and 1607. Z11 has the larger GBW, as in the paper. The Z21 optimum is not set by the ripple (3.55 dB). Above it the band narrows faster than Gpeak rises. At Q2 = 8.20 the upper peak of |Z21|, which (7) puts near (1 - k) / (1 + k) times the lower one, falls under the -3 dB level, and the band collapses to the lower peak. At the free optimum Z11 takes k = 0.19 and Q2 = 5.36, and Z21 takes k = 0.175 with Q2 at Q1.
 
 reports/search_benchmark.md runs the same grid as a brute-force ngspice sweep, one `.ac` of 1001 points per grid point. In its run at 59ef022 the search took 58.6 s and the sweep 241.9 s, of which ngspice alone took 101.8 s. The best GBWs of the grid agree within 0.005% for both loads, at the same k and Q2.
 
