@@ -159,6 +159,15 @@ dict for {quantity tolerance} $amires::prove::tolerances {
     } -result {0 0 1 1}
 }
 
+test prove-worst {the exact row shows the point of the largest error, either sign, in either order} -body {
+    list [amires::prove::worst {101 98} {100 100}] [amires::prove::worst {98 101} {100 100}] \
+        [amires::prove::worst {99 100} {100 100}]
+} -result {{98 100} {98 100} {99 100}}
+
+test prove-worst-garbled {exact values and ngspice values of unequal counts fail} -body {
+    amires::prove::worst {1 2} {1}
+} -returnCodes error -result {2 exact values against 1 from ngspice}
+
 test prove-unknown-quantity {a quantity with no tolerance fails} -body {
     amires::prove::judge G4_Z11 1 1
 } -returnCodes error -result {no tolerance for G4_Z11}
@@ -359,6 +368,14 @@ test search-fast-cold-q {design review S4 on the exact network at k = 0.2: Z11's
     }
     lappend result [format %.2f [expr {[dict get $figures band_hz] / 1e9}]]
 } -result {4.27 2 4.69 2 0.00 1 1.63}
+
+test search-better {the larger GBW within the ripple limit wins in either order, and a larger GBW past the limit never does} -body {
+    set low {gbw 2 ripple_db 3}
+    set high {gbw 3 ripple_db 3}
+    set rippled {gbw 5 ripple_db 4.01}
+    list [amires::search::better $low $high 4] [amires::search::better $high $low 4] \
+        [amires::search::better {} $low 4] [amires::search::better $high $rippled 4] [amires::search::better {} $rippled 4]
+} -result {1 0 1 0 0}
 
 test search-no-point {a ripple limit that no point meets fails} -body {
     amires::search::run {L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 3} 0.2 -1

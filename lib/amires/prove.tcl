@@ -163,6 +163,22 @@ proc amires::prove::roots {name poles zeros} {
     return [list {*}$pole_pairs [lindex $zero_pairs 0]]
 }
 
+# {exact measured} of the point where the two differ most, relatively
+proc amires::prove::worst {exacts measureds} {
+    if {![llength $exacts] || [llength $exacts] != [llength $measureds]} {
+        error "[llength $exacts] exact values against [llength $measureds] from ngspice"
+    }
+    set largest -1
+    foreach exact $exacts measured $measureds {
+        set error [expr {abs($exact / $measured - 1)}]
+        if {$error > $largest} {
+            set largest $error
+            set pair [list $exact $measured]
+        }
+    }
+    return $pair
+}
+
 # ONE CASE
 # Lines of the proof for one case and whether every compared line passed
 proc amires::prove::case {name spec folder} {
@@ -178,20 +194,15 @@ proc amires::prove::case {name spec folder} {
     set ac [file join $folder $name ac]
     amires::tools::ngspice_log $ac [ac_deck $name $elements $k]
     lassign [read_curves [file join $ac curves.data]] frequencies z11 z21
-    set worst [dict create Z11 {0 0 0} Z21 {0 0 0}]
-    foreach f $frequencies a $z11 b $z21 {
-        lassign [amires::network::z $elements [expr {2 * acos(-1) * $f}]] exact11 exact21
-        foreach quantity {Z11 Z21} exact [list $exact11 $exact21] measured [list $a $b] {
-            set error [expr {$exact / $measured - 1}]
-            if {abs($error) > abs([lindex [dict get $worst $quantity] 0])} {
-                dict set worst $quantity [list $error $exact $measured]
-            }
-        }
+    set exact11 {}
+    set exact21 {}
+    foreach f $frequencies {
+        lassign [amires::network::z $elements [expr {2 * acos(-1) * $f}]] a b
+        lappend exact11 $a
+        lappend exact21 $b
     }
-    foreach quantity {Z11 Z21} {
-        lassign [dict get $worst $quantity] -> exact measured
-        lappend rows [list $quantity $exact $measured]
-    }
+    lappend rows [list Z11 {*}[worst $exact11 $z11]]
+    lappend rows [list Z21 {*}[worst $exact21 $z21]]
 
     # Roots of the scaled copy
     set pz [file join $folder $name pz]

@@ -183,8 +183,7 @@ proc amires::search::run {base ks limit} {
             incr evaluated
             foreach name {Z11 Z21} {
                 set these [dict get $figures $name]
-                if {[dict get $these ripple_db] <= $limit && ([dict get $best $name] eq "" \
-                        || [dict get $these gbw] > [dict get $best $name gbw])} {
+                if {[better [dict get $best $name] $these $limit]} {
                     dict set best $name [dict merge [dict create k $k Q2 $q2] $these]
                 }
             }
@@ -205,11 +204,20 @@ proc amires::search::run {base ks limit} {
         lassign [golden $score $a $b 1 $refinements] q2
         incr evaluated [expr {2 + $refinements}]
         set figures [dict get [load_figures [dict merge $base [dict create k $k Q2 $q2]]] $name]
-        if {[dict get $figures ripple_db] <= $limit && [dict get $figures gbw] > [dict get $chosen gbw]} {
+        if {[better $chosen $figures $limit]} {
             dict set best $name [dict merge [dict create k $k Q2 $q2] $figures]
         }
     }
     return [dict create grid $grid best $best points $evaluated]
+}
+
+# Whether the candidate's figures beat the best so far: a ripple within
+# limit and a larger GBW
+proc amires::search::better {best candidate limit} {
+    if {[dict get $candidate ripple_db] > $limit} {
+        return 0
+    }
+    return [expr {$best eq "" || [dict get $candidate gbw] > [dict get $best gbw]}]
 }
 
 # GBW with the ripple within limit, else -1
