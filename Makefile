@@ -1,14 +1,15 @@
 # Every view of the 28 GHz LNA, built from the design records by dependency
 
 AMIRES := tclsh bin/amires
-RECORD := designs/lna28.tcl
+DESIGN := designs/lna28.tcl
+RECORD := designs/lna28.sized.tcl
 PACKAGE := $(wildcard lib/amires/*.tcl)
-DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/inductor.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
-CELLS := xfmr1 tank1
+CELLS := xfmr1 xfmr2 tank1 ind3
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
 
-.PHONY: all views test prove signoff study clean
+.PHONY: all views size test prove signoff study clean
 
 all: views
 
@@ -26,6 +27,12 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl la
 test: views
 	$(AMIRES) prove
 	tclsh tests/all.tcl
+
+# The sized record and its report. Not a dependency of the views, because
+# the sizing runs ngspice and the engine's search for about two minutes;
+# CI checks that the committed record is what it writes.
+size:
+	$(AMIRES) size --record $(DESIGN) --out $(RECORD) --report reports/sizing.md
 
 # The Release 1 proof, with its report
 prove:

@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] study.tcl]
 namespace path amires::coil
 
-set record [amires::record::read designs/lna28.tcl]
+set record [amires::record::read designs/lna28.sized.tcl]
 set load [dict get $record xfmr1]
 set wiring [dict get $record tank1 wiring]
 set rppd_width [dict get $record tank1 rppd width]

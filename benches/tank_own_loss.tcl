@@ -34,7 +34,7 @@ foreach corner $corners {
     dict set design $corner [tank_figures $root $corner]
     dict set own $corner [tank_figures $copy $corner]
 }
-set secondary [dict get [amires::tank::of [amires::record::read designs/lna28.tcl] tank1] devices 2]
+set secondary [dict get [amires::tank::of [amires::record::read designs/lna28.sized.tcl] tank1] devices 2]
 
 # THE REPORT
 lassign [run_name] commit date

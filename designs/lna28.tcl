@@ -1,30 +1,68 @@
 # Design record of the 28 GHz LNA in IHP SG13G2, read by amires with dict
-# commands. Numbers are SI with an optional SPICE suffix.
+# commands. Numbers are SI with an optional SPICE suffix. amires size
+# reads it and writes designs/lna28.sized.tcl, from which every view is
+# built.
 
 kit ihp-sg13g2
 
-# Stage-1 Z11 load. The load values (L1 to C2) are the targets of the
-# tank; the coil model of the drawn geometry must give L1, L2 and k within
-# the tolerance of amires netlist. The one-turn primary encloses the
-# two-turn secondary, so L2 is 1.39 times L1 and C2 is scaled to keep
-# xi = 1. Q1 and Q2 are circuit Qs of the tanks, not the coils' own.
-xfmr1 {
-    f0 30g
-    L1 225p
-    L2 312p
-    k 0.182
-    Q1 10
-    Q2 5
-    C1 125f
-    C2 90f
-    primary {metal TopMetal2 turns 1 width 8u spacing 0 diameter 100u}
-    secondary {metal TopMetal2 turns 2 width 2.5u spacing 2.5u diameter 36u}
-    underpass {metal TopMetal1 width 3u}
+# Band and ripple at typ, from the budget: the -3 dB band must hold low to
+# high, and the ripple is judged from ripple.low to ripple.high. The bank must move each load's
+# resonance by range either way from code 8; margin is the share of each
+# tank's capacitance kept as a fixed MIM beyond the bank.
+lna {
+    vcc 1.2
+    band {low 25.5g high 33.5g}
+    ripple {limit 4 target 2.5 low 26.5g high 32.5g}
+    bank {range 0.08 margin 0.1}
 }
 
-# Stage-1 tank: xfmr1 with a cap_cmim and an rppd across each coil. The
-# MIMs and the rppd lengths follow from xfmr1's C1, C2, Q1 and Q2 and the
-# model of its drawn coils. The wiring capacitance at the primary's and
+# Stages 1 and 2 drive Z11 loads and stage 3 an inductor. Q1 is the
+# circuit Q of each primary tank. rtank is the stage-3 tank's resistance
+# at resonance, and output the share of its conductance that the output
+# match is to present at the collector. The wiring is the
+# capacitance of rails and straps at each hot end.
+stage1 {
+    ic 3.8m
+    nx 8
+    load xfmr1
+    Q1 6
+    wiring {C1 8f C2 8.4f}
+}
+stage2 {
+    ic 2.8m
+    nx 2
+    load xfmr2
+    Q1 6
+    wiring {C1 8f C2 8.4f}
+}
+stage3 {
+    ic 3.6m
+    nx 3
+    load ind3
+    rtank 120
+    output 0.5
+    wiring {C1 8f}
+}
+
+# The coil forms that the geometry search varies: the primary's inner
+# diameter, the secondary's inner diameter and the secondary's width for
+# a transformer, and the inner diameter for the inductor. ratio is L2 / L1.
+geometry {
+    transformer {
+        ratio 1.7
+        primary {metal TopMetal2 width 8u}
+        secondary {metal TopMetal2 turns 2 width 2.5u spacing 2.5u}
+        underpass {metal TopMetal1 width 3u}
+    }
+    inductor {
+        coil {metal TopMetal2 turns 2 width 3u spacing 2u}
+        underpass {metal TopMetal1 width 3u}
+    }
+}
+
+# Stage-1 tank: xfmr1 with a cap_cmim and an rppd across each coil, on its
+# own. Its MIMs stand for the whole tank capacitance of the sized record,
+# devices and bank included. The wiring capacitance at the primary's and
 # the secondary's hot end is that of the own extraction of tank1; a test
 # holds it to the extraction.
 tank1 {

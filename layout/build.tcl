@@ -6,11 +6,17 @@ file mkdir $out
 random seed 1
 
 set load [amires::netlist::load_of $record $cell]
-set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
-amires::layout::coil ${load}_coil $drawing [file join $out ${load}_coil.marks]
+set kind [dict get [amires::netlist::block $cell] kind]
 set pins [dict get [amires::netlist::block $cell] pins]
-switch -- [dict get [amires::netlist::block $cell] kind] {
-    transformer {
+if {$kind eq "inductor"} {
+    set drawing [dict get [amires::coil::inductor [dict get $record $load]] drawing]
+    amires::layout::inductor_coil ${load}_coil $drawing [file join $out ${load}_coil.marks]
+} else {
+    set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
+    amires::layout::coil ${load}_coil $drawing [file join $out ${load}_coil.marks]
+}
+switch -- $kind {
+    transformer - inductor {
         amires::layout::xfmr $cell ${load}_coil $drawing $pins
     }
     tank {

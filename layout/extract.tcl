@@ -1,11 +1,15 @@
 # Run by amires extract inside Magic. The coil cell is cut down to its pin
 # stubs and kept as a black box, so that Magic extracts only the wiring
-# and the kit devices around it; amires puts the inductor3 instance in its
-# place. The tank's MIM and rppd cells are flattened on reading, so that
+# and the kit devices around it; amires puts the inductor2 or inductor3
+# instance in its place. The tank's MIM and rppd cells are flattened on reading, so that
 # their devices sit in the top cell.
 source [file join [file dirname [info script]] magic_setup.tcl]
 set load [amires::netlist::load_of $record $cell]
-set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
+if {[dict get [amires::netlist::block $cell] kind] eq "inductor"} {
+    set drawing [dict get [amires::coil::inductor [dict get $record $load]] drawing]
+} else {
+    set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
+}
 
 gds flatglob ${cell}_mim*
 gds flatglob ${cell}_rppd*

@@ -2,9 +2,10 @@
 
 usage: measure.py GDS CELL
 
-Prints a Tcl dict on one line: 'deck' holds the w, s, d (um) and nr_r that
-the kit's LVS deck derives for the one IND area, by the same region
-operations as its inductor extractor; 'coils' lists each coil inside the
+Prints a Tcl dict on one line: 'deck' holds the device (inductor2 or
+inductor3) and the w, s, d (um) and nr_r that the kit's LVS deck derives for
+the one IND area, by the same region operations as its inductor extractor,
+and the x order of the ports; 'coils' lists each coil inside the
 IND area, outermost first, with its turns, width, spacing and inner
 diameter (flat to flat) in um. Anything that can't be measured is an
 error with a non-zero exit.
@@ -31,7 +32,7 @@ def texts(layout, cell, layer, pattern):
 
 
 def deck_values(layout, cell):
-    """w, s, d and nr_r as the kit's deck derives them for an inductor3."""
+    """w, s, d and nr_r as the kit's deck derives them for an inductor2 or an inductor3."""
     ind = region(layout, cell, IND).merged()
     tm1, tm2 = region(layout, cell, TOPMETAL1), region(layout, cell, TOPMETAL2)
     core_all = (tm2 + tm1).merged() & ind
@@ -40,16 +41,29 @@ def deck_values(layout, cell):
     pins = pins.interacting(ind.edges())
     pin_text = db.Texts(cell.begin_shapes_rec(layout.layer(*IND_TEXT)))
     port = {name: pins.interacting(pin_text.with_match(name, False)) for name in ("LA", "LB", "LC")}
-    la, lb, lc = port["LA"] & tm1, port["LB"] & tm1, port["LC"] & tm2
-    ports = la + lb + lc
-    core = core_all.interacting(lb, 1).interacting(lc, 1)
-    marker = ind.interacting(texts(layout, cell, TEXT, "inductor3*"))
-    if marker.count() != 1:
-        raise Unmeasured(f"expected one IND area labelled inductor3, found {marker.count()}")
+    labelled = {device: ind.interacting(texts(layout, cell, TEXT, device + "*")) for device in ("inductor2", "inductor3")}
+    areas = sum(marker.count() for marker in labelled.values())
+    if areas != 1:
+        raise Unmeasured(f"expected one IND area labelled inductor2 or inductor3, found {areas}")
+    device = next(name for name, marker in labelled.items() if marker.count())
+    if device == "inductor2":
+        # An inductor2 takes its pins on any top metal, and its area must not touch an LC pin
+        names = ("LA", "LB")
+        ports = port["LA"] + port["LB"]
+        core = core_all.interacting(port["LA"], 1).interacting(port["LB"], 1)
+        marker = labelled[device].interacting(core).interacting(ports).not_interacting(port["LC"])
+        if marker.count() != 1:
+            raise Unmeasured("the IND area labelled inductor2 holds no coil between LA and LB, or touches an LC pin")
+    else:
+        names = ("LA", "LC", "LB")
+        la, lb, lc = port["LA"] & tm1, port["LB"] & tm1, port["LC"] & tm2
+        ports = la + lb + lc
+        core = core_all.interacting(lb, 1).interacting(lc, 1)
+        marker = labelled[device]
     area = db.Region(next(iter(marker.each())))
     local = ports.interacting(area)
-    if local.count() != 3:
-        raise Unmeasured(f"the IND area has {local.count()} ports on the deck's metals, not 3 (LA, LC, LB)")
+    if local.count() != len(names):
+        raise Unmeasured(f"the IND area has {local.count()} ports on the deck's metals, not {len(names)} ({', '.join(names)})")
     meas = (tm2 & core).merged()
     longest = max(edge.length() for edge in marker.edges().each())
     chosen = meas & area
@@ -68,8 +82,8 @@ def deck_values(layout, cell):
     diameter = kept.length() - 2 * (turns - 1) * space - 2 * turns * width
     diameter = max(diameter, 0)
     dbu = layout.dbu
-    return {"w": width * dbu, "s": space * dbu, "d": diameter * dbu, "nr_r": turns,
-            "order": " ".join(name for _, name in sorted((port[name].bbox().center().x, name) for name in port))}
+    return {"device": device, "w": width * dbu, "s": space * dbu, "d": diameter * dbu, "nr_r": turns,
+            "order": " ".join(name for _, name in sorted((port[name].bbox().center().x, name) for name in names))}
 
 
 def coils(layout, cell):

@@ -7,9 +7,12 @@
 * through tc1 and the corner through metal_resistance, which the including
 * deck must define (1 at typ).
 
-.subckt inductor2 LA LB SUB w=2u s=2.1u d=25.35u nr_r=1 l=200p q=10 f0=30g csub=0 tc1a=3.8e-3
-L1 LA 1 {l}
-R1 1 LB r={6.283185307*f0*l/q*metal_resistance} tc1={tc1a}
+* The cells' netlists give an inductor2 its inductance as inductance=,
+* because the sign-off's LVS reads an l= on a device as a drawn length.
+* l= still sets it where inductance= is not given.
+.subckt inductor2 LA LB SUB w=2u s=2.1u d=25.35u nr_r=1 l=200p inductance={l} q=10 f0=30g csub=0 tc1a=3.8e-3
+L1 LA 1 {inductance}
+R1 1 LB r={6.283185307*f0*inductance/q*metal_resistance} tc1={tc1a}
 C1 LA SUB {csub/2}
 C2 LB SUB {csub/2}
 .ends inductor2

@@ -13,7 +13,7 @@ proc ring {a width} {
     return [amires::coil::segments TopMetal2 $width $corners]
 }
 
-set design [dict get [amires::record::read [file join $::root designs lna28.tcl]] xfmr1]
+set design [dict get [amires::record::read [file join $::root designs lna28.sized.tcl]] xfmr1]
 
 # SECOND COMPUTATIONS OF L
 test coil-current-sheet {Greenhouse and the current-sheet formula agree within 10% on a 5-turn spiral} -body {
@@ -115,9 +115,24 @@ test coil-narrow-width {a width just under the TopMetal2 minimum fails} -body {
     amires::coil::xfmr_drawing $broken
 } -returnCodes error -match glob -result "secondary: width 1.995 um is under the TopMetal2 minimum*"
 
+test coil-secondary-largest {the largest secondary that fits inside the primary is drawn} -body {
+    set fitting $design
+    set turns [dict get $design secondary turns]
+    set width [dict get $design secondary width]
+    set pitch [expr {$width + [dict get $design secondary spacing]}]
+    set largest [expr {[dict get $design primary diameter] - 2 * $width - 2 * ($turns - 1) * $pitch - 6e-6}]
+    dict set fitting secondary diameter [expr {$largest - 0.02e-6}]
+    dict exists [amires::coil::xfmr_drawing $fitting] wires
+} -result 1
+
 test coil-secondary-too-large {a secondary 0.02 um too large for the primary fails} -body {
+    # The outer ring must stay the kit's space plus 1 um inside the primary
     set broken $design
-    dict set broken secondary diameter 79.02e-6
+    set turns [dict get $design secondary turns]
+    set width [dict get $design secondary width]
+    set pitch [expr {$width + [dict get $design secondary spacing]}]
+    set largest [expr {[dict get $design primary diameter] - 2 * $width - 2 * ($turns - 1) * $pitch - 6e-6}]
+    dict set broken secondary diameter [expr {$largest + 0.02e-6}]
     amires::coil::xfmr_drawing $broken
 } -returnCodes error -match glob -result "secondary: its outer ring does not fit*"
 

@@ -23,7 +23,7 @@ proc amires_run {args} {
 
 # Copies of the design record with one change, in the scratch folder
 proc design_record {} {
-    return [amires::record::text [file join $::root designs lna28.tcl]]
+    return [amires::record::text [file join $::root designs lna28.sized.tcl]]
 }
 
 proc record_file {name text} {

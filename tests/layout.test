@@ -4,9 +4,22 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 set gds [file join $::root build gds xfmr1.gds]
 if {![file exists $gds] || ![file exists [file join $::root build layout xfmr1.measure]]} {
-    amires::layout::build xfmr1 [file join $::root designs lna28.tcl]
+    amires::layout::build xfmr1 [file join $::root designs lna28.sized.tcl]
 }
 set netlist [file join $::root cells xfmr1.spice]
+
+# The drawn rings of the secondary and the primary's inner edge, um
+set design [dict get [amires::record::read [file join $::root designs lna28.sized.tcl]] xfmr1]
+set drawing [amires::coil::xfmr_drawing $design]
+lassign [dict get $drawing coils secondary] outer_ring inner_ring
+set secondary_width [expr {[dict get $design secondary width] * 1e6}]
+set between [expr {($outer_ring + $inner_ring) / 2.0}]
+set inside_primary [expr {[dict get $design primary diameter] * 1e6 / 2.0 - 3.0}]
+
+# A width or diameter of the record moved by a number of um
+proc moved {value um} {
+    return [format %.3fu [expr {$value * 1e6 + $um}]]
+}
 
 proc check {args} {
     lassign [amires_run check-layout xfmr1 {*}$args] code output
@@ -39,21 +52,26 @@ test layout-deck-order {the deck numbers the ports LA, LC, LB by x} -body {
     dict get [amires::netlist::measured xfmr1] deck order
 } -result {LA LC LB}
 
+test layout-xfmr2 {the drawn stage-2 transformer agrees with the record and its netlist} -body {
+    lassign [amires_run check-layout xfmr2] code output
+    return "$code [lindex [split $output \n] end]"
+} -result $pass
+
 # THE RECORD AGAINST THE DRAWING
 test layout-turn-off {a record one turn off fails} -body {
     check --record [record_with {xfmr1 secondary turns} 3]
 } -result $fail
 
 test layout-width-10nm {a record 10 nm wider fails} -body {
-    check --record [record_with {xfmr1 secondary width} 2.51u]
+    check --record [record_with {xfmr1 secondary width} [moved [dict get $::design secondary width] 0.01]]
 } -result $fail
 
 test layout-width-5nm {a record one 5 nm grid step wider passes} -body {
-    check --record [record_with {xfmr1 secondary width} 2.505u]
+    check --record [record_with {xfmr1 secondary width} [moved [dict get $::design secondary width] 0.005]]
 } -result $pass
 
 test layout-diameter-10nm {a record with the primary 10 nm larger fails} -body {
-    check --record [record_with {xfmr1 primary diameter} 100.01u]
+    check --record [record_with {xfmr1 primary diameter} [moved [dict get $::design primary diameter] 0.01]]
 } -result $fail
 
 test layout-garbled-record {a garbled record fails} -body {
@@ -62,15 +80,15 @@ test layout-garbled-record {a garbled record fails} -body {
 
 # THE DRAWING AGAINST THE RECORD
 test layout-missing-coil {a layout without its secondary fails} -body {
-    check --gds [perturbed no-secondary drop 0 47]
+    check --gds [perturbed no-secondary drop 0 $::inside_primary]
 } -result $fail
 
 test layout-inner-ring-wider {the secondary's inner ring 10 nm wider than its outer ring fails} -body {
-    check --gds [perturbed inner-wider widen 17 21.75 5]
+    check --gds [perturbed inner-wider widen [expr {$::inner_ring - $::secondary_width}] $::between 5]
 } -result $fail
 
 test layout-outer-ring-wider {the secondary's outer ring 10 nm wider than its inner ring fails} -body {
-    check --gds [perturbed outer-wider widen 21.75 27 5]
+    check --gds [perturbed outer-wider widen $::between [expr {$::outer_ring + $::secondary_width}] 5]
 } -result $fail
 
 test layout-garbled-gds {a GDS that is not one fails} -body {
@@ -108,12 +126,12 @@ test layout-missing-netlist {a missing netlist fails} -body {
 
 # TRACING THE RECORD TO THE DRAWN COILS
 test netlist-l1-past {a record whose L1 is 4% off the drawn coil is refused} -body {
-    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.tcl]] xfmr1]] l1]
+    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.sized.tcl]] xfmr1]] l1]
     amires::netlist::write xfmr1 [record_with {xfmr1 L1} [expr {$l1 * 1.04}]] [file join [scratch] l1-past.spice]
 } -returnCodes error -match glob -result "*xfmr1.L1: the record states*"
 
 test netlist-l1-within {a record whose L1 is 2% off the drawn coil is taken} -body {
-    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.tcl]] xfmr1]] l1]
+    set l1 [dict get [amires::coil::model [dict get [amires::record::read [file join $::root designs lna28.sized.tcl]] xfmr1]] l1]
     file tail [amires::netlist::write xfmr1 [record_with {xfmr1 L1} [expr {$l1 * 1.02}]] [file join [scratch] l1-within.spice]]
 } -result l1-within.spice
 

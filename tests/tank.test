@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-set record [amires::record::read [file join $::root designs lna28.tcl]]
+set record [amires::record::read [file join $::root designs lna28.sized.tcl]]
 set tank [amires::tank::of $record tank1]
 
 # Runs a deck on the kit's typical resistor and capacitor models
@@ -117,8 +117,8 @@ test tank-netlist {the tank's netlist holds the MIMs and rppds that the record s
     set got
 } -result {1 1 1 1}
 
-test tank-q2-shunt {the secondary's rppd brings the tank to Q2 = 5: 553 ohm within 1%} -body {
-    expr {abs([dict get $tank devices 2 rppd_ohm] / 553.0 - 1) < 0.01}
+test tank-q2-shunt {the secondary's rppd of tank1 is the one that amires size chose for load 1, within 1%} -body {
+    expr {abs([dict get $tank devices 2 rppd_ohm] / [dict get $record load1 side2 rppd] - 1) < 0.01}
 } -result 1
 
 test tank-wiring-extracted {the record's wiring capacitance at P and S is the own extraction's within 10%} -body {

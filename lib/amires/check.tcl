@@ -5,19 +5,21 @@ namespace eval amires::check {
     variable model_tolerance 0.01
 }
 
-# The inductor3 instance of a netlist as a dict of its values
-proc amires::check::instance {path} {
+# The inductor3 (or inductor2) instance of a netlist as a dict of its values
+proc amires::check::instance {path {device inductor3}} {
     if {![file exists $path]} {
         error "$path is missing"
     }
+    set nodes [dict get {inductor2 3 inductor3 4} $device]
+    set pattern [string map [list NODES $nodes DEVICE $device] {^X\S*(\s+\S+){NODES}\s+DEVICE((\s+\S+=\S+)*)\s*$}]
     set found {}
     foreach line [split [amires::tools::read_file $path] \n] {
-        if {[regexp -nocase {^X\S*(\s+\S+){4}\s+inductor3((\s+\S+=\S+)*)\s*$} $line -> - values]} {
+        if {[regexp -nocase $pattern $line -> - values]} {
             lappend found $values
         }
     }
     if {[llength $found] != 1} {
-        error "$path holds [llength $found] inductor3 instances, not 1"
+        error "$path holds [llength $found] $device instances, not 1"
     }
     set result {}
     foreach pair [lindex $found 0] {
@@ -46,7 +48,15 @@ proc amires::check::layout {name record_path gds netlist} {
     set load [dict get $record [amires::netlist::load_of $record $name]]
     set measured [amires::tools::run_python measure.py $gds $name]
     set drawn [dict get $measured coils]
-    set sides {primary secondary}
+    if {[dict get [amires::netlist::block $name] kind] eq "inductor"} {
+        set device inductor2
+        set sides {coil}
+        set compared {inductance l q q csub csub tc1a tc1 f0 f0}
+    } else {
+        set device inductor3
+        set sides {primary secondary}
+        set compared {l1 l1 l2 l2 k k q1 q1 q2 q2 csub1 csub1 csub2 csub2}
+    }
     if {[llength $drawn] != [llength $sides]} {
         return [list [list "coils: the layout has [llength $drawn] coils, the record [llength $sides]"] 0]
     }
@@ -80,21 +90,32 @@ proc amires::check::layout {name record_path gds netlist} {
     }
 
     # The model values of the instance must be those of the drawn coils
-    set values [instance $netlist]
-    set model [amires::coil::model $geometry]
-    foreach key {l1 l2 k q1 q2 csub1 csub2} {
+    set values [instance $netlist $device]
+    if {$device eq "inductor2"} {
+        set model [dict get [amires::coil::inductor $geometry] model]
+    } else {
+        set model [amires::coil::model $geometry]
+    }
+    if {$device eq "inductor2" && [dict exists $values l]} {
+        lappend lines "instance.l: FAIL the sign-off's LVS reads l= as a drawn length; give inductance="
+        set ok 0
+    }
+    foreach {key of} $compared {
         if {![dict exists $values $key]} {
             lappend lines "instance.$key: FAIL missing in $netlist"
             set ok 0
             continue
         }
         set got [dict get $values $key]
-        set want [dict get $model $key]
+        set want [dict get $model $of]
         set good [expr {abs($got - $want) <= $model_tolerance * abs($want)}]
         lappend lines "instance.$key: [expr {$good ? {ok} : {FAIL}}] [format %.4g $got] against [format %.4g $want] of the drawn coils"
         set ok [expr {$ok && $good}]
     }
     set deck [dict get $measured deck]
+    set good [expr {[dict get $deck device] eq $device}]
+    lappend lines "deck.device: [expr {$good ? {ok} : {FAIL}}] [dict get $deck device] against $device"
+    set ok [expr {$ok && $good}]
     foreach key {w s d nr_r} {
         set got [expr {[dict get $values $key] * ($key eq "nr_r" ? 1 : 1e6)}]
         set want [dict get $deck $key]

@@ -466,3 +466,106 @@ proc amires::coil::spiral_segments {metal turns width space diameter} {
     set path [dict get [spiral_path $turns $width $space $diameter] points]
     return [segments $metal $width $path]
 }
+
+# THE SPIRAL INDUCTOR
+# One spiral of the coil metal, clockwise from its outer end LA. Both leads
+# leave on the bottom side and reach the IND edge on TopMetal2, because the
+# kit's deck joins an inductor2's pins to the wiring on TopMetal2 alone. With
+# more than one turn the inner end drops to the underpass metal, runs under
+# the rings and comes back up to TopMetal2 below the outer ring. LA lies left
+# of LB at the IND edge, as the deck numbers the ports by x.
+proc amires::coil::inductor_drawing {geom} {
+    variable clear
+    variable lead
+    variable keepout
+    variable tan8
+    foreach key {turns width spacing diameter} {
+        set value [dict get $geom coil $key]
+        dict set coil $key [expr {$key eq "turns" ? $value : $value * 1e6}]
+    }
+    dict set coil metal [dict get $geom coil metal]
+    check_coil coil $coil
+    dict with coil {}
+    if {$metal ne "TopMetal2"} {
+        error "coil: the kit's inductor2 is measured on TopMetal2, got $metal"
+    }
+    set up [expr {[dict get $geom underpass width] * 1e6}]
+    set upmetal [dict get $geom underpass metal]
+    if {$turns > 1 && $upmetal eq $metal} {
+        error "underpass: a coil of $turns turns needs an underpass on another metal than $metal"
+    }
+    if {$up < [metal $upmetal width]} {
+        error "underpass: width [format %g $up] um is under the $upmetal minimum of [metal $upmetal width] um"
+    }
+
+    set space [expr {[metal $metal space] + $clear}]
+    if {$turns == 1} {
+        # The spiral's lead room is kept for the jog of a second turn, so a
+        # single ring is drawn from its corners with the leads one space apart
+        set a [snap [expr {$diameter / 2.0 + $width / 2.0}]]
+        set xin [snap [expr {$space / 2.0 + $width / 2.0}]]
+        set xout -$xin
+        if {$xin + $width / 2.0 > ($a - $width / 2.0) * $tan8} {
+            error "the inner diameter [format %g $diameter] um leaves no room for the leads of 1 turn"
+        }
+        set spiral [dict create points [concat [list $xout -$a] [corners $a] [list $xin -$a]] rings [list $a]]
+    } else {
+        set spiral [spiral_path $turns $width $spacing $diameter]
+        set xout [dict get $spiral xout]
+        set xin [dict get $spiral xin]
+    }
+    set rings [dict get $spiral rings]
+    set outer [lindex $rings 0]
+    set inner [lindex $rings end]
+
+    # Winding paths
+    if {$turns == 1} {
+        set ypin [snap [expr {-$outer - $width / 2.0 - $lead}]]
+        set winding [concat [list $xout $ypin] [dict get $spiral points] [list $xin $ypin]]
+        set underpass {}
+        set rise {}
+        set pads {}
+    } else {
+        set yvia [snap [expr {-$outer - $width - $space}]]
+        set ypin [snap [expr {$yvia - $width / 2.0 - $lead}]]
+        set winding [concat [list $xout $ypin] [dict get $spiral points]]
+        set underpass [list $xin -$inner $xin $yvia]
+        set rise [list $xin $yvia $xin $ypin]
+        set pads [list [list $xin -$inner $width] [list $xin $yvia $width]]
+    }
+    set wires [list [list $metal $width $winding]]
+    if {$turns > 1} {
+        lappend wires [list $upmetal $up $underpass] [list $metal $width $rise]
+    }
+    set half [expr {$outer + $width / 2.0 + $keepout}]
+    set ind [list -$half $ypin $half $half]
+    set pins [list \
+        LA $metal [expr {$xout - $width / 2.0}] [expr {$xout + $width / 2.0}] \
+        LB $metal [expr {$xin - $width / 2.0}] [expr {$xin + $width / 2.0}] \
+    ]
+
+    # Segments for the inductance sums
+    set segments [concat [segments $metal $width $winding] [segments $upmetal $up $underpass] \
+        [segments $metal $width $rise]]
+    return [dict create wires $wires pads $pads ind $ind pins $pins ypin $ypin \
+        windings [dict create coil $segments] coils [dict create coil $rings]]
+}
+
+# THE MODEL OF AN INDUCTOR
+# l of the drawn winding, leads included, its series R and Q at f0, DC
+# resistance, tc1 and capacitance to substrate
+proc amires::coil::inductor_model {geom drawing} {
+    set segments [dict get $drawing windings coil]
+    set f0 [dict get $geom f0]
+    set l [inductance $segments $segments]
+    set r [resistance $segments $f0]
+    return [dict create l $l r $r q [expr {2 * acos(-1) * $f0 * $l / $r}] rdc [resistance $segments 0] \
+        tc1 [tc1 $segments $f0] csub [substrate_cap $segments] f0 $f0]
+}
+
+# The drawing and the model of an inductor block, for the netlist, the
+# layout, the extraction and the check alike
+proc amires::coil::inductor {geom} {
+    set drawing [inductor_drawing $geom]
+    return [dict create drawing $drawing model [inductor_model $geom $drawing]]
+}

@@ -4,9 +4,9 @@ namespace eval amires::extract {
 }
 
 # The project's own extraction of a cell that holds a kit inductor: Magic's
-# wiring capacitance around the coil, the coil as one inductor3 instance
-# with csub1 = csub2 = 0, and the coils' capacitance to substrate as C
-# elements at its terminals, so that it is counted once
+# wiring capacitance around the coil, the coil as one inductor3 or inductor2
+# instance with its csub values at 0, and the coils' capacitance to
+# substrate as C elements at its terminals, so that it is counted once
 proc amires::extract::run {name record_path} {
     set spec [amires::netlist::block $name]
     set gds [file join $amires::root build gds $name.gds]
@@ -23,26 +23,35 @@ proc amires::extract::run {name record_path} {
     }
     set record [amires::record::read $record_path]
     set load [amires::netlist::load_of $record $name]
-    set model [amires::coil::model [dict get $record $load]]
     set deck [dict get [amires::netlist::measured $name] deck]
-    set values [amires::netlist::inductor3 $model $deck]
-    dict set values csub1 0
-    dict set values csub2 0
+    if {[dict get $spec kind] eq "inductor"} {
+        set model [dict get [amires::coil::inductor [dict get $record $load]] model]
+        set values [amires::netlist::inductor2 $model $deck]
+        dict set values csub 0
+    } else {
+        set model [amires::coil::model [dict get $record $load]]
+        set values [amires::netlist::inductor3 $model $deck]
+        dict set values csub1 0
+        dict set values csub2 0
+    }
     set text [rewrite $name [amires::tools::read_file $work/$name.spice] $spec $values $model ${load}_coil]
     set out [file join $amires::root build extracted $name.spice]
     amires::tools::write_file $out $text
     return $out
 }
 
-# Magic's netlist with the coil's black box replaced by the inductor3
-# instance. A node that reaches no device and no port (the body of an
-# rppd, whose capacitance the kit's model already holds) would leave the
-# DC solution singular, so its capacitances are left out and counted.
+# Magic's netlist with the coil's black box replaced by the inductor3 or
+# inductor2 instance. A node that reaches no device and no port (the body
+# of an rppd, whose capacitance the kit's model already holds) would leave
+# the DC solution singular, so its capacitances are left out and counted.
 proc amires::extract::rewrite {name magic spec values model coil} {
     variable kit_devices
     set ports [dict get $spec ports]
     set pins [dict get $spec pins]
     set sub [dict get $pins SUB]
+    set device [expr {[dict get $spec kind] eq "inductor" ? "inductor2" : "inductor3"}]
+    set terminals [expr {$device eq "inductor2" ? 2 : 3}]
+    set spice amires::tools::spice
     set body {}
     set capacitors {}
     set wired [dict create]
@@ -66,18 +75,24 @@ proc amires::extract::rewrite {name magic spec values model coil} {
                     lappend body $line
                     continue
                 }
-                if {$kind ne $coil || [llength $words] != 5} {
+                if {$kind ne $coil || [llength $words] != $terminals + 2} {
                     error "unexpected subcircuit call in Magic's netlist: $line"
                 }
-                lassign [lrange $words 1 3] la lc lb
-                foreach node [list $la $lc $lb] {
+                foreach node [lrange $words 1 $terminals] {
                     dict set wired $node 1
                 }
-                lappend body [amires::netlist::line [list XT1 $la $lc $lb $sub inductor3] $values]
-                set spice amires::tools::spice
-                lappend body "Csub1 $la $sub [$spice [expr {[dict get $model csub1] / 2}]]"
-                lappend body "Csub2 $lc $sub [$spice [expr {([dict get $model csub1] + [dict get $model csub2]) / 2}]]"
-                lappend body "Csub3 $lb $sub [$spice [expr {[dict get $model csub2] / 2}]]"
+                if {$device eq "inductor2"} {
+                    lassign [lrange $words 1 2] la lb
+                    lappend body [amires::netlist::line [list XL1 $la $lb $sub inductor2] $values]
+                    lappend body "Csub1 $la $sub [$spice [expr {[dict get $model csub] / 2}]]"
+                    lappend body "Csub2 $lb $sub [$spice [expr {[dict get $model csub] / 2}]]"
+                } else {
+                    lassign [lrange $words 1 3] la lc lb
+                    lappend body [amires::netlist::line [list XT1 $la $lc $lb $sub inductor3] $values]
+                    lappend body "Csub1 $la $sub [$spice [expr {[dict get $model csub1] / 2}]]"
+                    lappend body "Csub2 $lc $sub [$spice [expr {([dict get $model csub1] + [dict get $model csub2]) / 2}]]"
+                    lappend body "Csub3 $lb $sub [$spice [expr {[dict get $model csub2] / 2}]]"
+                }
                 incr coils
             }
             C* {
@@ -109,7 +124,7 @@ proc amires::extract::rewrite {name magic spec values model coil} {
             incr dropped
         }
     }
-    set text "* $name, own extraction by amires extract: Magic's wiring capacitance, the coil as one inductor3\n"
+    set text "* $name, own extraction by amires extract: Magic's wiring capacitance, the coil as one $device\n"
     if {$dropped} {
         append text "* $dropped capacitances of nodes on no device or port are left out\n"
     }

@@ -1,11 +1,15 @@
 namespace eval amires::netlist {
     # How far the coil model of the drawn geometry may stray from the record
-    variable tolerance {L1 0.03 L2 0.03 k 0.05}
+    variable tolerance {L1 0.03 L2 0.03 k 0.05 L 0.03}
     variable blocks {
         xfmr1 {kind transformer ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
             about "stage-1 transformer of the 28 GHz LNA"}
+        xfmr2 {kind transformer ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
+            about "stage-2 transformer of the 28 GHz LNA"}
         tank1 {kind tank ports {P VCC S VSS} pins {LA P LC VCC LB S SUB VSS}
             about "stage-1 tank of the 28 GHz LNA"}
+        ind3 {kind inductor ports {P VCC VSS} pins {LA P LB VCC SUB VSS}
+            about "stage-3 inductor of the 28 GHz LNA"}
     }
 }
 
@@ -20,7 +24,11 @@ proc amires::netlist::block {name} {
 # The record's load values against the model of the drawn coils
 proc amires::netlist::traced {path name load model} {
     variable tolerance
-    foreach {key of} {L1 l1 L2 l2 k k} {
+    set pairs {L1 l1 L2 l2 k k}
+    if {[dict exists $load coil]} {
+        set pairs {L l}
+    }
+    foreach {key of} $pairs {
         set stated [dict get $load $key]
         set computed [dict get $model $of]
         if {abs($computed - $stated) > [dict get $tolerance $key] * $stated} {
@@ -49,6 +57,23 @@ proc amires::netlist::inductor3 {model deck} {
         csub2 [$spice [dict get $model csub2]] \
         tc1a [format %.4g [dict get $model tc1a]] \
         tc1b [format %.4g [dict get $model tc1b]] \
+    ]
+}
+
+# Instance values of an inductor2, likewise, with its inductance as
+# inductance= (models/inductors.lib)
+proc amires::netlist::inductor2 {model deck} {
+    set spice amires::tools::spice
+    return [list \
+        w [$spice [expr {[dict get $deck w] * 1e-6}]] \
+        s [$spice [expr {[dict get $deck s] * 1e-6}]] \
+        d [$spice [expr {[dict get $deck d] * 1e-6}]] \
+        nr_r [dict get $deck nr_r] \
+        inductance [$spice [dict get $model l]] \
+        q [format %.4g [dict get $model q]] \
+        f0 [$spice [dict get $model f0]] \
+        csub [$spice [dict get $model csub]] \
+        tc1a [format %.4g [dict get $model tc1]] \
     ]
 }
 
@@ -104,15 +129,25 @@ proc amires::netlist::write {name record_path out} {
     set record [amires::record::read $record_path]
     set load_name [load_of $record $name]
     set load [dict get $record $load_name]
-    set model [amires::coil::model $load]
+    set inductor [expr {[dict get $spec kind] eq "inductor"}]
+    if {$inductor} {
+        set model [dict get [amires::coil::inductor $load] model]
+    } else {
+        set model [amires::coil::model $load]
+    }
     traced $record_path $load_name $load $model
     set deck [dict get [measured $name] deck]
     set pins [dict get $spec pins]
-    set values [inductor3 $model $deck]
     set text "* $name: [dict get $spec about]\n"
     append text "* Written by amires netlist from [file tail $record_path] and the drawn layout; edit the record, not this file.\n"
     append text ".subckt $name [join [dict get $spec ports]]\n"
-    append text [line [list XT1 [dict get $pins LA] [dict get $pins LC] [dict get $pins LB] [dict get $pins SUB] inductor3] $values]\n
+    if {$inductor} {
+        append text [line [list XL1 [dict get $pins LA] [dict get $pins LB] [dict get $pins SUB] inductor2] \
+            [inductor2 $model $deck]]\n
+    } else {
+        append text [line [list XT1 [dict get $pins LA] [dict get $pins LC] [dict get $pins LB] [dict get $pins SUB] inductor3] \
+            [inductor3 $model $deck]]\n
+    }
     if {[dict get $spec kind] eq "tank"} {
         append text [join [tank_devices $record $name] \n]\n
     }

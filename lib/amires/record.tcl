@@ -26,15 +26,92 @@ namespace eval amires::record {
         secondary $coil \
         underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}} \
     ]
+    variable inductor {
+        f0        {= num >0 ""}
+        L         {= num >0 ""}
+        Q         {= num >0 ""}
+        C         {= num >0 ""}
+        coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
+                   spacing {= num 0 ""} diameter {= num >0 ""}}
+        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+    }
     variable tank {
-        load      {= {xfmr1} "" ""}
+        load      {= {xfmr1 xfmr2} "" ""}
         rppd      {width {= num 0.5e-6 ""}}
         wiring    {C1 {= num 0 ""} C2 {= num 0 ""}}
     }
+
+    # The amplifier's targets and each stage's devices, which amires size
+    # reads
+    variable lna {
+        vcc       {= num >0 ""}
+        band      {low {= num >0 ""} high {= num >0 ""}}
+        ripple    {limit {= num >0 ""} target {= num >0 ""} low {= num >0 ""} high {= num >0 ""}}
+        bank      {range {= num >0 0.5} margin {= num 0 0.5}}
+    }
+    variable z11_stage {
+        ic        {= num >0 ""}
+        nx        {= int 1 10}
+        load      {= {xfmr1 xfmr2} "" ""}
+        Q1        {= num >1 ""}
+        wiring    {C1 {= num 0 ""} C2 {= num 0 ""}}
+    }
+    variable l_stage {
+        ic        {= num >0 ""}
+        nx        {= int 1 10}
+        load      {= {ind3} "" ""}
+        rtank     {= num >0 ""}
+        output    {= num >0 1}
+        wiring    {C1 {= num 0 ""}}
+    }
+    variable geometry {
+        transformer {
+            ratio     {= num >0 ""}
+            primary   {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+            secondary {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
+                       spacing {= num 0 ""}}
+            underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+        }
+        inductor {
+            coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
+                       spacing {= num 0 ""}}
+            underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+        }
+    }
+
+    # What amires size chose for one load: the devices' capacitance and
+    # conductance at the hot ends, the coil's own, the wiring, the bank at
+    # code 8, the MIM and the rppd of each side. Side 2 is the secondary
+    # of a transformer; an inductor has side 1 alone.
+    variable side {
+        device    {= num "" ""}
+        gdevice   {= num "" ""}
+        coil      {= num 0 ""}
+        wiring    {= num 0 ""}
+        bank      {= num 0 ""}
+        mim       {= num 0 ""}
+        rppd      {= num 0 ""}
+    }
+
     variable top [dict create \
         kit       {= {ihp-sg13g2} "" ""} \
-        xfmr1     $transformer \
+        lna       $lna \
+        stage1    $z11_stage \
+        stage2    $z11_stage \
+        stage3    $l_stage \
+        geometry  $geometry \
         tank1     $tank \
+    ]
+
+    # Blocks that amires size writes into the sized record, all or none
+    variable sized [dict create \
+        generated {by {= {amires} "" ""} from {= {lna28.tcl} "" ""}} \
+        xfmr1     $transformer \
+        xfmr2     $transformer \
+        ind3      $inductor \
+        load1     [dict create side1 $side side2 $side] \
+        load2     [dict create side1 $side side2 $side] \
+        load3     [dict create side1 $side] \
     ]
 }
 
@@ -69,13 +146,31 @@ proc amires::record::text {path} {
     return [join $kept \n]
 }
 
+# A design record holds the targets and the stages. The sized record that
+# amires size writes holds the same and the sized blocks; a record with
+# only some of them is an error.
 proc amires::record::read {path} {
     variable top
+    variable sized
     set text [text $path]
     if {[catch {dict size $text}]} {
         error "$path: the record is not a dict of keys and values"
     }
+    set found [lmap key [dict keys $sized] {expr {[dict exists $text $key] ? $key : [continue]}}]
+    if {[llength $found]} {
+        return [check $path "" $text [dict merge $top $sized]]
+    }
     return [check $path "" $text $top]
+}
+
+# The sized record, which every view is built from
+proc amires::record::sized {path} {
+    variable sized
+    set record [read $path]
+    if {![dict exists $record generated]} {
+        error "$path: not a sized record: run amires size on the design record first"
+    }
+    return $record
 }
 
 proc amires::record::check {path prefix value schema} {

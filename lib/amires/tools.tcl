@@ -15,20 +15,16 @@ proc amires::tools::python {} {
 }
 
 # Runs Magic in batch on a script, with the given environment, and keeps
-# its output in a log beside the results
+# its output in a log beside the results. The environment goes through
+# env(1), because Tcl 8.6 keeps handing the first value of a variable to
+# later children once ::env has been unset and set again.
 proc amires::tools::magic {script log environment} {
     set rc [file join [pdk_root] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     if {[auto_execok magic] eq ""} {
         error "magic is not on PATH"
     }
-    set saved [array get ::env]
-    foreach {key value} $environment {
-        set ::env($key) $value
-    }
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]
-    array unset ::env
-    array set ::env $saved
-    if {$failed} {
+    set settings [lmap {key value} $environment {string cat $key = $value}]
+    if {[catch {exec env {*}$settings magic -dnull -noconsole -rcfile $rc $script >& $log < /dev/null} message]} {
         error "magic failed on $script (see $log): $message"
     }
 }

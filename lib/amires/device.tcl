@@ -1,0 +1,169 @@
+namespace eval amires::device {
+    # Sweep of the admittance run, Hz
+    variable low 20e9
+    variable high 40e9
+    variable points 201
+}
+
+proc amires::device::models {} {
+    return [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+}
+
+# The deck of one npn13G2 at its collector current: the base voltage is
+# found by a DC sweep, then each port in turn is driven with 1 V AC while
+# the other sits at AC ground, so the terminal currents are the columns of
+# Y. Current into a terminal is minus the current of its source.
+proc amires::device::deck {ic nx vcc {hbt typ} {temp 27}} {
+    variable low
+    variable high
+    variable points
+    set models [models]
+    return [format {* amires device admittance: npn13G2 Nx=%d at %s A
+.lib %s/cornerHBT.lib hbt_%s
+.temp %s
+.param vbe=0.85
+X1 c b 0 0 npn13G2 Nx=%d
+Vb b 0 dc {vbe} ac 1
+Vc c 0 dc %s ac 0
+.control
+dc Vb 0.6 1.0 0.25m
+meas dc vbe_bias find v(b) when i(Vc)=-%s
+alterparam vbe=$&vbe_bias
+reset
+op
+let ic_bias = -i(Vc)
+print ic_bias
+ac lin %d %s %s
+let y11 = -i(Vb)
+let y21 = -i(Vc)
+wrdata port1.data y11 y21
+alter Vb ac=0
+alter Vc ac=1
+ac lin %d %s %s
+let y12 = -i(Vb)
+let y22 = -i(Vc)
+wrdata port2.data y12 y22
+.endc
+.end
+} $nx $ic [models] $hbt $temp $nx $vcc $ic $points $low $high $points $low $high]
+}
+
+# Reads a wrdata file of two complex vectors: rows of f re im f re im
+proc amires::device::columns {path} {
+    if {![file exists $path]} {
+        error "$path is missing: ngspice wrote no admittance"
+    }
+    set rows {}
+    foreach line [split [amires::tools::read_file $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6} {
+            error "$path: expected six columns, got '[string trim $line]'"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || $word != $word} {
+                error "$path: not a number: '$word'"
+            }
+        }
+        lassign $words f a b - c d
+        lappend rows [list $f [list $a $b] [list $c $d]]
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# The admittance of a stage at its bias, over the sweep: a dict of the
+# collector current that ngspice set and the rows {f y11 y12 y21 y22}
+proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27}} {
+    set values [amires::tools::ngspice $folder [deck $ic $nx $vcc $hbt $temp]]
+    if {![dict exists $values ic_bias]} {
+        error "ngspice printed no bias current in $folder"
+    }
+    set got [dict get $values ic_bias]
+    if {abs($got - $ic) > 0.01 * $ic} {
+        error "the bias search set [amires::tools::spice $got]A, not [amires::tools::spice $ic]A"
+    }
+    set rows {}
+    foreach one [columns [file join $folder port1.data]] two [columns [file join $folder port2.data]] {
+        if {$one eq "" || $two eq "" || [lindex $one 0] != [lindex $two 0]} {
+            error "the two admittance runs in $folder do not share their frequencies"
+        }
+        lassign $one f y11 y21
+        lassign $two - y12 y22
+        lappend rows [list $f $y11 $y12 $y21 $y22]
+    }
+    return [dict create ic $got nx $nx rows $rows]
+}
+
+# Y at f, linear between the rows of the sweep
+proc amires::device::at {admittance f} {
+    set rows [dict get $admittance rows]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$f < $first || $f > $last} {
+        error "[amires::tools::spice $f]Hz lies outside the admittance sweep of\
+            [amires::tools::spice $first]Hz to [amires::tools::spice $last]Hz"
+    }
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 0] >= $f} {
+            break
+        }
+    }
+    set a [lindex $rows [expr {$i - 1}]]
+    set b [lindex $rows $i]
+    set t [expr {($f - [lindex $a 0]) / ([lindex $b 0] - [lindex $a 0])}]
+    set result {}
+    foreach key {y11 y12 y21 y22} j {1 2 3 4} {
+        lassign [lindex $a $j] ar ai
+        lassign [lindex $b $j] br bi
+        dict set result $key [list [expr {$ar + $t * ($br - $ar)}] [expr {$ai + $t * ($bi - $ai)}]]
+    }
+    return $result
+}
+
+# COMPLEX ARITHMETIC
+proc amires::device::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc amires::device::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc amires::device::sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+# CAPACITANCE AND CONDUCTANCE AT THE HOT ENDS
+# The collector side: Y22 with the base at AC ground. The base side of the
+# next stage: Y11 - Y12 Y21 / (Y22 + G), where G is the conductance of that
+# stage's own load at f, so that the Miller capacitance of Cbc at the
+# stage's gain is counted. Both are {C G}.
+proc amires::device::collector {admittance f} {
+    lassign [dict get [at $admittance $f] y22] g b
+    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+}
+
+proc amires::device::base {admittance f gload} {
+    set y [at $admittance $f]
+    set y22 [dict get $y y22]
+    set load [list [expr {[lindex $y22 0] + $gload}] 0.0]
+    set miller [div [mul [dict get $y y12] [dict get $y y21]] $load]
+    lassign [sub [dict get $y y11] $miller] g b
+    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+}
+
+# The capacitance of Y11 alone, with the collector at AC ground
+proc amires::device::base_shorted {admittance f} {
+    lassign [dict get [at $admittance $f] y11] g b
+    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+}

@@ -1,0 +1,966 @@
+namespace eval amires::size {
+    # k grid of the engine's search for the Z11 loads
+    variable k_low 0.10
+    variable k_high 0.30
+    # Capacitance on which the stagger search scales every load, F
+    variable c_ref 100e-15
+    # Stagger grid: resonances from 0.85 to 1.15 of the band's centre, and
+    # the stage-3 tank Q
+    variable stagger_span 0.15
+    variable stagger_step 0.5e9
+    variable fine_step 0.125e9
+    variable q3_grid {2 2.5 3 3.5 4 4.5 5}
+    variable band_step 0.25e9
+    # Geometry search: tolerances of the coil model against the targets,
+    # iteration counts, and the grids that the record's sizes are rounded to
+    variable tolerance {L1 0.03 L2 0.03 k 0.05 L 0.03}
+    variable newton_steps 12
+    variable capacitance_rounds 6
+    variable diameter_grid 0.01
+    variable width_grid 0.01
+    variable smallest_diameter 10.0
+    variable largest_diameter 400.0
+}
+
+proc amires::size::w {f} {
+    return [expr {2 * acos(-1) * $f}]
+}
+
+# BANK
+# Share of a tank's capacitance that a binary 4-bit bank holds at code 8,
+# so that code 15 lowers and code 0 raises the resonance by range, with
+# ideal switches
+proc amires::size::bank_share {range} {
+    set up [expr {(1.0 / (1 - $range) ** 2 - 1) / 7.0}]
+    set down [expr {(1 - 1.0 / (1 + $range) ** 2) / 8.0}]
+    return [expr {8 * max($up, $down)}]
+}
+
+# THE ENGINE'S CHOICE FOR A Z11 LOAD
+# k and Q2 of the largest GBW of Z11 within the ripple limit, at xi = 1.
+# The shape of Z11 in f / f0 depends on k, Q1, Q2 and xi alone, so the
+# search runs on one reference load.
+proc amires::size::engine {q1 limit} {
+    variable k_low
+    variable k_high
+    set ks {}
+    for {set i 0} {$k_low + $i * 0.005 <= $k_high + 1e-9} {incr i} {
+        lappend ks [expr {$k_low + $i * 0.005}]
+    }
+    set base [dict create L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 $q1]
+    set result [amires::search::run $base $ks $limit]
+    set best [dict get $result best Z11]
+    return [dict create k [dict get $best k] Q2 [dict get $best Q2] xi 1.0 \
+        ripple [dict get $best ripple_db] points [dict get $result points]]
+}
+
+# LOAD SHAPES
+# |Z| of a Z11 load at f for a tank of c_ref tuned to f0, so that its
+# scale falls as 1 / f0, and of the stage-3 tank relative to its stated
+# resistance
+proc amires::size::z11_values {f0 k q1 q2} {
+    variable c_ref
+    set l [expr {1.0 / ([w $f0] ** 2 * $c_ref)}]
+    return [amires::network::values [amires::network::elements \
+        [dict create L1 $l L2 $l C1 $c_ref C2 $c_ref k $k Q1 $q1 Q2 $q2]]]
+}
+
+proc amires::size::z11_at {values f} {
+    return [lindex [amires::network::impedance {*}$values [w $f]] 0]
+}
+
+proc amires::size::rlc_at {f0 q f} {
+    set x [expr {$f / $f0 - $f0 / $f}]
+    return [expr {1.0 / hypot(1.0, $q * $x)}]
+}
+
+# STAGGER TUNING
+# The product of the three loads' |Z|: its least value over the band, its
+# ripple (largest over least) over the ripple band, and its droop (peak
+# over least on the band), the peak taken over a wider sweep
+proc amires::size::frequencies {low high} {
+    variable band_step
+    set result {}
+    set n [expr {int(round(($high - $low) / $band_step))}]
+    for {set i 0} {$i <= $n} {incr i} {
+        lappend result [expr {$low + $i * $band_step}]
+    }
+    return $result
+}
+
+proc amires::size::cascade {loads band ripple_band f1 f2 f3 q3} {
+    return [dict remove [stagger_grid $loads $band $ripple_band Inf $f1 $f2 $f3 $q3] points]
+}
+
+# Resonances of the three loads and the stage-3 Q for the largest least
+# gain over the band, with the ripple within target and the band inside
+# the -3 dB edges: a coarse grid, then a fine one about its best, by count
+proc amires::size::stagger {loads band ripple_band target} {
+    variable stagger_span
+    variable stagger_step
+    variable fine_step
+    variable q3_grid
+    lassign $band low high
+    set centre [expr {($low + $high) / 2.0}]
+    set grid {}
+    set n [expr {int(round($stagger_span * $centre / $stagger_step))}]
+    for {set i -$n} {$i <= $n} {incr i} {
+        lappend grid [expr {$centre + $i * $stagger_step}]
+    }
+    set best [stagger_grid $loads $band $ripple_band $target $grid $grid $grid $q3_grid]
+    if {$best eq ""} {
+        error "no stagger tuning of the three loads keeps the ripple within $target dB over\
+            [format %.2f [expr {[lindex $ripple_band 0] / 1e9}]] to [format %.2f [expr {[lindex $ripple_band 1] / 1e9}]] GHz\
+            with the band inside the -3 dB edges"
+    }
+    set axes {}
+    foreach key {f1 f2 f3} {
+        set around {}
+        for {set i -4} {$i <= 4} {incr i} {
+            lappend around [expr {[dict get $best $key] + $i * $fine_step}]
+        }
+        lappend axes $around
+    }
+    set q3 [dict get $best q3]
+    set q3s [lsort -unique -real [lmap q [list [expr {$q3 - 0.25}] $q3 [expr {$q3 + 0.25}]] {
+        expr {min(max($q, [lindex $q3_grid 0]), [lindex $q3_grid end])}
+    }]]
+    set fine [stagger_grid $loads $band $ripple_band $target {*}$axes $q3s]
+    return $fine
+}
+
+proc amires::size::stagger_grid {loads band ripple_band target f1s f2s f3s q3s} {
+    lassign $band low high
+    lassign $ripple_band rlow rhigh
+    set wide [frequencies [expr {$low * 0.8}] [expr {$high * 1.2}]]
+
+    # Each load's |Z| on the sweep, once per resonance
+    foreach {name fs} [list 1 $f1s 2 $f2s] {
+        foreach f0 $fs {
+            set values [z11_values $f0 [dict get $loads $name k] [dict get $loads $name Q1] [dict get $loads $name Q2]]
+            set curve($name,$f0) [lmap f $wide {z11_at $values $f}]
+        }
+    }
+    foreach f0 $f3s {
+        foreach q3 $q3s {
+            set curve(3,$f0,$q3) [lmap f $wide {rlc_at $f0 $q3 $f}]
+        }
+    }
+    set on_band [lmap f $wide {expr {$f >= $low - 1e3 && $f <= $high + 1e3}}]
+    set on_ripple [lmap f $wide {expr {$f >= $rlow - 1e3 && $f <= $rhigh + 1e3}}]
+
+    set best {}
+    set count 0
+    foreach f1 $f1s {
+        foreach f2 $f2s {
+            set pair [lmap a $curve(1,$f1) b $curve(2,$f2) {expr {$a * $b}}]
+            foreach f3 $f3s {
+                foreach q3 $q3s {
+                    incr count
+                    set least Inf
+                    set low_ripple Inf
+                    set high_ripple 0.0
+                    set peak 0.0
+                    foreach g $pair c $curve(3,$f3,$q3) band $on_band keep $on_ripple {
+                        set g [expr {$g * $c}]
+                        if {$g > $peak} {
+                            set peak $g
+                        }
+                        if {$band && $g < $least} {
+                            set least $g
+                        }
+                        if {$keep} {
+                            if {$g < $low_ripple} {
+                                set low_ripple $g
+                            }
+                            if {$g > $high_ripple} {
+                                set high_ripple $g
+                            }
+                        }
+                    }
+                    set ripple [expr {20 * log10($high_ripple / $low_ripple)}]
+                    set droop [expr {20 * log10($peak / $least)}]
+                    if {$target ne "Inf" && ($ripple > $target || $droop > 3.0)} {
+                        continue
+                    }
+                    if {$best eq "" || $least > [dict get $best least]} {
+                        set best [dict create f1 $f1 f2 $f2 f3 $f3 q3 $q3 least $least ripple $ripple droop $droop]
+                    }
+                }
+            }
+        }
+    }
+    if {$best ne ""} {
+        dict set best points $count
+    }
+    return $best
+}
+
+# CORNERS OF THE SPECIFICATION
+# The [[corner]] tables of the locked limits file: name, vdd, temp, the
+# res, cap and hbt corners (typ where a table names none) and
+# metal_resistance
+proc amires::size::corners {path} {
+    if {![file readable $path]} {
+        error "$path: cannot read the corners"
+    }
+    set corners {}
+    set current ""
+    set number 0
+    foreach line [split [amires::tools::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {[[corner]]}} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current [dict create res typ cap typ hbt typ]
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current ""
+            continue
+        }
+        if {$current eq "" || $line eq "" || [string match #* $line]} {
+            continue
+        }
+        if {[regexp {^(name|process|res|cap|hbt)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(vdd|temp)\s*=\s*(\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set current $key $value
+        } elseif {[regexp {^params\s*=\s*\{\s*metal_resistance\s*=\s*([0-9.eE+-]+)\s*\}$} $line -> value]} {
+            dict set current metal_resistance $value
+        } else {
+            error "$path: line $number of a corner is not understood: $line"
+        }
+    }
+    if {$current ne ""} {
+        lappend corners $current
+    }
+    set result {}
+    foreach corner $corners {
+        foreach key {name vdd temp metal_resistance} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    return $result
+}
+
+# DEVICES OF THE STAGES
+# One admittance run per stage, at the stage's current, at one corner
+proc amires::size::devices {record folder {corner ""}} {
+    set result {}
+    foreach stage {1 2 3} {
+        set block [dict get $record stage$stage]
+        set vcc [dict get $record lna vcc]
+        set hbt typ
+        set temp 27
+        if {$corner ne ""} {
+            set vcc [dict get $corner vdd]
+            set hbt [dict get $corner hbt]
+            set temp [dict get $corner temp]
+        }
+        dict set result $stage [amires::device::run [file join $folder stage$stage] \
+            [dict get $block ic] [dict get $block nx] $vcc $hbt $temp]
+    }
+    return $result
+}
+
+# GEOMETRY SEARCH
+# The nested transformer in the record's form: a one-turn primary outside
+# a spiral secondary. The primary's inner diameter, the secondary's inner
+# diameter and the secondary's width are varied by Newton steps on the
+# logarithms of L1, L2 and k, with the Jacobian from finite differences,
+# by count. A step whose geometry can't be drawn is halved.
+proc amires::size::transformer_geometry {form f0 dp ds ws} {
+    variable diameter_grid
+    variable width_grid
+    set snap_d [expr {$diameter_grid * 1e-6}]
+    set snap_w [expr {$width_grid * 1e-6}]
+    set primary [dict get $form primary]
+    set secondary [dict get $form secondary]
+    dict set primary turns 1
+    dict set primary spacing 0
+    dict set primary diameter [expr {round($dp / $snap_d) * $snap_d}]
+    dict set secondary width [expr {round($ws / $snap_w) * $snap_w}]
+    dict set secondary diameter [expr {round($ds / $snap_d) * $snap_d}]
+    return [dict create f0 $f0 primary $primary secondary $secondary underpass [dict get $form underpass]]
+}
+
+proc amires::size::transformer_residual {targets geometry} {
+    if {[catch {amires::coil::model $geometry} model]} {
+        return ""
+    }
+    set residual {}
+    foreach key {L1 L2 k} of {l1 l2 k} {
+        lappend residual [expr {log([dict get $model $of] / [dict get $targets $key])}]
+    }
+    return [list $residual $model]
+}
+
+# How far a model is from its targets, in multiples of each tolerance
+proc amires::size::miss {targets model keys} {
+    variable tolerance
+    set worst 0.0
+    foreach {key of} $keys {
+        set error [expr {abs([dict get $model $of] / [dict get $targets $key] - 1) / [dict get $tolerance $key]}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+proc amires::size::transformer {form f0 targets {start ""}} {
+    variable newton_steps
+    variable smallest_diameter
+    variable largest_diameter
+    set keys {L1 l1 L2 l2 k k}
+
+    # A first guess: xfmr1's first form, a primary of 100 um inner diameter
+    # for 225 pH with a secondary of 45% of it, or the given start
+    set ws [dict get $form secondary width]
+    set dp [expr {100e-6 * [dict get $targets L1] / 225e-12}]
+    set ds [expr {0.45 * $dp}]
+    if {$start ne ""} {
+        lassign $start dp ds ws
+    }
+    set x [list [expr {log($dp)}] [expr {log(max($ds, 10e-6))}] [expr {log($ws)}]]
+    set low [list [expr {log($smallest_diameter * 1e-6)}] [expr {log($smallest_diameter * 1e-6)}] \
+        [expr {log([amires::coil::metal [dict get $form secondary metal] width] * 1e-6)}]]
+    set high [list [expr {log($largest_diameter * 1e-6)}] [expr {log($largest_diameter * 1e-6)}] [expr {log(20e-6)}]]
+
+    set best {}
+    set evaluations 0
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        set here [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $x {expr {exp($v)}}]]]
+        incr evaluations
+        if {$here eq ""} {
+            # Grow both coils until the leads have room
+            set x [lreplace $x 0 1 [expr {[lindex $x 0] + 0.05}] [expr {[lindex $x 1] + 0.05}]]
+            continue
+        }
+        lassign $here residual model
+        set score [miss $targets $model $keys]
+        if {$best eq "" || $score < [dict get $best score]} {
+            set best [dict create score $score model $model geometry \
+                [transformer_geometry $form $f0 {*}[lmap v $x {expr {exp($v)}}]]]
+        }
+        if {$score <= 0.25} {
+            break
+        }
+
+        # Jacobian by finite differences of 2%
+        set columns {}
+        set drawn 1
+        foreach i {0 1 2} {
+            set moved [lreplace $x $i $i [expr {[lindex $x $i] + 0.02}]]
+            set there [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $moved {expr {exp($v)}}]]]
+            incr evaluations
+            if {$there eq ""} {
+                set moved [lreplace $x $i $i [expr {[lindex $x $i] - 0.02}]]
+                set there [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $moved {expr {exp($v)}}]]]
+                incr evaluations
+                if {$there eq ""} {
+                    set drawn 0
+                    break
+                }
+                lappend columns [lmap a [lindex $there 0] b $residual {expr {($b - $a) / 0.02}}]
+            } else {
+                lappend columns [lmap a [lindex $there 0] b $residual {expr {($a - $b) / 0.02}}]
+            }
+        }
+        if {!$drawn} {
+            break
+        }
+        set delta [solve3 $columns [lmap r $residual {expr {-$r}}]]
+        if {$delta eq ""} {
+            break
+        }
+
+        # Damped, held inside the bounds, halved while the geometry can't be drawn
+        set scale 1.0
+        for {set tries 0} {$tries < 5} {incr tries} {
+            set next [lmap v $x d $delta lo $low hi $high {
+                expr {min($hi, max($lo, $v + $scale * max(-0.3, min(0.3, $d))))}
+            }]
+            set trial [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $next {expr {exp($v)}}]]]
+            incr evaluations
+            if {$trial ne ""} {
+                break
+            }
+            set scale [expr {$scale / 2}]
+        }
+        set x $next
+    }
+    if {$best eq "" || [dict get $best score] > 1.0} {
+        set closest [expr {$best eq "" ? "none could be drawn" : [described [dict get $best model] $keys]}]
+        error "no geometry of the nested form meets L1 [amires::tools::spice [dict get $targets L1]]H,\
+            L2 [amires::tools::spice [dict get $targets L2]]H and k [format %.3g [dict get $targets k]] within\
+            3%, 3% and 5% after $evaluations evaluations of the coil model; the closest gives $closest"
+    }
+    dict set best evaluations $evaluations
+    return $best
+}
+
+proc amires::size::described {model keys} {
+    set words {}
+    foreach {key of} $keys {
+        set value [dict get $model $of]
+        lappend words "$key [expr {$key eq {k} ? [format %.3g $value] : "[amires::tools::spice $value]H"}]"
+    }
+    return [join $words {, }]
+}
+
+# Gaussian elimination with partial pivoting; columns is the list of the
+# Jacobian's columns. Returns "" when the system is singular.
+proc amires::size::solve3 {columns rhs} {
+    set n [llength $rhs]
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $i]
+        }
+        lappend row [lindex $rhs $i]
+        lappend rows $row
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set pivot $c
+        for {set r $c} {$r < $n} {incr r} {
+            if {abs([lindex $rows $r $c]) > abs([lindex $rows $pivot $c])} {
+                set pivot $r
+            }
+        }
+        if {abs([lindex $rows $pivot $c]) < 1e-12} {
+            return ""
+        }
+        set swap [lindex $rows $c]
+        lset rows $c [lindex $rows $pivot]
+        lset rows $pivot $swap
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} {
+                continue
+            }
+            set factor [expr {[lindex $rows $r $c] / [lindex $rows $c $c]}]
+            lset rows $r [lmap a [lindex $rows $r] b [lindex $rows $c] {expr {$a - $factor * $b}}]
+        }
+    }
+    set result {}
+    for {set r 0} {$r < $n} {incr r} {
+        lappend result [expr {[lindex $rows $r $n] / [lindex $rows $r $r]}]
+    }
+    return $result
+}
+
+# The spiral inductor: its inner diameter is varied by secant steps on
+# the logarithm of L, by count
+proc amires::size::inductor_geometry {form f0 d} {
+    variable diameter_grid
+    set snap [expr {$diameter_grid * 1e-6}]
+    set coil [dict get $form coil]
+    dict set coil diameter [expr {round($d / $snap) * $snap}]
+    return [dict create f0 $f0 coil $coil underpass [dict get $form underpass]]
+}
+
+proc amires::size::inductor_l {form f0 d} {
+    if {[catch {dict get [amires::coil::inductor [inductor_geometry $form $f0 $d]] model} model]} {
+        return ""
+    }
+    return $model
+}
+
+proc amires::size::inductor {form f0 target} {
+    variable newton_steps
+    variable smallest_diameter
+    variable largest_diameter
+    set low [expr {log($smallest_diameter * 1e-6)}]
+    set high [expr {log($largest_diameter * 1e-6)}]
+    set x [expr {log(100e-6 * $target / 225e-12)}]
+    set x [expr {min($high, max($low, $x))}]
+    set best {}
+    set evaluations 0
+    set previous {}
+    for {set step 0} {$step < $newton_steps} {incr step} {
+        set model [inductor_l $form $f0 [expr {exp($x)}]]
+        incr evaluations
+        if {$model eq ""} {
+            set x [expr {$x + 0.1}]
+            continue
+        }
+        set residual [expr {log([dict get $model l] / $target)}]
+        set score [miss [dict create L $target] $model {L l}]
+        if {$best eq "" || $score < [dict get $best score]} {
+            set best [dict create score $score model $model geometry [inductor_geometry $form $f0 [expr {exp($x)}]]]
+        }
+        if {$score <= 0.25} {
+            break
+        }
+
+        # Secant on log L against log d, starting from L near d
+        set slope 1.0
+        if {$previous ne ""} {
+            lassign $previous x0 r0
+            if {abs($x - $x0) > 1e-9 && abs($residual - $r0) > 1e-9} {
+                set slope [expr {($residual - $r0) / ($x - $x0)}]
+            }
+        }
+        set previous [list $x $residual]
+        set x [expr {min($high, max($low, $x - max(-0.5, min(0.5, $residual / max($slope, 0.2)))))}]
+    }
+    if {$best eq "" || [dict get $best score] > 1.0} {
+        set closest [expr {$best eq "" ? "none could be drawn" : "[amires::tools::spice [dict get $best model l]]H"}]
+        error "no spiral of [dict get $form coil turns] turns meets L [amires::tools::spice $target]H within 3%\
+            after $evaluations evaluations of the coil model; the closest gives $closest"
+    }
+    dict set best evaluations $evaluations
+    return $best
+}
+
+# LOADS
+# Conductance of the rppd that brings a coil of own Q qc to the tank Q q
+# at w, with the devices' conductance g already across the tank. The
+# coil's series loss is taken to its parallel form, w l (qc + 1/qc), and
+# the tank's inductance to l (1 + 1/qc^2).
+proc amires::size::rppd_conductance {name l qc q w g} {
+    set total [expr {1.0 / ($q * $w * $l * (1 + 1.0 / ($qc * $qc)))}]
+    set coil [expr {1.0 / ($w * $l * ($qc + 1.0 / $qc))}]
+    set rest [expr {$total - $coil - $g}]
+    if {$rest <= 0} {
+        set reached [expr {1.0 / ($w * $l * (1 + 1.0 / ($qc * $qc)) * ($coil + $g))}]
+        error "$name: the coil and the devices alone bring the tank to Q = [format %.3g $reached],\
+            below the target of [format %.3g $q]"
+    }
+    return $rest
+}
+
+# The capacitances of one side: the tank's total, the bank at code 8 and
+# the MIM that is left. A side whose devices, wiring and coil leave less
+# than the bank and the margin is an error.
+proc amires::size::side {name w l device gdevice coil wiring share margin rppd} {
+    set total [expr {1.0 / ($w * $w * $l)}]
+    set bank [expr {$share * $total}]
+    set mim [expr {$total - $device - $wiring - $coil - $bank}]
+    if {$mim < $margin * $total - 1e-18} {
+        error "$name: the devices, the wiring and the coil take [format %.1f [expr {($device + $wiring + $coil) * 1e15}]] fF\
+            of the tank's [format %.1f [expr {$total * 1e15}]] fF, which leaves [format %.1f [expr {$mim * 1e15}]] fF\
+            after the bank of [format %.1f [expr {$bank * 1e15}]] fF, less than the margin"
+    }
+    return [dict create total $total device $device gdevice $gdevice coil $coil wiring $wiring bank $bank mim $mim \
+        rppd [expr {$rppd > 0 ? 1.0 / $rppd : 0.0}]]
+}
+
+# |Z| of a sized load at f, for the Miller conductance it puts on the
+# stage before it
+proc amires::size::load_z {load f} {
+    if {[dict get $load kind] eq "inductor"} {
+        set f0 [dict get $load f0]
+        set q [dict get $load Q]
+        set r [expr {$q * [w $f0] * [dict get $load L]}]
+        return [expr {$r / hypot(1.0, $q * ($f / $f0 - $f0 / $f))}]
+    }
+    set values [amires::network::values [amires::network::elements [dict filter $load key L1 L2 C1 C2 k Q1 Q2]]]
+    return [lindex [amires::network::impedance {*}$values [w $f]] 0]
+}
+
+# The stage-3 tank has the record's resistance at resonance, so its
+# capacitance is Q / (w rtank); the output match takes its share of the
+# tank's conductance and the rppd the rest
+proc amires::size::stage3 {record admittance f0 q} {
+    set block [dict get $record stage3]
+    set share [bank_share [dict get $record lna bank range]]
+    set margin [dict get $record lna bank margin]
+    set form [dict get $record geometry inductor]
+    lassign [amires::device::collector [dict get $admittance 3] $f0] cdevice gdevice
+    set wiring [dict get $block wiring C1]
+    set total [expr {$q / ([w $f0] * [dict get $block rtank])}]
+    set target [expr {1.0 / ([w $f0] ** 2 * $total)}]
+    set found [inductor $form $f0 $target]
+    set model [dict get $found model]
+    set coil [expr {[dict get $model csub] / 2.0}]
+    set l [dict get $model l]
+    set tank [expr {1.0 / ($q * [w $f0] * $l * (1 + 1.0 / [dict get $model q] ** 2))}]
+    set output [expr {[dict get $block output] * $tank}]
+    set g [rppd_conductance "stage 3" $l [dict get $model q] $q [w $f0] [expr {$gdevice + $output}]]
+    set side1 [side "stage 3" [w $f0] $l $cdevice $gdevice $coil $wiring $share $margin $g]
+    dict set side1 output [expr {1.0 / $output}]
+    return [dict create kind inductor name [dict get $block load] f0 $f0 L $l Q $q C [dict get $side1 total] \
+        target $target found $found side1 $side1]
+}
+
+# A Z11 load of stage n, with stage n + 1 and its sized load after it
+proc amires::size::stage_z11 {record admittance n f0 engine next} {
+    variable capacitance_rounds
+    set block [dict get $record stage$n]
+    set share [bank_share [dict get $record lna bank range]]
+    set margin [dict get $record lna bank margin]
+    set form [dict get $record geometry transformer]
+    set gnext [expr {1.0 / [load_z $next $f0]}]
+    lassign [amires::device::collector [dict get $admittance $n] $f0] cout gout
+    lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 $gnext] cin gin
+    set cdevice [expr {$cout + $cin}]
+    set gdevice [expr {$gout + $gin}]
+    set k [dict get $engine k]
+    set q1 [dict get $block Q1]
+    set q2 [dict get $engine Q2]
+    set wiring1 [dict get $block wiring C1]
+    set wiring2 [dict get $block wiring C2]
+    set coil1 0.0
+    set start ""
+    for {set round 0} {$round < $capacitance_rounds} {incr round} {
+        set total [expr {($cdevice + $wiring1 + $coil1) / (1 - $share - $margin)}]
+        set targets [dict create L1 [expr {1.0 / ([w $f0] ** 2 * $total)}] k $k]
+        dict set targets L2 [expr {[dict get $record geometry transformer ratio] * [dict get $targets L1]}]
+        set found [transformer $form $f0 $targets $start]
+        set start [lmap side {primary secondary secondary} key {diameter diameter width} {
+            dict get $found geometry $side $key
+        }]
+        set coil1 [expr {$round ? ($coil1 + [dict get $found model csub1] / 2.0) / 2.0 : [dict get $found model csub1] / 2.0}]
+    }
+    set model [dict get $found model]
+    set coil2 [expr {[dict get $model csub2] / 2.0}]
+    set l1 [dict get $model l1]
+    set l2 [dict get $model l2]
+    set g1 [rppd_conductance "stage $n primary" $l1 [dict get $model q1] $q1 [w $f0] $gdevice]
+    set g2 [rppd_conductance "stage $n secondary" $l2 [dict get $model q2] $q2 [w $f0] 0.0]
+    set side1 [side "stage $n primary" [w $f0] $l1 $cdevice $gdevice $coil1 $wiring1 $share $margin $g1]
+    set side2 [side "stage $n secondary" [w $f0] $l2 0.0 0.0 $coil2 $wiring2 $share $margin $g2]
+    return [dict create kind z11 name [dict get $block load] f0 $f0 L1 $l1 L2 $l2 k [dict get $model k] \
+        Q1 $q1 Q2 $q2 C1 [dict get $side1 total] C2 [dict get $side2 total] targets $targets found $found \
+        side1 $side1 side2 $side2 next_g $gnext]
+}
+
+# THE WHOLE SIZING
+# The devices at typ, the engine's k and Q2 of each Z11 load, the stagger,
+# then the loads from the output back, because each load's capacitance
+# holds the Miller capacitance of the stage after it
+proc amires::size::run {record folder} {
+    set admittance [devices $record [file join $folder typ]]
+    set engines {}
+    set loads {}
+    foreach n {1 2} {
+        set q1 [dict get $record stage$n Q1]
+        if {![dict exists $engines $q1]} {
+            dict set engines $q1 [engine $q1 [dict get $record lna ripple target]]
+        }
+        dict set loads $n [dict merge [dict get $engines $q1] [dict create Q1 $q1]]
+    }
+    set band [list [dict get $record lna band low] [dict get $record lna band high]]
+    set ripple_band [list [dict get $record lna ripple low] [dict get $record lna ripple high]]
+    set stagger [stagger $loads $band $ripple_band [dict get $record lna ripple target]]
+    set load3 [stage3 $record $admittance [dict get $stagger f3] [dict get $stagger q3]]
+    set load2 [stage_z11 $record $admittance 2 [dict get $stagger f2] [dict get $loads 2] $load3]
+    set load1 [stage_z11 $record $admittance 1 [dict get $stagger f1] [dict get $loads 1] $load2]
+    return [dict create admittance $admittance engines $engines loads $loads stagger $stagger \
+        load1 $load1 load2 $load2 load3 $load3]
+}
+
+# THE SIZED RECORD
+# The design record's text without its comments, then the sized blocks.
+# Numbers carry six digits and the record names no run, so that the same
+# design record always gives the same file.
+proc amires::size::number {value} {
+    return [format %.6g $value]
+}
+
+proc amires::size::um {value} {
+    set text [string trimright [format %.3f [expr {$value * 1e6}]] 0]
+    return [string trimright $text .]u
+}
+
+proc amires::size::coil_text {coil} {
+    set words {}
+    foreach key {metal turns width spacing diameter} {
+        set value [dict get $coil $key]
+        lappend words $key [expr {$key in {metal turns} ? $value : [um $value]}]
+    }
+    return "{[join $words]}"
+}
+
+proc amires::size::side_text {side} {
+    set words {}
+    foreach key {device gdevice coil wiring bank mim rppd} {
+        lappend words $key [number [dict get $side $key]]
+    }
+    return "{[join $words]}"
+}
+
+proc amires::size::record_text {design_path result} {
+    set lines [list \
+        "# Sized record of the 28 GHz LNA, written by amires size from designs/[file tail $design_path];" \
+        "# edit that file and run make size, not this one." \
+        "" [string trim [amires::record::text $design_path]] "" \
+        "generated {by amires from [file tail $design_path]}" ""]
+    lappend lines "# Z11 loads: the engine's k and Q2 at xi = 1, the stagger's f0, and the" \
+        "# model of the coils that the geometry search drew. C1 and C2 are the" \
+        "# whole tank capacitances at f0."
+    foreach n {1 2} {
+        set load [dict get $result load$n]
+        set geometry [dict get $load found geometry]
+        lappend lines "[dict get $load name] \{"
+        foreach key {f0 L1 L2 k Q1 Q2 C1 C2} {
+            lappend lines "    $key [number [dict get $load $key]]"
+        }
+        foreach part {primary secondary} {
+            lappend lines "    $part [coil_text [dict get $geometry $part]]"
+        }
+        lappend lines "    underpass {metal [dict get $geometry underpass metal] width [um [dict get $geometry underpass width]]}" "\}"
+    }
+    set load [dict get $result load3]
+    set geometry [dict get $load found geometry]
+    lappend lines "" "# The stage-3 inductor and its tank" "[dict get $load name] \{"
+    foreach key {f0 L Q C} {
+        lappend lines "    $key [number [dict get $load $key]]"
+    }
+    lappend lines "    coil [coil_text [dict get $geometry coil]]" \
+        "    underpass {metal [dict get $geometry underpass metal] width [um [dict get $geometry underpass width]]}" "\}"
+    lappend lines "" "# Each hot end at f0: the devices' capacitance and conductance (the" \
+        "# Miller part of the next stage included), the coil's own capacitance," \
+        "# the wiring, the bank at code 8, the MIM that is left, and the rppd in" \
+        "# ohm (0 for none)."
+    foreach n {1 2 3} {
+        set load [dict get $result load$n]
+        set text "load$n \{side1 [side_text [dict get $load side1]]"
+        if {[dict exists $load side2]} {
+            append text " side2 [side_text [dict get $load side2]]"
+        }
+        lappend lines "$text\}"
+    }
+    return "[join $lines \n]\n"
+}
+
+# THE LOADS AT THE CORNERS
+# Each load on its own: 1 A AC into the hot end of the primary (or of the
+# inductor) with its coil model, the MIM and the bank at code 8 as one
+# cap_cmim and the rppd on the kit's models at the corner, and the
+# devices as the C and G of their admittance at the corner. The stage
+# currents are held at their record values, because the bias network is
+# not sized here.
+proc amires::size::load_deck {name load model devices corner} {
+    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set spice amires::tools::spice
+    set lines [list "* amires size: |Z11| of $name at [dict get $corner name]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".temp [dict get $corner temp]" \
+        ".param metal_resistance=[dict get $corner metal_resistance]" \
+        ".include [file join $amires::root models inductors.lib]"]
+    if {[dict get $load kind] eq "z11"} {
+        lappend lines [amires::netlist::line {XT1 h1 vcc h2 0 inductor3} [list l1 [$spice [dict get $model l1]] \
+            l2 [$spice [dict get $model l2]] k [format %.6g [dict get $model k]] q1 [format %.6g [dict get $model q1]] \
+            q2 [format %.6g [dict get $model q2]] f0 [$spice [dict get $model f0]] csub1 [$spice [dict get $model csub1]] \
+            csub2 [$spice [dict get $model csub2]] tc1a [format %.4g [dict get $model tc1a]] \
+            tc1b [format %.4g [dict get $model tc1b]]]]
+        set sides {1 2}
+    } else {
+        lappend lines [amires::netlist::line {XL1 h1 vcc 0 inductor2} [list inductance [$spice [dict get $model l]] \
+            q [format %.6g [dict get $model q]] f0 [$spice [dict get $model f0]] csub [$spice [dict get $model csub]] \
+            tc1a [format %.4g [dict get $model tc1]]]]
+        set sides {1}
+    }
+    foreach n $sides {
+        set side [dict get $load side$n]
+        set hot h$n
+        lassign [dict get $devices $n] cdevice gdevice
+        if {$cdevice != 0} {
+            lappend lines "Cdev$n $hot vcc [$spice $cdevice]" "Rdev$n $hot vcc [$spice [expr {1.0 / $gdevice}]]"
+        }
+        lappend lines "Cwire$n $hot vcc [$spice [dict get $side wiring]]"
+        set a [amires::netlist::um [amires::tank::cmim_side [expr {[dict get $side mim] + [dict get $side bank]}]]]
+        lappend lines "XC$n $hot vcc cap_cmim w=$a l=$a"
+        if {[dict get $side rppd] > 0} {
+            set length [amires::netlist::um [amires::tank::rppd_length [dict get $side rppd] 2e-6]]
+            lappend lines "XR$n $hot vcc 0 rppd w=2u l=$length"
+        }
+        if {[dict exists $side output]} {
+            lappend lines "Rout $hot vcc [$spice [dict get $side output]]"
+        }
+    }
+    lappend lines "Vcc vcc 0 dc [dict get $corner vdd] ac 0" "I1 0 h1 dc 0 ac 1" \
+        ".control" "ac lin 5001 10g 60g" "let z = mag(v(h1))" "wrdata z.data z" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The devices' C and G at each hot end of load n at a corner: the
+# collector of stage n, and the base of stage n + 1 with the typical
+# conductance of its own load
+proc amires::size::hot_ends {result admittance n} {
+    set load [dict get $result load$n]
+    set f0 [dict get $load f0]
+    lassign [amires::device::collector [dict get $admittance $n] $f0] c g
+    if {$n < 3} {
+        lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [dict get $load next_g]] cin gin
+        set c [expr {$c + $cin}]
+        set g [expr {$g + $gin}]
+    }
+    return [dict create 1 [list $c $g] 2 {0 0}]
+}
+
+proc amires::size::corner_figures {result record folder corner} {
+    set name [dict get $corner name]
+    if {$name eq "typ"} {
+        set admittance [dict get $result admittance]
+    } else {
+        set admittance [devices $record [file join $folder devices-$name] $corner]
+    }
+    set figures {}
+    foreach n {1 2 3} {
+        set load [dict get $result load$n]
+        set work [file join $folder load$n-$name]
+        file mkdir $work
+        set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+        amires::tools::write_file [file join $work .spiceinit] "osdi '$models/r3_cmc.osdi'\n"
+        set deck [load_deck [dict get $load name] $load [dict get $load found model] \
+            [hot_ends $result $admittance $n] $corner]
+        amires::tools::ngspice_log $work $deck
+        dict set figures $n [amires::measure::band {*}[amires::measure::read_curve [file join $work z.data]]]
+    }
+    return $figures
+}
+
+# THE REPORT
+proc amires::size::fF {value} {
+    return [format %.1f [expr {$value * 1e15}]]
+}
+
+proc amires::size::pH {value} {
+    return [format %.1f [expr {$value * 1e12}]]
+}
+
+proc amires::size::GHz {value} {
+    return [format %.2f [expr {$value * 1e-9}]]
+}
+
+proc amires::size::report {result record corners figures} {
+    lassign [amires::tools::run_name] commit date
+    set lines [list "# Sizing of the LNA loads" "" \
+        "Generated by `amires size` (`make size`) from designs/lna28.tcl, with designs/lna28.sized.tcl; do not edit." \
+        "Run at $commit on $date." ""]
+
+    # Devices
+    lappend lines "## Devices at typ" "" \
+        "Each stage's npn13G2 at its collector current and VCC, from the Y-parameters of one ngspice run at typ.\
+        The collector side is taken at the f0 of the stage's own load, and the base side of stages 2 and 3 at the f0 of\
+        the load before them, where it holds the Miller capacitance of Cbc at the stage's gain into its own load." "" \
+        "| stage | Ic | Nx | collector at | collector C | collector G | base at | base C, Y11 alone | base C with its load | base G with its load |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    foreach n {1 2 3} {
+        set admittance [dict get $result admittance $n]
+        set f0 [dict get $result load$n f0]
+        lassign [amires::device::collector $admittance $f0] cout gout
+        lassign [amires::device::base_shorted $admittance $f0] cshort
+        set base " |  |  | "
+        if {$n > 1} {
+            set previous [dict get $result load[expr {$n - 1}]]
+            set fp [dict get $previous f0]
+            lassign [amires::device::base $admittance $fp [dict get $previous next_g]] cin gin
+            set base "[GHz $fp] GHz | [fF [lindex [amires::device::base_shorted $admittance $fp] 0]] fF | [fF $cin] fF |\
+                [format %.2f [expr {$gin * 1e3}]] mS"
+        }
+        lappend lines "| $n | [format %.2f [expr {[dict get $admittance ic] * 1e3}]] mA | [dict get $admittance nx] |\
+            [GHz $f0] GHz | [fF $cout] fF | [format %.2f [expr {$gout * 1e3}]] mS | $base |"
+    }
+
+    # Engine and stagger
+    set stagger [dict get $result stagger]
+    lappend lines "" "## The engine and the stagger" ""
+    dict for {q1 engine} [dict get $result engines] {
+        lappend lines "- Z11 loads with Q1 = [format %g $q1]: the search (k [format %.2f [set amires::size::k_low]] to\
+            [format %.2f [set amires::size::k_high]], [dict get $engine points] points) gives k = [format %.3f [dict get $engine k]]\
+            and Q2 = [format %.3f [dict get $engine Q2]] at xi = 1, for the largest GBW of Z11 with a ripple within\
+            [dict get $record lna ripple target] dB."
+    }
+    lappend lines "- Stagger ([dict get $stagger points] points of the fine grid): f0 of load 1\
+        [GHz [dict get $stagger f1]] GHz, of load 2 [GHz [dict get $stagger f2]] GHz and of the stage-3 tank\
+        [GHz [dict get $stagger f3]] GHz, with Q3 = [format %g [dict get $stagger q3]]. The product of the three |Z| has\
+        a ripple of [format %.2f [dict get $stagger ripple]] dB from [GHz [dict get $record lna ripple low]] to\
+        [GHz [dict get $record lna ripple high]] GHz and lies [format %.2f [dict get $stagger droop]] dB under its peak at worst from\
+        [GHz [dict get $record lna band low]] to [GHz [dict get $record lna band high]] GHz." \
+        "- The bank holds [format %.1f [expr {100 * [bank_share [dict get $record lna bank range]]}]]% of each tank's\
+        capacitance at code 8, so that codes 0 and 15 move f0 by [format %g [expr {100 * [dict get $record lna bank range]}]]%\
+        either way with ideal switches, and at least [format %g [expr {100 * [dict get $record lna bank margin]}]]% is kept as a fixed MIM."
+
+    # Loads
+    lappend lines "" "## Loads" "" \
+        "| load | f0 | targets | drawn coils (model) | geometry | coil Q at f0 | tank Q |" "|---|---|---|---|---|---|---|"
+    foreach n {1 2 3} {
+        set load [dict get $result load$n]
+        set model [dict get $load found model]
+        set geometry [dict get $load found geometry]
+        if {[dict get $load kind] eq "z11"} {
+            set targets [dict get $load targets]
+            lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L1 [pH [dict get $targets L1]] pH,\
+                L2 [pH [dict get $targets L2]] pH, k [format %.3f [dict get $targets k]] | L1 [pH [dict get $model l1]] pH,\
+                L2 [pH [dict get $model l2]] pH, k [format %.3f [dict get $model k]] | primary [um [dict get $geometry primary width]]\
+                wide, [um [dict get $geometry primary diameter]] inside; secondary 2 turns of [um [dict get $geometry secondary width]],\
+                [um [dict get $geometry secondary diameter]] inside | [format %.1f [dict get $model q1]],\
+                [format %.1f [dict get $model q2]] | Q1 [format %g [dict get $load Q1]], Q2 [format %.2f [dict get $load Q2]] |"
+        } else {
+            lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L [pH [dict get $load target]] pH |\
+                L [pH [dict get $model l]] pH | [dict get $geometry coil turns] turns of [um [dict get $geometry coil width]],\
+                [um [dict get $geometry coil diameter]] inside | [format %.1f [dict get $model q]] | Q [format %g [dict get $load Q]] |"
+        }
+    }
+    lappend lines "" "Capacitance at each hot end, in fF, and the rppd that sets the tank's Q:" "" \
+        "| load | side | tank | devices | coil | wiring | bank at code 8 | MIM | devices' G | rppd |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    foreach n {1 2 3} {
+        set load [dict get $result load$n]
+        foreach s {1 2} label {primary secondary} {
+            if {![dict exists $load side$s]} {
+                continue
+            }
+            set side [dict get $load side$s]
+            set rppd [expr {[dict get $side rppd] > 0 ? "[format %.0f [dict get $side rppd]] ohm" : "none"}]
+            if {[dict exists $side output]} {
+                append rppd ", output match [format %.0f [dict get $side output]] ohm"
+            }
+            lappend lines "| [dict get $load name] | [expr {[dict get $load kind] eq {z11} ? $label : {coil}}] |\
+                [fF [dict get $side total]] | [fF [dict get $side device]] | [fF [dict get $side coil]] |\
+                [fF [dict get $side wiring]] | [fF [dict get $side bank]] | [fF [dict get $side mim]] |\
+                [format %.2f [expr {[dict get $side gdevice] * 1e3}]] mS | $rppd |"
+        }
+    }
+
+    # Corners
+    lappend lines "" "## Each load at the corners" "" \
+        "|Z11| of each load on its own, with its coil model, the MIM and bank as a cap_cmim and the rppd at the corner,\
+        and the devices as the capacitance and conductance of their admittance at the corner (stage currents held)." "" \
+        "| load | corner | peak | at | -3 dB edges | band | ripple |" "|---|---|---|---|---|---|---|"
+    foreach n {1 2 3} {
+        foreach name [dict keys $figures] {
+            set one [dict get $figures $name $n]
+            lappend lines "| [dict get $result load$n name] | $name | [format %.1f [dict get $one peak]] ohm |\
+                [GHz [dict get $one peak_frequency]] GHz | [GHz [dict get $one low]] to [GHz [dict get $one high]] GHz |\
+                [GHz [dict get $one band]] GHz | [format %.2f [dict get $one ripple]] dB |"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# The whole command: the sizing, the sized record and the report
+proc amires::size::write {design_path sized_path report_path} {
+    set record [amires::record::read $design_path]
+    set folder [file join $amires::root build size]
+    file delete -force $folder
+    set result [run $record $folder]
+    amires::tools::write_file $sized_path [record_text $design_path $result]
+    amires::record::sized $sized_path
+    set written [list $sized_path]
+    if {$report_path ne ""} {
+        set corners [corners [file join $amires::root signoff lna.limits.toml]]
+        set figures {}
+        foreach name {typ slow_hot fast_cold} {
+            if {![dict exists $corners $name]} {
+                error "the specification has no corner $name"
+            }
+            dict set figures $name [corner_figures $result $record $folder [dict get $corners $name]]
+        }
+        amires::tools::write_file $report_path [report $result $record $corners $figures]
+        lappend written $report_path
+    }
+    return $written
+}
