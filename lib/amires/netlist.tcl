@@ -139,7 +139,7 @@ proc amires::netlist::write {name record_path out} {
     set deck [dict get [measured $name] deck]
     set pins [dict get $spec pins]
     set text "* $name: [dict get $spec about]\n"
-    append text "* Written by amires netlist from [file tail $record_path] and the drawn layout; edit the record, not this file.\n"
+    append text "* Written by amires netlist from [file tail $record_path] and the drawn layout; edit the design record, not this file.\n"
     append text ".subckt $name [join [dict get $spec ports]]\n"
     if {$inductor} {
         append text [line [list XL1 [dict get $pins LA] [dict get $pins LB] [dict get $pins SUB] inductor2] \

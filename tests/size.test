@@ -1,0 +1,243 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set design_path [file join $::root designs lna28.tcl]
+set geometry [dict get [amires::record::read $design_path] geometry]
+set band {25.5e9 33.5e9}
+set ripple_band {26.5e9 32.5e9}
+set stagger_loads {1 {k 0.205 Q1 6 Q2 4.16} 2 {k 0.205 Q1 6 Q2 4.16}}
+
+proc relative {got want} {
+    return [expr {abs($got / $want - 1)}]
+}
+
+# Emptied first, so that no earlier run's files are read
+proc fresh {name} {
+    set folder [file join [scratch] size-$name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc scratch_text {folder name text} {
+    set path [file join [fresh $folder] $name]
+    amires::tools::write_file $path $text
+    return $path
+}
+
+# GEOMETRY SEARCH
+test size-transformer-target {the nested form meets L1 225 pH, L2 312 pH and k 0.182 at 30 GHz within 3%, 3% and 5%} -body {
+    set targets {L1 225e-12 L2 312e-12 k 0.182}
+    set model [dict get [amires::size::transformer [dict get $geometry transformer] 30e9 $targets] model]
+    list [expr {[relative [dict get $model l1] 225e-12] <= 0.03}] \
+        [expr {[relative [dict get $model l2] 312e-12] <= 0.03}] \
+        [expr {[relative [dict get $model k] 0.182] <= 0.05}]
+} -result {1 1 1}
+
+test size-inductor-target {the spiral meets L 350 pH at 30 GHz within 3%} -body {
+    set model [dict get [amires::size::inductor [dict get $geometry inductor] 30e9 350e-12] model]
+    expr {[relative [dict get $model l] 350e-12] <= 0.03}
+} -result 1
+
+test size-transformer-unreachable {a k of 0.6 is beyond the nested form} -body {
+    amires::size::transformer [dict get $geometry transformer] 30e9 {L1 225e-12 L2 312e-12 k 0.6}
+} -returnCodes error -match glob -result "no geometry of the nested form meets*k 0.6*"
+
+test size-inductor-unreachable {an L of 20 pH is below any drawable spiral} -body {
+    amires::size::inductor [dict get $geometry inductor] 30e9 20e-12
+} -returnCodes error -match glob -result "no spiral of*"
+
+# DEVICE CAPACITANCE
+# The collector C of stage 2 from its admittance run is held to a
+# transient of the same device, with the base at the bias that the run
+# found. The SIN source carries the 1.2 V as its offset, because ngspice
+# takes the DC value for the operating point alone and runs the transient
+# about the offset.
+test size-device-collector-transient {the collector C at 30 GHz agrees with a transient of the same npn13G2 within 10%} -body {
+    set folder [fresh device-ac]
+    set admittance [amires::device::run $folder 2.8e-3 2 1.2]
+    lassign [amires::device::collector $admittance 30e9] c
+    set vbe [dict get [amires::tools::parse_values [amires::tools::read_file [file join $folder run.log]] \
+        [file join $folder run.log]] vbe_bias]
+
+    # Ten periods to settle, then ten to integrate over
+    set period [expr {1.0 / 30e9}]
+    set start [format %.6e [expr {10 * $period}]]
+    set stop [format %.6e [expr {20 * $period}]]
+    set values [amires::tools::ngspice [fresh device-tran] [format {* amires size test: collector C of npn13G2 from a transient
+.lib %s/cornerHBT.lib hbt_typ
+.temp 27
+X1 c b 0 0 npn13G2 Nx=2
+Vb b 0 dc %s
+Vc c 0 dc 1.2 sin(1.2 1m 30g)
+.control
+tran 0.05p %s %s 0.05p
+linearize
+let w = 2 * pi * 30e9
+let quadrature = -i(Vc) * cos(w * time)
+meas tran area integ quadrature from=%s to=%s
+let ctran = 2 * area / ((%s - %s) * 1m * w)
+print ctran
+.endc
+.end
+} [amires::device::models] $vbe $stop $start $start $stop $stop $start]]
+    expr {[relative $c [dict get $values ctran]] < 0.10}
+} -result 1
+
+# THE DESIGN RECORD
+proc design_without {path} {
+    set record [amires::record::text $::design_path]
+    dict unset record {*}$path
+    return [record_file design-without-[join $path -] $record]
+}
+
+foreach {name path key} {
+    size-record-no-ic {stage2 ic} stage2.ic
+    size-record-no-nx {stage1 nx} stage1.nx
+} {
+    test $name "a design record without $key fails at the record check and names the key" -body {
+        set copy [design_without $path]
+        set out [file join [scratch] size-out.tcl]
+        file delete $out
+        lassign [amires_run size --record $copy --out $out] code output
+        list $code [string match "*$copy: $key: missing key*" $output] [file exists $out]
+    } -result {1 1 0}
+}
+
+# LIMITS OF THE SIZING'S CHECKS
+# Range 0.08 from code 8:
+#   down by 8% at code 15: (1 / 0.92^2 - 1) / 7 = 0.181474 / 7 = 0.0259249
+#   up by 8% at code 0:    (1 - 1 / 1.08^2) / 8 = 0.142661 / 8 = 0.0178326
+#   share = 8 x 0.0259249 = 0.207399
+test size-bank-share {the bank's share for a range of 8% is the hand value} -body {
+    expr {abs([amires::size::bank_share 0.08] - 0.207399) < 1e-6}
+} -result 1
+
+# l 225 pH, qc 27.5, q 6 at 30 GHz, where w l = 42.4115 ohm:
+#   tank  1 / (6 x 42.4115 x (1 + 1 / 27.5^2)) = 1 / 254.8055 = 3.92456 mS
+#   coil  1 / (42.4115 x (27.5 + 1 / 27.5)) = 1 / 1167.858 = 0.856268 mS
+#   g     3.92456 - 0.856268 = 3.06829 mS leaves nothing for the rppd
+set rppd_case [list 225e-12 27.5 6 [expr {2 * acos(-1) * 30e9}]]
+set g_full 3.06829e-3
+
+test size-rppd-past {devices 1% above the hand conductance leave no room for an rppd} -body {
+    amires::size::rppd_conductance "stage 3" {*}$rppd_case [expr {1.01 * $g_full}]
+} -returnCodes error -match glob -result "stage 3: the coil and the devices alone bring the tank to Q = 5.95, below the target of 6"
+
+test size-rppd-within {devices 1% below the hand conductance leave 1% of it to the rppd} -body {
+    set rest [amires::size::rppd_conductance "stage 3" {*}$rppd_case [expr {0.99 * $g_full}]]
+    expr {[relative $rest [expr {0.01 * $g_full}]] < 0.01}
+} -result 1
+
+# A tank of 100 fF with a bank of 20 fF and a margin of 10 fF, so that the
+# devices, wiring and coil may take 70 fF
+set w30 [expr {2 * acos(-1) * 30e9}]
+set l100 [expr {1.0 / ($w30 * $w30 * 100e-15)}]
+
+test size-side-past {a MIM 0.1 fF under the margin is refused} -body {
+    amires::size::side "stage 1 primary" $w30 $l100 50e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0
+} -returnCodes error -match glob -result "stage 1 primary: the devices, the wiring and the coil take 70.1 fF of the tank's 100.0 fF,\
+    which leaves 9.9 fF after the bank of 20.0 fF, less than the margin"
+
+test size-side-within {a MIM 0.1 fF over the margin is kept} -body {
+    set side [amires::size::side "stage 1 primary" $w30 $l100 50e-15 2e-3 11.9e-15 8e-15 0.2 0.1 0]
+    format %.2f [expr {[dict get $side mim] * 1e15}]
+} -result 10.10
+
+# DEVICE ADMITTANCE
+# Y11 = j w 10 fF, Y12 = -j w 2 fF, Y21 = 50 mS and Y22 = 0 at 20 and 40 GHz
+proc made_up_admittance {} {
+    set rows {}
+    foreach f {20e9 40e9} {
+        set w [expr {2 * acos(-1) * $f}]
+        lappend rows [list $f [list 0.0 [expr {$w * 10e-15}]] [list 0.0 [expr {-$w * 2e-15}]] {0.05 0.0} {0.0 0.0}]
+    }
+    return [dict create ic 1e-3 nx 1 rows $rows]
+}
+
+# C = 10 fF + 2 fF x 0.05 / 0.005 = 30 fF, G = 0
+test size-device-base-miller {the base side holds the Miller capacitance at the gain into a 5 mS load} -body {
+    lassign [amires::device::base [made_up_admittance] 30e9 5e-3] c g
+    list [format %.3f [expr {$c * 1e15}]] [expr {abs($g) < 1e-12}]
+} -result {30.000 1}
+
+test size-device-outside {Y is not taken outside the sweep} -body {
+    amires::device::at [made_up_admittance] 45e9
+} -returnCodes error -match glob -result "45gHz lies outside the admittance sweep of 20gHz to 40gHz"
+
+# SEARCH HELPERS
+set miss_targets {L1 225e-12 L2 312e-12 k 0.182}
+set miss_model [dict create l1 [expr {1.02 * 225e-12}] l2 312e-12 k [expr {1.04 * 0.182}]]
+
+# L1 off by 2% of a 3% tolerance is 0.667, k off by 4% of 5% is 0.8
+test size-miss-orders {the worst of two errors is taken in either order of the keys} -body {
+    lmap keys {{L1 l1 L2 l2 k k} {k k L2 l2 L1 l1}} {
+        format %.6f [amires::size::miss $miss_targets $miss_model $keys]
+    }
+} -result {0.800000 0.800000}
+
+test size-stagger-grid-orders {the stagger grid picks the same best with its lists of f0 in either order} -body {
+    set f1s {27.5e9 28.5e9 29.5e9}
+    set f2s {29e9 30e9 31e9}
+    set f3s {31.5e9 32.5e9 33.5e9}
+    set picks {}
+    foreach reversed {0 1} {
+        set lists [lmap values [list $f1s $f2s $f3s {2 3}] {
+            expr {$reversed ? [lreverse $values] : $values}
+        }]
+        set best [amires::size::stagger_grid $stagger_loads $band $ripple_band 2.5 {*}$lists]
+        lappend picks [dict filter $best key f1 f2 f3 q3]
+    }
+    list [expr {[lindex $picks 0] ne ""}] [expr {[lindex $picks 0] eq [lindex $picks 1]}]
+} -result {1 1}
+
+test size-stagger-unreachable {a ripple target of 0.01 dB has no stagger tuning} -body {
+    amires::size::stagger $stagger_loads $band $ripple_band 0.01
+} -returnCodes error -match glob -result "no stagger tuning*0.01 dB*"
+
+# GARBLED INPUT
+test size-columns-missing {an admittance file that ngspice did not write fails} -body {
+    amires::device::columns [file join [fresh columns-missing] port1.data]
+} -returnCodes error -match glob -result "*port1.data is missing*"
+
+test size-columns-five {a row of five columns fails} -body {
+    amires::device::columns [scratch_text columns-five port1.data "2e10 1 2 2e10 3 4\n3e10 1 3e10 3 4\n"]
+} -returnCodes error -match glob -result "*port1.data: expected six columns, got '3e10 1 3e10 3 4'"
+
+test size-columns-nan {a nan in a row fails} -body {
+    amires::device::columns [scratch_text columns-nan port1.data "2e10 1 2 2e10 3 4\n3e10 nan 2 3e10 3 4\n"]
+} -returnCodes error -match glob -result "*port1.data: not a number: 'nan'"
+
+set limits [amires::tools::read_file [file join $::root signoff lna.limits.toml]]
+
+test size-corners {the limits file gives the four corners and slow_hot's settings} -body {
+    set corners [amires::size::corners [file join $::root signoff lna.limits.toml]]
+    list [dict keys $corners] [lmap key {vdd temp hbt metal_resistance} {dict get $corners slow_hot $key}]
+} -result {{typ slow_hot fast_cold fast_hot} {1.08 85 wcs 1.32}}
+
+test size-corners-unparsed {a line of a corner table that is not understood fails} -body {
+    set text [string map {"vdd = 1.08\n" "vdd = 1.08 V\n"} $limits]
+    amires::size::corners [scratch_text corners-unparsed lna.limits.toml $text]
+} -returnCodes error -match glob -result "*lna.limits.toml: line * of a corner is not understood: vdd = 1.08 V"
+
+test size-corners-no-temp {a corner without a temperature fails} -body {
+    set text [string map {"vdd = 1.08\ntemp = 85\n" "vdd = 1.08\n"} $limits]
+    amires::size::corners [scratch_text corners-no-temp lna.limits.toml $text]
+} -returnCodes error -match glob -result "*lna.limits.toml: a corner has no temp"
+
+# THE SIZED RECORD
+test size-sized-reads {the committed sized record reads with every sized block} -body {
+    set sized [amires::record::sized [file join $::root designs lna28.sized.tcl]]
+    lmap key {generated xfmr1 xfmr2 ind3 load1 load2 load3} {dict exists $sized $key}
+} -result {1 1 1 1 1 1 1}
+
+test size-sized-no-load2 {a sized record without load2 fails and names it} -body {
+    amires::record::sized [record_without load2]
+} -returnCodes error -match glob -result "*: load2: missing key"
+
+test size-design-not-sized {the design record is not a sized record} -body {
+    amires::record::sized $design_path
+} -returnCodes error -match glob -result "*lna28.tcl: not a sized record*"
+
+cleanupTests

@@ -1,0 +1,87 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set sized [amires::record::sized [file join $::root designs lna28.sized.tcl]]
+set loads {1 {k 0.205 Q1 6 Q2 4.16} 2 {k 0.205 Q1 6 Q2 4.16}}
+set band {25.5e9 33.5e9}
+set ripple_band {26.5e9 32.5e9}
+
+# The elements of a Z11 load as ngspice lines, on nodes named after n
+proc z11_lines {n values k} {
+    lassign $values l1 l2 - c1 c2 r1 - r2
+    return [list "L1$n p$n a$n $l1" "R1$n a$n 0 $r1" "C1$n p$n 0 $c1" \
+        "L2$n s$n b$n $l2" "R2$n b$n 0 $r2" "C2$n s$n 0 $c2" "K$n L1$n L2$n $k"]
+}
+
+# THE STAGGER AGAINST NGSPICE
+test size-cascade-ngspice {the stagger's ripple and droop agree with ngspice .ac of the three loads in a chain} -body {
+    # 1 A into load 1, and unit transconductances from load 1 to load 2 and
+    # from load 2 to the stage-3 tank, so that the last node carries the
+    # product of the three |Z| on the stagger's own frequencies
+    lassign {28.5e9 30e9 32.5e9 2} f1 f2 f3 q3
+    set lines [list "I1 0 p1 dc 0 ac 1"]
+    lappend lines {*}[z11_lines 1 [amires::size::z11_values $f1 0.205 6 4.16] 0.205]
+    lappend lines "G2 0 p2 p1 0 1" {*}[z11_lines 2 [amires::size::z11_values $f2 0.205 6 4.16] 0.205]
+    # The stage-3 tank of 1 ohm at resonance, so that its |Z| is the stagger's
+    set w3 [expr {2 * acos(-1) * $f3}]
+    set c3 [expr {$q3 / $w3}]
+    lappend lines "G3 0 p3 p2 0 1" "L3 p3 0 [expr {1.0 / ($w3 * $w3 * $c3)}]" "C3 p3 0 $c3" "R3 p3 0 1"
+    set frequencies [amires::size::frequencies [expr {25.5e9 * 0.8}] [expr {33.5e9 * 1.2}]]
+    set folder [file join [scratch] size-cascade]
+    file mkdir $folder
+    amires::tools::ngspice_log $folder "* stagger chain\n[join $lines \n]\n.control\nac lin [llength $frequencies]\
+        [lindex $frequencies 0] [lindex $frequencies end]\nlet z = mag(v(p3))\nwrdata z.data z\n.endc\n.end\n"
+    lassign [amires::measure::read_curve [file join $folder z.data]] fs zs
+
+    set peak 0.0
+    set least Inf
+    set low Inf
+    set high 0.0
+    foreach f $fs g $zs {
+        set peak [expr {max($peak, $g)}]
+        if {$f >= 25.5e9 - 1e3 && $f <= 33.5e9 + 1e3} {
+            set least [expr {min($least, $g)}]
+        }
+        if {$f >= 26.5e9 - 1e3 && $f <= 32.5e9 + 1e3} {
+            set low [expr {min($low, $g)}]
+            set high [expr {max($high, $g)}]
+        }
+    }
+    set figures [amires::size::cascade $loads $band $ripple_band $f1 $f2 $f3 $q3]
+    list [expr {abs(20 * log10($high / $low) - [dict get $figures ripple]) < 0.01}] \
+        [expr {abs(20 * log10($peak / $least) - [dict get $figures droop]) < 0.01}]
+} -result {1 1}
+
+# THE RPPD AGAINST NGSPICE
+test size-primary-q-ngspice {load 1's primary with its coil loss, rppd and devices has Q1 by its -3 dB band in ngspice} -body {
+    # The primary alone: the coil as L1 with its series R, the whole tank C,
+    # the rppd and the devices' conductance. Its -3 dB band is f0 / Q.
+    set xfmr [dict get $sized xfmr1]
+    set side [dict get $sized load1 side1]
+    set model [amires::coil::model $xfmr]
+    set f0 [dict get $xfmr f0]
+    set l [dict get $model l1]
+    set r [expr {2 * acos(-1) * $f0 * $l / [dict get $model q1]}]
+    set folder [file join [scratch] size-primary-q]
+    file mkdir $folder
+    amires::tools::ngspice_log $folder "* primary of load 1
+I1 0 p dc 0 ac 1
+L1 p a $l
+R1 a 0 $r
+C1 p 0 [dict get $xfmr C1]
+Rppd p 0 [dict get $side rppd]
+Rdev p 0 [expr {1.0 / [dict get $side gdevice]}]
+.control
+ac lin 20001 20g 40g
+let z = mag(v(p))
+wrdata z.data z
+.endc
+.end
+"
+    set figures [amires::measure::band {*}[amires::measure::read_curve [file join $folder z.data]]]
+    set q [expr {[dict get $figures peak_frequency] / [dict get $figures band]}]
+    expr {abs($q / [dict get $xfmr Q1] - 1) < 0.02}
+} -result 1
+
+cleanupTests

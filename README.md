@@ -2,13 +2,15 @@
 
 amires sizes transformer-coupled resonator loads for mm-wave amplifiers and proves them on a 28 GHz LNA in IHP SG13G2. It is a Tcl package and command for plain tclsh 8.6. It reads design records, draws the layout with Magic Tcl, writes the LVS netlists, runs ngspice through control scripts, and makes its own extraction of cells that hold the kit's inductor devices.
 
-The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md.
+The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md. `amires size` turns the design record (designs/lna28.tcl: each stage's current and emitter count, the band, the ripple limit and the bank's range) into the sized record designs/lna28.sized.tcl, from which every view is built. Its method is in doc/sizing.md and its figures in reports/sizing.md.
 
-The blocks built so far are the two parts of the stage-1 Z11 load:
+The blocks built so far are the three loads of the LNA and the stage-1 tank on its own:
 
 | cell | contents | design note |
 |---|---|---|
-| xfmr1 | the nested transformer, one kit `inductor3` device | doc/xfmr1.md |
+| xfmr1 | the stage-1 nested transformer, one kit `inductor3` device | doc/xfmr1.md |
+| xfmr2 | the stage-2 nested transformer, drawn by the same generator | doc/sizing.md |
+| ind3 | the stage-3 spiral inductor, one kit `inductor2` device | doc/ind3.md |
 | tank1 | xfmr1 with a cap_cmim and an rppd across each coil | doc/tank1.md |
 
 The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). Of three attempts with the primary inside (doc/xfmr1.md), only a primary of 59 pH leaves room for the trim bank, and its Z11 peak is a quarter of tank1's. That attempt is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
@@ -24,7 +26,8 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 ## Use
 
-    make          # builds every view from the design records and prints what it wrote
+    make          # builds every view from the sized record and prints what it wrote
+    make size     # sizes the loads: designs/lna28.sized.tcl and reports/sizing.md (about two minutes)
     make test     # the Release 1 proof, then the tests, ending with 'N passed, N failed'
     make prove    # the Release 1 proof alone, writing reports/release1.md
 
@@ -47,9 +50,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | folder | contents |
 |---|---|
 | bin/amires | the command |
-| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
+| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, device admittance, load sizing, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
 | layout/ | Magic Tcl generators and the KLayout scripts that mark and measure the GDS |
-| designs/ | design records |
+| designs/ | the design record and the sized record that amires size writes from it |
 | benches/ | ngspice decks of the sign-off benches and the scripts of studies |
 | reports/ | short generated reports, each naming its run |
 | models/ | the models of the kit's inductor devices (spice.include of the sign-off) |

@@ -1,6 +1,6 @@
 # tank1: the stage-1 tank
 
-tank1 is the Z11 load of stage 1. It is xfmr1 with a cap_cmim and an rppd across each coil. The primary tank (P to VCC) is tuned by C1 and loaded to Q1 = 10 by R1. The secondary tank (S to VCC) is tuned by C2 and loaded to Q2 = 5 by R2, so the secondary's Q is set by a drawn resistor and not by the metal (design review S1 and S4). Both MIMs have their bottom plate (Metal5) on VCC, so the plate's capacitance to substrate sits on AC ground.
+tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an rppd across each coil, where the MIM stands for the whole tank capacitance of the sized record (in the LNA, the devices and the bank take most of it). The primary tank (P to VCC) is tuned by C1 and loaded to Q1 = 6 by R1. The secondary tank (S to VCC) is tuned by C2 and loaded to Q2 = 4.16 by R2, so the secondary's Q is set by a drawn resistor and not by the metal (design review S1 and S4). Both MIMs have their bottom plate (Metal5) on VCC, so the plate's capacitance to substrate sits on AC ground.
 
 | port | use |
 |---|---|
@@ -11,7 +11,7 @@ tank1 is the Z11 load of stage 1. It is xfmr1 with a cap_cmim and an rppd across
 
 ## Sizing
 
-`amires netlist tank1` and `amires layout tank1` size the four devices from the record's xfmr1 block (f0, C1, C2, Q1 and Q2) and the model of the drawn coils. Only the rppd width (2 um) and the wiring capacitance at each hot end are stated in the tank1 block.
+`amires netlist tank1` and `amires layout tank1` size the four devices from the sized record's xfmr1 block (f0, C1, C2, Q1 and Q2) and the model of the drawn coils. Only the rppd width (2 um) and the wiring capacitance at each hot end are stated in the tank1 block.
 
 - Each MIM is the tank's capacitance less the coil's own capacitance at its hot end and the wiring there. The side of the square MIM comes from the kit model's 1.5 fF/um2 and 0.04 fF/um of perimeter.
 - Each rppd is the parallel resistance that brings the coil's own Q down to the tank's Q at f0. The coil's series loss is taken to its parallel form, w0 L (Qc + 1/Qc). The length comes from the kit model's 260 ohm/sq, 6 nm of width gain per side and 35 ohm um of head resistance at each end.
@@ -19,19 +19,21 @@ tank1 is the Z11 load of stage 1. It is xfmr1 with a cap_cmim and an rppd across
 
 | | primary | secondary |
 |---|---|---|
-| tank capacitance (record) | 125 fF | 90 fF |
-| coil's own capacitance at the hot end | 16.4 fF | 15.3 fF |
+| tank capacitance (sized record) | 124.5 fF | 73.3 fF |
+| coil's own capacitance at the hot end | 17.9 fF | 17.7 fF |
 | wiring at the hot end (record) | 8.0 fF | 8.4 fF |
-| cap_cmim | 8.13 um square, 100.4 fF | 6.60 um square, 66.4 fF |
-| coil's own Q at 30 GHz | 27.5 | 10.8 |
-| tank Q (record) | 10 | 5 |
-| rppd, 2 um wide | 4.90 um, 668 ohm | 4.01 um, 553 ohm |
+| cap_cmim | 8.06 um square, 98.7 fF | 5.56 um square, 47.3 fF |
+| coil's own Q at 28.5 GHz | 27.3 | 10.3 |
+| tank Q (sized record) | 6 | 4.16 |
+| rppd, 2 um wide | 2.40 um, 345 ohm | 3.88 um, 536 ohm |
+
+The primary's rppd is lower than the 705 ohm that load 1 has in the LNA, because here no device loads the primary. The secondary's is the same as load 1's (test tank-q2-shunt).
 
 The wiring figures are those of the own extraction of tank1 (rails, straps and leads at P and S, to VSS and to VCC). Test tank-wiring-extracted fails when the record is more than 10% from the extraction, so a change of the drawing that moves the wiring must be carried into the record. The device formulas are checked against the kit's ngspice models within 0.2% (tests tank-rppd-kit and tank-cmim-kit), and the shunt formula against the -3 dB band of a coil with its shunt in ngspice (test tank-q-of-shunt).
 
 ## Layout
 
-layout/tank.tcl draws tank1 in Magic. The coil and its leads are drawn as in xfmr1. Below them the leads go on as rails, P and S on TopMetal1 and VCC on TopMetal2. The first row holds the MIMs from Magic's cap_cmim generator. C1 sits between the P and VCC rails and C2 to the right of the S rail. Their top plates are strapped to P and S on TopMetal1 above the row's centre line, and their bottom plates are joined on Metal5 below it and taken up to the VCC rail by one via stack. The second row holds the rppds from Magic's rppd generator (no guard ring, no bar), upright under the P and S rails. Their upper ends are stacked up to the rails and their lower ends to a TopMetal2 bar from the VCC rail. A substrate tie sits beside the rppds. The rppd length sets the height of the cell, so a record that asks for a long rppd (Q2 = Q1 gives 62.5 um) still draws.
+layout/tank.tcl draws tank1 in Magic. The coil and its leads are drawn as in xfmr1. Below them the leads go on as rails, P and S on TopMetal1 and VCC on TopMetal2. The first row holds the MIMs from Magic's cap_cmim generator. C1 sits between the P and VCC rails and C2 to the right of the S rail. Their top plates are strapped to P and S on TopMetal1 above the row's centre line, and their bottom plates are joined on Metal5 below it and taken up to the VCC rail by one via stack. The second row holds the rppds from Magic's rppd generator (no guard ring, no bar), upright under the P and S rails. Their upper ends are stacked up to the rails and their lower ends to a TopMetal2 bar from the VCC rail. A substrate tie sits beside the rppds. The rppd length sets the height of the cell, so a record that asks for a long rppd (Q2 = Q1) still draws.
 
 Magic draws no EXTBlock over an rppd, so the layout step adds it to the GDS with the coil's marks. The cell's ports are labelled on the leads outside the IND area, as in xfmr1.
 
@@ -45,16 +47,18 @@ benches/tank.sp drives 1 A AC into P with VCC at the corner's supply and at AC g
 
 The project's rows tank1_ripple (at most 4 dB) and tank1_band (at least 6 GHz) hold tank1 at all four corners. The tank is passive and carries no DC current, so the corners' supply bears only on the rppd's bias to the substrate, and the rows say so in their reason.
 
-The figures below are those of the sign-off run in .ci/run on a clean clone of commit d942385 (2026-12-20), read from each corner's post step.
+The figures below are those of the sign-off run in .ci/run on a clean clone of commit 3a18951 (2026-12-20), read from each corner's post step.
 
 | corner | Z11 peak | at | -3 dB edges | band | ripple |
 |---|---|---|---|---|---|
-| typ | 204.5 ohm | 27.68 GHz | 25.53 to 35.38 GHz | 9.85 GHz | 2.33 dB |
-| slow_hot | 187.2 ohm | 26.97 GHz | 24.57 to 33.85 GHz | 9.28 GHz | 1.40 dB |
-| fast_cold | 218.5 ohm | 28.62 GHz | 26.57 to 37.02 GHz | 10.45 GHz | 3.30 dB |
-| fast_hot | 206.2 ohm | 28.75 GHz | 26.47 to 37.11 GHz | 10.64 GHz | 2.23 dB |
+| typ | 155.9 ohm | 26.02 GHz | 23.23 to 35.33 GHz | 12.10 GHz | 1.67 dB |
+| slow_hot | 150.7 ohm | 25.45 GHz | 22.53 to 33.61 GHz | 11.09 GHz | 1.23 dB |
+| fast_cold | 162.9 ohm | 33.42 GHz | 24.16 to 36.92 GHz | 12.76 GHz | 2.36 dB |
+| fast_hot | 152.9 ohm | 33.31 GHz | 23.94 to 37.23 GHz | 13.29 GHz | 1.45 dB |
 
-The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 0.7 dB to the 4 dB row. The MIM corners move the whole band by about 5% each way, which the rows do not judge and the trim bank of a later issue must take.
+The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 1.6 dB to the 4 dB row. With Q1 = 6 and Q2 = 4.16 set mainly by the rppds, the ripple moves less over the corners than it did with the first tank1 (Q1 = 10, Q2 = 5), which reached 3.30 dB at fast_cold.
+
+The studies below were run on the first tank1 (L1 = 225 pH, f0 = 30 GHz, Q1 = 10, Q2 = 5), before `amires size`, and their figures are those of that design.
 
 With the record's Q2 set to Q1 (10), the secondary's rppd becomes 8.1 kohm and the ripple at typ rises from 2.33 dB to 7.66 dB (reports/tank1_q2.md, written by `tclsh benches/tank_q2.tcl`). This is the first look at what the q2_restored_to_q1 fault will do to the LNA's ripple rows.
 

@@ -1,20 +1,20 @@
 # xfmr1: the stage-1 transformer
 
-xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8 um TopMetal2 encloses a two-turn secondary of 2.5 um TopMetal2. Both coils share one end, LC, which goes to VCC. The primary's hot end LA takes the collector of stage 1, and the secondary's hot end LB takes the secondary tank. The kit's LVS deck reads the drawing as one `inductor3` device, and the project's models/inductors.lib gives that device its inductances, coupling, loss and capacitance to substrate.
+xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8 um TopMetal2 encloses a two-turn secondary of 2.08 um TopMetal2. `amires size` chooses its inductances, coupling and geometry (doc/sizing.md), and xfmr2, the stage-2 transformer, is drawn by the same generator from its own block. Both coils share one end, LC, which goes to VCC. The primary's hot end LA takes the collector of stage 1, and the secondary's hot end LB takes the secondary tank. The kit's LVS deck reads the drawing as one `inductor3` device, and the project's models/inductors.lib gives that device its inductances, coupling, loss and capacitance to substrate.
 
 ## Geometry
 
-All values are the record's (designs/lna28.tcl, block xfmr1).
+All values are the sized record's (designs/lna28.sized.tcl, block xfmr1), as `amires size` wrote them at commit 3a18951.
 
 | coil | metal | turns | width | spacing | inner diameter (flat to flat) |
 |---|---|---|---|---|---|
-| primary | TopMetal2 | 1 | 8 um | | 100 um |
-| secondary | TopMetal2 | 2 | 2.5 um | 2.5 um | 36 um |
+| primary | TopMetal2 | 1 | 8 um | | 109.66 um |
+| secondary | TopMetal2 | 2 | 2.08 um | 2.5 um | 48.92 um |
 | underpass | TopMetal1 | | 3 um | | |
 
 The coils are octagons with their flat sides on the axes. Every lead leaves on the bottom side. The secondary's inner end drops to TopMetal1 and runs under its own outer ring and out through the primary's gap. A TopMetal2 bar joins the secondary's outer end to the primary's LC lead, and the LB lead passes under the LC lead on TopMetal1. Both windings run clockwise from their hot ends, so M is positive. At the edge of the IND area the ports lie in the x order LA, LC, LB, with LA and LB on TopMetal1 and LC on TopMetal2, as the deck expects. The cell's own ports P, VCC and S are labelled on the leads outside the IND area, and a substrate tie carries VSS.
 
-The primary is the outer coil, unlike the specification's text, which places it inside the secondary. With the record's primary inside, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, under a quarter of the 95 fF that the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.39 times L1, as in the nested layout of "A Millimeter-Wave Receiver Using a Wideband Low-Noise Amplifier With One-Port Coupled Resonator Loads" (Section III-C), and C2 is scaled to 90 fF to keep xi = 1. Three attempts at the primary inside are recorded below.
+The primary is the outer coil, unlike the specification's text, which places it inside the secondary. With the primary inside, two 2.5 um rings outside it need a 40 um gap for k = 0.19, which makes L2 about 2 nH. C2 for xi = 1 is then 14 fF, under a quarter of the 95 fF that the rings themselves put on the substrate (test coil-primary-inside). With the single turn outside, L2 is 1.7 times L1 (the design record's ratio), as in the nested layout of "A Millimeter-Wave Receiver Using a Wideband Low-Noise Amplifier With One-Port Coupled Resonator Loads" (Section III-C), and C2 is set to keep xi = 1. Three attempts at the primary inside are recorded below.
 
 ## Model of the drawn coils
 
@@ -22,14 +22,14 @@ The primary is the outer coil, unlike the specification's text, which places it 
 
 | quantity | value | record |
 |---|---|---|
-| L1 | 225.2 pH | 225p |
-| L2 | 312.1 pH | 312p |
-| k | 0.182 | 0.182 |
-| R1, R2 at 30 GHz | 1.54 ohm, 5.45 ohm | |
-| coil Q1, Q2 at 30 GHz | 27.5, 10.8 | tank Q1 = 10, Q2 = 5 |
-| capacitance to substrate | 32.9 fF, 30.6 fF | |
+| L1 | 250.5 pH | 250.461p |
+| L2 | 425.7 pH | 425.695p |
+| k | 0.205 | 0.205 |
+| R1, R2 at 28.5 GHz | 1.64 ohm, 7.40 ohm | |
+| coil Q1, Q2 at 28.5 GHz | 27.3, 10.3 | tank Q1 = 6, Q2 = 4.16 |
+| capacitance to substrate | 35.8 fF, 35.3 fF | |
 
-`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 5 needs a parallel resistance of 553 ohm across the 30 GHz tank, which tank1 draws as an rppd of two squares (doc/tank1.md).
+`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 4.16 needs a parallel resistance of 536 ohm across the 28.5 GHz tank, which tank1 draws as an rppd (doc/tank1.md).
 
 The Greenhouse sums are checked against the current-sheet formula on a 5-turn spiral (within 10%) and against a circular loop of equal area for one turn (within 5%). The closed forms for parallel filaments and for filaments meeting at a corner are checked against Neumann's integral.
 
@@ -37,7 +37,7 @@ The Greenhouse sums are checked against the current-sheet formula on a 5-turn sp
 
 cells/xfmr1.spice is written by `amires netlist` and committed. Its instance carries two kinds of values:
 
-- w, s, d and nr_r, measured from the GDS by layout/measure.py with the region operations of the kit's inductor extractor, so that the deck's values are met (2.5 um, 2.475 um, 111 um and 1);
+- w, s, d and nr_r, measured from the GDS by layout/measure.py with the region operations of the kit's inductor extractor, so that the deck's values are met (2.079 um, 2.475 um, 121.5 um and 1);
 - l1, l2, k, q1, q2, f0, csub1, csub2, tc1a and tc1b of the model above.
 
 The model's series resistors scale with the corner parameter `metal_resistance` and with temperature through tc1, weighted by the resistance of each metal in the winding. Each coil's capacitance to substrate is split half to each of its ends.
@@ -50,7 +50,7 @@ Magic does not extract the kit's inductors, so `amires extract` reads the GDS in
 
 ## A primary inside the secondary
 
-We took three geometries with the primary inside through the tank bench at typ (`tclsh benches/primary_inside.tcl`, run at commit 380b59e on 2026-12-20, report in reports/primary_inside.md). They are modelled with the coil model and are not drawn. The primary is an octagon open at its top, with TopMetal1 leads under the secondary. The secondary is the two-turn spiral of `amires coil`, with its inner end on TopMetal1. The gap between the coils is set for xfmr1's k of 0.182. Each tank is sized as tank1 is (f0 = 30 GHz, xi = 1, Q1 = 10, Q2 = 5, tank1's wiring of 8.0 and 8.4 fF). A side whose coil and wiring already exceed the C of xi = 1 gets no MIM. xfmr1 runs the same way for comparison, and it gives the figures of its extraction within 0.3 ohm and 0.01 GHz.
+The attempts below were run against xfmr1 as it was drawn before `amires size` (L1 = 225 pH, k = 0.182, f0 = 30 GHz), so their figures are those of that design. We took three geometries with the primary inside through the tank bench at typ (`tclsh benches/primary_inside.tcl`, run at commit 380b59e on 2026-12-20, report in reports/primary_inside.md). They are modelled with the coil model and are not drawn. The primary is an octagon open at its top, with TopMetal1 leads under the secondary. The secondary is the two-turn spiral of `amires coil`, with its inner end on TopMetal1. The gap between the coils is set for xfmr1's k of 0.182. Each tank is sized as tank1 is (f0 = 30 GHz, xi = 1, Q1 = 10, Q2 = 5, tank1's wiring of 8.0 and 8.4 fF). A side whose coil and wiring already exceed the C of xi = 1 gets no MIM. xfmr1 runs the same way for comparison, and it gives the figures of its extraction within 0.3 ohm and 0.01 GHz.
 
 | | primary (width, inner diameter) | secondary (width, spacing) | gap | L1 | L2 | coil Q1, Q2 |
 |---|---|---|---|---|---|---|
