@@ -816,8 +816,26 @@ proc amires::size::corner_figures {result record folder corner} {
         set deck [load_deck [dict get $load name] $load [dict get $load found model] \
             [hot_ends $result $admittance $n] $corner]
         amires::tools::ngspice_log $work $deck
-        dict set figures $n [amires::measure::band {*}[amires::measure::read_curve [file join $work z.data]]]
+        set curve($n) [amires::measure::read_curve [file join $work z.data]]
+        dict set figures $n [amires::measure::band {*}$curve($n)]
     }
+
+    # The product of the three, as the gain of the cascade with flat
+    # transconductances: its -3 dB edges, and its largest over least value
+    # on the ripple band
+    lassign $curve(1) frequencies
+    set product [lmap a [lindex $curve(1) 1] b [lindex $curve(2) 1] c [lindex $curve(3) 1] {expr {$a * $b * $c}}]
+    set cascade [amires::measure::band $frequencies $product]
+    set low Inf
+    set high 0.0
+    foreach f $frequencies g $product {
+        if {$f >= [dict get $record lna ripple low] && $f <= [dict get $record lna ripple high]} {
+            set low [expr {min($low, $g)}]
+            set high [expr {max($high, $g)}]
+        }
+    }
+    dict set cascade flat [expr {20 * log10($high / $low)}]
+    dict set figures cascade $cascade
     return $figures
 }
 
@@ -937,6 +955,15 @@ proc amires::size::report {result record corners figures} {
                 [GHz [dict get $one peak_frequency]] GHz | [GHz [dict get $one low]] to [GHz [dict get $one high]] GHz |\
                 [GHz [dict get $one band]] GHz | [format %.2f [dict get $one ripple]] dB |"
         }
+    }
+    lappend lines "" "The product of the three, as the gain of the three stages with transconductances that do not change\
+        over the band, gives a first look at the LNA's band before its netlist exists. The ripple here is its largest over\
+        its least value from [GHz [dict get $record lna ripple low]] to [GHz [dict get $record lna ripple high]] GHz." "" \
+        "| corner | -3 dB edges | band | ripple |" "|---|---|---|---|"
+    foreach name [dict keys $figures] {
+        set one [dict get $figures $name cascade]
+        lappend lines "| $name | [GHz [dict get $one low]] to [GHz [dict get $one high]] GHz | [GHz [dict get $one band]] GHz |\
+            [format %.2f [dict get $one flat]] dB |"
     }
     return "[join $lines \n]\n"
 }
