@@ -69,7 +69,7 @@ Findings of the first review
      - The trim range about code 8 is asymmetric (+9.1%, -6.3%), leaving one LSB at fast_cold.
      - medium
      - The banks are sized in frequency: at least 8% each way from code 8 at every corner.
-     - A trim range test at each corner. Not built yet (amires:trim).
+     - ``amires size`` keeps 20.7% of each tank's capacitance for the bank at code 8, the share that moves f0 by 8% either way with ideal switches (test size-bank-share). The trim range test at each corner is not built yet (amires:trim).
    * - R12
      - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
      - medium
