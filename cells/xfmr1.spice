@@ -1,5 +1,5 @@
 * xfmr1: stage-1 transformer of the 28 GHz LNA
 * Written by amires netlist from lna28.sized.tcl and the drawn layout; edit the design record, not this file.
 .subckt xfmr1 P VCC S VSS
-XT1 P VCC S VSS inductor3 w=2.079u s=2.475u d=121.5u nr_r=1 l1=250.5p l2=425.7p k=0.205 q1=27.31 q2=10.3 f0=28.5g csub1=35.75f csub2=35.33f tc1a=0.003798 tc1b=0.003786
+XT1 P VCC S VSS inductor3 w=2.29u s=2.475u d=127.8u nr_r=1 l1=268.3p l2=456p k=0.2052 q1=26.62 q2=10.85 f0=26.58g csub1=37.69f csub2=37.61f tc1a=0.003798 tc1b=0.003785
 .ends xfmr1

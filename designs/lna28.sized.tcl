@@ -26,9 +26,9 @@ stage2 {
 }
 stage3 {
     ic 3.6m
-    nx 3
+    nx 2
     load ind3
-    rtank 120
+    rtank 100
     output 0.5
     wiring {C1 8f}
 }
@@ -41,7 +41,7 @@ geometry {
         underpass {metal TopMetal1 width 3u}
     }
     inductor {
-        coil {metal TopMetal2 turns 2 width 3u spacing 2u}
+        coil {metal TopMetal2 turns 1 width 6u spacing 0}
         underpass {metal TopMetal1 width 3u}
     }
 }
@@ -58,46 +58,47 @@ generated {by amires from lna28.tcl}
 # model of the coils that the geometry search drew. C1 and C2 are the
 # whole tank capacitances at f0.
 xfmr1 {
-    f0 2.85e+10
-    L1 2.50461e-10
-    L2 4.25695e-10
-    k 0.205
+    f0 2.65781e+10
+    L1 2.68291e-10
+    L2 4.56008e-10
+    k 0.205203
     Q1 6
     Q2 4.15787
-    C1 1.24512e-13
-    C2 7.32575e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 109.66u}
-    secondary {metal TopMetal2 turns 2 width 2.08u spacing 2.5u diameter 48.92u}
+    C1 1.33467e-13
+    C2 7.79729e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 116.33u}
+    secondary {metal TopMetal2 turns 2 width 2.29u spacing 2.5u diameter 52.18u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 3e+10
-    L1 2.24287e-10
-    L2 3.80036e-10
-    k 0.209745
+    f0 2.79709e+10
+    L1 2.55163e-10
+    L2 4.33773e-10
+    k 0.205166
     Q1 6
     Q2 4.15787
-    C1 1.25485e-13
-    C2 7.40583e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 99.68u}
-    secondary {metal TopMetal2 turns 2 width 2u spacing 2.5u diameter 44.12u}
+    C1 1.26713e-13
+    C2 7.39642e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 111.43u}
+    secondary {metal TopMetal2 turns 2 width 2.14u spacing 2.5u diameter 49.79u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.25e+10
-    L 2.93866e-10
+    f0 3.0176e+10
+    L 2.63712e-10
     Q 2
-    C 8.16064e-14
-    coil {metal TopMetal2 turns 2 width 3u spacing 2u diameter 39.72u}
+    C 1.0528e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 111.5u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # Each hot end at f0: the devices' capacitance and conductance (the
 # Miller part of the next stage included), the coil's own capacitance,
 # the wiring, the bank at code 8, the MIM that is left, and the rppd in
-# ohm (0 for none).
-load1 {side1 {device 5.96201e-14 gdevice 0.00147809 coil 1.79694e-14 wiring 8e-15 bank 2.58237e-14 mim 1.30986e-14 rppd 705.316} side2 {device 0 gdevice 0 coil 1.76627e-14 wiring 8.4e-15 bank 1.51936e-14 mim 3.20013e-14 rppd 536.479}}
-load2 {side1 {device 6.23723e-14 gdevice 0.00205186 coil 1.64775e-14 wiring 8e-15 bank 2.60256e-14 mim 1.26101e-14 rppd 975.785} side2 {device 0 gdevice 0 coil 1.62658e-14 wiring 8.4e-15 bank 1.53596e-14 mim 3.40328e-14 rppd 516.219}}
-load3 {side1 {device 1.05575e-14 gdevice 0.000174857 coil 1.22221e-14 wiring 8e-15 bank 1.69251e-14 mim 3.39017e-14 rppd 344.305}}
+# ohm (0 for none). output is the resistance that the output match is to
+# present at the stage-3 collector.
+load1 {side1 {device 6.01729e-14 gdevice 0.00103261 coil 1.88427e-14 wiring 8e-15 bank 3.00365e-14 mim 1.64147e-14 rppd 542.048} side2 {device 0 gdevice 0 coil 1.88029e-14 wiring 8.4e-15 bank 1.75477e-14 mim 3.32223e-14 rppd 517.801}}
+load2 {side1 {device 5.65794e-14 gdevice 0.000166315 coil 1.81324e-14 wiring 8e-15 bank 2.85166e-14 mim 1.54847e-14 rppd 367.057} side2 {device 0 gdevice 0 coil 1.79696e-14 wiring 8.4e-15 bank 1.66455e-14 mim 3.0949e-14 rppd 530.58}}
+load3 {side1 {device 2.72276e-14 gdevice 0.000608673 coil 1.62008e-14 wiring 8e-15 bank 2.36931e-14 mim 3.01586e-14 rppd 285.38} output 200.388}

@@ -5,10 +5,11 @@
 
 kit ihp-sg13g2
 
-# Band and ripple at typ, from the budget: the -3 dB band must hold low to
-# high, and the ripple is judged from ripple.low to ripple.high. The bank must move each load's
-# resonance by range either way from code 8; margin is the share of each
-# tank's capacitance kept as a fixed MIM beyond the bank.
+# Band and ripple at typ, from the budget. The -3 dB band must hold from
+# low to high, and the ripple is judged from ripple.low to ripple.high.
+# The bank must move each load's resonance by range either way from code
+# 8, and margin is the share of each tank kept as a fixed MIM beyond the
+# bank.
 lna {
     vcc 1.2
     band {low 25.5g high 33.5g}
@@ -37,9 +38,9 @@ stage2 {
 }
 stage3 {
     ic 3.6m
-    nx 3
+    nx 2
     load ind3
-    rtank 120
+    rtank 100
     output 0.5
     wiring {C1 8f}
 }
@@ -55,7 +56,7 @@ geometry {
         underpass {metal TopMetal1 width 3u}
     }
     inductor {
-        coil {metal TopMetal2 turns 2 width 3u spacing 2u}
+        coil {metal TopMetal2 turns 1 width 6u spacing 0}
         underpass {metal TopMetal1 width 3u}
     }
 }

@@ -57,7 +57,7 @@ test size-inductor-unreachable {an L of 20 pH is below any drawable spiral} -bod
 test size-device-collector-transient {the collector C at 30 GHz agrees with a transient of the same npn13G2 within 10%} -body {
     set folder [fresh device-ac]
     set admittance [amires::device::run $folder 2.8e-3 2 1.2]
-    lassign [amires::device::collector $admittance 30e9] c
+    lassign [amires::device::collector_shorted $admittance 30e9] c
     set vbe [dict get [amires::tools::parse_values [amires::tools::read_file [file join $folder run.log]] \
         [file join $folder run.log]] vbe_bias]
 
@@ -114,6 +114,13 @@ test size-bank-share {the bank's share for a range of 8% is the hand value} -bod
     expr {abs([amires::size::bank_share 0.08] - 0.207399) < 1e-6}
 } -result 1
 
+# With the units at 0.9 and the share y = 8 u: code 15 needs
+# (1 - y + 1.6875 y) >= 1.18147 (1 - 0.1 y), so y >= 0.18147 / 0.805647 = 0.22525,
+# and code 0 needs (1 - y) <= 0.857339 (1 - 0.1 y), so y >= 0.15604
+test size-bank-share-corner {the bank's share with the MIM units at 0.9 is the hand value} -body {
+    expr {abs([amires::size::bank_share 0.08 0.9] - 0.22525) < 1e-4}
+} -result 1
+
 # l 225 pH, qc 27.5, q 6 at 30 GHz, where w l = 42.4115 ohm:
 #   tank  1 / (6 x 42.4115 x (1 + 1 / 27.5^2)) = 1 / 254.8055 = 3.92456 mS
 #   coil  1 / (42.4115 x (27.5 + 1 / 27.5)) = 1 / 1167.858 = 0.856268 mS
@@ -131,19 +138,25 @@ test size-rppd-within {devices 1% below the hand conductance leave 1% of it to t
 } -result 1
 
 # A tank of 100 fF with a bank of 20 fF and a margin of 10 fF, so that the
-# devices, wiring and coil may take 70 fF
+# devices, wiring and coil may take 70 fF. The coil's own Q of 1e6 leaves
+# its inductance as it is.
 set w30 [expr {2 * acos(-1) * 30e9}]
 set l100 [expr {1.0 / ($w30 * $w30 * 100e-15)}]
 
 test size-side-past {a MIM 0.1 fF under the margin is refused} -body {
-    amires::size::side "stage 1 primary" $w30 $l100 50e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0
+    amires::size::side "stage 1 primary" $w30 $l100 1e6 50e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0
 } -returnCodes error -match glob -result "stage 1 primary: the devices, the wiring and the coil take 70.1 fF of the tank's 100.0 fF,\
     which leaves 9.9 fF after the bank of 20.0 fF, less than the margin"
 
 test size-side-within {a MIM 0.1 fF over the margin is kept} -body {
-    set side [amires::size::side "stage 1 primary" $w30 $l100 50e-15 2e-3 11.9e-15 8e-15 0.2 0.1 0]
+    set side [amires::size::side "stage 1 primary" $w30 $l100 1e6 50e-15 2e-3 11.9e-15 8e-15 0.2 0.1 0]
     format %.2f [expr {[dict get $side mim] * 1e15}]
 } -result 10.10
+
+test size-side-coil-q {the tank tunes the coil's parallel inductance: 100 fF / (1 + 1/10^2) = 99.01 fF at a Q of 10} -body {
+    set side [amires::size::side "stage 1 primary" $w30 $l100 10 50e-15 2e-3 5e-15 8e-15 0.2 0.1 0]
+    format %.2f [expr {[dict get $side total] * 1e15}]
+} -result 99.01
 
 # DEVICE ADMITTANCE
 # Y11 = j w 10 fF, Y12 = -j w 2 fF, Y21 = 50 mS and Y22 = 0 at 20 and 40 GHz
@@ -158,9 +171,25 @@ proc made_up_admittance {} {
 
 # C = 10 fF + 2 fF x 0.05 / 0.005 = 30 fF, G = 0
 test size-device-base-miller {the base side holds the Miller capacitance at the gain into a 5 mS load} -body {
-    lassign [amires::device::base [made_up_admittance] 30e9 5e-3] c g
+    lassign [amires::device::base [made_up_admittance] 30e9 {5e-3 0.0}] c g
     list [format %.3f [expr {$c * 1e15}]] [expr {abs($g) < 1e-12}]
 } -result {30.000 1}
+
+# Y12 Y21 = -j w 0.1 fF S. Into a load of 5 mS - j 5 mS (inductive),
+# -Y12 Y21 / Y = j w 10 fF (1 + j): C = 10 fF + 10 fF = 20 fF and
+# G = -w 10 fF = -1.885 mS at 30 GHz
+test size-device-base-inductive {the base conductance is negative into an inductive load} -body {
+    lassign [amires::device::base [made_up_admittance] 30e9 {5e-3 -5e-3}] c g
+    list [format %.3f [expr {$c * 1e15}]] [format %.3f [expr {$g * 1e3}]]
+} -result {20.000 -1.885}
+
+# Driven from 10 mS, -Y12 Y21 / (Y11 + Ys) = j w 0.1 fF S / (10 mS + j 1.885 mS):
+# C = 0.1 fF S x 0.01 / (0.01^2 + 0.001885^2) = 9.657 fF and
+# G = w 0.1 fF S x 0.001885 / (0.01^2 + 0.001885^2) = 0.343 mS
+test size-device-collector-source {the collector side holds the feedback through the base's source} -body {
+    lassign [amires::device::collector [made_up_admittance] 30e9 {10e-3 0.0}] c g
+    list [format %.3f [expr {$c * 1e15}]] [format %.3f [expr {$g * 1e3}]]
+} -result {9.657 0.343}
 
 test size-device-outside {Y is not taken outside the sweep} -body {
     amires::device::at [made_up_admittance] 45e9
@@ -196,6 +225,19 @@ test size-stagger-unreachable {a ripple target of 0.01 dB has no stagger tuning}
     amires::size::stagger $stagger_loads $band $ripple_band 0.01
 } -returnCodes error -match glob -result "no stagger tuning*0.01 dB*"
 
+test size-stagger-ripple-band {a ripple band outside the band fails} -body {
+    amires::size::stagger $stagger_loads $band {24.5e9 32.5e9} 2.5
+} -returnCodes error -result "the ripple band must lie inside the band, each from low to high"
+
+test size-flat-empty {a ripple window with no sample fails} -body {
+    amires::size::flat {25e9 26e9 27e9} {1 2 3} 26.2e9 26.8e9
+} -returnCodes error -result "the curve has no positive sample from 26.20 to 26.80 GHz"
+
+test size-flat-orders {the ripple is the largest over the least value, in either order} -body {
+    list [format %.3f [amires::size::flat {26e9 27e9 28e9} {1 2 4} 26e9 28e9]] \
+        [format %.3f [amires::size::flat {26e9 27e9 28e9} {4 2 1} 26e9 28e9]]
+} -result {12.041 12.041}
+
 # GARBLED INPUT
 test size-columns-missing {an admittance file that ngspice did not write fails} -body {
     amires::device::columns [file join [fresh columns-missing] port1.data]
@@ -207,7 +249,11 @@ test size-columns-five {a row of five columns fails} -body {
 
 test size-columns-nan {a nan in a row fails} -body {
     amires::device::columns [scratch_text columns-nan port1.data "2e10 1 2 2e10 3 4\n3e10 nan 2 3e10 3 4\n"]
-} -returnCodes error -match glob -result "*port1.data: not a number: 'nan'"
+} -returnCodes error -match glob -result "*port1.data: not a finite number: 'nan'"
+
+test size-columns-inf {an inf in a row fails} -body {
+    amires::device::columns [scratch_text columns-inf port1.data "2e10 1 2 2e10 3 4\n3e10 inf 2 3e10 3 4\n"]
+} -returnCodes error -match glob -result "*port1.data: not a finite number: 'inf'"
 
 set limits [amires::tools::read_file [file join $::root signoff lna.limits.toml]]
 
@@ -215,6 +261,16 @@ test size-corners {the limits file gives the four corners and slow_hot's setting
     set corners [amires::size::corners [file join $::root signoff lna.limits.toml]]
     list [dict keys $corners] [lmap key {vdd temp hbt metal_resistance} {dict get $corners slow_hot $key}]
 } -result {{typ slow_hot fast_cold fast_hot} {1.08 85 wcs 1.32}}
+
+test size-corners-twice {a corner named twice fails} -body {
+    set text [string map {{name = "fast_hot"} {name = "typ"}} $limits]
+    amires::size::corners [scratch_text corners-twice lna.limits.toml $text]
+} -returnCodes error -match glob -result "*the corner typ is named twice"
+
+test size-corners-garbled-metal {a metal_resistance that is not a number fails} -body {
+    set text [string map {"metal_resistance = 1.32" "metal_resistance = 1.3.2"} $limits]
+    amires::size::corners [scratch_text corners-metal lna.limits.toml $text]
+} -returnCodes error -match glob -result "*not understood: params = {metal_resistance = 1.3.2}"
 
 test size-corners-unparsed {a line of a corner table that is not understood fails} -body {
     set text [string map {"vdd = 1.08\n" "vdd = 1.08 V\n"} $limits]

@@ -27,12 +27,22 @@ test size-cascade-ngspice {the stagger's ripple and droop agree with ngspice .ac
     set w3 [expr {2 * acos(-1) * $f3}]
     set c3 [expr {$q3 / $w3}]
     lappend lines "G3 0 p3 p2 0 1" "L3 p3 0 [expr {1.0 / ($w3 * $w3 * $c3)}]" "C3 p3 0 $c3" "R3 p3 0 1"
-    set frequencies [amires::size::frequencies [expr {25.5e9 * 0.8}] [expr {33.5e9 * 1.2}]]
+    # A fine sweep that holds every frequency of the stagger, band edges included
     set folder [file join [scratch] size-cascade]
     file mkdir $folder
-    amires::tools::ngspice_log $folder "* stagger chain\n[join $lines \n]\n.control\nac lin [llength $frequencies]\
-        [lindex $frequencies 0] [lindex $frequencies end]\nlet z = mag(v(p3))\nwrdata z.data z\n.endc\n.end\n"
-    lassign [amires::measure::read_curve [file join $folder z.data]] fs zs
+    amires::tools::ngspice_log $folder "* stagger chain\n[join $lines \n]\n.control\nac lin 397 20.4g 40.2g\n\
+        let z = mag(v(p3))\nwrdata z.data z\n.endc\n.end\n"
+    lassign [amires::measure::read_curve [file join $folder z.data]] fine values
+    set fs {}
+    set zs {}
+    foreach f [amires::size::frequencies [expr {25.5e9 * 0.8}] [expr {33.5e9 * 1.2}] {25.5e9 33.5e9 26.5e9 32.5e9}] {
+        set i [lsearch -sorted -real -bisect $fine [expr {$f + 1e3}]]
+        if {abs([lindex $fine $i] - $f) > 1e3} {
+            error "the sweep has no sample at $f Hz"
+        }
+        lappend fs $f
+        lappend zs [lindex $values $i]
+    }
 
     set peak 0.0
     set least Inf
@@ -40,10 +50,10 @@ test size-cascade-ngspice {the stagger's ripple and droop agree with ngspice .ac
     set high 0.0
     foreach f $fs g $zs {
         set peak [expr {max($peak, $g)}]
-        if {$f >= 25.5e9 - 1e3 && $f <= 33.5e9 + 1e3} {
+        if {$f >= 25.5e9 && $f <= 33.5e9} {
             set least [expr {min($least, $g)}]
         }
-        if {$f >= 26.5e9 - 1e3 && $f <= 32.5e9 + 1e3} {
+        if {$f >= 26.5e9 && $f <= 32.5e9} {
             set low [expr {min($low, $g)}]
             set high [expr {max($high, $g)}]
         }
@@ -83,5 +93,67 @@ wrdata z.data z
     set q [expr {[dict get $figures peak_frequency] / [dict get $figures band]}]
     expr {abs($q / [dict get $xfmr Q1] - 1) < 0.02}
 } -result 1
+
+
+# THE MILLER PART AGAINST NGSPICE
+# Stage 3 at its bias, its base driven by 1 V AC and its collector on the
+# stage-3 tank as amires size models the node, less the collector part that
+# the transistor now brings itself. Y11 - Y12 Y21 / (Y22 + Ytank) must agree
+# with the base current that ngspice gives, below the tank's resonance
+# (where the conductance is negative) and at load 2's f0.
+set result_folder [file join [scratch] size-miller]
+file delete -force $result_folder
+set stage3 [amires::device::run [file join $result_folder device] 3.6e-3 2 1.2]
+
+proc tank_of_stage3 {sized} {
+    set inductor [dict get $sized ind3]
+    set model [dict get [amires::coil::inductor $inductor] model]
+    return [list $inductor [dict get $sized load3 side1] $model]
+}
+
+foreach {name f} [list below 25.5e9 load2 [dict get $sized xfmr2 f0]] {
+    test size-miller-ngspice-$name "the base admittance of stage 3 agrees with ngspice at [format %.2f [expr {$f / 1e9}]] GHz within 5%" -body {
+        lassign [tank_of_stage3 $::sized] ind side model
+        set f0 [dict get $ind f0]
+        set l [dict get $model l]
+        set r [expr {2 * acos(-1) * $f0 * $l / [dict get $model q]}]
+
+        # The node as amires size holds it, without the collector part
+        set w [expr {2 * acos(-1) * $f}]
+        set device [dict get $side device]
+        set total [expr {$device + [dict get $side coil] + [dict get $side wiring] + [dict get $side bank] \
+            + [dict get $side mim]}]
+        set g [expr {1.0 / [dict get $side rppd] + 1.0 / [dict get $::sized load3 output]}]
+        set coil [amires::device::div {1.0 0.0} [list $r [expr {$w * $l}]]]
+        set tank [amires::device::add $coil [list $g [expr {$w * ($total - $device)}]]]
+        set y22 [dict get [amires::device::at $::stage3 $f] y22]
+        lassign [amires::device::base $::stage3 $f [amires::device::add $y22 $tank]] c_formula g_formula
+
+        set folder [file join $::result_folder $name]
+        file mkdir $folder
+        set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+        set values [amires::tools::ngspice $folder "* stage 3 base admittance on its tank
+.lib $models/cornerHBT.lib hbt_typ
+X1 c b 0 0 npn13G2 Nx=2
+Vb b 0 dc [dict get $::stage3 vbe] ac 1
+L1 c a $l
+R1 a vcc $r
+C1 c vcc [expr {$total - $device}]
+R2 c vcc [expr {1.0 / $g}]
+Vcc vcc 0 dc 1.2
+.control
+ac lin 1 $f $f
+let yin = -i(Vb)
+let gin = real(yin)
+let cin = imag(yin) / (2 * pi * $f)
+print gin cin
+.endc
+.end
+"]
+        set error [expr {hypot([dict get $values gin] - $g_formula, $w * ([dict get $values cin] - $c_formula)) \
+            / hypot($g_formula, $w * $c_formula)}]
+        expr {$error < 0.05}
+    } -result 1
+}
 
 cleanupTests

@@ -63,8 +63,8 @@ proc amires::device::columns {path} {
             error "$path: expected six columns, got '[string trim $line]'"
         }
         foreach word $words {
-            if {![string is double -strict $word] || $word != $word} {
-                error "$path: not a number: '$word'"
+            if {![amires::measure::finite $word]} {
+                error "$path: not a finite number: '$word'"
             }
         }
         lassign $words f a b - c d
@@ -87,6 +87,9 @@ proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27}} {
     if {abs($got - $ic) > 0.01 * $ic} {
         error "the bias search set [amires::tools::spice $got]A, not [amires::tools::spice $ic]A"
     }
+    if {![dict exists $values vbe_bias]} {
+        error "ngspice printed no base voltage in $folder"
+    }
     set rows {}
     foreach one [columns [file join $folder port1.data]] two [columns [file join $folder port2.data]] {
         if {$one eq "" || $two eq "" || [lindex $one 0] != [lindex $two 0]} {
@@ -96,7 +99,7 @@ proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27}} {
         lassign $two - y12 y22
         lappend rows [list $f $y11 $y12 $y21 $y22]
     }
-    return [dict create ic $got nx $nx rows $rows]
+    return [dict create ic $got vbe [dict get $values vbe_bias] nx $nx rows $rows]
 }
 
 # Y at f, linear between the rows of the sweep
@@ -143,27 +146,40 @@ proc amires::device::sub {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
 }
 
+proc amires::device::add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+# C and G of an admittance at f
+proc amires::device::cg {y f} {
+    lassign $y g b
+    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+}
+
 # CAPACITANCE AND CONDUCTANCE AT THE HOT ENDS
-# The collector side: Y22 with the base at AC ground. The base side of the
-# next stage: Y11 - Y12 Y21 / (Y22 + G), where G is the conductance of that
-# stage's own load at f, so that the Miller capacitance of Cbc at the
-# stage's gain is counted. Both are {C G}.
-proc amires::device::collector {admittance f} {
-    lassign [dict get [at $admittance $f] y22] g b
-    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
-}
-
-proc amires::device::base {admittance f gload} {
+# The base side of a stage whose collector node has the admittance ynode
+# (its own Y22 included, as the sized tank holds it): Y11 - Y12 Y21 / ynode,
+# which holds the Miller part of Cbc at the stage's gain, and whose
+# conductance turns negative where the collector's load is inductive.
+proc amires::device::base {admittance f ynode} {
     set y [at $admittance $f]
-    set y22 [dict get $y y22]
-    set load [list [expr {[lindex $y22 0] + $gload}] 0.0]
-    set miller [div [mul [dict get $y y12] [dict get $y y21]] $load]
-    lassign [sub [dict get $y y11] $miller] g b
-    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+    return [cg [sub [dict get $y y11] [div [mul [dict get $y y12] [dict get $y y21]] $ynode]] $f]
 }
 
-# The capacitance of Y11 alone, with the collector at AC ground
+# The collector side of a stage whose base is driven from a node of
+# admittance ysource: Y22 - Y12 Y21 / (Y11 + ysource)
+proc amires::device::collector {admittance f ysource} {
+    set y [at $admittance $f]
+    set input [add [dict get $y y11] $ysource]
+    return [cg [sub [dict get $y y22] [div [mul [dict get $y y12] [dict get $y y21]] $input]] $f]
+}
+
+# Y11 alone, with the collector at AC ground, and Y22 alone, with the base
+# at AC ground
 proc amires::device::base_shorted {admittance f} {
-    lassign [dict get [at $admittance $f] y11] g b
-    return [list [expr {$b / (2 * acos(-1) * $f)}] $g]
+    return [cg [dict get [at $admittance $f] y11] $f]
+}
+
+proc amires::device::collector_shorted {admittance f} {
+    return [cg [dict get [at $admittance $f] y22] $f]
 }

@@ -111,7 +111,7 @@ namespace eval amires::record {
         ind3      $inductor \
         load1     [dict create side1 $side side2 $side] \
         load2     [dict create side1 $side side2 $side] \
-        load3     [dict create side1 $side] \
+        load3     [dict create side1 $side output {= num >0 ""}] \
     ]
 }
 

@@ -15,7 +15,9 @@ namespace eval amires::size {
     # iteration counts, and the grids that the record's sizes are rounded to
     variable tolerance {L1 0.03 L2 0.03 k 0.05 L 0.03}
     variable newton_steps 12
-    variable capacitance_rounds 6
+    variable capacitance_rounds 8
+    variable passes 3
+    variable corrections 2
     variable diameter_grid 0.01
     variable width_grid 0.01
     variable smallest_diameter 10.0
@@ -27,13 +29,53 @@ proc amires::size::w {f} {
 }
 
 # BANK
-# Share of a tank's capacitance that a binary 4-bit bank holds at code 8,
-# so that code 15 lowers and code 0 raises the resonance by range, with
-# ideal switches
-proc amires::size::bank_share {range} {
-    set up [expr {(1.0 / (1 - $range) ** 2 - 1) / 7.0}]
-    set down [expr {(1 - 1.0 / (1 + $range) ** 2) / 8.0}]
-    return [expr {8 * max($up, $down)}]
+# Share of a tank's capacitance that a binary 4-bit bank of MIM units
+# holds at code 8, so that code 15 lowers and code 0 raises the resonance
+# by at least range with ideal switches, also where the MIM corner scales
+# the units by factor (below 1). The rest of the tank is taken as not
+# scaling, which is the harder case. Bisection on the unit, by count.
+proc amires::size::bank_share {range {factor 1.0}} {
+    set down [expr {1.0 / (1 - $range) ** 2}]
+    set up [expr {1.0 / (1 + $range) ** 2}]
+    set low 0.0
+    set high [expr {1.0 / 8}]
+    for {set step 0} {$step < 60} {incr step} {
+        set unit [expr {($low + $high) / 2}]
+        set rest [expr {1 - 8 * $unit}]
+        set c8 [expr {$rest + 8 * $unit * $factor}]
+        set ok [expr {($rest + 15 * $unit * $factor) / $c8 >= $down && $rest / $c8 <= $up}]
+        if {$ok} {
+            set high $unit
+        } else {
+            set low $unit
+        }
+    }
+    return [expr {8 * $high}]
+}
+
+# The factor by which each of the kit's MIM corners scales a cap_cmim:
+# one AC run of a 10 um MIM at each cap corner
+proc amires::size::mim_factors {folder} {
+    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set values {}
+    foreach corner {typ bcs wcs} {
+        set result [amires::tools::ngspice [file join $folder mim-$corner] "* amires size: a cap_cmim at cap_$corner
+.lib $models/cornerCAP.lib cap_$corner
+X1 a 0 cap_cmim w=10u l=10u
+V1 a 0 dc 0 ac 1
+.control
+ac lin 1 30g 30g
+let c = -imag(i(V1)) / (2 * pi * 30e9)
+print c
+.endc
+.end
+"]
+        if {![dict exists $result c] || [dict get $result c] <= 0} {
+            error "ngspice printed no capacitance of the MIM at cap_$corner"
+        }
+        dict set values $corner [dict get $result c]
+    }
+    return [dict map {corner c} $values {expr {$c / [dict get $values typ]}}]
 }
 
 # THE ENGINE'S CHOICE FOR A Z11 LOAD
@@ -78,14 +120,14 @@ proc amires::size::rlc_at {f0 q f} {
 # The product of the three loads' |Z|: its least value over the band, its
 # ripple (largest over least) over the ripple band, and its droop (peak
 # over least on the band), the peak taken over a wider sweep
-proc amires::size::frequencies {low high} {
+proc amires::size::frequencies {low high {edges {}}} {
     variable band_step
-    set result {}
+    set result $edges
     set n [expr {int(round(($high - $low) / $band_step))}]
     for {set i 0} {$i <= $n} {incr i} {
         lappend result [expr {$low + $i * $band_step}]
     }
-    return $result
+    return [lsort -real -unique $result]
 }
 
 proc amires::size::cascade {loads band ripple_band f1 f2 f3 q3} {
@@ -132,7 +174,10 @@ proc amires::size::stagger {loads band ripple_band target} {
 proc amires::size::stagger_grid {loads band ripple_band target f1s f2s f3s q3s} {
     lassign $band low high
     lassign $ripple_band rlow rhigh
-    set wide [frequencies [expr {$low * 0.8}] [expr {$high * 1.2}]]
+    if {!($low < $high && $rlow < $rhigh && $rlow >= $low && $rhigh <= $high)} {
+        error "the ripple band must lie inside the band, each from low to high"
+    }
+    set wide [frequencies [expr {$low * 0.8}] [expr {$high * 1.2}] [list $low $high $rlow $rhigh]]
 
     # Each load's |Z| on the sweep, once per resonance
     foreach {name fs} [list 1 $f1s 2 $f2s] {
@@ -146,8 +191,8 @@ proc amires::size::stagger_grid {loads band ripple_band target f1s f2s f3s q3s} 
             set curve(3,$f0,$q3) [lmap f $wide {rlc_at $f0 $q3 $f}]
         }
     }
-    set on_band [lmap f $wide {expr {$f >= $low - 1e3 && $f <= $high + 1e3}}]
-    set on_ripple [lmap f $wide {expr {$f >= $rlow - 1e3 && $f <= $rhigh + 1e3}}]
+    set on_band [lmap f $wide {expr {$f >= $low && $f <= $high}}]
+    set on_ripple [lmap f $wide {expr {$f >= $rlow && $f <= $rhigh}}]
 
     set best {}
     set count 0
@@ -231,7 +276,8 @@ proc amires::size::corners {path} {
             dict set current $key $value
         } elseif {[regexp {^(vdd|temp)\s*=\s*(\S+)$} $line -> key value] && [string is double -strict $value]} {
             dict set current $key $value
-        } elseif {[regexp {^params\s*=\s*\{\s*metal_resistance\s*=\s*([0-9.eE+-]+)\s*\}$} $line -> value]} {
+        } elseif {[regexp {^params\s*=\s*\{\s*metal_resistance\s*=\s*(\S+?)\s*\}$} $line -> value]
+                && [string is double -strict $value]} {
             dict set current metal_resistance $value
         } else {
             error "$path: line $number of a corner is not understood: $line"
@@ -246,6 +292,9 @@ proc amires::size::corners {path} {
             if {![dict exists $corner $key]} {
                 error "$path: a corner has no $key"
             }
+        }
+        if {[dict exists $result [dict get $corner name]]} {
+            error "$path: the corner [dict get $corner name] is named twice"
         }
         dict set result [dict get $corner name] $corner
     }
@@ -291,6 +340,13 @@ proc amires::size::transformer_geometry {form f0 dp ds ws} {
     dict set secondary width [expr {round($ws / $snap_w) * $snap_w}]
     dict set secondary diameter [expr {round($ds / $snap_d) * $snap_d}]
     return [dict create f0 $f0 primary $primary secondary $secondary underpass [dict get $form underpass]]
+}
+
+# The logarithms of the snapped primary and secondary diameters and width
+proc amires::size::snapped {form f0 x} {
+    set geometry [transformer_geometry $form $f0 {*}[lmap v $x {expr {exp($v)}}]]
+    return [list [expr {log([dict get $geometry primary diameter])}] \
+        [expr {log([dict get $geometry secondary diameter])}] [expr {log([dict get $geometry secondary width])}]]
 }
 
 proc amires::size::transformer_residual {targets geometry} {
@@ -341,7 +397,7 @@ proc amires::size::transformer {form f0 targets {start ""}} {
         incr evaluations
         if {$here eq ""} {
             # Grow both coils until the leads have room
-            set x [lreplace $x 0 1 [expr {[lindex $x 0] + 0.05}] [expr {[lindex $x 1] + 0.05}]]
+            set x [lmap v $x hi $high grow {0.05 0.05 0} {expr {min($hi, $v + $grow)}}]
             continue
         }
         lassign $here residual model
@@ -354,25 +410,26 @@ proc amires::size::transformer {form f0 targets {start ""}} {
             break
         }
 
-        # Jacobian by finite differences of 2%
+        # Jacobian by finite differences of 2%, each divided by the step
+        # that is left once the geometry is snapped to its grid
         set columns {}
         set drawn 1
         foreach i {0 1 2} {
-            set moved [lreplace $x $i $i [expr {[lindex $x $i] + 0.02}]]
-            set there [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $moved {expr {exp($v)}}]]]
-            incr evaluations
-            if {$there eq ""} {
-                set moved [lreplace $x $i $i [expr {[lindex $x $i] - 0.02}]]
+            set there ""
+            foreach sign {1 -1} {
+                set moved [lreplace $x $i $i [expr {[lindex $x $i] + $sign * 0.02}]]
                 set there [transformer_residual $targets [transformer_geometry $form $f0 {*}[lmap v $moved {expr {exp($v)}}]]]
                 incr evaluations
-                if {$there eq ""} {
-                    set drawn 0
+                if {$there ne ""} {
                     break
                 }
-                lappend columns [lmap a [lindex $there 0] b $residual {expr {($b - $a) / 0.02}}]
-            } else {
-                lappend columns [lmap a [lindex $there 0] b $residual {expr {($a - $b) / 0.02}}]
             }
+            set actual [expr {[lindex [snapped $form $f0 $moved] $i] - [lindex [snapped $form $f0 $x] $i]}]
+            if {$there eq "" || abs($actual) < 1e-6} {
+                set drawn 0
+                break
+            }
+            lappend columns [lmap a [lindex $there 0] b $residual {expr {($a - $b) / $actual}}]
         }
         if {!$drawn} {
             break
@@ -537,14 +594,14 @@ proc amires::size::rppd_conductance {name l qc q w g} {
     return $rest
 }
 
-# The capacitances of one side: the tank's total, the bank at code 8 and
-# the MIM that is left. A side whose devices, wiring and coil leave less
-# than the bank and the margin is an error.
-proc amires::size::side {name w l device gdevice coil wiring share margin rppd} {
-    set total [expr {1.0 / ($w * $w * $l)}]
+# The capacitances of one side: the tank's total, which tunes the coil's
+# parallel inductance l (1 + 1/qc^2) to w, the bank at code 8 and the MIM
+# that is left. A side whose MIM falls under the margin is an error.
+proc amires::size::side {name w l qc device gdevice coil wiring share margin rppd} {
+    set total [expr {1.0 / ($w * $w * $l * (1 + 1.0 / ($qc * $qc)))}]
     set bank [expr {$share * $total}]
     set mim [expr {$total - $device - $wiring - $coil - $bank}]
-    if {$mim < $margin * $total - 1e-18} {
+    if {$mim < $margin * $total} {
         error "$name: the devices, the wiring and the coil take [format %.1f [expr {($device + $wiring + $coil) * 1e15}]] fF\
             of the tank's [format %.1f [expr {$total * 1e15}]] fF, which leaves [format %.1f [expr {$mim * 1e15}]] fF\
             after the bank of [format %.1f [expr {$bank * 1e15}]] fF, less than the margin"
@@ -553,54 +610,102 @@ proc amires::size::side {name w l device gdevice coil wiring share margin rppd} 
         rppd [expr {$rppd > 0 ? 1.0 / $rppd : 0.0}]]
 }
 
-# |Z| of a sized load at f, for the Miller conductance it puts on the
-# stage before it
-proc amires::size::load_z {load f} {
-    if {[dict get $load kind] eq "inductor"} {
-        set f0 [dict get $load f0]
-        set q [dict get $load Q]
-        set r [expr {$q * [w $f0] * [dict get $load L]}]
-        return [expr {$r / hypot(1.0, $q * ($f / $f0 - $f0 / $f))}]
-    }
-    set values [amires::network::values [amires::network::elements [dict filter $load key L1 L2 C1 C2 k Q1 Q2]]]
-    return [lindex [amires::network::impedance {*}$values [w $f]] 0]
+# The tank capacitance to aim at: the fixed part over what the bank and
+# the margin leave, with room for the geometry search's tolerance in L
+proc amires::size::aim {fixed share margin} {
+    variable tolerance
+    return [expr {$fixed / (1 - $share - $margin) * (1 + [dict get $tolerance L1])}]
 }
 
+# NODE ADMITTANCES OF A SIZED LOAD
+# Complex admittance at the hot end of the primary (or of the inductor) at
+# f: each coil is its inductance with the series R of its own Q at f0, and
+# each side holds its whole capacitance and the parallel conductance of
+# the rppd, the devices and the output match
+proc amires::size::parallel_g {side} {
+    set g [dict get $side gdevice]
+    if {[dict get $side rppd] > 0} {
+        set g [expr {$g + 1.0 / [dict get $side rppd]}]
+    }
+    if {[dict exists $side output]} {
+        set g [expr {$g + 1.0 / [dict get $side output]}]
+    }
+    return $g
+}
+
+proc amires::size::node_y {load f} {
+    set w [w $f]
+    set w0 [w [dict get $load f0]]
+    set side1 [dict get $load side1]
+    set shunt1 [list [parallel_g $side1] [expr {$w * [dict get $side1 total]}]]
+    if {[dict get $load kind] eq "inductor"} {
+        set l [dict get $load L]
+        set coil [list [expr {$w0 * $l / [dict get $load found model q]}] [expr {$w * $l}]]
+        return [amires::device::add [amires::device::div {1.0 0.0} $coil] $shunt1]
+    }
+    set model [dict get $load found model]
+    set side2 [dict get $load side2]
+    set l1 [dict get $model l1]
+    set l2 [dict get $model l2]
+    set coil1 [list [expr {$w0 * $l1 / [dict get $model q1]}] [expr {$w * $l1}]]
+    set coil2 [list [expr {$w0 * $l2 / [dict get $model q2]}] [expr {$w * $l2}]]
+    set shunt2 [list [parallel_g $side2] [expr {$w * [dict get $side2 total]}]]
+    set loop [amires::device::add $coil2 [amires::device::div {1.0 0.0} $shunt2]]
+    set wm [expr {$w * [dict get $model m]}]
+    set branch [amires::device::add $coil1 [amires::device::div [list [expr {$wm * $wm}] 0.0] $loop]]
+    return [amires::device::add [amires::device::div {1.0 0.0} $branch] $shunt1]
+}
+
+proc amires::size::load_z {load f} {
+    lassign [node_y $load $f] g b
+    return [expr {1.0 / hypot($g, $b)}]
+}
+
+# THE STAGES
 # The stage-3 tank has the record's resistance at resonance, so its
 # capacitance is Q / (w rtank); the output match takes its share of the
-# tank's conductance and the rppd the rest
-proc amires::size::stage3 {record admittance f0 q} {
+# tank's conductance and the rppd the rest. ysource is the admittance that
+# drives stage 3's base, {} for AC ground.
+proc amires::size::stage3 {record admittance f0 q share ysource} {
     set block [dict get $record stage3]
-    set share [bank_share [dict get $record lna bank range]]
     set margin [dict get $record lna bank margin]
     set form [dict get $record geometry inductor]
-    lassign [amires::device::collector [dict get $admittance 3] $f0] cdevice gdevice
+    set w0 [w $f0]
+    lassign [collector_of [dict get $admittance 3] $f0 $ysource] cdevice gdevice
     set wiring [dict get $block wiring C1]
-    set total [expr {$q / ([w $f0] * [dict get $block rtank])}]
-    set target [expr {1.0 / ([w $f0] ** 2 * $total)}]
+    set total [expr {$q / ($w0 * [dict get $block rtank])}]
+    set target [expr {1.0 / ($w0 ** 2 * $total)}]
     set found [inductor $form $f0 $target]
     set model [dict get $found model]
-    set coil [expr {[dict get $model csub] / 2.0}]
     set l [dict get $model l]
-    set tank [expr {1.0 / ($q * [w $f0] * $l * (1 + 1.0 / [dict get $model q] ** 2))}]
+    set qc [dict get $model q]
+    set tank [expr {1.0 / ($q * $w0 * $l * (1 + 1.0 / $qc ** 2))}]
     set output [expr {[dict get $block output] * $tank}]
-    set g [rppd_conductance "stage 3" $l [dict get $model q] $q [w $f0] [expr {$gdevice + $output}]]
-    set side1 [side "stage 3" [w $f0] $l $cdevice $gdevice $coil $wiring $share $margin $g]
+    set g [rppd_conductance "stage 3" $l $qc $q $w0 [expr {$gdevice + $output}]]
+    set side1 [side "stage 3" $w0 $l $qc $cdevice $gdevice [expr {[dict get $model csub] / 2.0}] $wiring $share $margin $g]
     dict set side1 output [expr {1.0 / $output}]
     return [dict create kind inductor name [dict get $block load] f0 $f0 L $l Q $q C [dict get $side1 total] \
-        target $target found $found side1 $side1]
+        target $target found $found side1 $side1 parts [dict create cout $cdevice gout $gdevice cin 0.0 gin 0.0]]
 }
 
-# A Z11 load of stage n, with stage n + 1 and its sized load after it
-proc amires::size::stage_z11 {record admittance n f0 engine next} {
+proc amires::size::collector_of {admittance f ysource} {
+    if {$ysource eq ""} {
+        return [amires::device::collector_shorted $admittance $f]
+    }
+    return [amires::device::collector $admittance $f $ysource]
+}
+
+# A Z11 load of stage n, with stage n + 1 and its sized load after it.
+# The coil's own capacitance depends on the drawing, so the tank is sized
+# again until it moves by less than 0.05 fF, by count.
+proc amires::size::stage_z11 {record admittance n f0 engine next share ysource} {
     variable capacitance_rounds
     set block [dict get $record stage$n]
-    set share [bank_share [dict get $record lna bank range]]
     set margin [dict get $record lna bank margin]
     set form [dict get $record geometry transformer]
-    set gnext [expr {1.0 / [load_z $next $f0]}]
-    lassign [amires::device::collector [dict get $admittance $n] $f0] cout gout
-    lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 $gnext] cin gin
+    set w0 [w $f0]
+    lassign [collector_of [dict get $admittance $n] $f0 $ysource] cout gout
+    lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [node_y $next $f0]] cin gin
     set cdevice [expr {$cout + $cin}]
     set gdevice [expr {$gout + $gin}]
     set k [dict get $engine k]
@@ -608,37 +713,86 @@ proc amires::size::stage_z11 {record admittance n f0 engine next} {
     set q2 [dict get $engine Q2]
     set wiring1 [dict get $block wiring C1]
     set wiring2 [dict get $block wiring C2]
-    set coil1 0.0
+
+    # A first guess of the primary's own capacitance: xfmr1's first drawing
+    set coil1 16e-15
     set start ""
     for {set round 0} {$round < $capacitance_rounds} {incr round} {
-        set total [expr {($cdevice + $wiring1 + $coil1) / (1 - $share - $margin)}]
-        set targets [dict create L1 [expr {1.0 / ([w $f0] ** 2 * $total)}] k $k]
+        set total [aim [expr {$cdevice + $wiring1 + $coil1}] $share $margin]
+        set targets [dict create L1 [expr {1.0 / ($w0 ** 2 * $total)}] k $k]
         dict set targets L2 [expr {[dict get $record geometry transformer ratio] * [dict get $targets L1]}]
         set found [transformer $form $f0 $targets $start]
-        set start [lmap side {primary secondary secondary} key {diameter diameter width} {
-            dict get $found geometry $side $key
+        set start [lmap part {primary secondary secondary} key {diameter diameter width} {
+            dict get $found geometry $part $key
         }]
-        set coil1 [expr {$round ? ($coil1 + [dict get $found model csub1] / 2.0) / 2.0 : [dict get $found model csub1] / 2.0}]
+        set drawn [expr {[dict get $found model csub1] / 2.0}]
+        if {abs($drawn - $coil1) < 0.05e-15} {
+            break
+        }
+        set coil1 $drawn
     }
     set model [dict get $found model]
-    set coil2 [expr {[dict get $model csub2] / 2.0}]
     set l1 [dict get $model l1]
     set l2 [dict get $model l2]
-    set g1 [rppd_conductance "stage $n primary" $l1 [dict get $model q1] $q1 [w $f0] $gdevice]
-    set g2 [rppd_conductance "stage $n secondary" $l2 [dict get $model q2] $q2 [w $f0] 0.0]
-    set side1 [side "stage $n primary" [w $f0] $l1 $cdevice $gdevice $coil1 $wiring1 $share $margin $g1]
-    set side2 [side "stage $n secondary" [w $f0] $l2 0.0 0.0 $coil2 $wiring2 $share $margin $g2]
+    set q1c [dict get $model q1]
+    set q2c [dict get $model q2]
+    set g1 [rppd_conductance "stage $n primary" $l1 $q1c $q1 $w0 $gdevice]
+    set g2 [rppd_conductance "stage $n secondary" $l2 $q2c $q2 $w0 0.0]
+    set side1 [side "stage $n primary" $w0 $l1 $q1c $cdevice $gdevice [expr {[dict get $model csub1] / 2.0}] \
+        $wiring1 $share $margin $g1]
+    set side2 [side "stage $n secondary" $w0 $l2 $q2c 0.0 0.0 [expr {[dict get $model csub2] / 2.0}] \
+        $wiring2 $share $margin $g2]
     return [dict create kind z11 name [dict get $block load] f0 $f0 L1 $l1 L2 $l2 k [dict get $model k] \
         Q1 $q1 Q2 $q2 C1 [dict get $side1 total] C2 [dict get $side2 total] targets $targets found $found \
-        side1 $side1 side2 $side2 next_g $gnext]
+        side1 $side1 side2 $side2 parts [dict create cout $cout gout $gout cin $cin gin $gin]]
+}
+
+# The admittance that drives the base of stage n at f: the node of load
+# n - 1 without stage n's own base part. Stage 1's base is taken at AC
+# ground ({}), because the input match that drives it is not sized here.
+proc amires::size::source_of {record loads n f} {
+    if {$n == 1} {
+        return {}
+    }
+    set load [dict get $loads [expr {$n - 1}]]
+    set parts [dict get $load parts]
+    set base [list [dict get $parts gin] [expr {[w $f] * [dict get $parts cin]}]]
+    return [amires::device::sub [node_y $load $f] $base]
 }
 
 # THE WHOLE SIZING
 # The devices at typ, the engine's k and Q2 of each Z11 load, the stagger,
 # then the loads from the output back, because each load's capacitance
-# holds the Miller capacitance of the stage after it
-proc amires::size::run {record folder} {
+# holds the Miller part of the stage after it. Each stage's collector side
+# depends on the load before it, so the loads are sized again with the
+# sources of the last pass, a fixed number of times.
+proc amires::size::loads {record admittance loads f0s q3 share} {
+    variable passes
+    set sized {}
+    set sources [dict create 1 [source_of $record {} 1 [dict get $f0s 1]] 2 {} 3 {}]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        dict set sized 3 [stage3 $record $admittance [dict get $f0s 3] $q3 $share [dict get $sources 3]]
+        foreach n {2 1} {
+            dict set sized $n [stage_z11 $record $admittance $n [dict get $f0s $n] [dict get $loads $n] \
+                [dict get $sized [expr {$n + 1}]] $share [dict get $sources $n]]
+        }
+        foreach n {2 3} {
+            dict set sources $n [source_of $record $sized $n [dict get $f0s $n]]
+        }
+    }
+    return [dict create sources $sources load1 [dict get $sized 1] load2 [dict get $sized 2] load3 [dict get $sized 3]]
+}
+
+# The loads are sized on the admittance of each device at one frequency,
+# while the Miller parts change over the band, so the chain of the three
+# stages at typ lands off the band. Its band's centre (the geometric mean
+# of its -3 dB edges) is brought to the record's by scaling every f0, a
+# fixed number of times.
+proc amires::size::run {record folder typ} {
+    variable corrections
     set admittance [devices $record [file join $folder typ]]
+    set mim [mim_factors $folder]
+    set share [bank_share [dict get $record lna bank range] [tcl::mathfunc::min {*}[dict values $mim]]]
     set engines {}
     set loads {}
     foreach n {1 2} {
@@ -651,11 +805,25 @@ proc amires::size::run {record folder} {
     set band [list [dict get $record lna band low] [dict get $record lna band high]]
     set ripple_band [list [dict get $record lna ripple low] [dict get $record lna ripple high]]
     set stagger [stagger $loads $band $ripple_band [dict get $record lna ripple target]]
-    set load3 [stage3 $record $admittance [dict get $stagger f3] [dict get $stagger q3]]
-    set load2 [stage_z11 $record $admittance 2 [dict get $stagger f2] [dict get $loads 2] $load3]
-    set load1 [stage_z11 $record $admittance 1 [dict get $stagger f1] [dict get $loads 1] $load2]
-    return [dict create admittance $admittance engines $engines loads $loads stagger $stagger \
-        load1 $load1 load2 $load2 load3 $load3]
+    set f0s [dict create 1 [dict get $stagger f1] 2 [dict get $stagger f2] 3 [dict get $stagger f3]]
+    set centre [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]
+
+    set scale 1.0
+    set steps {}
+    for {set correction 0} {$correction <= $corrections} {incr correction} {
+        set result [dict merge [loads $record $admittance $loads $f0s [dict get $stagger q3] $share] \
+            [dict create admittance $admittance mim $mim]]
+        set chain [chain_figures $result $admittance $typ [file join $folder chain-sizing-$correction] $ripple_band]
+        set ratio [expr {$centre / sqrt([dict get $chain low] * [dict get $chain high])}]
+        lappend steps [dict create scale $scale chain $chain]
+        if {$correction == $corrections || abs($ratio - 1) < 0.002} {
+            break
+        }
+        set scale [expr {$scale * $ratio}]
+        set f0s [dict map {n f} $f0s {expr {$f * $ratio}}]
+    }
+    return [dict merge $result [dict create engines $engines loads $loads stagger $stagger share $share \
+        corrections $steps]]
 }
 
 # THE SIZED RECORD
@@ -720,12 +888,16 @@ proc amires::size::record_text {design_path result} {
     lappend lines "" "# Each hot end at f0: the devices' capacitance and conductance (the" \
         "# Miller part of the next stage included), the coil's own capacitance," \
         "# the wiring, the bank at code 8, the MIM that is left, and the rppd in" \
-        "# ohm (0 for none)."
+        "# ohm (0 for none). output is the resistance that the output match is to" \
+        "# present at the stage-3 collector."
     foreach n {1 2 3} {
         set load [dict get $result load$n]
         set text "load$n \{side1 [side_text [dict get $load side1]]"
         if {[dict exists $load side2]} {
             append text " side2 [side_text [dict get $load side2]]"
+        }
+        if {[dict exists $load side1 output]} {
+            append text " output [number [dict get $load side1 output]]"
         }
         lappend lines "$text\}"
     }
@@ -739,7 +911,7 @@ proc amires::size::record_text {design_path result} {
 # devices as the C and G of their admittance at the corner. The stage
 # currents are held at their record values, because the bias network is
 # not sized here.
-proc amires::size::load_deck {name load model devices corner} {
+proc amires::size::load_deck {name load devices corner} {
     set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
     set spice amires::tools::spice
     set lines [list "* amires size: |Z11| of $name at [dict get $corner name]" \
@@ -748,36 +920,12 @@ proc amires::size::load_deck {name load model devices corner} {
         ".temp [dict get $corner temp]" \
         ".param metal_resistance=[dict get $corner metal_resistance]" \
         ".include [file join $amires::root models inductors.lib]"]
-    if {[dict get $load kind] eq "z11"} {
-        lappend lines [amires::netlist::line {XT1 h1 vcc h2 0 inductor3} [list l1 [$spice [dict get $model l1]] \
-            l2 [$spice [dict get $model l2]] k [format %.6g [dict get $model k]] q1 [format %.6g [dict get $model q1]] \
-            q2 [format %.6g [dict get $model q2]] f0 [$spice [dict get $model f0]] csub1 [$spice [dict get $model csub1]] \
-            csub2 [$spice [dict get $model csub2]] tc1a [format %.4g [dict get $model tc1a]] \
-            tc1b [format %.4g [dict get $model tc1b]]]]
-        set sides {1 2}
-    } else {
-        lappend lines [amires::netlist::line {XL1 h1 vcc 0 inductor2} [list inductance [$spice [dict get $model l]] \
-            q [format %.6g [dict get $model q]] f0 [$spice [dict get $model f0]] csub [$spice [dict get $model csub]] \
-            tc1a [format %.4g [dict get $model tc1]]]]
-        set sides {1}
-    }
-    foreach n $sides {
-        set side [dict get $load side$n]
-        set hot h$n
-        lassign [dict get $devices $n] cdevice gdevice
-        if {$cdevice != 0} {
-            lappend lines "Cdev$n $hot vcc [$spice $cdevice]" "Rdev$n $hot vcc [$spice [expr {1.0 / $gdevice}]]"
-        }
-        lappend lines "Cwire$n $hot vcc [$spice [dict get $side wiring]]"
-        set a [amires::netlist::um [amires::tank::cmim_side [expr {[dict get $side mim] + [dict get $side bank]}]]]
-        lappend lines "XC$n $hot vcc cap_cmim w=$a l=$a"
-        if {[dict get $side rppd] > 0} {
-            set length [amires::netlist::um [amires::tank::rppd_length [dict get $side rppd] 2e-6]]
-            lappend lines "XR$n $hot vcc 0 rppd w=2u l=$length"
-        }
-        if {[dict exists $side output]} {
-            lappend lines "Rout $hot vcc [$spice [dict get $side output]]"
-        }
+    lappend lines {*}[load_lines $load h1 h2]
+    lassign [dict get $devices 1] cdevice gdevice
+    lappend lines "Cdev h1 vcc [$spice $cdevice]"
+    if {$gdevice != 0} {
+        # A negative conductance is a negative resistor, which ngspice takes
+        lappend lines "Rdev h1 vcc [$spice [expr {1.0 / $gdevice}]]"
     }
     lappend lines "Vcc vcc 0 dc [dict get $corner vdd] ac 0" "I1 0 h1 dc 0 ac 1" \
         ".control" "ac lin 5001 10g 60g" "let z = mag(v(h1))" "wrdata z.data z" ".endc" ".end"
@@ -785,18 +933,122 @@ proc amires::size::load_deck {name load model devices corner} {
 }
 
 # The devices' C and G at each hot end of load n at a corner: the
-# collector of stage n, and the base of stage n + 1 with the typical
-# conductance of its own load
+# collector of stage n driven from the typical source, and the base of
+# stage n + 1 with the typical node of its own load
 proc amires::size::hot_ends {result admittance n} {
     set load [dict get $result load$n]
     set f0 [dict get $load f0]
-    lassign [amires::device::collector [dict get $admittance $n] $f0] c g
+    lassign [collector_of [dict get $admittance $n] $f0 [dict get $result sources $n]] c g
     if {$n < 3} {
-        lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [dict get $load next_g]] cin gin
+        set next [dict get $result load[expr {$n + 1}]]
+        lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [node_y $next $f0]] cin gin
         set c [expr {$c + $cin}]
         set g [expr {$g + $gin}]
     }
     return [dict create 1 [list $c $g] 2 {0 0}]
+}
+
+# THE THREE STAGES IN A CHAIN
+# The npn13G2 stages at the corner's base voltages for the record's
+# currents, through ideal coupling capacitors and bias chokes, with the
+# sized loads as drawn: the coil models, the MIM and bank as cap_cmim, the
+# rppds and the output match's resistance. An ideal 1 V source drives
+# stage 1's base, so the curve is the gain of the three stages into their
+# loads, with each stage loading the one before it as it will in the LNA.
+proc amires::size::chain_deck {result admittance corner} {
+    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    set spice amires::tools::spice
+    set lines [list "* amires size: the three stages in a chain at [dict get $corner name]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
+        ".temp [dict get $corner temp]" \
+        ".param metal_resistance=[dict get $corner metal_resistance]" \
+        ".include [file join $amires::root models inductors.lib]" \
+        "Vcc vcc 0 dc [dict get $corner vdd] ac 0" "Vin in 0 dc 0 ac 1"]
+    set drive in
+    foreach n {1 2 3} {
+        set load [dict get $result load$n]
+        set device [dict get $admittance $n]
+        lappend lines "Ccouple$n $drive b$n 10p" "Lbias$n b$n v$n 10n" "Vbias$n v$n 0 dc [dict get $device vbe]" \
+            "XQ$n c$n b$n 0 0 npn13G2 Nx=[dict get $device nx]"
+        lappend lines {*}[load_lines $load c$n s$n]
+        set drive c$n
+    }
+    lappend lines ".control" "ac lin 5001 10g 60g" "let gain = mag(v(c3))" "wrdata gain.data gain" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The drawn parts of a sized load on nodes hot and secondary, at VCC
+proc amires::size::load_lines {load hot secondary} {
+    set spice amires::tools::spice
+    set model [dict get $load found model]
+    if {[dict get $load kind] eq "z11"} {
+        lappend lines [amires::netlist::line [list XT$hot $hot vcc $secondary 0 inductor3] [list \
+            l1 [$spice [dict get $model l1]] l2 [$spice [dict get $model l2]] k [format %.6g [dict get $model k]] \
+            q1 [format %.6g [dict get $model q1]] q2 [format %.6g [dict get $model q2]] f0 [$spice [dict get $model f0]] \
+            csub1 [$spice [dict get $model csub1]] csub2 [$spice [dict get $model csub2]] \
+            tc1a [format %.4g [dict get $model tc1a]] tc1b [format %.4g [dict get $model tc1b]]]]
+        set nodes [list 1 $hot 2 $secondary]
+    } else {
+        lappend lines [amires::netlist::line [list XL$hot $hot vcc 0 inductor2] [list \
+            inductance [$spice [dict get $model l]] q [format %.6g [dict get $model q]] f0 [$spice [dict get $model f0]] \
+            csub [$spice [dict get $model csub]] tc1a [format %.4g [dict get $model tc1]]]]
+        set nodes [list 1 $hot]
+    }
+    foreach {n node} $nodes {
+        set side [dict get $load side$n]
+        lappend lines "Cwire$node $node vcc [$spice [dict get $side wiring]]"
+        set a [amires::netlist::um [amires::tank::cmim_side [expr {[dict get $side mim] + [dict get $side bank]}]]]
+        lappend lines "XC$node $node vcc cap_cmim w=$a l=$a"
+        if {[dict get $side rppd] > 0} {
+            set length [amires::netlist::um [amires::tank::rppd_length [dict get $side rppd] 2e-6]]
+            lappend lines "XR$node $node vcc 0 rppd w=2u l=$length"
+        }
+        if {[dict exists $side output]} {
+            lappend lines "Rout$node $node vcc [$spice [dict get $side output]]"
+        }
+    }
+    return $lines
+}
+
+# BANK RANGE AT A CORNER
+# The shift of each load's f0 at codes 0 and 15 from code 8, with the
+# MIM and the bank scaled by the corner's MIM factor and the devices at the
+# corner
+proc amires::size::bank_range {result admittance n factor} {
+    set load [dict get $result load$n]
+    lassign [dict get [hot_ends $result $admittance $n] 1] device
+    set side [dict get $load side1]
+    set rest [expr {$device + [dict get $side wiring] + [dict get $side coil] + $factor * [dict get $side mim]}]
+    set bank [expr {$factor * [dict get $side bank]}]
+    set c8 [expr {$rest + $bank}]
+    return [list [expr {sqrt($c8 / $rest) - 1}] [expr {sqrt($c8 / ($rest + $bank * 15.0 / 8)) - 1}]]
+}
+
+# Largest over least value of a curve from low to high, in dB; a window
+# with no sample is an error
+proc amires::size::flat {frequencies values low high} {
+    set least Inf
+    set most 0.0
+    set count 0
+    foreach f $frequencies g $values {
+        if {$f >= $low && $f <= $high} {
+            set least [expr {min($least, $g)}]
+            set most [expr {max($most, $g)}]
+            incr count
+        }
+    }
+    if {!$count || $least <= 0} {
+        error "the curve has no positive sample from [GHz $low] to [GHz $high] GHz"
+    }
+    return [expr {20 * log10($most / $least)}]
+}
+
+proc amires::size::spiceinit {work} {
+    file mkdir $work
+    set osdi [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+    amires::tools::write_file [file join $work .spiceinit] "osdi '$osdi/r3_cmc.osdi'\n"
 }
 
 proc amires::size::corner_figures {result record folder corner} {
@@ -806,37 +1058,31 @@ proc amires::size::corner_figures {result record folder corner} {
     } else {
         set admittance [devices $record [file join $folder devices-$name] $corner]
     }
+    set factor [dict get $result mim [dict get $corner cap]]
     set figures {}
     foreach n {1 2 3} {
         set load [dict get $result load$n]
         set work [file join $folder load$n-$name]
-        file mkdir $work
-        set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
-        amires::tools::write_file [file join $work .spiceinit] "osdi '$models/r3_cmc.osdi'\n"
-        set deck [load_deck [dict get $load name] $load [dict get $load found model] \
-            [hot_ends $result $admittance $n] $corner]
-        amires::tools::ngspice_log $work $deck
-        set curve($n) [amires::measure::read_curve [file join $work z.data]]
-        dict set figures $n [amires::measure::band {*}$curve($n)]
+        spiceinit $work
+        amires::tools::ngspice_log $work [load_deck [dict get $load name] $load [hot_ends $result $admittance $n] $corner]
+        dict set figures $n [amires::measure::band {*}[amires::measure::read_curve [file join $work z.data]]]
+        dict set figures $n range [bank_range $result $admittance $n $factor]
     }
 
-    # The product of the three, as the gain of the cascade with flat
-    # transconductances: its -3 dB edges, and its largest over least value
-    # on the ripple band
-    lassign $curve(1) frequencies
-    set product [lmap a [lindex $curve(1) 1] b [lindex $curve(2) 1] c [lindex $curve(3) 1] {expr {$a * $b * $c}}]
-    set cascade [amires::measure::band $frequencies $product]
-    set low Inf
-    set high 0.0
-    foreach f $frequencies g $product {
-        if {$f >= [dict get $record lna ripple low] && $f <= [dict get $record lna ripple high]} {
-            set low [expr {min($low, $g)}]
-            set high [expr {max($high, $g)}]
-        }
-    }
-    dict set cascade flat [expr {20 * log10($high / $low)}]
-    dict set figures cascade $cascade
+    dict set figures chain [chain_figures $result $admittance $corner [file join $folder chain-$name] \
+        [list [dict get $record lna ripple low] [dict get $record lna ripple high]]]
     return $figures
+}
+
+# The chain's peak, -3 dB edges and band, and its largest over least gain
+# on the ripple band
+proc amires::size::chain_figures {result admittance corner work ripple_band} {
+    spiceinit $work
+    amires::tools::ngspice_log $work [chain_deck $result $admittance $corner]
+    lassign [amires::measure::read_curve [file join $work gain.data]] frequencies gains
+    set chain [amires::measure::band $frequencies $gains]
+    dict set chain flat [flat $frequencies $gains {*}$ripple_band]
+    return $chain
 }
 
 # THE REPORT
@@ -846,6 +1092,10 @@ proc amires::size::fF {value} {
 
 proc amires::size::pH {value} {
     return [format %.1f [expr {$value * 1e12}]]
+}
+
+proc amires::size::mS {value} {
+    return [format %.2f [expr {$value * 1e3}]]
 }
 
 proc amires::size::GHz {value} {
@@ -860,26 +1110,54 @@ proc amires::size::report {result record corners figures} {
 
     # Devices
     lappend lines "## Devices at typ" "" \
-        "Each stage's npn13G2 at its collector current and VCC, from the Y-parameters of one ngspice run at typ.\
-        The collector side is taken at the f0 of the stage's own load, and the base side of stages 2 and 3 at the f0 of\
-        the load before them, where it holds the Miller capacitance of Cbc at the stage's gain into its own load." "" \
-        "| stage | Ic | Nx | collector at | collector C | collector G | base at | base C, Y11 alone | base C with its load | base G with its load |" \
+        "Each stage's npn13G2 at its collector current and VCC, from the Y-parameters of one ngspice run at typ, at the\
+        f0 of the load that each side sits on. The collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the\
+        node of load n - 1 (for stage 1, Y22 alone, because the input match that drives its base is not sized yet). The base side\
+        of stage n is Y11 - Y12 Y21 / Yn, with Yn the node of its own load, so it holds the Miller part of Cbc. Y22 and Y11\
+        alone are given for comparison." "" \
+        "| stage | Ic | Nx | base voltage | collector at | Y22 alone | collector C, G | base at | Y11 alone | base C, G |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach n {1 2 3} {
         set admittance [dict get $result admittance $n]
-        set f0 [dict get $result load$n f0]
-        lassign [amires::device::collector $admittance $f0] cout gout
-        lassign [amires::device::base_shorted $admittance $f0] cshort
-        set base " |  |  | "
+        set load [dict get $result load$n]
+        set f0 [dict get $load f0]
+        set parts [dict get $load parts]
+        lassign [amires::device::collector_shorted $admittance $f0] cshort gshort
+        set base " |  | "
         if {$n > 1} {
             set previous [dict get $result load[expr {$n - 1}]]
             set fp [dict get $previous f0]
-            lassign [amires::device::base $admittance $fp [dict get $previous next_g]] cin gin
-            set base "[GHz $fp] GHz | [fF [lindex [amires::device::base_shorted $admittance $fp] 0]] fF | [fF $cin] fF |\
-                [format %.2f [expr {$gin * 1e3}]] mS"
+            lassign [amires::device::base_shorted $admittance $fp] cb gb
+            set base "[GHz $fp] GHz | [fF $cb] fF, [mS $gb] mS | [fF [dict get $previous parts cin]] fF,\
+                [mS [dict get $previous parts gin]] mS"
         }
         lappend lines "| $n | [format %.2f [expr {[dict get $admittance ic] * 1e3}]] mA | [dict get $admittance nx] |\
-            [GHz $f0] GHz | [fF $cout] fF | [format %.2f [expr {$gout * 1e3}]] mS | $base |"
+            [format %.4f [dict get $admittance vbe]] V | [GHz $f0] GHz | [fF $cshort] fF, [mS $gshort] mS |\
+            [fF [dict get $parts cout]] fF, [mS [dict get $parts gout]] mS | $base |"
+    }
+
+    set stage1 [dict get $result admittance 1]
+    set f1 [dict get $result load1 f0]
+    lassign [amires::device::collector $stage1 $f1 {0.02 0.0}] c50 g50
+    lappend lines "" "With a 50 ohm source on its base instead, stage 1's collector side at [GHz $f1] GHz would be\
+        [fF $c50] fF and [mS $g50] mS. The input match of the next issues sets this source."
+
+    # Base conductance over the band
+    lappend lines "" "The base conductance turns negative where the stage's own load is inductive, below its resonance. Over\
+        the band, from [GHz [dict get $record lna band low]] to [GHz [dict get $record lna band high]] GHz:" ""
+    foreach n {2 3} {
+        set load [dict get $result load$n]
+        set least Inf
+        set most -Inf
+        foreach f [frequencies [dict get $record lna band low] [dict get $record lna band high]] {
+            lassign [amires::device::base [dict get $result admittance $n] $f [node_y $load $f]] - g
+            if {$g < $least} {
+                set least $g
+                set at $f
+            }
+            set most [expr {max($most, $g)}]
+        }
+        lappend lines "- stage $n: from [mS $least] mS (at [GHz $at] GHz) to [mS $most] mS."
     }
 
     # Engine and stagger
@@ -897,9 +1175,16 @@ proc amires::size::report {result record corners figures} {
         a ripple of [format %.2f [dict get $stagger ripple]] dB from [GHz [dict get $record lna ripple low]] to\
         [GHz [dict get $record lna ripple high]] GHz and lies [format %.2f [dict get $stagger droop]] dB under its peak at worst from\
         [GHz [dict get $record lna band low]] to [GHz [dict get $record lna band high]] GHz." \
-        "- The bank holds [format %.1f [expr {100 * [bank_share [dict get $record lna bank range]]}]]% of each tank's\
-        capacitance at code 8, so that codes 0 and 15 move f0 by [format %g [expr {100 * [dict get $record lna bank range]}]]%\
-        either way with ideal switches, and at least [format %g [expr {100 * [dict get $record lna bank margin]}]]% is kept as a fixed MIM."
+        "- The chain of the three stages at typ (see below) centres its band at the record's band after the f0 of every\
+        load is scaled by [format %.4f [dict get [lindex [dict get $result corrections] end] scale]]\
+        ([expr {[llength [dict get $result corrections]] - 1}] corrections). Before, its -3 dB edges were\
+        [GHz [dict get [lindex [dict get $result corrections] 0] chain low]] to\
+        [GHz [dict get [lindex [dict get $result corrections] 0] chain high]] GHz." \
+        "- The bank holds [format %.1f [expr {100 * [dict get $result share]}]]% of each tank's capacitance at code 8, so\
+        that codes 0 and 15 move f0 by at least [format %g [expr {100 * [dict get $record lna bank range]}]]% either way with\
+        ideal switches, also with the MIM units at their smallest corner ([format %.3f [tcl::mathfunc::min {*}[dict values [dict get $result mim]]]]\
+        of typical, from an ngspice run of a cap_cmim at each cap corner). At least\
+        [format %g [expr {100 * [dict get $record lna bank margin]}]]% of each tank is kept as a fixed MIM."
 
     # Loads
     lappend lines "" "## Loads" "" \
@@ -946,7 +1231,8 @@ proc amires::size::report {result record corners figures} {
     # Corners
     lappend lines "" "## Each load at the corners" "" \
         "|Z11| of each load on its own, with its coil model, the MIM and bank as a cap_cmim and the rppd at the corner,\
-        and the devices as the capacitance and conductance of their admittance at the corner (stage currents held)." "" \
+        and the devices as the capacitance and conductance of their admittance at the corner (stage currents held, the\
+        sources and the next loads typical)." "" \
         "| load | corner | peak | at | -3 dB edges | band | ripple |" "|---|---|---|---|---|---|---|"
     foreach n {1 2 3} {
         foreach name [dict keys $figures] {
@@ -956,15 +1242,36 @@ proc amires::size::report {result record corners figures} {
                 [GHz [dict get $one band]] GHz | [format %.2f [dict get $one ripple]] dB |"
         }
     }
-    lappend lines "" "The product of the three, as the gain of the three stages with transconductances that do not change\
-        over the band, gives a first look at the LNA's band before its netlist exists. The ripple here is its largest over\
-        its least value from [GHz [dict get $record lna ripple low]] to [GHz [dict get $record lna ripple high]] GHz." "" \
-        "| corner | -3 dB edges | band | ripple |" "|---|---|---|---|"
-    foreach name [dict keys $figures] {
-        set one [dict get $figures $name cascade]
-        lappend lines "| $name | [GHz [dict get $one low]] to [GHz [dict get $one high]] GHz | [GHz [dict get $one band]] GHz |\
-            [format %.2f [dict get $one flat]] dB |"
+    lappend lines "" "The shift of each load's f0 from code 8 at codes 0 and 15, with the MIM units at the corner and the\
+        devices' capacitance at the corner:" "" "| load | corner | code 0 | code 15 |" "|---|---|---|---|"
+    foreach n {1 2 3} {
+        foreach name [dict keys $figures] {
+            lassign [dict get $figures $name $n range] up down
+            lappend lines "| [dict get $result load$n name] | $name | [format %+.1f [expr {100 * $up}]]% |\
+                [format %+.1f [expr {100 * $down}]]% |"
+        }
     }
+    lappend lines "" "## The three stages in a chain" "" \
+        "The three npn13G2 stages at each corner's base voltages for the record's currents, with ideal coupling\
+        capacitors and bias chokes, and the sized loads as drawn (coil models, MIM and bank as cap_cmim, rppds and the\
+        output match's resistance). An ideal source drives stage 1's base, so the curve is the voltage gain from that base\
+        to the stage-3 collector, with each stage loading the one before it. Stage 1 has no degeneration yet. The ripple is\
+        the largest over the least gain from [GHz [dict get $record lna ripple low]] to\
+        [GHz [dict get $record lna ripple high]] GHz." "" \
+        "| corner | peak gain | at | -3 dB edges | band | ripple | holds the band | ripple within the target |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach name [dict keys $figures] {
+        set one [dict get $figures $name chain]
+        set holds [expr {[dict get $one low] <= [dict get $record lna band low] && [dict get $one high] >= [dict get $record lna band high]}]
+        set within [expr {[dict get $one flat] <= [dict get $record lna ripple target]}]
+        lappend lines "| $name | [format %.1f [expr {20 * log10([dict get $one peak])}]] dB |\
+            [GHz [dict get $one peak_frequency]] GHz | [GHz [dict get $one low]] to [GHz [dict get $one high]] GHz |\
+            [GHz [dict get $one band]] GHz | [format %.2f [dict get $one flat]] dB | [expr {$holds ? "yes" : "no"}] |\
+            [expr {$within ? "yes" : "no"}] |"
+    }
+    lappend lines "" "The band is [GHz [dict get $record lna band low]] to [GHz [dict get $record lna band high]] GHz and\
+        the ripple target [dict get $record lna ripple target] dB at typ. The other corners are for the trim bank, whose\
+        range is above."
     return "[join $lines \n]\n"
 }
 
@@ -973,17 +1280,19 @@ proc amires::size::write {design_path sized_path report_path} {
     set record [amires::record::read $design_path]
     set folder [file join $amires::root build size]
     file delete -force $folder
-    set result [run $record $folder]
+    set corners [corners [file join $amires::root signoff lna.limits.toml]]
+    foreach name {typ slow_hot fast_cold} {
+        if {![dict exists $corners $name]} {
+            error "the specification has no corner $name"
+        }
+    }
+    set result [run $record $folder [dict get $corners typ]]
     amires::tools::write_file $sized_path [record_text $design_path $result]
     amires::record::sized $sized_path
     set written [list $sized_path]
     if {$report_path ne ""} {
-        set corners [corners [file join $amires::root signoff lna.limits.toml]]
         set figures {}
         foreach name {typ slow_hot fast_cold} {
-            if {![dict exists $corners $name]} {
-                error "the specification has no corner $name"
-            }
             dict set figures $name [corner_figures $result $record $folder [dict get $corners $name]]
         }
         amires::tools::write_file $report_path [report $result $record $corners $figures]
