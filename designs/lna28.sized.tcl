@@ -58,39 +58,39 @@ generated {by amires from lna28.tcl}
 # model of the coils that the geometry search drew. C1 and C2 are the
 # whole tank capacitances at f0.
 xfmr1 {
-    f0 2.65781e+10
-    L1 2.68291e-10
-    L2 4.56008e-10
-    k 0.205203
+    f0 2.70171e+10
+    L1 2.66061e-10
+    L2 4.52301e-10
+    k 0.20514
     Q1 6
     Q2 4.15787
-    C1 1.33467e-13
-    C2 7.79729e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 116.33u}
-    secondary {metal TopMetal2 turns 2 width 2.29u spacing 2.5u diameter 52.18u}
+    C1 1.30251e-13
+    C2 7.6075e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 115.5u}
+    secondary {metal TopMetal2 turns 2 width 2.26u spacing 2.5u diameter 51.78u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.79709e+10
-    L1 2.55163e-10
-    L2 4.33773e-10
-    k 0.205166
+    f0 2.84328e+10
+    L1 2.57139e-10
+    L2 4.37146e-10
+    k 0.205128
     Q1 6
     Q2 4.15787
-    C1 1.26713e-13
-    C2 7.39642e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 111.43u}
-    secondary {metal TopMetal2 turns 2 width 2.14u spacing 2.5u diameter 49.79u}
+    C1 1.2169e-13
+    C2 7.10524e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 112.17u}
+    secondary {metal TopMetal2 turns 2 width 2.16u spacing 2.5u diameter 50.15u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.0176e+10
-    L 2.63712e-10
+    f0 3.06744e+10
+    L 2.59425e-10
     Q 2
-    C 1.0528e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 111.5u}
+    C 1.03573e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 110.01u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -99,6 +99,6 @@ ind3 {
 # the wiring, the bank at code 8, the MIM that is left, and the rppd in
 # ohm (0 for none). output is the resistance that the output match is to
 # present at the stage-3 collector.
-load1 {side1 {device 6.01729e-14 gdevice 0.00103261 coil 1.88427e-14 wiring 8e-15 bank 3.00365e-14 mim 1.64147e-14 rppd 542.048} side2 {device 0 gdevice 0 coil 1.88029e-14 wiring 8.4e-15 bank 1.75477e-14 mim 3.32223e-14 rppd 517.801}}
-load2 {side1 {device 5.65794e-14 gdevice 0.000166315 coil 1.81324e-14 wiring 8e-15 bank 2.85166e-14 mim 1.54847e-14 rppd 367.057} side2 {device 0 gdevice 0 coil 1.79696e-14 wiring 8.4e-15 bank 1.66455e-14 mim 3.0949e-14 rppd 530.58}}
-load3 {side1 {device 2.72276e-14 gdevice 0.000608673 coil 1.62008e-14 wiring 8e-15 bank 2.36931e-14 mim 3.01586e-14 rppd 285.38} output 200.388}
+load1 {side1 {device 5.81893e-14 gdevice -0.000133104 coil 1.87226e-14 wiring 8e-15 bank 2.93127e-14 mim 1.60259e-14 rppd 333.987} side2 {device 0 gdevice 0 coil 1.86565e-14 wiring 8.4e-15 bank 1.71206e-14 mim 3.18979e-14 rppd 522.888}}
+load2 {side1 {device 5.31269e-14 gdevice -0.000198847 coil 1.82399e-14 wiring 8e-15 bank 2.73862e-14 mim 1.49374e-14 rppd 330.034} side2 {device 0 gdevice 0 coil 1.80919e-14 wiring 8.4e-15 bank 1.59902e-14 mim 2.85703e-14 rppd 536.571}}
+load3 {side1 {device 2.57288e-14 gdevice 0.000830757 coil 1.59989e-14 wiring 8e-15 bank 2.33089e-14 mim 3.05363e-14 rppd 304.211} output 200.381}

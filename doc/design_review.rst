@@ -69,7 +69,7 @@ Findings of the first review
      - The trim range about code 8 is asymmetric (+9.1%, -6.3%), leaving one LSB at fast_cold.
      - medium
      - The banks are sized in frequency: at least 8% each way from code 8 at every corner.
-     - ``amires size`` keeps 20.7% of each tank's capacitance for the bank at code 8, the share that moves f0 by 8% either way with ideal switches (test size-bank-share). The trim range test at each corner is not built yet (amires:trim).
+     - ``amires size`` keeps 22.5% of each tank's capacitance for the bank at code 8, the share that moves f0 by 8% either way with ideal switches also with the MIM units at their smallest corner (tests size-bank-share and size-bank-share-corner), and reports/sizing.md gives each load's range at typ, slow_hot and fast_cold. The trim range test at each corner is not built yet (amires:trim).
    * - R12
      - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
      - medium
@@ -92,7 +92,7 @@ Cases of the second review
      - The low secondary Q existed only as a model value. The drawn secondary of xfmr1 has a Q of 10.8 at 30 GHz (``amires coil``), not the tank's Q2 = 5, and neither LVS nor the geometry check compared q2 with the metal.
      - high
      - The instance's l1, l2, k, q1, q2 and capacitances are those of the drawn coils, and ``amires check-layout`` fails when they differ by more than 1%. The rest of the loss must be a drawn rppd resistor in the secondary tank (about 550 ohm).
-     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 536 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. The LNA's ripple rows are not built yet (lna:spec:ripple).
+     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 523 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. The LNA's ripple rows are not built yet (lna:spec:ripple).
    * - S2
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high
@@ -106,7 +106,7 @@ Cases of the second review
    * - S4
      - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical and 4.7 dB with Q1 alone raised. With both x1.97 the larger peak is 12.5 dB over the dip, and the upper peak falls under the -3 dB level, so the band breaks to 1.6 GHz about the lower peak. A Q2 set by the coil's own loss follows the metal.
      - high
-     - The factor is corrected in R10. Every tank sets its Q mainly with a drawn rppd (536 ohm across the secondary of xfmr1, whose coil alone has a Q of 10.3), and ``amires size`` chooses k and Q2 for the typical ripple target of 2.5 dB, which leaves room for the corners.
+     - The factor is corrected in R10. Every tank sets its Q mainly with a drawn rppd (523 ohm across the secondary of xfmr1, whose coil alone has a Q of 10.8), and ``amires size`` chooses k and Q2 for the typical ripple target of 2.5 dB, which leaves room for the corners.
      - Test model-cold-fast-metal: R1 and R2 of the inductor model at -40 C and metal_resistance = 0.68 are 0.507 of typical within 1%. Test search-fast-cold-q: the exact network gives 4.27 dB, 4.69 dB and the broken band. The tank bench on the first tank1's extraction at fast_cold gave a ripple of 3.30 dB with the rppd and 16.20 dB with the secondary's own loss alone (reports/tank1_own_loss.md, written by benches/tank_own_loss.tcl at commit 380b59e). The rows tank1_ripple and tank1_band run at every corner, and reports/sizing.md gives each load's band and ripple at typ, slow_hot and fast_cold.
    * - S5
      - Noise figure is defined against a 290 K source, but ngspice gives the 50 ohm source resistor the circuit temperature. At slow_hot (85 C) a true 5.9 dB reads 5.2 dB and passes the 5.5 dB limit, and ``.noise``, the second computation, shares the hot source.

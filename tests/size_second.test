@@ -97,38 +97,37 @@ wrdata z.data z
 
 # THE MILLER PART AGAINST NGSPICE
 # Stage 3 at its bias, its base driven by 1 V AC and its collector on the
-# stage-3 tank as amires size models the node, less the collector part that
-# the transistor now brings itself. Y11 - Y12 Y21 / (Y22 + Ytank) must agree
-# with the base current that ngspice gives, below the tank's resonance
-# (where the conductance is negative) and at load 2's f0.
+# stage-3 tank of the sized record, less the collector part that the
+# transistor now brings itself. amires::size::base_side, which the sizing
+# uses for the base of each next stage, must agree with the base current
+# that ngspice gives, below the tank's resonance (where the conductance is
+# negative) and at load 2's f0.
 set result_folder [file join [scratch] size-miller]
 file delete -force $result_folder
 set stage3 [amires::device::run [file join $result_folder device] 3.6e-3 2 1.2]
 
-proc tank_of_stage3 {sized} {
+# The stage-3 load as amires size holds it, from the sized record
+proc load3_of {sized} {
     set inductor [dict get $sized ind3]
-    set model [dict get [amires::coil::inductor $inductor] model]
-    return [list $inductor [dict get $sized load3 side1] $model]
+    set side [dict get $sized load3 side1]
+    set total [expr {[dict get $side device] + [dict get $side coil] + [dict get $side wiring] \
+        + [dict get $side bank] + [dict get $side mim]}]
+    dict set side total $total
+    dict set side output [dict get $sized load3 output]
+    return [dict create kind inductor f0 [dict get $inductor f0] L [dict get $inductor L] Q [dict get $inductor Q] \
+        found [dict create model [dict get [amires::coil::inductor $inductor] model]] side1 $side \
+        parts [dict create cout [dict get $side device] gout [dict get $side gdevice] cin 0.0 gin 0.0]]
 }
 
 foreach {name f} [list below 25.5e9 load2 [dict get $sized xfmr2 f0]] {
-    test size-miller-ngspice-$name "the base admittance of stage 3 agrees with ngspice at [format %.2f [expr {$f / 1e9}]] GHz within 5%" -body {
-        lassign [tank_of_stage3 $::sized] ind side model
-        set f0 [dict get $ind f0]
-        set l [dict get $model l]
-        set r [expr {2 * acos(-1) * $f0 * $l / [dict get $model q]}]
+    test size-miller-ngspice-$name "the base side of stage 3 agrees with ngspice at [format %.2f [expr {$f / 1e9}]] GHz within 5%" -body {
+        set load [load3_of $::sized]
+        lassign [amires::size::base_side $::stage3 $load $f] c_formula g_formula
 
-        # The node as amires size holds it, without the collector part
-        set w [expr {2 * acos(-1) * $f}]
-        set device [dict get $side device]
-        set total [expr {$device + [dict get $side coil] + [dict get $side wiring] + [dict get $side bank] \
-            + [dict get $side mim]}]
-        set g [expr {1.0 / [dict get $side rppd] + 1.0 / [dict get $::sized load3 output]}]
-        set coil [amires::device::div {1.0 0.0} [list $r [expr {$w * $l}]]]
-        set tank [amires::device::add $coil [list $g [expr {$w * ($total - $device)}]]]
-        set y22 [dict get [amires::device::at $::stage3 $f] y22]
-        lassign [amires::device::base $::stage3 $f [amires::device::add $y22 $tank]] c_formula g_formula
-
+        set side [dict get $load side1]
+        set l [dict get $load found model l]
+        set r [expr {2 * acos(-1) * [dict get $load f0] * $l / [dict get $load found model q]}]
+        set g [expr {1.0 / [dict get $side rppd] + 1.0 / [dict get $side output]}]
         set folder [file join $::result_folder $name]
         file mkdir $folder
         set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
@@ -138,7 +137,7 @@ X1 c b 0 0 npn13G2 Nx=2
 Vb b 0 dc [dict get $::stage3 vbe] ac 1
 L1 c a $l
 R1 a vcc $r
-C1 c vcc [expr {$total - $device}]
+C1 c vcc [expr {[dict get $side total] - [dict get $side device]}]
 R2 c vcc [expr {1.0 / $g}]
 Vcc vcc 0 dc 1.2
 .control
@@ -150,6 +149,7 @@ print gin cin
 .endc
 .end
 "]
+        set w [expr {2 * acos(-1) * $f}]
         set error [expr {hypot([dict get $values gin] - $g_formula, $w * ([dict get $values cin] - $c_formula)) \
             / hypot($g_formula, $w * $c_formula)}]
         expr {$error < 0.05}

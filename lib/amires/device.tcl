@@ -157,10 +157,10 @@ proc amires::device::cg {y f} {
 }
 
 # CAPACITANCE AND CONDUCTANCE AT THE HOT ENDS
-# The base side of a stage whose collector node has the admittance ynode
-# (its own Y22 included, as the sized tank holds it): Y11 - Y12 Y21 / ynode,
-# which holds the Miller part of Cbc at the stage's gain, and whose
-# conductance turns negative where the collector's load is inductive.
+# The base side of a stage whose collector node has the admittance ynode,
+# its own Y22 and its load: Y11 - Y12 Y21 / ynode, which holds the Miller
+# part of Cbc at the stage's gain, and whose conductance turns negative
+# where the collector's load is inductive.
 proc amires::device::base {admittance f ynode} {
     set y [at $admittance $f]
     return [cg [sub [dict get $y y11] [div [mul [dict get $y y12] [dict get $y y21]] $ynode]] $f]

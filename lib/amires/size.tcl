@@ -656,6 +656,17 @@ proc amires::size::node_y {load f} {
     return [amires::device::add [amires::device::div {1.0 0.0} $branch] $shunt1]
 }
 
+# The base side of the stage that drives a sized load, at f: its collector
+# node as seen from the base is Y22 and the load, that is the node less
+# the collector part that the load was sized with
+proc amires::size::base_side {admittance load f} {
+    set parts [dict get $load parts]
+    set collector [list [dict get $parts gout] [expr {[w $f] * [dict get $parts cout]}]]
+    set y22 [dict get [amires::device::at $admittance $f] y22]
+    set node [amires::device::add [amires::device::sub [node_y $load $f] $collector] $y22]
+    return [amires::device::base $admittance $f $node]
+}
+
 proc amires::size::load_z {load f} {
     lassign [node_y $load $f] g b
     return [expr {1.0 / hypot($g, $b)}]
@@ -705,7 +716,7 @@ proc amires::size::stage_z11 {record admittance n f0 engine next share ysource} 
     set form [dict get $record geometry transformer]
     set w0 [w $f0]
     lassign [collector_of [dict get $admittance $n] $f0 $ysource] cout gout
-    lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [node_y $next $f0]] cin gin
+    lassign [base_side [dict get $admittance [expr {$n + 1}]] $next $f0] cin gin
     set cdevice [expr {$cout + $cin}]
     set gdevice [expr {$gout + $gin}]
     set k [dict get $engine k]
@@ -771,13 +782,15 @@ proc amires::size::loads {record admittance loads f0s q3 share} {
     set sized {}
     set sources [dict create 1 [source_of $record {} 1 [dict get $f0s 1]] 2 {} 3 {}]
     for {set pass 0} {$pass < $passes} {incr pass} {
+        if {$pass} {
+            foreach n {2 3} {
+                dict set sources $n [source_of $record $sized $n [dict get $f0s $n]]
+            }
+        }
         dict set sized 3 [stage3 $record $admittance [dict get $f0s 3] $q3 $share [dict get $sources 3]]
         foreach n {2 1} {
             dict set sized $n [stage_z11 $record $admittance $n [dict get $f0s $n] [dict get $loads $n] \
                 [dict get $sized [expr {$n + 1}]] $share [dict get $sources $n]]
-        }
-        foreach n {2 3} {
-            dict set sources $n [source_of $record $sized $n [dict get $f0s $n]]
         }
     }
     return [dict create sources $sources load1 [dict get $sized 1] load2 [dict get $sized 2] load3 [dict get $sized 3]]
@@ -941,7 +954,7 @@ proc amires::size::hot_ends {result admittance n} {
     lassign [collector_of [dict get $admittance $n] $f0 [dict get $result sources $n]] c g
     if {$n < 3} {
         set next [dict get $result load[expr {$n + 1}]]
-        lassign [amires::device::base [dict get $admittance [expr {$n + 1}]] $f0 [node_y $next $f0]] cin gin
+        lassign [base_side [dict get $admittance [expr {$n + 1}]] $next $f0] cin gin
         set c [expr {$c + $cin}]
         set g [expr {$g + $gin}]
     }
@@ -970,7 +983,7 @@ proc amires::size::chain_deck {result admittance corner} {
     foreach n {1 2 3} {
         set load [dict get $result load$n]
         set device [dict get $admittance $n]
-        lappend lines "Ccouple$n $drive b$n 10p" "Lbias$n b$n v$n 10n" "Vbias$n v$n 0 dc [dict get $device vbe]" \
+        lappend lines "Ccouple$n $drive b$n 1n" "Lbias$n b$n v$n 10u" "Vbias$n v$n 0 dc [dict get $device vbe]" \
             "XQ$n c$n b$n 0 0 npn13G2 Nx=[dict get $device nx]"
         lappend lines {*}[load_lines $load c$n s$n]
         set drive c$n
@@ -1150,7 +1163,7 @@ proc amires::size::report {result record corners figures} {
         set least Inf
         set most -Inf
         foreach f [frequencies [dict get $record lna band low] [dict get $record lna band high]] {
-            lassign [amires::device::base [dict get $result admittance $n] $f [node_y $load $f]] - g
+            lassign [base_side [dict get $result admittance $n] $load $f] - g
             if {$g < $least} {
                 set least $g
                 set at $f
@@ -1175,11 +1188,13 @@ proc amires::size::report {result record corners figures} {
         a ripple of [format %.2f [dict get $stagger ripple]] dB from [GHz [dict get $record lna ripple low]] to\
         [GHz [dict get $record lna ripple high]] GHz and lies [format %.2f [dict get $stagger droop]] dB under its peak at worst from\
         [GHz [dict get $record lna band low]] to [GHz [dict get $record lna band high]] GHz." \
-        "- The chain of the three stages at typ (see below) centres its band at the record's band after the f0 of every\
-        load is scaled by [format %.4f [dict get [lindex [dict get $result corrections] end] scale]]\
-        ([expr {[llength [dict get $result corrections]] - 1}] corrections). Before, its -3 dB edges were\
-        [GHz [dict get [lindex [dict get $result corrections] 0] chain low]] to\
-        [GHz [dict get [lindex [dict get $result corrections] 0] chain high]] GHz." \
+        "- The f0 of every load is scaled by [format %.4f [dict get [lindex [dict get $result corrections] end] scale]]\
+        ([set count [expr {[llength [dict get $result corrections]] - 1}]] [expr {$count == 1 ? "correction" : "corrections"}]) to bring the centre of the chain's band at typ\
+        (see below) to the record's, [GHz [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]] GHz.\
+        Before, the chain's -3 dB edges were [GHz [dict get [lindex [dict get $result corrections] 0] chain low]] to\
+        [GHz [dict get [lindex [dict get $result corrections] 0] chain high]] GHz, and after, its centre is\
+        [GHz [expr {sqrt([dict get [lindex [dict get $result corrections] end] chain low]\
+        * [dict get [lindex [dict get $result corrections] end] chain high])}]] GHz." \
         "- The bank holds [format %.1f [expr {100 * [dict get $result share]}]]% of each tank's capacitance at code 8, so\
         that codes 0 and 15 move f0 by at least [format %g [expr {100 * [dict get $record lna bank range]}]]% either way with\
         ideal switches, also with the MIM units at their smallest corner ([format %.3f [tcl::mathfunc::min {*}[dict values [dict get $result mim]]]]\
@@ -1203,7 +1218,8 @@ proc amires::size::report {result record corners figures} {
                 [format %.1f [dict get $model q2]] | Q1 [format %g [dict get $load Q1]], Q2 [format %.2f [dict get $load Q2]] |"
         } else {
             lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L [pH [dict get $load target]] pH |\
-                L [pH [dict get $model l]] pH | [dict get $geometry coil turns] turns of [um [dict get $geometry coil width]],\
+                L [pH [dict get $model l]] pH | [dict get $geometry coil turns]\
+                [expr {[dict get $geometry coil turns] == 1 ? "turn" : "turns"}] of [um [dict get $geometry coil width]],\
                 [um [dict get $geometry coil diameter]] inside | [format %.1f [dict get $model q]] | Q [format %g [dict get $load Q]] |"
         }
     }
@@ -1253,7 +1269,7 @@ proc amires::size::report {result record corners figures} {
     }
     lappend lines "" "## The three stages in a chain" "" \
         "The three npn13G2 stages at each corner's base voltages for the record's currents, with ideal coupling\
-        capacitors and bias chokes, and the sized loads as drawn (coil models, MIM and bank as cap_cmim, rppds and the\
+        capacitors of 1 nF and bias chokes of 10 uH, and the sized loads as drawn (coil models, MIM and bank as cap_cmim, rppds and the\
         output match's resistance). An ideal source drives stage 1's base, so the curve is the voltage gain from that base\
         to the stage-3 collector, with each stage loading the one before it. Stage 1 has no degeneration yet. The ripple is\
         the largest over the least gain from [GHz [dict get $record lna ripple low]] to\

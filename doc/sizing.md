@@ -20,12 +20,12 @@
 1. **Devices.** One ngspice run per stage finds the base voltage that sets the record's collector current at typ and takes the Y-parameters of the npn13G2 from 20 to 40 GHz.
 2. **Engine.** `amires search` over k from 0.10 to 0.30 and Q2 from 1 to Q1 gives the k and Q2 of the largest GBW of Z11 with the ripple within the typical target, at xi = 1. The target and not the limit is used, because the coil loss falls to half at fast_cold and deepens the notch.
 3. **Stagger.** A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad.
-4. **Hot ends.** Without a cascode, Cbc ties each collector to the next base, so neither side is the transistor alone. The base side of stage n is Y11 - Y12 Y21 / Yn, where Yn is the complex admittance of the node of its own load at the frequency in question. This holds the Miller part of Cbc, and its conductance turns negative where that load is inductive. The collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), where Ys is the node of load n - 1 without stage n's base. Stage 1's base is taken at AC ground, because its input match is not sized yet.
+4. **Hot ends.** Without a cascode, Cbc ties each collector to the next base, so neither side is the transistor alone. The base side of stage n is Y11 - Y12 Y21 / Yn, where Yn is the complex admittance of its collector node at the frequency in question, that is Y22 and its own load. This holds the Miller part of Cbc, and its conductance turns negative where that load is inductive. The collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), where Ys is the node of load n - 1 without stage n's base. Stage 1's base is taken at AC ground, because its input match is not sized yet.
 5. **Loads from the output back.** Stage 3 comes first, because its base side on load 2 depends on its own load, and so on. Each tank's capacitance tunes the coil's parallel inductance L (1 + 1/Qc^2) to f0, and is the devices, the wiring and the coil's own capacitance at the hot end over what the bank and the fixed MIM leave, with room for the geometry's tolerance. The secondary's inductance follows from the record's ratio L2 / L1. The coil's capacitance depends on the drawing, so each load is sized again until it moves by less than 0.05 fF, at most eight times. Each collector side depends on the load before it, so the three loads are sized three times over, each time with the sources of the last.
 6. **Geometry search.** For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
 7. **rppd.** The rppd across each tank brings the coil's own Q and the devices' conductance to the tank's Q (design review S4). A tank that the coil and the devices alone already load below its Q is an error.
 8. **Bank.** A binary 4-bit bank of MIM units holds the share of the tank at code 8 that moves f0 by the record's range at codes 0 and 15, also with the units at the MIM corner of least capacitance (an ngspice run of a cap_cmim at each cap corner). What is left after the bank and the fixed share is the tank's MIM. A side with less is an error.
-9. **Chain correction.** The hot ends are linearised at each load's f0, while the Miller parts change across the band. The three stages are therefore run in a chain in ngspice at typ, with the real npn13G2 devices, ideal coupling and bias, and the sized loads as drawn. The f0 of every load is scaled so that the centre of the chain's -3 dB band (the geometric mean of its edges) lands on the record's, and the loads are sized again, at most twice.
+9. **Chain correction.** The hot ends are linearised at each load's f0, while the Miller parts change across the band. The three stages are therefore run in a chain in ngspice at typ, with the real npn13G2 devices, ideal coupling capacitors of 1 nF and bias chokes of 10 uH, and the sized loads as drawn. The f0 of every load is scaled so that the centre of the chain's -3 dB band (the geometric mean of its edges) lands on the record's, and the loads are sized again, at most twice.
 
 The report runs each load on its own and the chain at typ, slow_hot and fast_cold, and gives the bank's range at each of them.
 

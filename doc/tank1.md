@@ -19,15 +19,15 @@ tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an 
 
 | | primary | secondary |
 |---|---|---|
-| tank capacitance (sized record) | 124.5 fF | 73.3 fF |
-| coil's own capacitance at the hot end | 17.9 fF | 17.7 fF |
+| tank capacitance (sized record) | 130.3 fF | 76.1 fF |
+| coil's own capacitance at the hot end | 18.7 fF | 18.7 fF |
 | wiring at the hot end (record) | 8.0 fF | 8.4 fF |
-| cap_cmim | 8.06 um square, 98.7 fF | 5.56 um square, 47.3 fF |
-| coil's own Q at 28.5 GHz | 27.3 | 10.3 |
+| cap_cmim | 8.25 um square, 103.4 fF | 5.66 um square, 49.0 fF |
+| coil's own Q at 27.02 GHz | 26.8 | 10.8 |
 | tank Q (sized record) | 6 | 4.16 |
-| rppd, 2 um wide | 2.40 um, 345 ohm | 3.88 um, 536 ohm |
+| rppd, 2 um wide | 2.43 um, 349 ohm | 3.78 um, 523 ohm |
 
-The primary's rppd is lower than the 705 ohm that load 1 has in the LNA, because here no device loads the primary. The secondary's is the same as load 1's (test tank-q2-shunt).
+The primary's rppd differs from the 334 ohm that load 1 has in the LNA, because here no device loads the primary (in the LNA the devices' conductance there is slightly negative). The secondary's is the same as load 1's (test tank-q2-shunt). The figures are those of the sized record that reports/sizing.md names.
 
 The wiring figures are those of the own extraction of tank1 (rails, straps and leads at P and S, to VSS and to VCC). Test tank-wiring-extracted fails when the record is more than 10% from the extraction, so a change of the drawing that moves the wiring must be carried into the record. The device formulas are checked against the kit's ngspice models within 0.2% (tests tank-rppd-kit and tank-cmim-kit), and the shunt formula against the -3 dB band of a coil with its shunt in ngspice (test tank-q-of-shunt).
 
@@ -47,16 +47,16 @@ benches/tank.sp drives 1 A AC into P with VCC at the corner's supply and at AC g
 
 The project's rows tank1_ripple (at most 4 dB) and tank1_band (at least 6 GHz) hold tank1 at all four corners. The tank is passive and carries no DC current, so the corners' supply bears only on the rppd's bias to the substrate, and the rows say so in their reason.
 
-The figures below are those of the sign-off run in .ci/run on a clean clone of commit 3a18951 (2026-12-20), read from each corner's post step.
+The figures below are those of a sign-off run (`signoff run signoff/lna.toml -v`) on the sizing that reports/sizing.md names (2026-12-20), read from each corner's post step.
 
 | corner | Z11 peak | at | -3 dB edges | band | ripple |
 |---|---|---|---|---|---|
-| typ | 155.9 ohm | 26.02 GHz | 23.23 to 35.33 GHz | 12.10 GHz | 1.67 dB |
-| slow_hot | 150.7 ohm | 25.45 GHz | 22.53 to 33.61 GHz | 11.09 GHz | 1.23 dB |
-| fast_cold | 162.9 ohm | 33.42 GHz | 24.16 to 36.92 GHz | 12.76 GHz | 2.36 dB |
-| fast_hot | 152.9 ohm | 33.31 GHz | 23.94 to 37.23 GHz | 13.29 GHz | 1.45 dB |
+| typ | 158.1 ohm | 24.74 GHz | 22.09 to 33.49 GHz | 11.40 GHz | 1.74 dB |
+| slow_hot | 152.7 ohm | 24.15 GHz | 21.41 to 31.87 GHz | 10.46 GHz | 1.37 dB |
+| fast_cold | 162.6 ohm | 31.76 GHz | 22.90 to 35.12 GHz | 12.22 GHz | 2.19 dB |
+| fast_hot | 153.8 ohm | 25.63 GHz | 22.73 to 35.36 GHz | 12.64 GHz | 1.40 dB |
 
-The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 1.6 dB to the 4 dB row. With Q1 = 6 and Q2 = 4.16 set mainly by the rppds, the ripple moves less over the corners than it did with the first tank1 (Q1 = 10, Q2 = 5), which reached 3.30 dB at fast_cold.
+The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 1.8 dB to the 4 dB row. With Q1 = 6 and Q2 = 4.16 set mainly by the rppds, the ripple moves less over the corners than it did with the first tank1 (Q1 = 10, Q2 = 5), which reached 3.30 dB at fast_cold. tank1 is tuned to load 1's f0 of 27.02 GHz, below the band's centre, because the stagger puts load 1 low and load 2 and the stage-3 tank higher (doc/sizing.md).
 
 The studies below were run on the first tank1 (L1 = 225 pH, f0 = 30 GHz, Q1 = 10, Q2 = 5), before `amires size`, and their figures are those of that design.
 
