@@ -27,7 +27,7 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 ## Use
 
     make          # builds every view from the sized record and prints what it wrote
-    make size     # sizes the loads: designs/lna28.sized.tcl and reports/sizing.md (about two minutes)
+    make size     # sizes the loads: designs/lna28.sized.tcl and reports/sizing.md (about four minutes)
     make test     # the Release 1 proof, then the tests, ending with 'N passed, N failed'
     make prove    # the Release 1 proof alone, writing reports/release1.md
 

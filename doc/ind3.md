@@ -10,7 +10,7 @@ ind3 is the load inductor of stage 3, a single spiral of TopMetal2 between the c
 
 ## Geometry
 
-All values are the sized record's (designs/lna28.sized.tcl, block ind3), as `amires size` wrote them (reports/sizing.md names the run).
+All values are the sized record's (designs/lna28.sized.tcl, block ind3), as `amires size` wrote them at commit e37b41b.
 
 | coil | metal | turns | width | inner diameter (flat to flat) | underpass |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ The room for the leads sets the smallest coil. One turn of 8 um needs an inner d
 
 ## Model of the drawn coil
 
-`amires::coil::inductor` computes the model from the centre-line path of the drawing, leads and underpass included, with the Greenhouse sums, loss and capacitance of xfmr1 (doc/xfmr1.md). The figures below are those that `tclsh bin/amires netlist ind3` wrote into cells/ind3.spice from that sized record.
+`amires::coil::inductor` computes the model from the centre-line path of the drawing, leads and underpass included, with the Greenhouse sums, loss and capacitance of xfmr1 (doc/xfmr1.md). The figures below are those that `tclsh bin/amires netlist ind3` wrote into cells/ind3.spice at commit e37b41b.
 
 | quantity | value | record |
 |---|---|---|
@@ -52,7 +52,7 @@ The inductance is given as `inductance=`, not as the model's `l=`. The sign-off'
 
 ## Sign-off
 
-A sign-off run (`signoff run signoff/lna.toml -v`) on that sizing gives for ind3:
+A sign-off run (`signoff run signoff/lna.toml -v`) on commit e37b41b gives for ind3:
 
 | check | result |
 |---|---|

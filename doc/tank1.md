@@ -27,7 +27,7 @@ tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an 
 | tank Q (sized record) | 6 | 4.16 |
 | rppd, 2 um wide | 2.43 um, 349 ohm | 3.78 um, 523 ohm |
 
-The primary's rppd differs from the 334 ohm that load 1 has in the LNA, because here no device loads the primary (in the LNA the devices' conductance there is slightly negative). The secondary's is the same as load 1's (test tank-q2-shunt). The figures are those of the sized record that reports/sizing.md names.
+The primary's rppd differs from the 334 ohm that load 1 has in the LNA, because here no device loads the primary (in the LNA the devices' conductance there is slightly negative). The secondary's is the same as load 1's (test tank-q2-shunt). The figures are those of the sized record at commit e37b41b.
 
 The wiring figures are those of the own extraction of tank1 (rails, straps and leads at P and S, to VSS and to VCC). Test tank-wiring-extracted fails when the record is more than 10% from the extraction, so a change of the drawing that moves the wiring must be carried into the record. The device formulas are checked against the kit's ngspice models within 0.2% (tests tank-rppd-kit and tank-cmim-kit), and the shunt formula against the -3 dB band of a coil with its shunt in ngspice (test tank-q-of-shunt).
 
@@ -47,7 +47,7 @@ benches/tank.sp drives 1 A AC into P with VCC at the corner's supply and at AC g
 
 The project's rows tank1_ripple (at most 4 dB) and tank1_band (at least 6 GHz) hold tank1 at all four corners. The tank is passive and carries no DC current, so the corners' supply bears only on the rppd's bias to the substrate, and the rows say so in their reason.
 
-The figures below are those of a sign-off run (`signoff run signoff/lna.toml -v`) on the sizing that reports/sizing.md names (2026-12-20), read from each corner's post step.
+The figures below are those of a sign-off run (`signoff run signoff/lna.toml -v`) on commit e37b41b (2026-12-20), read from each corner's post step.
 
 | corner | Z11 peak | at | -3 dB edges | band | ripple |
 |---|---|---|---|---|---|

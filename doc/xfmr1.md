@@ -4,7 +4,7 @@ xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8
 
 ## Geometry
 
-All values are the sized record's (designs/lna28.sized.tcl, block xfmr1), as `amires size` wrote them (reports/sizing.md names the run).
+All values are the sized record's (designs/lna28.sized.tcl, block xfmr1), as `amires size` wrote them at commit e37b41b.
 
 | coil | metal | turns | width | spacing | inner diameter (flat to flat) |
 |---|---|---|---|---|---|
