@@ -4,7 +4,7 @@ AMIRES := tclsh bin/amires
 DESIGN := designs/lna28.tcl
 RECORD := designs/lna28.sized.tcl
 PACKAGE := $(wildcard lib/amires/*.tcl)
-DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/inductor.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
 CELLS := xfmr1 xfmr2 tank1 ind3
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)

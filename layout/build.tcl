@@ -10,7 +10,7 @@ set kind [dict get [amires::netlist::block $cell] kind]
 set pins [dict get [amires::netlist::block $cell] pins]
 if {$kind eq "inductor"} {
     set drawing [dict get [amires::coil::inductor [dict get $record $load]] drawing]
-    amires::layout::inductor_coil ${load}_coil $drawing [file join $out ${load}_coil.marks]
+    amires::layout::coil ${load}_coil $drawing [file join $out ${load}_coil.marks] inductor2
 } else {
     set drawing [amires::coil::xfmr_drawing [dict get $record $load]]
     amires::layout::coil ${load}_coil $drawing [file join $out ${load}_coil.marks]

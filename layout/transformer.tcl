@@ -21,10 +21,11 @@ proc amires::layout::rect {x0 y0 x1 y1} {
 }
 
 # THE COIL CELL
-# Everything inside the IND area, with ports LA, LC and LB on the lead
-# metal at its edge. The marks that Magic has no layer for (IND:pin,
-# IND:text and the TEXT label) are listed in marks for gds_marks.py.
-proc amires::layout::coil {name drawing marks} {
+# Everything inside the IND area, with the ports (LA, LC and LB of an
+# inductor3, LA and LB of an inductor2) on the lead metal at its edge. The
+# marks that Magic has no layer for (IND:pin, IND:text and the TEXT label
+# naming the device) are listed in marks for gds_marks.py.
+proc amires::layout::coil {name drawing marks {device inductor3}} {
     load $name -silent
     select top cell
     erase *
@@ -60,7 +61,7 @@ proc amires::layout::coil {name drawing marks} {
         puts $channel [format "box 27 2 %.3f %.3f %.3f %.3f" $left $ypin $right [expr {$ypin + $height}]]
         puts $channel [format "text 27 25 %s %.3f %.3f" $pin [expr {($left + $right) / 2.0}] [expr {$ypin + $height / 2.0}]]
     }
-    puts $channel [format "text 63 0 inductor3 %.3f %.3f" [expr {($x0 + $x1) / 2.0}] [expr {$y1 - 2.0}]]
+    puts $channel [format "text 63 0 %s %.3f %.3f" $device [expr {($x0 + $x1) / 2.0}] [expr {$y1 - 2.0}]]
     close $channel
     select clear
 }

@@ -925,14 +925,8 @@ proc amires::size::record_text {design_path result} {
 # currents are held at their record values, because the bias network is
 # not sized here.
 proc amires::size::load_deck {name load devices corner} {
-    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
     set spice amires::tools::spice
-    set lines [list "* amires size: |Z11| of $name at [dict get $corner name]" \
-        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
-        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
-        ".temp [dict get $corner temp]" \
-        ".param metal_resistance=[dict get $corner metal_resistance]" \
-        ".include [file join $amires::root models inductors.lib]"]
+    set lines [corner_lines "|Z11| of $name" $corner]
     lappend lines {*}[load_lines $load h1 h2]
     lassign [dict get $devices 1] cdevice gdevice
     lappend lines "Cdev h1 vcc [$spice $cdevice]"
@@ -970,15 +964,9 @@ proc amires::size::hot_ends {result admittance n} {
 # loads, with each stage loading the one before it as it will in the LNA.
 proc amires::size::chain_deck {result admittance corner} {
     set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
-    set spice amires::tools::spice
-    set lines [list "* amires size: the three stages in a chain at [dict get $corner name]" \
-        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
-        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
-        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".temp [dict get $corner temp]" \
-        ".param metal_resistance=[dict get $corner metal_resistance]" \
-        ".include [file join $amires::root models inductors.lib]" \
-        "Vcc vcc 0 dc [dict get $corner vdd] ac 0" "Vin in 0 dc 0 ac 1"]
+    set lines [corner_lines "the three stages in a chain" $corner]
+    lappend lines ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
+        "Vcc vcc 0 dc [dict get $corner vdd] ac 0" "Vin in 0 dc 0 ac 1"
     set drive in
     foreach n {1 2 3} {
         set load [dict get $result load$n]
@@ -990,6 +978,18 @@ proc amires::size::chain_deck {result admittance corner} {
     }
     lappend lines ".control" "ac lin 5001 10g 60g" "let gain = mag(v(c3))" "wrdata gain.data gain" ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# The title, the kit's passive corners, the temperature and the coil
+# models of a deck at a corner
+proc amires::size::corner_lines {title corner} {
+    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
+    return [list "* amires size: $title at [dict get $corner name]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".temp [dict get $corner temp]" \
+        ".param metal_resistance=[dict get $corner metal_resistance]" \
+        ".include [file join $amires::root models inductors.lib]"]
 }
 
 # The drawn parts of a sized load on nodes hot and secondary, at VCC
