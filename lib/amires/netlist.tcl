@@ -38,15 +38,29 @@ proc amires::netlist::traced {path name load model} {
     }
 }
 
-# Instance values of an inductor3: the deck's w, s, d, nr_r of the drawn
-# shapes and the model of the drawn coils
+# Instance values of a coil: the deck's w, s, d, nr_r of the drawn shapes,
+# then the model of the drawn coils
 proc amires::netlist::inductor3 {model deck} {
+    return [concat [deck_values $deck] [inductor3_model $model]]
+}
+
+proc amires::netlist::inductor2 {model deck} {
+    return [concat [deck_values $deck] [inductor2_model $model]]
+}
+
+proc amires::netlist::deck_values {deck} {
     set spice amires::tools::spice
     return [list \
         w [$spice [expr {[dict get $deck w] * 1e-6}]] \
         s [$spice [expr {[dict get $deck s] * 1e-6}]] \
         d [$spice [expr {[dict get $deck d] * 1e-6}]] \
         nr_r [dict get $deck nr_r] \
+    ]
+}
+
+proc amires::netlist::inductor3_model {model} {
+    set spice amires::tools::spice
+    return [list \
         l1 [$spice [dict get $model l1]] \
         l2 [$spice [dict get $model l2]] \
         k [format %.4g [dict get $model k]] \
@@ -60,15 +74,11 @@ proc amires::netlist::inductor3 {model deck} {
     ]
 }
 
-# Instance values of an inductor2, likewise, with its inductance as
-# inductance= (models/inductors.lib)
-proc amires::netlist::inductor2 {model deck} {
+# The inductance goes as inductance=, because the sign-off's LVS reads an
+# l= on a device as a drawn length (models/inductors.lib)
+proc amires::netlist::inductor2_model {model} {
     set spice amires::tools::spice
     return [list \
-        w [$spice [expr {[dict get $deck w] * 1e-6}]] \
-        s [$spice [expr {[dict get $deck s] * 1e-6}]] \
-        d [$spice [expr {[dict get $deck d] * 1e-6}]] \
-        nr_r [dict get $deck nr_r] \
         inductance [$spice [dict get $model l]] \
         q [format %.4g [dict get $model q]] \
         f0 [$spice [dict get $model f0]] \

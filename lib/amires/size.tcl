@@ -85,10 +85,7 @@ print c
 proc amires::size::engine {q1 limit} {
     variable k_low
     variable k_high
-    set ks {}
-    for {set i 0} {$k_low + $i * 0.005 <= $k_high + 1e-9} {incr i} {
-        lappend ks [expr {$k_low + $i * 0.005}]
-    }
+    set ks [lmap k [amires::search::k_grid] {expr {$k >= $k_low - 1e-9 && $k <= $k_high + 1e-9 ? $k : [continue]}}]
     set base [dict create L1 200e-12 L2 200e-12 C1 155e-15 C2 155e-15 Q1 $q1]
     set result [amires::search::run $base $ks $limit]
     set best [dict get $result best Z11]
@@ -682,7 +679,9 @@ proc amires::size::stage3 {record admittance f0 q share ysource} {
     set margin [dict get $record lna bank margin]
     set form [dict get $record geometry inductor]
     set w0 [w $f0]
-    lassign [collector_of [dict get $admittance 3] $f0 $ysource] cdevice gdevice
+    set parts [hot_end $admittance 3 $f0 $ysource {}]
+    set cdevice [dict get $parts cout]
+    set gdevice [dict get $parts gout]
     set wiring [dict get $block wiring C1]
     set total [expr {$q / ($w0 * [dict get $block rtank])}]
     set target [expr {1.0 / ($w0 ** 2 * $total)}]
@@ -696,7 +695,19 @@ proc amires::size::stage3 {record admittance f0 q share ysource} {
     set side1 [side "stage 3" $w0 $l $qc $cdevice $gdevice [expr {[dict get $model csub] / 2.0}] $wiring $share $margin $g]
     dict set side1 output [expr {1.0 / $output}]
     return [dict create kind inductor name [dict get $block load] f0 $f0 L $l Q $q C [dict get $side1 total] \
-        target $target found $found side1 $side1 parts [dict create cout $cdevice gout $gdevice cin 0.0 gin 0.0]]
+        target $target found $found side1 $side1 parts $parts]
+}
+
+# The devices at the primary's hot end of load n at f: the collector of
+# stage n driven from ysource, and the base of stage n + 1 on its sized
+# load next ({} for stage 3)
+proc amires::size::hot_end {admittance n f ysource next} {
+    lassign [collector_of [dict get $admittance $n] $f $ysource] cout gout
+    lassign {0.0 0.0} cin gin
+    if {$next ne ""} {
+        lassign [base_side [dict get $admittance [expr {$n + 1}]] $next $f] cin gin
+    }
+    return [dict create cout $cout gout $gout cin $cin gin $gin]
 }
 
 proc amires::size::collector_of {admittance f ysource} {
@@ -715,10 +726,9 @@ proc amires::size::stage_z11 {record admittance n f0 engine next share ysource} 
     set margin [dict get $record lna bank margin]
     set form [dict get $record geometry transformer]
     set w0 [w $f0]
-    lassign [collector_of [dict get $admittance $n] $f0 $ysource] cout gout
-    lassign [base_side [dict get $admittance [expr {$n + 1}]] $next $f0] cin gin
-    set cdevice [expr {$cout + $cin}]
-    set gdevice [expr {$gout + $gin}]
+    set parts [hot_end $admittance $n $f0 $ysource $next]
+    set cdevice [expr {[dict get $parts cout] + [dict get $parts cin]}]
+    set gdevice [expr {[dict get $parts gout] + [dict get $parts gin]}]
     set k [dict get $engine k]
     set q1 [dict get $block Q1]
     set q2 [dict get $engine Q2]
@@ -755,7 +765,7 @@ proc amires::size::stage_z11 {record admittance n f0 engine next share ysource} 
         $wiring2 $share $margin $g2]
     return [dict create kind z11 name [dict get $block load] f0 $f0 L1 $l1 L2 $l2 k [dict get $model k] \
         Q1 $q1 Q2 $q2 C1 [dict get $side1 total] C2 [dict get $side2 total] targets $targets found $found \
-        side1 $side1 side2 $side2 parts [dict create cout $cout gout $gout cin $cin gin $gin]]
+        side1 $side1 side2 $side2 parts $parts]
 }
 
 # The admittance that drives the base of stage n at f: the node of load
@@ -847,16 +857,11 @@ proc amires::size::number {value} {
     return [format %.6g $value]
 }
 
-proc amires::size::um {value} {
-    set text [string trimright [format %.3f [expr {$value * 1e6}]] 0]
-    return [string trimright $text .]u
-}
-
 proc amires::size::coil_text {coil} {
     set words {}
     foreach key {metal turns width spacing diameter} {
         set value [dict get $coil $key]
-        lappend words $key [expr {$key in {metal turns} ? $value : [um $value]}]
+        lappend words $key [expr {$key in {metal turns} ? $value : [amires::netlist::um $value]}]
     }
     return "{[join $words]}"
 }
@@ -888,7 +893,7 @@ proc amires::size::record_text {design_path result} {
         foreach part {primary secondary} {
             lappend lines "    $part [coil_text [dict get $geometry $part]]"
         }
-        lappend lines "    underpass {metal [dict get $geometry underpass metal] width [um [dict get $geometry underpass width]]}" "\}"
+        lappend lines "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
     }
     set load [dict get $result load3]
     set geometry [dict get $load found geometry]
@@ -897,7 +902,7 @@ proc amires::size::record_text {design_path result} {
         lappend lines "    $key [number [dict get $load $key]]"
     }
     lappend lines "    coil [coil_text [dict get $geometry coil]]" \
-        "    underpass {metal [dict get $geometry underpass metal] width [um [dict get $geometry underpass width]]}" "\}"
+        "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
     lappend lines "" "# Each hot end at f0: the devices' capacitance and conductance (the" \
         "# Miller part of the next stage included), the coil's own capacitance," \
         "# the wiring, the bank at code 8, the MIM that is left, and the rppd in" \
@@ -943,16 +948,11 @@ proc amires::size::load_deck {name load devices corner} {
 # collector of stage n driven from the typical source, and the base of
 # stage n + 1 with the typical node of its own load
 proc amires::size::hot_ends {result admittance n} {
-    set load [dict get $result load$n]
-    set f0 [dict get $load f0]
-    lassign [collector_of [dict get $admittance $n] $f0 [dict get $result sources $n]] c g
-    if {$n < 3} {
-        set next [dict get $result load[expr {$n + 1}]]
-        lassign [base_side [dict get $admittance [expr {$n + 1}]] $next $f0] cin gin
-        set c [expr {$c + $cin}]
-        set g [expr {$g + $gin}]
-    }
-    return [dict create 1 [list $c $g] 2 {0 0}]
+    set f0 [dict get $result load$n f0]
+    set next [expr {$n < 3 ? [dict get $result load[expr {$n + 1}]] : ""}]
+    set parts [hot_end $admittance $n $f0 [dict get $result sources $n] $next]
+    return [dict create 1 [list [expr {[dict get $parts cout] + [dict get $parts cin]}] \
+        [expr {[dict get $parts gout] + [dict get $parts gin]}]] 2 {0 0}]
 }
 
 # THE THREE STAGES IN A CHAIN
@@ -997,16 +997,11 @@ proc amires::size::load_lines {load hot secondary} {
     set spice amires::tools::spice
     set model [dict get $load found model]
     if {[dict get $load kind] eq "z11"} {
-        lappend lines [amires::netlist::line [list XT$hot $hot vcc $secondary 0 inductor3] [list \
-            l1 [$spice [dict get $model l1]] l2 [$spice [dict get $model l2]] k [format %.6g [dict get $model k]] \
-            q1 [format %.6g [dict get $model q1]] q2 [format %.6g [dict get $model q2]] f0 [$spice [dict get $model f0]] \
-            csub1 [$spice [dict get $model csub1]] csub2 [$spice [dict get $model csub2]] \
-            tc1a [format %.4g [dict get $model tc1a]] tc1b [format %.4g [dict get $model tc1b]]]]
+        lappend lines [amires::netlist::line [list XT$hot $hot vcc $secondary 0 inductor3] \
+            [amires::netlist::inductor3_model $model]]
         set nodes [list 1 $hot 2 $secondary]
     } else {
-        lappend lines [amires::netlist::line [list XL$hot $hot vcc 0 inductor2] [list \
-            inductance [$spice [dict get $model l]] q [format %.6g [dict get $model q]] f0 [$spice [dict get $model f0]] \
-            csub [$spice [dict get $model csub]] tc1a [format %.4g [dict get $model tc1]]]]
+        lappend lines [amires::netlist::line [list XL$hot $hot vcc 0 inductor2] [amires::netlist::inductor2_model $model]]
         set nodes [list 1 $hot]
     }
     foreach {n node} $nodes {
@@ -1212,15 +1207,16 @@ proc amires::size::report {result record corners figures} {
             set targets [dict get $load targets]
             lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L1 [pH [dict get $targets L1]] pH,\
                 L2 [pH [dict get $targets L2]] pH, k [format %.3f [dict get $targets k]] | L1 [pH [dict get $model l1]] pH,\
-                L2 [pH [dict get $model l2]] pH, k [format %.3f [dict get $model k]] | primary [um [dict get $geometry primary width]]\
-                wide, [um [dict get $geometry primary diameter]] inside; secondary 2 turns of [um [dict get $geometry secondary width]],\
-                [um [dict get $geometry secondary diameter]] inside | [format %.1f [dict get $model q1]],\
+                L2 [pH [dict get $model l2]] pH, k [format %.3f [dict get $model k]] | primary [amires::netlist::um [dict get $geometry primary width]]\
+                wide, [amires::netlist::um [dict get $geometry primary diameter]] inside; secondary\
+                [dict get $geometry secondary turns] turns of [amires::netlist::um [dict get $geometry secondary width]],\
+                [amires::netlist::um [dict get $geometry secondary diameter]] inside | [format %.1f [dict get $model q1]],\
                 [format %.1f [dict get $model q2]] | Q1 [format %g [dict get $load Q1]], Q2 [format %.2f [dict get $load Q2]] |"
         } else {
             lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L [pH [dict get $load target]] pH |\
                 L [pH [dict get $model l]] pH | [dict get $geometry coil turns]\
-                [expr {[dict get $geometry coil turns] == 1 ? "turn" : "turns"}] of [um [dict get $geometry coil width]],\
-                [um [dict get $geometry coil diameter]] inside | [format %.1f [dict get $model q]] | Q [format %g [dict get $load Q]] |"
+                [expr {[dict get $geometry coil turns] == 1 ? "turn" : "turns"}] of [amires::netlist::um [dict get $geometry coil width]],\
+                [amires::netlist::um [dict get $geometry coil diameter]] inside | [format %.1f [dict get $model q]] | Q [format %g [dict get $load Q]] |"
         }
     }
     lappend lines "" "Capacitance at each hot end, in fF, and the rppd that sets the tank's Q:" "" \
