@@ -7,7 +7,8 @@ PACKAGE := $(wildcard lib/amires/*.tcl)
 DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
 CELLS := xfmr1 xfmr2 tank1 ind3
-VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice)
+VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice) \
+	cells/lna.spice
 
 .PHONY: all views size test prove signoff study clean
 
@@ -20,6 +21,10 @@ build/gds/%.gds build/layout/%.measure: $(RECORD) $(PACKAGE) $(DRAWING)
 
 cells/%.spice: build/layout/%.measure $(RECORD) $(PACKAGE)
 	$(AMIRES) netlist $*
+
+# The LNA's schematic: its loads are cells of their own, so it needs only the record
+cells/lna.spice: $(RECORD) $(PACKAGE)
+	$(AMIRES) netlist lna
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl layout/extract.tcl $(PACKAGE)
 	$(AMIRES) extract $*

@@ -1,5 +1,5 @@
 * xfmr1: stage-1 transformer of the 28 GHz LNA
 * Written by amires netlist from lna28.sized.tcl and the drawn layout; edit the design record, not this file.
 .subckt xfmr1 P VCC S VSS
-XT1 P VCC S VSS inductor3 w=2.26u s=2.475u d=127u nr_r=1 l1=266.1p l2=452.3p k=0.2051 q1=26.83 q2=10.82 f0=27.02g csub1=37.45f csub2=37.31f tc1a=0.003798 tc1b=0.003785
+XT1 P VCC S VSS inductor3 w=2.21u s=2.475u d=125.4u nr_r=1 l1=261.5p l2=444.7p k=0.2052 q1=26.94 q2=10.67 f0=27.38g csub1=36.96f csub2=36.74f tc1a=0.003798 tc1b=0.003786
 .ends xfmr1

@@ -8,29 +8,48 @@ lna {
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
     bank {range 0.08 margin 0.1}
+    coupling 1p
+    decoupling 2.7p
 }
 
 stage1 {
-    ic 3.8m
+    ic 3.6m
     nx 8
     load xfmr1
     Q1 6
     wiring {C1 8f C2 8.4f}
 }
 stage2 {
-    ic 2.8m
+    ic 2.5m
     nx 2
     load xfmr2
     Q1 6
     wiring {C1 8f C2 8.4f}
 }
 stage3 {
-    ic 3.6m
+    ic 2.9m
     nx 2
     load ind3
-    rtank 100
+    rtank 65
     output 0.5
     wiring {C1 8f}
+}
+
+input {
+    le 70p
+    lg 190p
+    cin 70f
+    cbase 0
+    block 1p
+    coil {metal TopMetal2 turns 1 width 5u spacing 0}
+    underpass {metal TopMetal1 width 3u}
+}
+
+bias {
+    core 50u
+    reference 150u
+    rb 5k
+    width 1u
 }
 
 geometry {
@@ -58,39 +77,39 @@ generated {by amires from lna28.tcl}
 # model of the coils that the geometry search drew. C1 and C2 are the
 # whole tank capacitances at f0.
 xfmr1 {
-    f0 2.70172e+10
-    L1 2.66061e-10
-    L2 4.52301e-10
-    k 0.20514
+    f0 2.7377e+10
+    L1 2.61548e-10
+    L2 4.44653e-10
+    k 0.205162
     Q1 6
     Q2 4.15787
-    C1 1.3025e-13
-    C2 7.60745e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 115.5u}
-    secondary {metal TopMetal2 turns 2 width 2.26u spacing 2.5u diameter 51.78u}
+    C1 1.29039e-13
+    C2 7.53441e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 113.82u}
+    secondary {metal TopMetal2 turns 2 width 2.21u spacing 2.5u diameter 50.96u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.84329e+10
-    L1 2.57139e-10
-    L2 4.37146e-10
-    k 0.205128
+    f0 2.88116e+10
+    L1 2.70047e-10
+    L2 4.59065e-10
+    k 0.205041
     Q1 6
     Q2 4.15787
-    C1 1.2169e-13
-    C2 7.10519e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 112.17u}
-    secondary {metal TopMetal2 turns 2 width 2.16u spacing 2.5u diameter 50.15u}
+    C1 1.12853e-13
+    C2 6.59681e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 116.98u}
+    secondary {metal TopMetal2 turns 2 width 2.3u spacing 2.5u diameter 52.5u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.06745e+10
-    L 2.59425e-10
+    f0 3.1083e+10
+    L 1.67656e-10
     Q 2
-    C 1.03572e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 110.01u}
+    C 1.56015e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 76.73u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -98,7 +117,26 @@ ind3 {
 # Miller part of the next stage included), the coil's own capacitance,
 # the wiring, the bank at code 8, the MIM that is left, and the rppd in
 # ohm (0 for none). output is the resistance that the output match is to
-# present at the stage-3 collector.
-load1 {side1 {device 5.81893e-14 gdevice -0.000133111 coil 1.87226e-14 wiring 8e-15 bank 2.93125e-14 mim 1.60252e-14 rppd 333.987} side2 {device 0 gdevice 0 coil 1.86565e-14 wiring 8.4e-15 bank 1.71204e-14 mim 3.18975e-14 rppd 522.889}}
-load2 {side1 {device 5.31269e-14 gdevice -0.000198856 coil 1.82399e-14 wiring 8e-15 bank 2.7386e-14 mim 1.49367e-14 rppd 330.034} side2 {device 0 gdevice 0 coil 1.80919e-14 wiring 8.4e-15 bank 1.59901e-14 mim 2.85699e-14 rppd 536.572}}
-load3 {side1 {device 2.57288e-14 gdevice 0.000830757 coil 1.59989e-14 wiring 8e-15 bank 2.33088e-14 mim 3.05358e-14 rppd 304.212} output 200.382}
+# present at the stage-3 collector, and match its series MIM into 50 ohm,
+# whose parallel part is taken from the stage-3 MIM.
+load1 {side1 {device 5.76884e-14 gdevice -0.000183719 coil 1.84789e-14 wiring 8e-15 bank 2.90399e-14 mim 1.58314e-14 rppd 326.889} side2 {device 0 gdevice 0 coil 1.83721e-14 wiring 8.4e-15 bank 1.69561e-14 mim 3.16159e-14 rppd 525.667}}
+load2 {side1 {device 4.72427e-14 gdevice 0.000176227 coil 1.89375e-14 wiring 8e-15 bank 2.53974e-14 mim 1.32753e-14 rppd 400.249} side2 {device 0 gdevice 0 coil 1.89028e-14 wiring 8.4e-15 bank 1.4846e-14 mim 2.38193e-14 rppd 546.597}}
+load3 {side1 {device 2.56581e-14 gdevice 0.00110316 coil 1.14915e-14 wiring 8e-15 bank 3.51109e-14 mim 2.60256e-14 rppd 198.197} output 131.278 match 8.03204e-14}
+
+# The coils of the input match at the band's centre
+le {
+    f0 2.92276e+10
+    L 7.04377e-11
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 36.17u}
+    underpass {metal TopMetal1 width 3u}
+}
+lg {
+    f0 2.92276e+10
+    L 1.89525e-10
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 83.46u}
+    underpass {metal TopMetal1 width 3u}
+}
+
+# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
+# resistor of each stage's reference, found by ngspice at typ for the stage's ic
+references {core 1075.69 e1 283.578 e2 621.738 e3 714.014}

@@ -15,6 +15,8 @@ lna {
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
     bank {range 0.08 margin 0.1}
+    coupling 1p
+    decoupling 2.7p
 }
 
 # Stages 1 and 2 drive Z11 loads and stage 3 an inductor. Q1 is the
@@ -23,26 +25,49 @@ lna {
 # match is to present at the collector. The wiring is the
 # capacitance of rails and straps at each hot end.
 stage1 {
-    ic 3.8m
+    ic 3.6m
     nx 8
     load xfmr1
     Q1 6
     wiring {C1 8f C2 8.4f}
 }
 stage2 {
-    ic 2.8m
+    ic 2.5m
     nx 2
     load xfmr2
     Q1 6
     wiring {C1 8f C2 8.4f}
 }
 stage3 {
-    ic 3.6m
+    ic 2.9m
     nx 2
     load ind3
-    rtank 100
+    rtank 65
     output 0.5
     wiring {C1 8f}
+}
+
+# First values of the input match from the hand calculation in
+# doc/lna.md: Le in the emitter of stage 1, then from the base out the
+# series Lg, the shunt MIM cin and the DC block. cbase is a shunt MIM at
+# the base (0 for none). Le and Lg are drawn in the coil form given here.
+input {
+    le 70p
+    lg 190p
+    cin 70f
+    cbase 0
+    block 1p
+    coil {metal TopMetal2 turns 1 width 5u spacing 0}
+    underpass {metal TopMetal1 width 3u}
+}
+
+# PTAT bias: the core current, each stage reference's current, the base
+# feed resistor Rb and the width of the bias rppds
+bias {
+    core 50u
+    reference 150u
+    rb 5k
+    width 1u
 }
 
 # The coil forms that the geometry search varies: the primary's inner

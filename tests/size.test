@@ -148,6 +148,10 @@ test size-side-past {a MIM 0.1 fF under the margin is refused} -body {
 } -returnCodes error -match glob -result "stage 1 primary: the devices, the wiring and the coil take 70.1 fF of the tank's 100.0 fF,\
     which leaves 9.9 fF after the bank of 20.0 fF, less than the margin"
 
+test size-side-output-match {the output match's parallel capacitance is taken from the MIM and can push it under the margin} -body {
+    amires::size::side "stage 3" $w30 $l100 1e6 30e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0 20e-15
+} -returnCodes error -match glob -result "stage 3: the devices, the wiring, the coil and the output match take 70.1 fF*"
+
 test size-side-within {a MIM 0.1 fF over the margin is kept} -body {
     set side [amires::size::side "stage 1 primary" $w30 $l100 1e6 50e-15 2e-3 11.9e-15 8e-15 0.2 0.1 0]
     format %.2f [expr {[dict get $side mim] * 1e15}]

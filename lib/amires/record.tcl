@@ -48,6 +48,8 @@ namespace eval amires::record {
         band      {low {= num >0 ""} high {= num >0 ""}}
         ripple    {limit {= num >0 ""} target {= num >0 ""} low {= num >0 ""} high {= num >0 ""}}
         bank      {range {= num >0 0.5} margin {= num 0 0.5}}
+        coupling  {= num >0 ""}
+        decoupling {= num >0 ""}
     }
     variable z11_stage {
         ic        {= num >0 ""}
@@ -64,6 +66,23 @@ namespace eval amires::record {
         output    {= num >0 1}
         wiring    {C1 {= num 0 ""}}
     }
+    # The first values of the input match, Le and Lg in the form of their
+    # coils, and the PTAT bias
+    variable input {
+        le        {= num >0 ""}
+        lg        {= num >0 ""}
+        cin       {= num 0 ""}
+        cbase     {= num 0 ""}
+        block     {= num >0 ""}
+        coil      {metal {= {TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""} spacing {= num 0 ""}}
+        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+    }
+    variable bias {
+        core      {= num >0 ""}
+        reference {= num >0 ""}
+        rb        {= num 2000 ""}
+        width     {= num 0.5e-6 ""}
+    }
     variable geometry {
         transformer {
             ratio     {= num >0 ""}
@@ -77,6 +96,16 @@ namespace eval amires::record {
                        spacing {= num 0 ""}}
             underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
         }
+    }
+
+    # A coil of the input match: its inductance at f0 and the geometry that
+    # the coil model gives it
+    variable coil_device {
+        f0        {= num >0 ""}
+        L         {= num >0 ""}
+        coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
+                   spacing {= num 0 ""} diameter {= num >0 ""}}
+        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
     }
 
     # What amires size chose for one load: the devices' capacitance and
@@ -99,6 +128,8 @@ namespace eval amires::record {
         stage1    $z11_stage \
         stage2    $z11_stage \
         stage3    $l_stage \
+        input     $input \
+        bias      $bias \
         geometry  $geometry \
         tank1     $tank \
     ]
@@ -111,7 +142,10 @@ namespace eval amires::record {
         ind3      $inductor \
         load1     [dict create side1 $side side2 $side] \
         load2     [dict create side1 $side side2 $side] \
-        load3     [dict create side1 $side output {= num >0 ""}] \
+        load3     [dict create side1 $side output {= num >0 ""} match {= num >0 ""}] \
+        le        $coil_device \
+        lg        $coil_device \
+        references {core {= num >0 ""} e1 {= num >0 ""} e2 {= num >0 ""} e3 {= num >0 ""}} \
     ]
 }
 

@@ -22,6 +22,8 @@ namespace eval amires::size {
     variable width_grid 0.01
     variable smallest_diameter 10.0
     variable largest_diameter 400.0
+    # Port impedance of RFIN and RFOUT, ohm
+    variable port 50.0
 }
 
 proc amires::size::w {f} {
@@ -593,13 +595,17 @@ proc amires::size::rppd_conductance {name l qc q w g} {
 
 # The capacitances of one side: the tank's total, which tunes the coil's
 # parallel inductance l (1 + 1/qc^2) to w, the bank at code 8 and the MIM
-# that is left. A side whose MIM falls under the margin is an error.
-proc amires::size::side {name w l qc device gdevice coil wiring share margin rppd} {
+# that is left. extra is fixed capacitance of another part at the hot end
+# (the output match's). A side whose MIM falls under the margin is an
+# error.
+proc amires::size::side {name w l qc device gdevice coil wiring share margin rppd {extra 0.0}} {
     set total [expr {1.0 / ($w * $w * $l * (1 + 1.0 / ($qc * $qc)))}]
     set bank [expr {$share * $total}]
-    set mim [expr {$total - $device - $wiring - $coil - $bank}]
+    set fixed [expr {$device + $wiring + $coil + $extra}]
+    set mim [expr {$total - $fixed - $bank}]
     if {$mim < $margin * $total} {
-        error "$name: the devices, the wiring and the coil take [format %.1f [expr {($device + $wiring + $coil) * 1e15}]] fF\
+        set parts [expr {$extra > 0 ? "the devices, the wiring, the coil and the output match" : "the devices, the wiring and the coil"}]
+        error "$name: $parts take [format %.1f [expr {$fixed * 1e15}]] fF\
             of the tank's [format %.1f [expr {$total * 1e15}]] fF, which leaves [format %.1f [expr {$mim * 1e15}]] fF\
             after the bank of [format %.1f [expr {$bank * 1e15}]] fF, less than the margin"
     }
@@ -691,11 +697,40 @@ proc amires::size::stage3 {record admittance f0 q share ysource} {
     set qc [dict get $model q]
     set tank [expr {1.0 / ($q * $w0 * $l * (1 + 1.0 / $qc ** 2))}]
     set output [expr {[dict get $block output] * $tank}]
+    set match [output_match [expr {1.0 / $output}] $w0]
     set g [rppd_conductance "stage 3" $l $qc $q $w0 [expr {$gdevice + $output}]]
-    set side1 [side "stage 3" $w0 $l $qc $cdevice $gdevice [expr {[dict get $model csub] / 2.0}] $wiring $share $margin $g]
+    set side1 [side "stage 3" $w0 $l $qc $cdevice $gdevice [expr {[dict get $model csub] / 2.0}] $wiring $share \
+        $margin $g [dict get $match parallel]]
     dict set side1 output [expr {1.0 / $output}]
+    dict set side1 match [dict get $match series]
     return [dict create kind inductor name [dict get $block load] f0 $f0 L $l Q $q C [dict get $side1 total] \
         target $target found $found side1 $side1 parts $parts]
+}
+
+# The output L-match at w0: a series MIM into the 50 ohm port, which the
+# collector sees as r in parallel with a capacitance that the tank absorbs
+proc amires::size::output_match {r w0} {
+    variable port
+    if {$r <= $port} {
+        error "the output match must present [format %.1f $r] ohm, which a series capacitor into $port ohm can't"
+    }
+    set q [expr {sqrt($r / $port - 1)}]
+    set series [expr {1.0 / ($w0 * $port * $q)}]
+    return [dict create q $q series $series parallel [expr {$series * $q * $q / (1 + $q * $q)}]]
+}
+
+# The coils of the input match, drawn in the input's coil form at the
+# band's centre
+proc amires::size::input_coils {record} {
+    set input [dict get $record input]
+    set form [dict create coil [dict get $input coil] underpass [dict get $input underpass]]
+    set f0 [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]
+    set result {}
+    foreach name {le lg} {
+        set found [inductor $form $f0 [dict get $input $name]]
+        dict set result $name [dict create f0 $f0 L [dict get $found model l] found $found]
+    }
+    return $result
 }
 
 # The devices at the primary's hot end of load n at f: the collector of
@@ -845,8 +880,11 @@ proc amires::size::run {record folder typ} {
         set scale [expr {$scale * $ratio}]
         set f0s [dict map {n f} $f0s {expr {$f * $ratio}}]
     }
+    set input [input_coils $record]
+    set bias [amires::lna::bias_search [dict merge $record [dict create le [dict get $input le found geometry]]] \
+        $folder]
     return [dict merge $result [dict create engines $engines loads $loads stagger $stagger share $share \
-        corrections $steps]]
+        corrections $steps input $input bias $bias]]
 }
 
 # THE SIZED RECORD
@@ -907,7 +945,8 @@ proc amires::size::record_text {design_path result} {
         "# Miller part of the next stage included), the coil's own capacitance," \
         "# the wiring, the bank at code 8, the MIM that is left, and the rppd in" \
         "# ohm (0 for none). output is the resistance that the output match is to" \
-        "# present at the stage-3 collector."
+        "# present at the stage-3 collector, and match its series MIM into 50 ohm," \
+        "# whose parallel part is taken from the stage-3 MIM."
     foreach n {1 2 3} {
         set load [dict get $result load$n]
         set text "load$n \{side1 [side_text [dict get $load side1]]"
@@ -915,10 +954,22 @@ proc amires::size::record_text {design_path result} {
             append text " side2 [side_text [dict get $load side2]]"
         }
         if {[dict exists $load side1 output]} {
-            append text " output [number [dict get $load side1 output]]"
+            append text " output [number [dict get $load side1 output]] match [number [dict get $load side1 match]]"
         }
         lappend lines "$text\}"
     }
+    lappend lines "" "# The coils of the input match at the band's centre"
+    foreach name {le lg} {
+        set coil [dict get $result input $name]
+        set geometry [dict get $coil found geometry]
+        lappend lines "$name \{" "    f0 [number [dict get $coil f0]]" "    L [number [dict get $coil L]]" \
+            "    coil [coil_text [dict get $geometry coil]]" \
+            "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
+    }
+    set bias [dict get $result bias]
+    lappend lines "" "# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter" \
+        "# resistor of each stage's reference, found by ngspice at typ for the stage's ic" \
+        "references {core [number [dict get $bias core]] e1 [number [dict get $bias e1]] e2 [number [dict get $bias e2]] e3 [number [dict get $bias e3]]}"
     return "[join $lines \n]\n"
 }
 
@@ -959,7 +1010,7 @@ proc amires::size::hot_ends {result admittance n} {
 # The npn13G2 stages at the corner's base voltages for the record's
 # currents, through ideal coupling capacitors and bias chokes, with the
 # sized loads as drawn: the coil models, the MIM and bank as cap_cmim, the
-# rppds and the output match's resistance. An ideal 1 V source drives
+# rppds and the output match's series MIM into 50 ohm. An ideal 1 V source drives
 # stage 1's base, so the curve is the gain of the three stages into their
 # loads, with each stage loading the one before it as it will in the LNA.
 proc amires::size::chain_deck {result admittance corner} {
@@ -994,6 +1045,7 @@ proc amires::size::corner_lines {title corner} {
 
 # The drawn parts of a sized load on nodes hot and secondary, at VCC
 proc amires::size::load_lines {load hot secondary} {
+    variable port
     set spice amires::tools::spice
     set model [dict get $load found model]
     if {[dict get $load kind] eq "z11"} {
@@ -1013,8 +1065,9 @@ proc amires::size::load_lines {load hot secondary} {
             set length [amires::netlist::um [amires::tank::rppd_length [dict get $side rppd] 2e-6]]
             lappend lines "XR$node $node vcc 0 rppd w=2u l=$length"
         }
-        if {[dict exists $side output]} {
-            lappend lines "Rout$node $node vcc [$spice [dict get $side output]]"
+        if {[dict exists $side match]} {
+            set a [amires::netlist::um [amires::tank::cmim_side [dict get $side match]]]
+            lappend lines "XCout$node $node out$node cap_cmim w=$a l=$a" "Rport$node out$node 0 $port"
         }
     }
     return $lines
@@ -1231,13 +1284,35 @@ proc amires::size::report {result record corners figures} {
             set side [dict get $load side$s]
             set rppd [expr {[dict get $side rppd] > 0 ? "[format %.0f [dict get $side rppd]] ohm" : "none"}]
             if {[dict exists $side output]} {
-                append rppd ", output match [format %.0f [dict get $side output]] ohm"
+                append rppd ", output match [format %.0f [dict get $side output]] ohm\
+                    (a series MIM of [fF [dict get $side match]] fF into 50 ohm)"
             }
             lappend lines "| [dict get $load name] | [expr {[dict get $load kind] eq {z11} ? $label : {coil}}] |\
                 [fF [dict get $side total]] | [fF [dict get $side device]] | [fF [dict get $side coil]] |\
                 [fF [dict get $side wiring]] | [fF [dict get $side bank]] | [fF [dict get $side mim]] |\
                 [format %.2f [expr {[dict get $side gdevice] * 1e3}]] mS | $rppd |"
         }
+    }
+
+    # Input coils and bias
+    lappend lines "" "## Input coils and bias" "" \
+        "Le and Lg take the inductance of the design record's input block, drawn by the geometry search in its coil form\
+        at the band's centre." "" "| coil | L | geometry | coil Q |" "|---|---|---|---|"
+    foreach name {le lg} {
+        set found [dict get $result input $name found]
+        set coil [dict get $found geometry coil]
+        lappend lines "| [string totitle $name] | [pH [dict get $found model l]] pH |\
+            [dict get $coil turns] turn of [amires::netlist::um [dict get $coil width]],\
+            [amires::netlist::um [dict get $coil diameter]] inside | [format %.1f [dict get $found model q]] |"
+    }
+    set bias [dict get $result bias]
+    lappend lines "" "The PTAT core's rppd is Vt ln 8 over the core current at typ,\
+        [format %.1f [dict get $bias core]] ohm. The emitter rppd of each stage's reference was found by\
+        [dict get $bias steps] runs of the bias network with the three stages at typ (Le in stage 1's emitter, collectors at\
+        VCC):" "" "| stage | reference emitter rppd | collector current | record |" "|---|---|---|---|"
+    foreach n {1 2 3} {
+        lappend lines "| $n | [format %.1f [dict get $bias e$n]] ohm |\
+            [format %.3f [expr {[dict get $bias ic$n] * 1e3}]] mA | [format %.3f [expr {[dict get $record stage$n ic] * 1e3}]] mA |"
     }
 
     # Corners
@@ -1266,7 +1341,7 @@ proc amires::size::report {result record corners figures} {
     lappend lines "" "## The three stages in a chain" "" \
         "The three npn13G2 stages at each corner's base voltages for the record's currents, with ideal coupling\
         capacitors of 1 nF and bias chokes of 10 uH, and the sized loads as drawn (coil models, MIM and bank as cap_cmim, rppds and the\
-        output match's resistance). An ideal source drives stage 1's base, so the curve is the voltage gain from that base\
+        output match's series MIM into 50 ohm). An ideal source drives stage 1's base, so the curve is the voltage gain from that base\
         to the stage-3 collector, with each stage loading the one before it. Stage 1 has no degeneration yet. The ripple is\
         the largest over the least gain from [GHz [dict get $record lna ripple low]] to\
         [GHz [dict get $record lna ripple high]] GHz." "" \

@@ -1,0 +1,68 @@
+* lna: the 28 GHz LNA, three npn13G2 stages with their loads and bias
+* Written by amires netlist from lna28.sized.tcl; edit the design record, not this file.
+* The trim banks are not built: each tank MIM holds its bank's capacitance at code 8.
+.subckt lna RFIN RFOUT VCC VSS
+* STAGE 1
+XCblock RFIN in cap_cmim w=25.77u l=25.77u
+XCin in VSS cap_cmim w=6.78u l=6.78u
+XLg in b1 VSS inductor2 w=5u s=3u d=83.46u nr_r=1 inductance=189.5p q=17.66 f0=29.23g csub=23.56f tc1a=0.0038
+XQ1 c1 b1 e1 VSS npn13G2 Nx=8
+XLe e1 VSS VSS inductor2 w=5u s=3u d=36.17u nr_r=1 inductance=70.44p q=13.73 f0=29.23g csub=11.26f tc1a=0.0038
+Xload1 c1 VCC s1 VSS xfmr1
+XC1p c1 VCC cap_cmim w=5.42u l=5.42u
+XR1p c1 VCC VSS rppd w=2u l=2.26u
+XC1s s1 VCC cap_cmim w=5.64u l=5.64u
+XR1s s1 VCC VSS rppd w=2u l=3.8u
+XCd1 VCC VSS cap_cmim w=30u l=30u m=2
+* STAGE 2
+XCc2 c1 b2 cap_cmim w=25.77u l=25.77u
+XQ2 c2 b2 VSS VSS npn13G2 Nx=2
+Xload2 c2 VCC s2 VSS xfmr2
+XC2p c2 VCC cap_cmim w=5.02u l=5.02u
+XR2p c2 VCC VSS rppd w=2u l=2.83u
+XC2s s2 VCC cap_cmim w=5.02u l=5.02u
+XR2s s2 VCC VSS rppd w=2u l=3.96u
+XCd2 VCC VSS cap_cmim w=30u l=30u m=2
+* STAGE 3
+XCc3 c2 b3 cap_cmim w=25.77u l=25.77u
+XQ3 c3 b3 VSS VSS npn13G2 Nx=2
+Xload3 c3 VCC VSS ind3
+XC3p c3 VCC cap_cmim w=6.33u l=6.33u
+XR3p c3 VCC VSS rppd w=2u l=1.26u
+XCout c3 RFOUT cap_cmim w=7.26u l=7.26u
+XCd3 VCC VSS cap_cmim w=30u l=30u m=2
+* BIAS
+* PTAT core
+XQa a a VSS VSS npn13G2 Nx=1
+XQb b a ep VSS npn13G2 Nx=8
+XRp ep VSS VSS rppd w=1u l=3.91u
+XMa a b VCC VCC sg13_lv_pmos w=20u l=1u m=2
+XMb b b VCC VCC sg13_lv_pmos w=20u l=1u m=2
+* Start-up: while the sensing leg carries no current, XMs pulls the mirror's gate down
+XMd d b VCC VCC sg13_lv_pmos w=5u l=1u
+XRd d VSS VSS rppd w=0.5u l=295.11u
+XRs s VCC VSS rppd w=0.5u l=393.57u
+XMk s d VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMs b s VSS VSS sg13_lv_nmos w=0.5u l=1u
+* Reference of stage 1
+XMr1 x1 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XQr1 x1 br1 er1 VSS npn13G2 Nx=1
+XRe1 er1 VSS VSS rppd w=1u l=0.83u
+XRn1 x1 br1 VSS rppd w=1u l=466.8u
+XCx1 x1 VSS cap_cmim w=19.95u l=19.95u
+XRb1 x1 b1 VSS rppd w=1u l=19.19u
+* Reference of stage 2
+XMr2 x2 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XQr2 x2 br2 er2 VSS npn13G2 Nx=1
+XRe2 er2 VSS VSS rppd w=1u l=2.15u
+XRn2 x2 br2 VSS rppd w=1u l=324.09u
+XCx2 x2 VSS cap_cmim w=19.95u l=19.95u
+XRb2 x2 b2 VSS rppd w=1u l=19.19u
+* Reference of stage 3
+XMr3 x3 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XQr3 x3 br3 er3 VSS npn13G2 Nx=1
+XRe3 er3 VSS VSS rppd w=1u l=2.51u
+XRn3 x3 br3 VSS rppd w=1u l=375.98u
+XCx3 x3 VSS cap_cmim w=19.95u l=19.95u
+XRb3 x3 b3 VSS rppd w=1u l=19.19u
+.ends lna

@@ -1,0 +1,289 @@
+namespace eval amires::lna {
+    # MOS DEVICES OF THE BIAS
+    # One unit of the PMOS mirror carries half the core current; every leg
+    # is a whole number of units
+    variable pmos {w 20u l 1u}
+    variable startup {
+        sense {w 5u l 1u}
+        sense_load 150e3
+        pullup 200e3
+        switch {w 1u l 0.5u}
+        kick {w 0.5u l 1u}
+    }
+    # Emitters of the PTAT pair and of each stage reference
+    variable core_ratio 8
+    variable reference_nx 1
+    # MIM at each reference node, F
+    variable reference_mim 600e-15
+    # Side of one decoupling MIM and the rppd width of the tanks, m
+    variable decoupling_side 30e-6
+    variable tank_rppd_width 2e-6
+    # Bias search at typ, by count
+    variable bias_steps 8
+    variable bias_tolerance 0.005
+    variable temperature 300.15
+}
+
+proc amires::lna::thermal_voltage {} {
+    variable temperature
+    return [expr {1.380649e-23 * $temperature / 1.602176634e-19}]
+}
+
+# The PTAT core: the emitter resistor of the 1:8 pair for the core current,
+# Vt ln 8 / I0 at typ
+proc amires::lna::core_resistor {current} {
+    variable core_ratio
+    return [expr {[thermal_voltage] * log($core_ratio) / $current}]
+}
+
+proc amires::lna::pmos_units {bias} {
+    set unit [expr {[dict get $bias core] / 2.0}]
+    set ratio [expr {[dict get $bias reference] / $unit}]
+    if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
+        error "bias: the reference current [amires::tools::spice [dict get $bias reference]]A is no whole number\
+            of PMOS units of [amires::tools::spice $unit]A (half the core current)"
+    }
+    return [expr {int(round($ratio))}]
+}
+
+proc amires::lna::rppd {name a b r width} {
+    set length [amires::tank::rppd_length $r $width]
+    return "$name $a $b VSS rppd w=[amires::netlist::um $width] l=[amires::netlist::um $length]"
+}
+
+proc amires::lna::mim {name a b c} {
+    set side [amires::netlist::um [amires::tank::cmim_side $c]]
+    return "$name $a $b cap_cmim w=$side l=$side"
+}
+
+proc amires::lna::mos {name kind d g s b size {m 1}} {
+    set text "$name $d $g $s $b sg13_lv_$kind w=[dict get $size w] l=[dict get $size l]"
+    if {$m > 1} {
+        append text " m=$m"
+    }
+    return $text
+}
+
+# The kit's compiled models that a deck with MOS devices and rppd needs
+proc amires::lna::spiceinit {work} {
+    file mkdir $work
+    set osdi [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {}
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi '$osdi/$model.osdi'"
+    }
+    amires::tools::write_file [file join $work .spiceinit] "[join $lines \n]\n"
+}
+
+# THE BIAS NETWORK
+# A PTAT core (npn13G2 1:8 with its emitter resistor under a PMOS mirror)
+# and one PMOS leg per stage into a diode-connected reference npn13G2. The
+# reference has an emitter resistor, because it runs at a lower current
+# density than its stage, and N x Rb in its base lead, so that its base
+# current drops as much as the stage's does in Rb. Each stage's base is fed
+# through Rb from the reference node x1, x2 or x3. values holds the core
+# resistor and the emitter resistors e1 to e3.
+proc amires::lna::bias_lines {record values} {
+    variable pmos
+    variable startup
+    variable core_ratio
+    variable reference_nx
+    variable reference_mim
+    set bias [dict get $record bias]
+    set width [dict get $bias width]
+    set units [pmos_units $bias]
+    set rb [dict get $bias rb]
+
+    lappend lines "* PTAT core" \
+        "XQa a a VSS VSS npn13G2 Nx=1" \
+        "XQb b a ep VSS npn13G2 Nx=$core_ratio" \
+        [rppd XRp ep VSS [dict get $values core] $width] \
+        [mos XMa pmos a b VCC VCC $pmos 2] \
+        [mos XMb pmos b b VCC VCC $pmos 2]
+    lappend lines "* Start-up: while the sensing leg carries no current, XMs pulls the mirror's gate down" \
+        [mos XMd pmos d b VCC VCC [dict get $startup sense]] \
+        [rppd XRd d VSS [dict get $startup sense_load] 0.5e-6] \
+        [rppd XRs s VCC [dict get $startup pullup] 0.5e-6] \
+        [mos XMk nmos s d VSS VSS [dict get $startup switch]] \
+        [mos XMs nmos b s VSS VSS [dict get $startup kick]]
+    foreach n {1 2 3} {
+        set ratio [expr {[dict get $record stage$n ic] / [dict get $bias reference]}]
+        lappend lines "* Reference of stage $n" \
+            [mos XMr$n pmos x$n b VCC VCC $pmos $units] \
+            "XQr$n x$n br$n er$n VSS npn13G2 Nx=$reference_nx" \
+            [rppd XRe$n er$n VSS [dict get $values e$n] $width] \
+            [rppd XRn$n x$n br$n [expr {$ratio * $rb}] $width] \
+            [mim XCx$n x$n VSS $reference_mim] \
+            [rppd XRb$n x$n b$n $rb $width]
+    }
+    return $lines
+}
+
+# The bias network with the three stages' devices, collectors at VCC and
+# Le in stage 1's emitter, at typ: prints each stage's collector current
+proc amires::lna::bias_deck {record values} {
+    set models [amires::device::models]
+    lappend lines "* amires size: bias of the three stages at typ" \
+        ".lib $models/cornerMOSlv.lib mos_tt" \
+        ".lib $models/cornerRES.lib res_typ" \
+        ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerHBT.lib hbt_typ" \
+        ".temp 27" \
+        ".param metal_resistance=1" \
+        ".include [file join $amires::root models inductors.lib]" \
+        {*}[bias_lines $record $values] \
+        "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
+        [inductor XLe e1 VSS $record le]
+    foreach n {2 3} {
+        lappend lines "XQ$n VCC b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+    }
+    lappend lines "Vcc VCC 0 dc [dict get $record lna vcc]" "Vss VSS 0 dc 0" \
+        ".control" "op"
+    foreach n {1 2 3} {
+        lappend lines "let ic$n = @q.xq$n.qnpn13g2\[ic\]" "print ic$n"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The emitter resistors that set each stage's current at typ: a secant on
+# log(ic) against each resistor, all three stages in one ngspice run per
+# step, by count. The record must hold le, the geometry of Le.
+proc amires::lna::bias_search {record folder} {
+    variable bias_steps
+    variable bias_tolerance
+    variable reference_nx
+    set bias [dict get $record bias]
+    set reference [dict get $bias reference]
+    set vt [thermal_voltage]
+    set values [dict create core [core_resistor [dict get $bias core]]]
+    foreach n {1 2 3} {
+        set ic [dict get $record stage$n ic]
+        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $reference_nx)}]
+        dict set values e$n [expr {max(20.0, 1.5 * $vt * log(max($density, 1.0)) / $reference + 20.0)}]
+    }
+    set history {}
+    for {set step 0} {$step < $bias_steps} {incr step} {
+        set work [file join $folder bias-$step]
+        spiceinit $work
+        set printed [amires::tools::ngspice $work [bias_deck $record $values]]
+        set worst 0.0
+        set next $values
+        foreach n {1 2 3} {
+            if {![dict exists $printed ic$n]} {
+                error "the bias run in $work printed no current of stage $n"
+            }
+            set ic [dict get $printed ic$n]
+            set target [dict get $record stage$n ic]
+            if {$ic <= 0} {
+                error "stage $n carries no current in the bias run in $work"
+            }
+            set miss [expr {log($ic / $target)}]
+            set worst [expr {max($worst, abs($miss))}]
+            set r [dict get $values e$n]
+            set slope [expr {$reference / (2.0 * $vt)}]
+            if {[dict exists $history $n]} {
+                lassign [dict get $history $n] r0 miss0
+                if {abs($r - $r0) > 1e-6 && ($miss - $miss0) / ($r - $r0) > 0} {
+                    set slope [expr {($miss - $miss0) / ($r - $r0)}]
+                }
+            }
+            dict set history $n [list $r $miss]
+            dict set next e$n [expr {max(1.0, $r - $miss / $slope)}]
+            dict set values ic$n $ic
+        }
+        if {$worst <= $bias_tolerance} {
+            return [dict merge $values [dict create steps [expr {$step + 1}]]]
+        }
+        set reached [join [lmap n {1 2 3} {amires::tools::spice [dict get $values ic$n]}] ", "]
+        set values $next
+    }
+    error "the bias search did not set the stage currents within [expr {100 * $bias_tolerance}]% in $bias_steps\
+        runs; the last run gave $reached A"
+}
+
+# THE SCHEMATIC
+# The LVS deck's w, s, d and nr_r of a coil that is not drawn yet, from its
+# geometry: a single ring's s is the gap between its leads
+proc amires::lna::coil_deck {geometry} {
+    set coil [dict get $geometry coil]
+    set space [expr {[dict get $coil spacing] * 1e6}]
+    if {[dict get $coil turns] == 1} {
+        set space [expr {[amires::coil::metal [dict get $coil metal] space] + $amires::coil::clear}]
+    }
+    return [dict create w [expr {[dict get $coil width] * 1e6}] s $space d [expr {[dict get $coil diameter] * 1e6}] \
+        nr_r [dict get $coil turns]]
+}
+
+proc amires::lna::inductor {name a b record key} {
+    set geometry [dict get $record $key]
+    set model [dict get [amires::coil::inductor $geometry] model]
+    return [amires::netlist::line [list $name $a $b VSS inductor2] \
+        [amires::netlist::inductor2 $model [coil_deck $geometry]]]
+}
+
+# The parts of a tank side that the schematic draws: the MIM (with the
+# bank's code-8 capacitance until the bank is built) and the rppd, both to
+# the load's common end
+proc amires::lna::tank_side {name node side width} {
+    set lines [list [mim XC$name $node VCC [expr {[dict get $side mim] + [dict get $side bank]}]]]
+    if {[dict get $side rppd] > 0} {
+        lappend lines [rppd XR$name $node VCC [dict get $side rppd] $width]
+    }
+    return $lines
+}
+
+proc amires::lna::decoupling {name c} {
+    variable decoupling_side
+    set one [amires::tank::cmim_farad $decoupling_side]
+    set count [expr {max(1, int(ceil($c / $one - 1e-9)))}]
+    set side [amires::netlist::um $decoupling_side]
+    return "$name VCC VSS cap_cmim w=$side l=$side[expr {$count > 1 ? " m=$count" : ""}]"
+}
+
+proc amires::lna::text {record path} {
+    variable tank_rppd_width
+    set input [dict get $record input]
+    lappend lines "* lna: the 28 GHz LNA, three npn13G2 stages with their loads and bias" \
+        "* Written by amires netlist from [file tail $path]; edit the design record, not this file." \
+        "* The trim banks are not built: each tank MIM holds its bank's capacitance at code 8." \
+        ".subckt lna RFIN RFOUT VCC VSS"
+
+    lappend lines "* STAGE 1" [mim XCblock RFIN in [dict get $input block]]
+    if {[dict get $input cin] > 0} {
+        lappend lines [mim XCin in VSS [dict get $input cin]]
+    }
+    lappend lines [inductor XLg in b1 $record lg]
+    if {[dict get $input cbase] > 0} {
+        lappend lines [mim XCbase b1 VSS [dict get $input cbase]]
+    }
+    lappend lines "XQ1 c1 b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" [inductor XLe e1 VSS $record le]
+
+    foreach n {1 2 3} {
+        set load [dict get $record load$n]
+        if {$n > 1} {
+            set previous c[expr {$n - 1}]
+            lappend lines "* STAGE $n" [mim XCc$n $previous b$n [dict get $record lna coupling]] \
+                "XQ$n c$n b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+        }
+        set name [dict get $record stage$n load]
+        if {$n < 3} {
+            lappend lines "Xload$n c$n VCC s$n VSS $name" {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width] \
+                {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width]
+        } else {
+            lappend lines "Xload$n c$n VCC VSS $name" {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width] \
+                [mim XCout c3 RFOUT [dict get $load match]]
+        }
+        lappend lines [decoupling XCd$n [dict get $record lna decoupling]]
+    }
+
+    lappend lines "* BIAS" {*}[bias_lines $record [dict get $record references]]
+    lappend lines ".ends lna"
+    return "[join $lines \n]\n"
+}
+
+proc amires::lna::write {record_path out} {
+    set record [amires::record::sized $record_path]
+    amires::tools::write_file $out [text $record $record_path]
+    return $out
+}

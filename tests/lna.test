@@ -1,0 +1,215 @@
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+
+set sized_path [file join $::root designs lna28.sized.tcl]
+set sized [amires::record::sized $sized_path]
+set corners [amires::size::corners [file join $::root signoff lna.limits.toml]]
+
+proc fresh_folder {name} {
+    set folder [file join [scratch] lna-$name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# A bench of benches/ as signoff runs it on the schematic: the corner's
+# kit models, the coil models and the cells, then the bench with its
+# supply include and the given lines before its control block
+proc bench_deck {bench corner {extra {}}} {
+    set models [amires::device::models]
+    lappend lines "* $bench at [dict get $corner name]" \
+        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd] metal_resistance=[dict get $corner metal_resistance]" \
+        ".include [file join $::root models inductors.lib]"
+    foreach cell {xfmr1 xfmr2 ind3 lna} {
+        lappend lines ".include [file join $::root cells $cell.spice]"
+    }
+    set text [amires::tools::read_file [file join $::root benches $bench.sp]]
+    set text [string map [list ".include benches/" ".include [file join $::root benches]/"] $text]
+    set body [lrange [split $text \n] 1 end]
+    set at [lsearch -exact $body .control]
+    return [join [concat $lines [lrange $body 0 $at-1] $extra [lrange $body $at end]] \n]
+}
+
+proc run_bench {name bench corner {extra {}}} {
+    set folder [fresh_folder $name]
+    amires::lna::spiceinit $folder
+    return [amires::tools::ngspice $folder [bench_deck $bench $corner $extra]]
+}
+
+# THE SCHEMATIC
+test lna-netlist-ports {the LNA's netlist has the ports RFIN, RFOUT, VCC and VSS} -body {
+    set out [file join [fresh_folder netlist] lna.spice]
+    amires::netlist::write lna $sized_path $out
+    regexp -line -inline {^\.subckt lna .*$} [amires::tools::read_file $out]
+} -result {{.subckt lna RFIN RFOUT VCC VSS}}
+
+test lna-netlist-committed {cells/lna.spice is what amires netlist writes from the sized record} -body {
+    set out [file join [fresh_folder committed] lna.spice]
+    amires::netlist::write lna $sized_path $out
+    expr {[amires::tools::read_file $out] eq [amires::tools::read_file [file join $::root cells lna.spice]]}
+} -result 1
+
+test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with its decoupling} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    set found {}
+    foreach pattern {
+        {^XQ1 c1 b1 e1 VSS npn13G2 Nx=8$} {^XQ2 c2 b2 VSS VSS npn13G2 Nx=2$} {^XQ3 c3 b3 VSS VSS npn13G2 Nx=2$}
+        {^XLe e1 VSS VSS inductor2 } {^XLg in b1 VSS inductor2 } {^Xload1 c1 VCC s1 VSS xfmr1$}
+        {^Xload2 c2 VCC s2 VSS xfmr2$} {^Xload3 c3 VCC VSS ind3$} {^XCout c3 RFOUT cap_cmim }
+        {^XCd1 VCC VSS cap_cmim } {^XCd2 VCC VSS cap_cmim } {^XCd3 VCC VSS cap_cmim }
+    } {
+        lappend found [regexp -line $pattern $text]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test lna-netlist-no-ideal {every device of the LNA is a kit device, a coil model or a cell} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    set odd {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string match {[*.]*} $line]} {
+            continue
+        }
+        if {![string match X* $line]} {
+            lappend odd [lindex $line 0]
+        }
+    }
+    set odd
+} -result {}
+
+test lna-base-feed-at-least-2k {each base is fed through at least 2 kohm of rppd} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    set values {}
+    foreach n {1 2 3} {
+        regexp -line "^XRb$n x$n b$n VSS rppd w=(\\S+) l=(\\S+)$" $text -> w l
+        lappend values [expr {[amires::tank::rppd_ohm [amires::record::number $w] [amires::record::number $l]] >= 2000}]
+    }
+    set values
+} -result {1 1 1}
+
+# HAND VALUES
+test lna-core-resistor-hand {Vt ln 8 / 50 uA at 27 C is 1075.7 ohm} -body {
+    format %.1f [amires::lna::core_resistor 50e-6]
+} -result 1075.7
+
+test lna-pmos-units {150 uA is six units of half the 50 uA core} -body {
+    amires::lna::pmos_units {core 50e-6 reference 150e-6}
+} -result 6
+
+test lna-pmos-units-not-whole {160 uA is no whole number of 25 uA units} -body {
+    amires::lna::pmos_units {core 50e-6 reference 160e-6}
+} -returnCodes error -match glob -result "*no whole number of PMOS units*"
+
+test lna-output-match-hand {200 ohm at 30 GHz: Q 1.732, a series 61.26 fF, 45.94 fF in parallel} -body {
+    set match [amires::size::output_match 200.0 [expr {2 * acos(-1) * 30e9}]]
+    list [format %.3f [dict get $match q]] [format %.2f [expr {[dict get $match series] * 1e15}]] \
+        [format %.2f [expr {[dict get $match parallel] * 1e15}]]
+} -result {1.732 61.26 45.94}
+
+test lna-output-match-at-port {a series capacitor can't present the port's own 50 ohm} -body {
+    amires::size::output_match 50.0 [expr {2 * acos(-1) * 30e9}]
+} -returnCodes error -match glob -result "*must present 50.0 ohm*"
+
+test lna-output-match-just-above-port {51 ohm is reachable, with a Q of 0.141} -body {
+    format %.3f [dict get [amires::size::output_match 51.0 [expr {2 * acos(-1) * 30e9}]] q]
+} -result 0.141
+
+test lna-coil-deck-one-turn {a single ring's s is its lead gap of 3 um} -body {
+    amires::lna::coil_deck {coil {metal TopMetal2 turns 1 width 5e-6 spacing 0 diameter 36.17e-6}}
+} -result {w 5.0 s 3.0 d 36.17 nr_r 1}
+
+test lna-coil-deck-two-turns {a spiral's s is its spacing} -body {
+    amires::lna::coil_deck {coil {metal TopMetal2 turns 2 width 2e-6 spacing 2.5e-6 diameter 40e-6}}
+} -result {w 2.0 s 2.5 d 40.0 nr_r 2}
+
+# RECORD
+test lna-record-no-bias {a design record without its bias fails and names the key} -body {
+    amires::record::read [record_without bias]
+} -returnCodes error -match glob -result "*bias: missing key"
+
+test lna-record-rb-under-2k {a base feed of 1.9 kohm is under the 2 kohm floor} -body {
+    amires::record::read [record_with {bias rb} 1.9k]
+} -returnCodes error -match glob -result "*bias.rb: must be at least 2000*"
+
+test lna-record-garbled-references {a sized record whose core resistor is not a number fails} -body {
+    amires::record::read [record_with {references core} 1o75]
+} -returnCodes error -match glob -result "*references.core: not a number*"
+
+# BIAS SEARCH
+test lna-bias-search-unreachable {30 mA in stage 3 is out of the bias search's reach and fails} -body {
+    set record $sized
+    dict set record stage3 ic 30e-3
+    amires::lna::bias_search $record [fresh_folder bias-unreachable]
+} -returnCodes error -match glob -result "*bias search did not set the stage currents*"
+
+# BENCHES ON THE SCHEMATIC
+# The reference current at typ by hand: the PTAT core carries Vt ln 8
+# over the drawn core rppd at its sheet resistance, and each reference
+# leg six PMOS units of half of it. The dc bench must agree within 10%.
+test lna-reference-current-hand {the core and reference currents of the dc bench at typ agree with Vt ln 8 / R within 10%} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    regexp -line {^XRp ep VSS VSS rppd w=(\S+) l=(\S+)$} $text -> w l
+    set r [amires::tank::rppd_ohm [amires::record::number $w] [amires::record::number $l]]
+    set core [expr {[amires::lna::thermal_voltage] * log(8) / $r}]
+    set reference [expr {[amires::lna::pmos_units [dict get $sized bias]] * $core / 2}]
+    set printed [run_bench reference dc [dict get $corners typ]]
+    set result [list [expr {abs([dict get $printed core_ua] * 1e-6 / $core - 1) <= 0.1}]]
+    foreach n {1 2 3} {
+        lappend result [expr {abs([dict get $printed iref${n}_ua] * 1e-6 / $reference - 1) <= 0.1}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test lna-startup-settles {the startup bench at typ settles} -body {
+    dict get [run_bench startup startup [dict get $corners typ]] settled
+} -result 1.000000e+00
+
+# The mirror's gate is shorted to VCC from the start of the transient,
+# while the operating point is taken with it free
+test lna-startup-reference-held {with the reference held off during the ramp the startup bench prints settled = 0} -body {
+    dict get [run_bench held startup [dict get $corners typ] {
+        "Shold x1.b vcc hold 0 holding"
+        "Vhold hold 0 dc 0 pwl(0 1 6u 1)"
+        ".model holding sw vt=0.5 ron=1 roff=1g"
+    }] settled
+} -result 0.000000e+00
+
+# An extra load on VCC in the transient alone moves the supply current
+# by a known share of its operating point
+proc extra_draw {share} {
+    set printed [run_bench draw-op dc [dict get $::corners typ]]
+    set current [expr {[dict get $printed icc_ma] * 1e-3 * $share}]
+    set name [string map {. p - m} $share]
+    set lines [list "Iextra vcc vss dc 0 pwl(0 0 1u $current 6u $current)"]
+    return [dict get [run_bench draw-$name startup [dict get $::corners typ] $lines] settled]
+}
+
+test lna-startup-just-within {4.5% more supply current still counts as settled} -body {
+    extra_draw 0.045
+} -result 1.000000e+00
+
+test lna-startup-just-past {5.5% more supply current is not settled} -body {
+    extra_draw 0.055
+} -result 0.000000e+00
+
+test lna-startup-just-past-below {5.5% less supply current is not settled} -body {
+    extra_draw -0.055
+} -result 0.000000e+00
+
+test lna-startup-no-stage-current {a bench that names a device the cell lacks does not print settled = 1} -body {
+    set folder [fresh_folder missing-device]
+    amires::lna::spiceinit $folder
+    set deck [string map {@q.x1.xq2.qnpn13g2 @q.x1.xq9.qnpn13g2} [bench_deck startup [dict get $corners typ]]]
+    if {[catch {amires::tools::ngspice $folder $deck} printed]} {
+        return refused
+    }
+    expr {[dict exists $printed settled] ? [dict get $printed settled] : "none"}
+} -match regexp -result {^(refused|none|0\.0+e\+00)$}
+
+cleanupTests
