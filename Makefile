@@ -50,7 +50,7 @@ signoff: views
 STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md reports/search.md \
-	reports/search_benchmark.md
+	reports/search_benchmark.md reports/supply_kick.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -63,6 +63,9 @@ reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STU
 
 reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl
+
+reports/supply_kick.md: benches/supply_kick.tcl benches/startup.sp benches/supply.inc $(STUDY)
+	tclsh benches/supply_kick.tcl
 
 reports/search_benchmark.md: benches/search_benchmark.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_benchmark.tcl

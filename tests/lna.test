@@ -13,33 +13,8 @@ proc fresh_folder {name} {
     return $folder
 }
 
-# A bench of benches/ as signoff runs it on the schematic: the corner's
-# kit models, the coil models and the cells, then the bench with its
-# supply include and the given lines before its control block
-proc bench_deck {bench corner {extra {}}} {
-    set models [amires::device::models]
-    lappend lines "* $bench at [dict get $corner name]" \
-        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
-        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
-        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
-        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd] metal_resistance=[dict get $corner metal_resistance]" \
-        ".include [file join $::root models inductors.lib]"
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
-        lappend lines ".include [file join $::root cells $cell.spice]"
-    }
-    set text [amires::tools::read_file [file join $::root benches $bench.sp]]
-    set text [string map [list ".include benches/" ".include [file join $::root benches]/"] $text]
-    set body [lrange [split $text \n] 1 end]
-    set at [lsearch -exact $body .control]
-    return [join [concat $lines [lrange $body 0 $at-1] $extra [lrange $body $at end]] \n]
-}
-
 proc run_bench {name bench corner {extra {}}} {
-    set folder [fresh_folder $name]
-    amires::lna::spiceinit $folder
-    return [amires::tools::ngspice $folder [bench_deck $bench $corner $extra]]
+    return [amires::lna::run_bench [fresh_folder $name] $bench $corner $extra]
 }
 
 # THE SCHEMATIC
@@ -205,7 +180,7 @@ test lna-startup-just-past-below {5.5% less supply current is not settled} -body
 test lna-startup-no-stage-current {a bench that names a device the cell lacks does not print settled = 1} -body {
     set folder [fresh_folder missing-device]
     amires::lna::spiceinit $folder
-    set deck [string map {@q.x1.xq2.qnpn13g2 @q.x1.xq9.qnpn13g2} [bench_deck startup [dict get $corners typ]]]
+    set deck [string map {@q.x1.xq2.qnpn13g2 @q.x1.xq9.qnpn13g2} [amires::lna::bench_deck startup [dict get $corners typ]]]
     if {[catch {amires::tools::ngspice $folder $deck} printed]} {
         return refused
     }

@@ -287,3 +287,36 @@ proc amires::lna::write {record_path out} {
     amires::tools::write_file $out [text $record $record_path]
     return $out
 }
+
+# BENCHES OUTSIDE SIGN-OFF
+# A bench of benches/ as signoff runs it on the schematic: the corner's
+# kit models, the coil models and the cells, then the bench with its
+# supply include and the given lines before its control block. corner is
+# a corner dict of amires::size::corners.
+proc amires::lna::bench_deck {bench corner {extra {}}} {
+    set models [amires::device::models]
+    lappend lines "* $bench at [dict get $corner name]" \
+        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd] metal_resistance=[dict get $corner metal_resistance]" \
+        ".include [file join $amires::root models inductors.lib]"
+    foreach cell {xfmr1 xfmr2 ind3 lna} {
+        lappend lines ".include [file join $amires::root cells $cell.spice]"
+    }
+    set text [amires::tools::read_file [file join $amires::root benches $bench.sp]]
+    set text [string map [list ".include benches/" ".include [file join $amires::root benches]/"] $text]
+    set body [lrange [split $text \n] 1 end]
+    set at [lsearch -exact $body .control]
+    if {$at < 0} {
+        error "benches/$bench.sp has no .control block"
+    }
+    return "[join [concat $lines [lrange $body 0 $at-1] $extra [lrange $body $at end]] \n]\n"
+}
+
+proc amires::lna::run_bench {folder bench corner {extra {}}} {
+    spiceinit $folder
+    return [amires::tools::ngspice $folder [bench_deck $bench $corner $extra]]
+}
