@@ -8,15 +8,13 @@ Rsource rfin vss 50
 Rload rfout vss 50
 
 .control
-* The operating point takes the dc value. The transient's own starting
-* point takes it too, so it is set to 0 V before the ramp.
+* op takes the dc value, tran starts from the pwl at 0
 op
 set icc_op = "$&i(vsupply)"
 set ic1_op = "$&@q.x1.xq1.qnpn13g2[ic]"
 set ic2_op = "$&@q.x1.xq2.qnpn13g2[ic]"
 set ic3_op = "$&@q.x1.xq3.qnpn13g2[ic]"
 
-alter vsupply dc = 0
 save i(vsupply) @q.x1.xq1.qnpn13g2[ic] @q.x1.xq2.qnpn13g2[ic] @q.x1.xq3.qnpn13g2[ic]
 tran 2n 6u
 meas tran icc_end find i(vsupply) at=6u

@@ -36,8 +36,8 @@ XCd3 VCC VSS cap_cmim w=30u l=30u m=2
 XQa a a VSS VSS npn13G2 Nx=1
 XQb b a ep VSS npn13G2 Nx=8
 XRp ep VSS VSS rppd w=1u l=3.91u
-XMa a b VCC VCC sg13_lv_pmos w=20u l=1u m=2
-XMb b b VCC VCC sg13_lv_pmos w=20u l=1u m=2
+XMa a b VCC VCC sg13_lv_pmos w=120u l=2u m=2
+XMb b b VCC VCC sg13_lv_pmos w=120u l=2u m=2
 * Start-up: while the sensing leg carries no current, XMs pulls the mirror's gate down
 XMd d b VCC VCC sg13_lv_pmos w=5u l=1u
 XRd d VSS VSS rppd w=0.5u l=295.11u
@@ -45,23 +45,23 @@ XRs s VCC VSS rppd w=0.5u l=393.57u
 XMk s d VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMs b s VSS VSS sg13_lv_nmos w=0.5u l=1u
 * Reference of stage 1
-XMr1 x1 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XMr1 x1 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr1 x1 br1 er1 VSS npn13G2 Nx=1
-XRe1 er1 VSS VSS rppd w=1u l=0.83u
+XRe1 er1 VSS VSS rppd w=1u l=0.82u
 XRn1 x1 br1 VSS rppd w=1u l=466.8u
 XCx1 x1 VSS cap_cmim w=19.95u l=19.95u
 XRb1 x1 b1 VSS rppd w=1u l=19.19u
 * Reference of stage 2
-XMr2 x2 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XMr2 x2 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr2 x2 br2 er2 VSS npn13G2 Nx=1
-XRe2 er2 VSS VSS rppd w=1u l=2.15u
+XRe2 er2 VSS VSS rppd w=1u l=2.13u
 XRn2 x2 br2 VSS rppd w=1u l=324.09u
 XCx2 x2 VSS cap_cmim w=19.95u l=19.95u
 XRb2 x2 b2 VSS rppd w=1u l=19.19u
 * Reference of stage 3
-XMr3 x3 b VCC VCC sg13_lv_pmos w=20u l=1u m=6
+XMr3 x3 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr3 x3 br3 er3 VSS npn13G2 Nx=1
-XRe3 er3 VSS VSS rppd w=1u l=2.51u
+XRe3 er3 VSS VSS rppd w=1u l=2.48u
 XRn3 x3 br3 VSS rppd w=1u l=375.98u
 XCx3 x3 VSS cap_cmim w=19.95u l=19.95u
 XRb3 x3 b3 VSS rppd w=1u l=19.19u

@@ -139,4 +139,4 @@ lg {
 
 # Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
 # resistor of each stage's reference, found by ngspice at typ for the stage's ic
-references {core 1075.69 e1 283.578 e2 621.738 e3 714.014}
+references {core 1075.69 e1 280.679 e2 616.822 e3 707.455}

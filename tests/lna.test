@@ -62,7 +62,10 @@ test lna-base-feed-at-least-2k {each base is fed through at least 2 kohm of rppd
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set values {}
     foreach n {1 2 3} {
-        regexp -line "^XRb$n x$n b$n VSS rppd w=(\\S+) l=(\\S+)$" $text -> w l
+        if {![regexp -line "^XRb$n x$n b$n VSS rppd w=(\\S+) l=(\\S+)$" $text -> w l]} {
+            lappend values missing
+            continue
+        }
         lappend values [expr {[amires::tank::rppd_ohm [amires::record::number $w] [amires::record::number $l]] >= 2000}]
     }
     set values
@@ -145,15 +148,57 @@ test lna-startup-settles {the startup bench at typ settles} -body {
     dict get [run_bench startup startup [dict get $corners typ]] settled
 } -result 1.000000e+00
 
-# The mirror's gate is shorted to VCC from the start of the transient,
-# while the operating point is taken with it free
-test lna-startup-reference-held {with the reference held off during the ramp the startup bench prints settled = 0} -body {
-    dict get [run_bench held startup [dict get $corners typ] {
-        "Shold x1.b vcc hold 0 holding"
-        "Vhold hold 0 dc 0 pwl(0 1 6u 1)"
-        ".model holding sw vt=0.5 ron=1 roff=1g"
-    }] settled
+# The mirror's gate is shorted to VCC in the transient, from its start
+# until release, while the operating point is taken with it free
+proc hold_lines {release} {
+    return [list "Shold x1.b vcc hold 0 holding" "Vhold hold 0 dc 0 pwl(0 1 $release 1 [expr {$release + 10e-9}] 0)" \
+        ".model holding sw vt=0.5 ron=1 roff=1g"]
+}
+
+test lna-startup-reference-held {with the reference held off to the end the startup bench prints settled = 0} -body {
+    dict get [run_bench held startup [dict get $corners typ] [hold_lines 7e-6]] settled
 } -result 0.000000e+00
+
+test lna-startup-recovers {held off until 2 us and then let go, the bias starts again and settles} -body {
+    dict get [run_bench released startup [dict get $corners typ] [hold_lines 2e-6]] settled
+} -result 1.000000e+00
+
+# The same release on a copy of the cell without the start-up's pull-down
+# XMs: the core stays in its zero-current state, which shows that XMs is
+# what starts it
+test lna-startup-needs-kick {without XMs the released bias stays off} -body {
+    set folder [fresh_folder no-kick]
+    set cell [amires::tools::read_file [file join $::root cells lna.spice]]
+    if {![regsub -line {^XMs b s VSS VSS .*$} $cell "* XMs left out" cell]} {
+        error "cells/lna.spice has no XMs"
+    }
+    set copy [file join $folder lna.spice]
+    amires::tools::write_file $copy $cell
+    set deck [amires::lna::bench_deck startup [dict get $corners typ] [hold_lines 2e-6]]
+    set deck [string map [list [file join $::root cells lna.spice] $copy] $deck]
+    amires::lna::spiceinit $folder
+    dict get [amires::tools::ngspice $folder $deck] settled
+} -result 0.000000e+00
+
+# The reference legs hold their mirror ratio at slow_hot, the corner of
+# least headroom: each leg within 10% of six units of the core's diode leg
+test lna-reference-legs-slow-hot {at 1.08 V and 85 C each reference leg carries its share of the core current} -body {
+    set lines {}
+    foreach name {1 2 3 b} {
+        lappend lines "let leg$name = @n.x1.xm[expr {$name eq "b" ? "b" : "r$name"}].nsg13_lv_pmos\[ids\]"
+    }
+    lappend lines "print leg1 leg2 leg3 legb"
+    set folder [fresh_folder legs]
+    set deck [amires::lna::bench_deck dc [dict get $corners slow_hot]]
+    set at [string first "print icc_ma" $deck]
+    set deck "[string range $deck 0 $at-1][join $lines \n]\n[string range $deck $at end]"
+    amires::lna::spiceinit $folder
+    set printed [amires::tools::ngspice $folder $deck]
+    set units [amires::lna::pmos_units [dict get $sized bias]]
+    lmap n {1 2 3} {
+        expr {abs([dict get $printed leg$n] / ($units / 2.0 * [dict get $printed legb]) - 1) <= 0.1}
+    }
+} -result {1 1 1}
 
 # An extra load on VCC in the transient alone moves the supply current
 # by a known share of its operating point

@@ -2,7 +2,7 @@ namespace eval amires::lna {
     # MOS DEVICES OF THE BIAS
     # One unit of the PMOS mirror carries half the core current; every leg
     # is a whole number of units
-    variable pmos {w 20u l 1u}
+    variable pmos {w 120u l 2u}
     variable startup {
         sense {w 5u l 1u}
         sense_load 150e3
@@ -291,8 +291,8 @@ proc amires::lna::write {record_path out} {
 # BENCHES OUTSIDE SIGN-OFF
 # A bench of benches/ as signoff runs it on the schematic: the corner's
 # kit models, the coil models and the cells, then the bench with its
-# supply include and the given lines before its control block. corner is
-# a corner dict of amires::size::corners.
+# includes from benches/ written in, and the given lines before its
+# control block. corner is a corner dict of amires::size::corners.
 proc amires::lna::bench_deck {bench corner {extra {}}} {
     set models [amires::device::models]
     lappend lines "* $bench at [dict get $corner name]" \
@@ -306,9 +306,14 @@ proc amires::lna::bench_deck {bench corner {extra {}}} {
     foreach cell {xfmr1 xfmr2 ind3 lna} {
         lappend lines ".include [file join $amires::root cells $cell.spice]"
     }
-    set text [amires::tools::read_file [file join $amires::root benches $bench.sp]]
-    set text [string map [list ".include benches/" ".include [file join $amires::root benches]/"] $text]
-    set body [lrange [split $text \n] 1 end]
+    set body {}
+    foreach line [lrange [split [amires::tools::read_file [file join $amires::root benches $bench.sp]] \n] 1 end] {
+        if {[regexp {^\.include (benches/\S+)$} $line -> path]} {
+            lappend body {*}[split [string trimright [amires::tools::read_file [file join $amires::root $path]]] \n]
+        } else {
+            lappend body $line
+        }
+    }
     set at [lsearch -exact $body .control]
     if {$at < 0} {
         error "benches/$bench.sp has no .control block"

@@ -4,16 +4,23 @@ amires sizes transformer-coupled resonator loads for mm-wave amplifiers and prov
 
 The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md. `amires size` turns the design record (designs/lna28.tcl: each stage's current and emitter count, the band, the ripple limit and the bank's range) into the sized record designs/lna28.sized.tcl, from which every view is built. Its method is in doc/sizing.md and its figures in reports/sizing.md.
 
-The blocks built so far are the three loads of the LNA and the stage-1 tank on its own:
+The blocks built so far are the LNA's schematic, its three loads and the stage-1 tank on its own:
 
 | cell | contents | design note |
 |---|---|---|
+| lna | the schematic of the whole LNA (cells/lna.spice, written by `amires netlist lna`), not laid out yet | doc/lna.md |
 | xfmr1 | the stage-1 nested transformer, one kit `inductor3` device | doc/xfmr1.md |
 | xfmr2 | the stage-2 nested transformer, drawn by the same generator | doc/sizing.md |
 | ind3 | the stage-3 spiral inductor, one kit `inductor2` device | doc/ind3.md |
 | tank1 | xfmr1 with a cap_cmim and an rppd across each coil | doc/tank1.md |
 
 The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). Of three attempts with the primary inside (doc/xfmr1.md), only a primary of 59 pH leaves room for the trim bank, and its Z11 peak is a quarter of tank1's. That attempt is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
+
+The LNA departs from the plan in three places, each for a reason given in doc/lna.md:
+
+- The bias feeds each stage's reference npn13G2 from PMOS mirror legs (sg13_lv_pmos) of a PTAT core, not from NMOS mirrors. Only a device that sources current from VCC can feed a reference that sits a VBE above ground, and at 1.08 V an NMOS or a second VBE does not fit. NMOS devices start the core.
+- The trim banks are not built. Each tank MIM holds its bank's capacitance at code 8, and the ports T1 to T3 are not on the cell yet (amires:trim in signoff/pending).
+- The benches return the RF ports to the chip's VSS, as GSG probes on the chip's ground pads do, and feed the supply through the stated leads. With the ports on the board's ground the VSS lead is common to input, output and supply, and a kick does not decay (reports/supply_kick.md).
 
 ## Set-up
 
@@ -27,7 +34,7 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 ## Use
 
     make          # builds every view from the sized record and prints what it wrote
-    make size     # sizes the loads: designs/lna28.sized.tcl and reports/sizing.md (about four minutes)
+    make size     # sizes the loads, the input coils and the bias: designs/lna28.sized.tcl and reports/sizing.md (about two minutes)
     make test     # the Release 1 proof, then the tests, ending with 'N passed, N failed'
     make prove    # the Release 1 proof alone, writing reports/release1.md
 
@@ -35,7 +42,9 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 `amires prove` compares the model and the exact series-loss network with ngspice `.ac` and `.pz` at the six cases of the plan and ends with `PROVE PASS` or `PROVE FAIL`. `amires search` finds the k and Q2 of the largest gain-bandwidth product of Z11 and of Z21 under a ripple limit, by default for the first reference's load of L = 200 pH, C = 155 fF and Q1 = 12.7; `--k 0.2` holds k.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three tanks with the primary inside the secondary, the search on the first reference's load, and a benchmark of the search against an ngspice sweep of the same grid.
+The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any npn13G2 and each stage's current. The startup bench (benches/startup.sp) ramps VCC from 0 in 1 us and prints settled = 1 when the supply current and every stage's current lie within 5% of the operating point 5 us later. Both take the supply leads of benches/supply.inc.
+
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three tanks with the primary inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, and kicks of the LNA schematic with its supply leads.
 
 ## Sign-off
 
@@ -50,7 +59,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | folder | contents |
 |---|---|
 | bin/amires | the command |
-| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, device admittance, load sizing, coil model, tank sizing, netlist, layout, extraction, checks, measurements |
+| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, device admittance, load sizing, coil model, tank sizing, LNA schematic and bias, netlist, layout, extraction, checks, measurements |
 | layout/ | Magic Tcl generators and the KLayout scripts that mark and measure the GDS |
 | designs/ | the design record and the sized record that amires size writes from it |
 | benches/ | ngspice decks of the sign-off benches and the scripts of studies |

@@ -1,6 +1,6 @@
 # Sizing the loads
 
-`amires size` sizes the three loads of the LNA from the design record designs/lna28.tcl and writes the sized record designs/lna28.sized.tcl, which the layout, netlist and extraction steps read. The sized record holds the design record's text, the blocks xfmr1, xfmr2 and ind3 in the form that the generators draw, and one block per load with the capacitance and conductance at each hot end. reports/sizing.md gives the figures of a run.
+`amires size` sizes the three loads of the LNA from the design record designs/lna28.tcl and writes the sized record designs/lna28.sized.tcl, which the layout, netlist and extraction steps read. The sized record holds the design record's text, the blocks xfmr1, xfmr2 and ind3 in the form that the generators draw, one block per load with the capacitance and conductance at each hot end, the coils Le and Lg of the input match, and the bias resistors. reports/sizing.md gives the figures of a run. The LNA that is built from it is described in doc/lna.md.
 
 ## Inputs
 
@@ -13,6 +13,9 @@
 | stage1.Q1, stage2.Q1 | the circuit Q of each Z11 load's primary tank |
 | stage3.rtank, stage3.output | the stage-3 tank's resistance at resonance and the share of its conductance that the output match is to take |
 | stageN.wiring | the capacitance of rails and straps at each hot end |
+| lna.coupling, lna.decoupling | the MIM between stages and the decoupling MIM at each load's common end |
+| input | the first values of Le, Lg, the shunt MIMs and the DC block, and the coil form of Le and Lg |
+| bias | the PTAT core's current, each stage reference's current, the base feed Rb and the width of the bias rppds |
 | geometry | the coil forms that the geometry search varies |
 
 ## Steps
@@ -25,19 +28,23 @@
 6. **Geometry search.** For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
 7. **rppd.** The rppd across each tank brings the coil's own Q and the devices' conductance to the tank's Q (design review S4). A tank that the coil and the devices alone already load below its Q is an error.
 8. **Bank.** A binary 4-bit bank of MIM units holds the share of the tank at code 8 that moves f0 by the record's range at codes 0 and 15, also with the units at the MIM corner of least capacitance (an ngspice run of a cap_cmim at each cap corner). What is left after the bank and the fixed share is the tank's MIM. A side with less is an error.
-9. **Chain correction.** The hot ends are linearised at each load's f0, while the Miller parts change across the band. The three stages are therefore run in a chain in ngspice at typ, with the real npn13G2 devices, ideal coupling capacitors of 1 nF and bias chokes of 10 uH, and the sized loads as drawn. The f0 of every load is scaled so that the centre of the chain's -3 dB band (the geometric mean of its edges) lands on the record's, and the loads are sized again, at most twice.
+9. **Output match.** The output match is a series MIM into the 50 ohm port. It must present the stage-3 collector with the share of the tank's conductance that the record gives (stage3.output), so its Q is sqrt(R / 50 - 1) and the MIM is 1 / (w0 50 Q). The collector sees the MIM's parallel part, C Q^2 / (1 + Q^2), which is taken from the stage-3 tank's MIM.
+10. **Chain correction.** The hot ends are linearised at each load's f0, while the Miller parts change across the band. The three stages are therefore run in a chain in ngspice at typ, with the real npn13G2 devices, ideal coupling capacitors of 1 nF and bias chokes of 10 uH, and the sized loads as drawn. The f0 of every load is scaled so that the centre of the chain's -3 dB band (the geometric mean of its edges) lands on the record's, and the loads are sized again, at most twice.
+
+11. **Input coils.** Le and Lg get the record's inductances, drawn by the inductor's secant search in the input's coil form at the band's centre.
+12. **Bias.** The PTAT core's rppd is Vt ln 8 over the core current at 27 C. The emitter rppd of each stage's reference is found by a secant on log(Ic), with the whole bias network, the three stages (collectors at VCC, Le in stage 1's emitter) in one ngspice run at typ per step, at most eight runs. It stops when every stage is within 0.5% of the record's current.
 
 The report runs each load on its own and the chain at typ, slow_hot and fast_cold, and gives the bank's range at each of them.
 
 ## Choices in the design record
 
-- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1, and with it a largest tank capacitance at each f0. With three or four emitters in stages 2 and 3, their base sides with the Miller part took nearly all of it, and the geometry search found no primary small enough. Stages 2 and 3 have two emitters each, which at 2.8 mA and 3.6 mA also run closer to their peak fT.
-- **Stage-3 tank.** The tank is held at 100 ohm (rtank), which keeps stage 3's gain, and so its Miller part on load 2, small. Its coil is one turn of 6 um, because two turns of 3 um draw no coil under about 300 pH.
+- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1, and with it a largest tank capacitance at each f0. With three or four emitters in stages 2 and 3, their base sides with the Miller part took nearly all of it, and the geometry search found no primary small enough. Stages 2 and 3 have two emitters each, which also run closer to their peak fT.
+- **Currents.** The stage currents are 3.6, 2.5 and 2.9 mA, below the 3.8, 2.8 and 3.6 mA of the first plan. The bias scales every stage current by about 1.5 from typ to fast_hot (doc/lna.md), so the 15 mA supply-current row at fast_hot leaves about 9.6 mA at typ, bias included.
+- **Stage-3 tank.** The tank is held at 65 ohm (rtank). At 100 ohm its capacitance was 104 fF, and the output match's parallel part of about 46 fF did not fit in what the devices, the coil, the wiring and the bank left. Its coil is one turn of 6 um, because two turns of 3 um draw no coil under about 300 pH.
 - **Q1.** The primary tanks' Q1 is 6, which gives each Z11 load on its own a band of more than 10 GHz at every corner (reports/sizing.md), so that the stagger has room.
 
 ## What is not sized here
 
-- The input match. Stage 1's collector side is taken with its base at AC ground. reports/sizing.md also gives it with a 50 ohm source on the base, where it holds several times the capacitance and conductance of Y22 alone, which the input match must be designed with.
-- The output match. Stage 3's tank reserves the share of its conductance that the match is to take, and the sized record gives the resistance that it must present at the collector.
-- The bias network. The stage currents are the record's at every corner of the report.
+- The input match. Its values are the first ones of a hand calculation (doc/lna.md), and stage 1's collector side is taken with its base at AC ground. reports/sizing.md also gives it with a 50 ohm source on the base, where it holds several times the capacitance and conductance of Y22 alone, which the match must be sized with.
+- The loads at the corners use the record's stage currents, not those that the bias sets there.
 - The bank's switches, units and layout. The sized record gives the capacitance that each tank keeps for the bank at code 8.
