@@ -49,7 +49,7 @@ Findings of the first review
      - A plain rppd feed moves the stage current by x1.63 at fast_cold, and a fully PTAT current at fast_hot is x1.31, which would pass 15 mA from 11.8 mA.
      - high
      - Typical total of 10.8 mA, a supply-independent reference, and the fast_hot corner for the dc and startup rows.
-     - The dc bench at fast_hot and the crossings run. Not built yet (lna:spec:supply_current, study:crossings).
+     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.10 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.55 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
    * - R8
      - S21 at slow_hot falls by about 5.8 dB against a 4 dB margin.
      - high
@@ -74,7 +74,7 @@ Findings of the first review
      - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
      - medium
      - A startup row, an active-low reset to code 8, the stability_codes row at bank codes 0 and 15, and a register test with codes 1, 3 and 11.
-     - The startup and stab benches and the register test. Not built yet (lna:spec:startup, lna:spec:stability, amires:register).
+     - The startup bench settles at every corner on the schematic, and its tests hold the reference off, release it, and leave out the start-up's pull-down (doc/lna.md). The stab bench and the register test are not built yet (lna:spec:stability, amires:register).
 
 Cases of the second review
 --------------------------
@@ -97,7 +97,7 @@ Cases of the second review
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high
      - MIM decoupling to local ground at each load's common end, and rf, stab and transient benches with stated VCC and VSS lead inductances, the rail between stages included.
-     - The rf and stab benches. Not built yet (lna:spec:stability).
+     - The schematic has 2.7 pF of MIM decoupling at each load's common end, and benches/supply.inc states 0.5 nH in each of the VCC and VSS leads with the pad. reports/supply_kick.md kicks the schematic at every corner with these leads. Kicks decay with the RF ports on the chip's VSS and do not decay with the ports on the board's ground (doc/lna.md). The rf and stab benches are not built yet (lna:spec:stability).
    * - S3
      - mu of 1 or more proves stability only when the terminated amplifier has no growing natural mode. Three common-emitter stages without cascodes can oscillate at fast_cold with banks at 0 and 15 while ``.sp`` still reports mu above 1.
      - high
