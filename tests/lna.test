@@ -106,6 +106,38 @@ test lna-coil-deck-two-turns {a spiral's s is its spacing} -body {
     amires::lna::coil_deck {coil {metal TopMetal2 turns 2 width 2e-6 spacing 2.5e-6 diameter 40e-6}}
 } -result {w 2.0 s 2.5 d 40.0 nr_r 2}
 
+# INPUT MATCH
+# The first values of doc/lna.md: the npn13G2 of stage 1 at its bias,
+# jwLe added to every entry of its Z matrix, and a 200 ohm load, give
+# Zin = Z11 - Z12 Z21 / (Z22 + ZL) at 29 GHz
+proc input_impedance {le zl} {
+    set y [amires::device::at [amires::device::run [fresh_folder input-device] 3.6e-3 8 1.2] 29e9]
+    dict with y {}
+    set det [amires::device::sub [amires::device::mul $y11 $y22] [amires::device::mul $y12 $y21]]
+    set jwl [list 0.0 [expr {2 * acos(-1) * 29e9 * $le}]]
+    foreach {name value sign} [list z11 $y22 1 z12 $y12 -1 z21 $y21 -1 z22 $y11 1] {
+        set z [amires::device::div [list [expr {$sign * [lindex $value 0]}] [expr {$sign * [lindex $value 1]}]] $det]
+        set $name [amires::device::add $z $jwl]
+    }
+    set zin [amires::device::sub $z11 [amires::device::div [amires::device::mul $z12 $z21] \
+        [amires::device::add $z22 [list $zl 0.0]]]]
+    return [list [format %.1f [lindex $zin 0]] [format %.1f [lindex $zin 1]]]
+}
+
+test lna-input-without-le {stage 1 alone into 200 ohm: Zin is 16.5 - j19.5 ohm at 29 GHz} -body {
+    input_impedance 0 200.0
+} -result {16.5 -19.5}
+
+test lna-input-with-le {with Le = 70 pH: Zin is 35.5 - j10.8 ohm at 29 GHz} -body {
+    input_impedance 70e-12 200.0
+} -result {35.5 -10.8}
+
+test lna-input-l-match {the L-match from 35.5 ohm to 50 ohm: Lg 182 pH and a shunt 70 fF at 29.23 GHz} -body {
+    set w [expr {2 * acos(-1) * 29.23e9}]
+    set q [expr {sqrt(50 / 35.5 - 1)}]
+    list [format %.0f [expr {($q * 35.5 + 10.8) / $w * 1e12}]] [format %.0f [expr {$q / 50 / $w * 1e15}]]
+} -result {182 70}
+
 # RECORD
 test lna-record-no-bias {a design record without its bias fails and names the key} -body {
     amires::record::read [record_without bias]
@@ -127,7 +159,7 @@ test lna-bias-search-unreachable {30 mA in stage 3 is out of the bias search's r
 } -returnCodes error -match glob -result "*bias search did not set the stage currents*"
 
 # BENCHES ON THE SCHEMATIC
-# The reference current at typ by hand: the PTAT core carries Vt ln 8
+# The reference current at typ from the formula: the PTAT core carries Vt ln 8
 # over the drawn core rppd at its sheet resistance, and each reference
 # leg six PMOS units of half of it. The dc bench must agree within 10%.
 test lna-reference-current-hand {the core and reference currents of the dc bench at typ agree with Vt ln 8 / R within 10%} -body {

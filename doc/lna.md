@@ -52,7 +52,7 @@ Values are those of cells/lna.spice at commit d7949e6. Every MIM is a square cap
 
 ## Input match
 
-The first values of Le and the pi match come from a hand calculation on the two-port of stage 1's npn13G2 at its bias, not from wT Le. The Y-parameters are those of one ngspice run of the device (`amires::device::run`, Nx = 8, 3.6 mA, VCE = 1.2 V, typ) at 29 GHz:
+The first values of Le and the pi match come from a hand calculation, that is formulas on the two-port of stage 1's npn13G2 at its bias and no circuit simulation, and not from wT Le. Tests lna-input-without-le, lna-input-with-le and lna-input-l-match recompute the figures below. The Y-parameters are those of one ngspice run of the device (`amires::device::run`, Nx = 8, 3.6 mA, VCE = 1.2 V, typ) at 29 GHz:
 
 | | value |
 |---|---|
@@ -122,11 +122,11 @@ The RF ports return to the chip's VSS, as GSG probes that land on the chip's gro
 
 ## Second computations
 
-- **Reference current.** By hand, I0 = Vt ln 8 / R with R = 260 ohm/sq x 3.91 um / 1.012 um + 2 x 35 ohm = 1075 ohm, so 50.0 uA, and each reference leg carries 150 uA. The dc bench at typ gives 51.2 uA in the core and 146 to 148 uA in the references, whose leg also carries the stage's base current (test lna-reference-current-hand, within 10%).
+- **Reference current.** From the formula, I0 = Vt ln 8 / R with R = 260 ohm/sq x 3.91 um / 1.012 um + 2 x 35 ohm = 1075 ohm, so 50.0 uA, and each reference leg carries 150 uA. The dc bench at typ gives 51.2 uA in the core and 146 to 148 uA in the references, whose leg also carries the stage's base current (test lna-reference-current-hand, within 10%).
 - **Start-up.** A copy of the startup bench whose mirror gate is held at VCC through the whole transient prints settled = 0 (lna-startup-reference-held). Held until 2 us and let go, the bias starts again and settles (lna-startup-recovers), and the same release without XMs stays off (lna-startup-needs-kick). An extra draw of 4.5% of the supply current in the transient still counts as settled, 5.5% more or less does not (lna-startup-just-within, lna-startup-just-past, lna-startup-just-past-below).
 
 ## Not done yet
 
 - The input match is sized from the simulated input impedance, with the rf bench, S21, S11 and noise figure, in the next step.
 - The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the LNA's extraction will add, so the schematic's resonances sit about 3% high.
-- The trim banks, the layout of the LNA, and the stab and comp benches.
+- The trim banks, the layout of the LNA with the rail between the stages, and the stab and comp benches.
