@@ -904,6 +904,10 @@ proc amires::size::coil_text {coil} {
     return "{[join $words]}"
 }
 
+proc amires::size::underpass_text {underpass} {
+    return "{metal [dict get $underpass metal] width [amires::netlist::um [dict get $underpass width]]}"
+}
+
 proc amires::size::side_text {side} {
     set words {}
     foreach key {device gdevice coil wiring bank mim rppd} {
@@ -931,7 +935,7 @@ proc amires::size::record_text {design_path result} {
         foreach part {primary secondary} {
             lappend lines "    $part [coil_text [dict get $geometry $part]]"
         }
-        lappend lines "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
+        lappend lines "    underpass [underpass_text [dict get $geometry underpass]]" "\}"
     }
     set load [dict get $result load3]
     set geometry [dict get $load found geometry]
@@ -940,7 +944,7 @@ proc amires::size::record_text {design_path result} {
         lappend lines "    $key [number [dict get $load $key]]"
     }
     lappend lines "    coil [coil_text [dict get $geometry coil]]" \
-        "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
+        "    underpass [underpass_text [dict get $geometry underpass]]" "\}"
     lappend lines "" "# Each hot end at f0: the devices' capacitance and conductance (the" \
         "# Miller part of the next stage included), the coil's own capacitance," \
         "# the wiring, the bank at code 8, the MIM that is left, and the rppd in" \
@@ -964,7 +968,7 @@ proc amires::size::record_text {design_path result} {
         set geometry [dict get $coil found geometry]
         lappend lines "$name \{" "    f0 [number [dict get $coil f0]]" "    L [number [dict get $coil L]]" \
             "    coil [coil_text [dict get $geometry coil]]" \
-            "    underpass {metal [dict get $geometry underpass metal] width [amires::netlist::um [dict get $geometry underpass width]]}" "\}"
+            "    underpass [underpass_text [dict get $geometry underpass]]" "\}"
     }
     set bias [dict get $result bias]
     lappend lines "" "# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter" \
