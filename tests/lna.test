@@ -71,6 +71,25 @@ test lna-base-feed-at-least-2k {each base is fed through at least 2 kohm of rppd
     set values
 } -result {1 1 1}
 
+# The dc bench's VCE list holds the collector and emitter of every
+# npn13G2 of the cell, so that vce_max_v is the largest of all
+test lna-dc-bench-every-npn {the dc bench takes VCE of each npn13G2 of cells/lna.spice} -body {
+    set net {{node} {expr {$node eq "VSS" ? "vss" : "x1.$node"}}}
+    set wanted {}
+    foreach line [split [amires::tools::read_file [file join $::root cells lna.spice]] \n] {
+        if {[regexp {^X\S+ (\S+) \S+ (\S+) \S+ npn13G2 } $line -> c e]} {
+            lappend wanted "v([apply $net $c]) - v([apply $net $e])"
+        }
+    }
+    set taken {}
+    foreach line [split [amires::tools::read_file [file join $::root benches dc.sp]] \n] {
+        if {[regexp {^let vce\[\d+\] = (.*)$} $line -> pair]} {
+            lappend taken $pair
+        }
+    }
+    list [llength $wanted] [expr {[lsort $wanted] eq [lsort $taken]}]
+} -result {8 1}
+
 # HAND VALUES
 test lna-core-resistor-hand {Vt ln 8 / 50 uA at 27 C is 1075.7 ohm} -body {
     format %.1f [amires::lna::core_resistor 50e-6]
