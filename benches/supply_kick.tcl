@@ -51,7 +51,7 @@ foreach name {typ slow_hot fast_cold fast_hot} {
     dict for {key return} $returns {
         set folder [file join $root build study kick $name-$key]
         file delete -force $folder
-        amires::lna::spiceinit $folder
+        amires::tools::spiceinit $folder
         dict set results $name $key [amires::tools::ngspice $folder [kick_deck $corner $return]]
     }
 }

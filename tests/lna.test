@@ -227,7 +227,7 @@ test lna-startup-needs-kick {without XMs the released bias stays off} -body {
     amires::tools::write_file $copy $cell
     set deck [amires::lna::bench_deck startup [dict get $corners typ] [hold_lines 2e-6]]
     set deck [string map [list [file join $::root cells lna.spice] $copy] $deck]
-    amires::lna::spiceinit $folder
+    amires::tools::spiceinit $folder
     dict get [amires::tools::ngspice $folder $deck] settled
 } -result 0.000000e+00
 
@@ -243,7 +243,7 @@ test lna-reference-legs-slow-hot {at 1.08 V and 85 C each reference leg carries 
     set deck [amires::lna::bench_deck dc [dict get $corners slow_hot]]
     set at [string first "print icc_ma" $deck]
     set deck "[string range $deck 0 $at-1][join $lines \n]\n[string range $deck $at end]"
-    amires::lna::spiceinit $folder
+    amires::tools::spiceinit $folder
     set printed [amires::tools::ngspice $folder $deck]
     set units [amires::lna::pmos_units [dict get $sized bias]]
     lmap n {1 2 3} {
@@ -275,7 +275,7 @@ test lna-startup-just-past-below {5.5% less supply current is not settled} -body
 
 test lna-startup-no-stage-current {a bench that names a device the cell lacks does not print settled = 1} -body {
     set folder [fresh_folder missing-device]
-    amires::lna::spiceinit $folder
+    amires::tools::spiceinit $folder
     set deck [string map {@q.x1.xq2.qnpn13g2 @q.x1.xq9.qnpn13g2} [amires::lna::bench_deck startup [dict get $corners typ]]]
     if {[catch {amires::tools::ngspice $folder $deck} printed]} {
         return refused

@@ -8,9 +8,8 @@ set tank [amires::tank::of $record tank1]
 # Runs a deck on the kit's typical resistor and capacitor models
 proc kit_deck {name body} {
     set folder [file join [scratch] tank-$name]
-    file mkdir $folder
+    amires::tools::spiceinit $folder
     set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice]
-    amires::tools::write_file [file join $folder .spiceinit] "osdi '$models/osdi/r3_cmc.osdi'\n"
     set lines [lmap line [split [string trim $body] \n] {string trim $line}]
     return [amires::tools::ngspice $folder "* amires tank device test
 .lib $models/models/cornerRES.lib res_typ

@@ -64,17 +64,6 @@ proc amires::lna::mos {name kind d g s b size {m 1}} {
     return $text
 }
 
-# The kit's compiled models that a deck with MOS devices and rppd needs
-proc amires::lna::spiceinit {work} {
-    file mkdir $work
-    set osdi [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines {}
-    foreach model {psp103 psp103_nqs r3_cmc} {
-        lappend lines "osdi '$osdi/$model.osdi'"
-    }
-    amires::tools::write_file [file join $work .spiceinit] "[join $lines \n]\n"
-}
-
 # THE BIAS NETWORK
 # A PTAT core (npn13G2 1:8 with its emitter resistor under a PMOS mirror)
 # and one PMOS leg per stage into a diode-connected reference npn13G2. The
@@ -165,7 +154,7 @@ proc amires::lna::bias_search {record folder} {
     set history {}
     for {set step 0} {$step < $bias_steps} {incr step} {
         set work [file join $folder bias-$step]
-        spiceinit $work
+        amires::tools::spiceinit $work
         set printed [amires::tools::ngspice $work [bias_deck $record $values]]
         set worst 0.0
         set next $values
@@ -322,6 +311,6 @@ proc amires::lna::bench_deck {bench corner {extra {}}} {
 }
 
 proc amires::lna::run_bench {folder bench corner {extra {}}} {
-    spiceinit $folder
+    amires::tools::spiceinit $folder
     return [amires::tools::ngspice $folder [bench_deck $bench $corner $extra]]
 }

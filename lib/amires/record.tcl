@@ -13,6 +13,7 @@ namespace eval amires::record {
         spacing   {= num 0 ""}
         diameter  {= num >0 ""}
     }
+    variable underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
     variable transformer [dict create \
         f0        {= num >0 ""} \
         L1        {= num >0 ""} \
@@ -24,17 +25,17 @@ namespace eval amires::record {
         C2        {= num >0 ""} \
         primary   $coil \
         secondary $coil \
-        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}} \
+        underpass $underpass \
     ]
-    variable inductor {
-        f0        {= num >0 ""}
-        L         {= num >0 ""}
-        Q         {= num >0 ""}
-        C         {= num >0 ""}
-        coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
-                   spacing {= num 0 ""} diameter {= num >0 ""}}
-        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
-    }
+    # A coil of the input match: its inductance at f0 and the geometry that
+    # the coil model gives it. The stage-3 inductor adds its tank's Q and C.
+    variable coil_device [dict create \
+        f0        {= num >0 ""} \
+        L         {= num >0 ""} \
+        coil      $coil \
+        underpass $underpass \
+    ]
+    variable inductor [dict merge $coil_device {Q {= num >0 ""} C {= num >0 ""}}]
     variable tank {
         load      {= {xfmr1 xfmr2} "" ""}
         rppd      {width {= num 0.5e-6 ""}}
@@ -68,15 +69,15 @@ namespace eval amires::record {
     }
     # The first values of the input match, Le and Lg in the form of their
     # coils, and the PTAT bias
-    variable input {
-        le        {= num >0 ""}
-        lg        {= num >0 ""}
-        cin       {= num 0 ""}
-        cbase     {= num 0 ""}
-        block     {= num >0 ""}
-        coil      {metal {= {TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""} spacing {= num 0 ""}}
-        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
-    }
+    variable input [dict create \
+        le        {= num >0 ""} \
+        lg        {= num >0 ""} \
+        cin       {= num 0 ""} \
+        cbase     {= num 0 ""} \
+        block     {= num >0 ""} \
+        coil      {metal {= {TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""} spacing {= num 0 ""}} \
+        underpass $underpass \
+    ]
     variable bias {
         core      {= num >0 ""}
         reference {= num >0 ""}
@@ -96,16 +97,6 @@ namespace eval amires::record {
                        spacing {= num 0 ""}}
             underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
         }
-    }
-
-    # A coil of the input match: its inductance at f0 and the geometry that
-    # the coil model gives it
-    variable coil_device {
-        f0        {= num >0 ""}
-        L         {= num >0 ""}
-        coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
-                   spacing {= num 0 ""} diameter {= num >0 ""}}
-        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
     }
 
     # What amires size chose for one load: the devices' capacitance and

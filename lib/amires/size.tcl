@@ -1110,12 +1110,6 @@ proc amires::size::flat {frequencies values low high} {
     return [expr {20 * log10($most / $least)}]
 }
 
-proc amires::size::spiceinit {work} {
-    file mkdir $work
-    set osdi [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
-    amires::tools::write_file [file join $work .spiceinit] "osdi '$osdi/r3_cmc.osdi'\n"
-}
-
 proc amires::size::corner_figures {result record folder corner} {
     set name [dict get $corner name]
     if {$name eq "typ"} {
@@ -1128,7 +1122,7 @@ proc amires::size::corner_figures {result record folder corner} {
     foreach n {1 2 3} {
         set load [dict get $result load$n]
         set work [file join $folder load$n-$name]
-        spiceinit $work
+        amires::tools::spiceinit $work
         amires::tools::ngspice_log $work [load_deck [dict get $load name] $load [hot_ends $result $admittance $n] $corner]
         dict set figures $n [amires::measure::band {*}[amires::measure::read_curve [file join $work z.data]]]
         dict set figures $n range [bank_range $result $admittance $n $factor]
@@ -1142,7 +1136,7 @@ proc amires::size::corner_figures {result record folder corner} {
 # The chain's peak, -3 dB edges and band, and its largest over least gain
 # on the ripple band
 proc amires::size::chain_figures {result admittance corner work ripple_band} {
-    spiceinit $work
+    amires::tools::spiceinit $work
     amires::tools::ngspice_log $work [chain_deck $result $admittance $corner]
     lassign [amires::measure::read_curve [file join $work gain.data]] frequencies gains
     set chain [amires::measure::band $frequencies $gains]

@@ -122,6 +122,18 @@ proc amires::tools::parse_values {text source} {
     return $values
 }
 
+# The kit's compiled models that a deck with MOS devices or rppd needs,
+# in the .spiceinit of its folder
+proc amires::tools::spiceinit {work} {
+    file mkdir $work
+    set osdi [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {}
+    foreach model {psp103 psp103_nqs r3_cmc} {
+        lappend lines "osdi '$osdi/$model.osdi'"
+    }
+    write_file [file join $work .spiceinit] "[join $lines \n]\n"
+}
+
 # The commit and date that a generated report names
 proc amires::tools::run_name {} {
     if {[catch {exec git -C $amires::root rev-parse --short HEAD 2>@1} commit]} {
