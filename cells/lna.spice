@@ -4,10 +4,13 @@
 .subckt lna RFIN RFOUT VCC VSS
 * STAGE 1
 XCblock RFIN in cap_cmim w=25.77u l=25.77u
-XCin in VSS cap_cmim w=6.78u l=6.78u
-XLg in b1 VSS inductor2 w=5u s=3u d=83.46u nr_r=1 inductance=189.5p q=17.66 f0=29.23g csub=23.56f tc1a=0.0038
+XCin in VSS cap_cmim w=5.72u l=5.72u
+XLg in b1 VSS inductor2 w=5u s=3u d=111.5u nr_r=1 inductance=270p q=19.2 f0=29.23g csub=30.87f tc1a=0.0038
+* Loss below the band, where the base has a negative resistance
+XRdamp b1 bd VSS rppd w=2u l=7.47u
+XCdamp bd VSS cap_cmim w=25.77u l=25.77u
 XQ1 c1 b1 e1 VSS npn13G2 Nx=8
-XLe e1 VSS VSS inductor2 w=5u s=3u d=36.17u nr_r=1 inductance=70.44p q=13.73 f0=29.23g csub=11.26f tc1a=0.0038
+XLe e1 VSS VSS inductor2 w=5u s=3u d=40.44u nr_r=1 inductance=79.97p q=14.19 f0=29.23g csub=12.37f tc1a=0.0038
 Xload1 c1 VCC s1 VSS xfmr1
 XC1p c1 VCC cap_cmim w=5.42u l=5.42u
 XR1p c1 VCC VSS rppd w=2u l=2.26u
@@ -47,7 +50,7 @@ XMs b s VSS VSS sg13_lv_nmos w=0.5u l=1u
 * Reference of stage 1
 XMr1 x1 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr1 x1 br1 er1 VSS npn13G2 Nx=1
-XRe1 er1 VSS VSS rppd w=1u l=0.82u
+XRe1 er1 VSS VSS rppd w=1u l=0.85u
 XRn1 x1 br1 VSS rppd w=1u l=466.8u
 XCx1 x1 VSS cap_cmim w=19.95u l=19.95u
 XRb1 x1 b1 VSS rppd w=1u l=19.19u

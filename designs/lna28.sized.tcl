@@ -36,11 +36,10 @@ stage3 {
 }
 
 input {
-    le 70p
-    lg 190p
-    cin 70f
-    cbase 0
+    le {low 65p high 125p step 5p}
+    s11 -15
     block 1p
+    damping {r 1k c 1p}
     coil {metal TopMetal2 turns 1 width 5u spacing 0}
     underpass {metal TopMetal1 width 3u}
 }
@@ -123,20 +122,21 @@ load1 {side1 {device 5.76884e-14 gdevice -0.000183719 coil 1.84789e-14 wiring 8e
 load2 {side1 {device 4.72427e-14 gdevice 0.000176227 coil 1.89375e-14 wiring 8e-15 bank 2.53974e-14 mim 1.32753e-14 rppd 400.249} side2 {device 0 gdevice 0 coil 1.89028e-14 wiring 8.4e-15 bank 1.4846e-14 mim 2.38193e-14 rppd 546.597}}
 load3 {side1 {device 2.56581e-14 gdevice 0.00110316 coil 1.14915e-14 wiring 8e-15 bank 3.51109e-14 mim 2.60256e-14 rppd 198.197} output 131.278 match 8.03204e-14}
 
-# The coils of the input match at the band's centre
+# The input match: its coils at the band's centre and its shunt MIMs
 le {
     f0 2.92276e+10
-    L 7.04377e-11
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 36.17u}
+    L 7.99745e-11
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 40.44u}
     underpass {metal TopMetal1 width 3u}
 }
 lg {
     f0 2.92276e+10
-    L 1.89525e-10
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 83.46u}
+    L 2.69983e-10
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 111.55u}
     underpass {metal TopMetal1 width 3u}
 }
+match {cin 5e-14 cbase 0}
 
 # Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
 # resistor of each stage's reference, found by ngspice at typ for the stage's ic
-references {core 1075.69 e1 280.679 e2 616.822 e3 707.455}
+references {core 1075.69 e1 288.13 e2 616.841 e3 707.474}

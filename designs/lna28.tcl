@@ -47,16 +47,18 @@ stage3 {
     wiring {C1 8f}
 }
 
-# First values of the input match from the hand calculation in
-# doc/lna.md: Le in the emitter of stage 1, then from the base out the
-# series Lg, the shunt MIM cin and the DC block. cbase is a shunt MIM at
-# the base (0 for none). Le and Lg are drawn in the coil form given here.
+# The input match. amires size tries each Le of the range in the emitter
+# of stage 1 and sizes the pi match (shunt MIM, series Lg, shunt MIM at the
+# base) on the simulated impedance at the base. It keeps the least Le whose
+# match reaches s11 (dB) over the ripple band at typ, which is the budget's
+# -12 dB with 3 dB held for the corners and mismatch. damping is an rppd
+# and a MIM from the base to VSS, because below the band the base has a
+# negative resistance. Le and Lg are drawn in the coil form given here.
 input {
-    le 70p
-    lg 190p
-    cin 70f
-    cbase 0
+    le {low 65p high 125p step 5p}
+    s11 -15
     block 1p
+    damping {r 1k c 1p}
     coil {metal TopMetal2 turns 1 width 5u spacing 0}
     underpass {metal TopMetal1 width 3u}
 }

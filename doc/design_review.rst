@@ -39,22 +39,22 @@ Findings of the first review
      - Rows with samples are judged at the typical corner only, so RF rows with samples alone never see slow_hot or fast_cold.
      - high
      - Each RF row is in the specification twice: at three corners without samples, and over 20 samples at typ.
-     - The locked specification. The rows are not met yet (lna:spec rows).
+     - The locked specification. The rf bench runs at typ, slow_hot and fast_cold and over the 20 samples at typ, on the schematic at the nominal tuning (doc/lna.md). The trim and the layout are not built yet (lna:spec rows).
    * - R6
      - Re{Zin} is not wT Le. rb, re and the Miller feedback give 15 to 25 ohm before Le, so Le of 20 to 30 pH reaches only about -9 dB, and halving it leaves S11 near -11 dB.
      - high
      - Le (60 to 80 pH) and the pi match are sized from the simulated input impedance with the real stage-1 load; the netlist with Le halved must miss S11 by 1 dB before the fault is committed.
-     - The Le/2 run at typ and signoff's half_degeneration fault. Not built yet (lna:faults:half_degeneration).
+     - ``amires size`` sizes Le (80 pH) and the pi match on the simulated impedance at the base of stage 1 in the whole LNA at typ (doc/sizing.md). The netlist with Le halved gave S11 of -8.81 dB at typ, 1.19 dB above -10 dB, before the fault was committed, and signoff's half_degeneration fault is caught by the s11 row on the schematic (doc/lna.md).
    * - R7
      - A plain rppd feed moves the stage current by x1.63 at fast_cold, and a fully PTAT current at fast_hot is x1.31, which would pass 15 mA from 11.8 mA.
      - high
      - Typical total of 10.8 mA, a supply-independent reference, and the fast_hot corner for the dc and startup rows.
-     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.10 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.55 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
+     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.16 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.59 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
    * - R8
      - S21 at slow_hot falls by about 5.8 dB against a 4 dB margin.
      - high
      - Typical target of 26.5 dB, N x Rb in the reference base lead, and a gain budget from simulated gm.
-     - The rf bench at slow_hot. Not built yet (lna:spec:s21_peak).
+     - The rf bench at slow_hot, where S21 peaks at 25.90 dB against 31.99 dB at typ, a fall of 6.1 dB (doc/lna.md). The trim and the layout are not built yet (lna:spec:s21_peak).
    * - R9
      - CI would run over 60 minutes with 2 s per rf point, faults that re-run 20-sample rows, and a full rebuild per fault.
      - high
@@ -92,17 +92,17 @@ Cases of the second review
      - The low secondary Q existed only as a model value. The drawn secondary of xfmr1 has a Q of 10.8 at 30 GHz (``amires coil``), not the tank's Q2 = 5, and neither LVS nor the geometry check compared q2 with the metal.
      - high
      - The instance's l1, l2, k, q1, q2 and capacitances are those of the drawn coils, and ``amires check-layout`` fails when they differ by more than 1%. The rest of the loss must be a drawn rppd resistor in the secondary tank (about 550 ohm).
-     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 523 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. The LNA's ripple rows are not built yet (lna:spec:ripple).
+     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 523 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. On the LNA's schematic at the nominal tuning the ripple row holds at typ, slow_hot and fast_cold, at most 1.13 dB (doc/lna.md). The fault q2_restored_to_q1 is not caught, because with the LNA's Q1 of 6 it raises Q2 from 4.16 to 6 only, and the ripple then stays at most 3.57 dB (lna:faults:q2_restored_to_q1).
    * - S2
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high
      - MIM decoupling to local ground at each load's common end, and rf, stab and transient benches with stated VCC and VSS lead inductances, the rail between stages included.
-     - The schematic has 2.7 pF of MIM decoupling at each load's common end, and benches/supply.inc states 0.5 nH in each of the VCC and VSS leads with the pad. reports/supply_kick.md kicks the schematic at every corner with these leads. Kicks decay with the RF ports on the chip's VSS and do not decay with the ports on the board's ground (doc/lna.md). The rf and stab benches are not built yet (lna:spec:stability).
+     - The schematic has 2.7 pF of MIM decoupling at each load's common end, and benches/supply.inc states 0.5 nH in each of the VCC and VSS leads with the pad. reports/supply_kick.md kicks the schematic at every corner with these leads. Kicks decay with the RF ports on the chip's VSS and do not decay with the ports on the board's ground (doc/lna.md). The rf bench holds the same leads and prints mu from 1 to 100 GHz. The stab bench is not built yet (lna:spec:stability_codes).
    * - S3
      - mu of 1 or more proves stability only when the terminated amplifier has no growing natural mode. Three common-emitter stages without cascodes can oscillate at fast_cold with banks at 0 and 15 while ``.sp`` still reports mu above 1.
      - high
      - The stab bench kicks the amplifier at every corner and each of the eight codes, with a step that resolves 100 GHz, and reports mu_min = 0 when a kick does not decay.
-     - The stab bench. Not built yet (lna:spec:stability).
+     - The stab bench. Not built yet (lna:spec:stability_codes).
    * - S4
      - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical and 4.7 dB with Q1 alone raised. With both x1.97 the larger peak is 12.5 dB over the dip, and the upper peak falls under the -3 dB level, so the band breaks to 1.6 GHz about the lower peak. A Q2 set by the coil's own loss follows the metal.
      - high
@@ -112,4 +112,4 @@ Cases of the second review
      - Noise figure is defined against a 290 K source, but ngspice gives the 50 ohm source resistor the circuit temperature. At slow_hot (85 C) a true 5.9 dB reads 5.2 dB and passes the 5.5 dB limit, and ``.noise``, the second computation, shares the hot source.
      - high
      - Noise figure is the amplifier's added noise against a 290 K source at every corner. The rule stands in the reason of lna:spec:nf in signoff/pending.
-     - The calculation on a resistive attenuator at 85 C against its hand-computed noise figure, which comes with the rf bench. Not built yet (lna:spec:nf).
+     - The rf bench scales F - 1 by T / 290. Tests bench-pad-nf-hot and bench-pad-nf-cold run a matched 6 dB pad through the bench's deck and correction at 85 C and -40 C and give the hand values 6.70 dB and 5.31 dB within 0.05 dB. Test bench-lna-noise-second holds ``.noise`` on the LNA at typ, corrected the same way, within 0.3 dB of the bench.

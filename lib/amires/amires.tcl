@@ -5,6 +5,6 @@ namespace eval amires {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {record model network search prove coil tank tools device size lna netlist layout extract check measure} {
+foreach part {record model network search prove coil tank tools device size lna netlist layout extract check measure bench match} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -110,16 +110,21 @@ proc amires::lna::bias_lines {record values} {
 
 # The bias network with the three stages' devices, collectors at VCC and
 # Le in stage 1's emitter, at typ: prints each stage's collector current
-proc amires::lna::bias_deck {record values} {
+proc amires::lna::typ_header {vdd} {
     set models [amires::device::models]
-    lappend lines "* amires size: bias of the three stages at typ" \
+    return [list \
         ".lib $models/cornerMOSlv.lib mos_tt" \
         ".lib $models/cornerRES.lib res_typ" \
         ".lib $models/cornerCAP.lib cap_typ" \
         ".lib $models/cornerHBT.lib hbt_typ" \
         ".temp 27" \
-        ".param metal_resistance=1" \
-        ".include [file join $amires::root models inductors.lib]" \
+        ".param vdd=$vdd metal_resistance=1" \
+        ".include [file join $amires::root models inductors.lib]"]
+}
+
+proc amires::lna::bias_deck {record values} {
+    lappend lines "* amires size: bias of the three stages at typ" \
+        {*}[typ_header [dict get $record lna vcc]] \
         {*}[bias_lines $record $values] \
         "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
         [inductor XLe e1 VSS $record le]
@@ -204,9 +209,12 @@ proc amires::lna::coil_deck {geometry} {
         nr_r [dict get $coil turns]]
 }
 
+# A coil of the input match: the record's L, with the Q and own
+# capacitance of the coil model of its geometry
 proc amires::lna::inductor {name a b record key} {
     set geometry [dict get $record $key]
     set model [dict get [amires::coil::inductor $geometry] model]
+    dict set model l [dict get $geometry L]
     return [amires::netlist::line [list $name $a $b VSS inductor2] \
         [amires::netlist::inductor2 $model [coil_deck $geometry]]]
 }
@@ -230,7 +238,9 @@ proc amires::lna::decoupling {name c} {
     return "$name VCC VSS cap_cmim w=$side l=$side[expr {$count > 1 ? " m=$count" : ""}]"
 }
 
-proc amires::lna::text {record path} {
+# The schematic. Without its match, RFIN reaches the base of stage 1
+# through an ideal DC block, for the sizing's impedance run alone.
+proc amires::lna::text {record path {with_match 1}} {
     variable tank_rppd_width
     set input [dict get $record input]
     lappend lines "* lna: the 28 GHz LNA, three npn13G2 stages with their loads and bias" \
@@ -238,15 +248,24 @@ proc amires::lna::text {record path} {
         "* The trim banks are not built: each tank MIM holds its bank's capacitance at code 8." \
         ".subckt lna RFIN RFOUT VCC VSS"
 
-    lappend lines "* STAGE 1" [mim XCblock RFIN in [dict get $input block]]
-    if {[dict get $input cin] > 0} {
-        lappend lines [mim XCin in VSS [dict get $input cin]]
+    lappend lines "* STAGE 1"
+    if {$with_match} {
+        set match [dict get $record match]
+        lappend lines [mim XCblock RFIN in [dict get $input block]]
+        if {[dict get $match cin] > 0} {
+            lappend lines [mim XCin in VSS [dict get $match cin]]
+        }
+        lappend lines [inductor XLg in b1 $record lg]
+        if {[dict get $match cbase] > 0} {
+            lappend lines [mim XCbase b1 VSS [dict get $match cbase]]
+        }
+    } else {
+        lappend lines "Cport RFIN b1 [amires::tools::spice $amires::match::port_block]"
     }
-    lappend lines [inductor XLg in b1 $record lg]
-    if {[dict get $input cbase] > 0} {
-        lappend lines [mim XCbase b1 VSS [dict get $input cbase]]
-    }
-    lappend lines "XQ1 c1 b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" [inductor XLe e1 VSS $record le]
+    set damping [dict get $input damping]
+    lappend lines "* Loss below the band, where the base has a negative resistance" \
+        [rppd XRdamp b1 bd [dict get $damping r] $tank_rppd_width] [mim XCdamp bd VSS [dict get $damping c]] \
+        "XQ1 c1 b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" [inductor XLe e1 VSS $record le]
 
     foreach n {1 2 3} {
         set load [dict get $record load$n]

@@ -3,15 +3,15 @@ namespace eval amires::measure {
     variable least 5
 }
 
-# A curve written by ngspice's wrdata for one real vector: lines of
-# 'frequency value', frequencies rising. Returns {frequencies values}.
-proc amires::measure::read_curve {path} {
+# A table written by ngspice's wrdata: per line the frequency and the
+# other columns, every number finite and the frequency rising. label
+# names the form of a line and what the table holds, for the errors.
+proc amires::measure::read_table {path columns label what} {
     variable least
     if {![file readable $path]} {
-        error "$path: cannot read the curve"
+        error "$path: cannot read $what"
     }
-    set frequencies {}
-    set values {}
+    set rows {}
     set number 0
     foreach line [split [amires::tools::read_file $path] \n] {
         incr number
@@ -19,20 +19,24 @@ proc amires::measure::read_curve {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![finite [lindex $words 0]] || ![finite [lindex $words 1]]} {
-            error "$path: line $number is not 'frequency value': [string trim $line]"
+        if {[llength $words] != $columns || [lsearch -exact [lmap word $words {finite $word}] 0] >= 0} {
+            error "$path: line $number is not $label: [string trim $line]"
         }
-        lassign $words f z
-        if {[llength $frequencies] && $f <= [lindex $frequencies end]} {
+        if {[llength $rows] && [lindex $words 0] <= [lindex $rows end 0]} {
             error "$path: line $number: the frequency does not rise"
         }
-        lappend frequencies $f
-        lappend values $z
+        lappend rows $words
     }
-    if {[llength $values] < $least} {
-        error "$path: [llength $values] points, fewer than $least"
+    if {[llength $rows] < $least} {
+        error "$path: [llength $rows] points, fewer than $least"
     }
-    return [list $frequencies $values]
+    return $rows
+}
+
+# A curve of one real vector. Returns {frequencies values}.
+proc amires::measure::read_curve {path} {
+    set rows [read_table $path 2 "'frequency value'" "the curve"]
+    return [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
 }
 
 # Tcl reads nan and inf as numbers; a curve may hold neither

@@ -67,14 +67,15 @@ namespace eval amires::record {
         output    {= num >0 1}
         wiring    {C1 {= num 0 ""}}
     }
-    # The first values of the input match, Le and Lg in the form of their
-    # coils, and the PTAT bias
+    # The range of Le that amires size tries, the S11 that its match must
+    # reach, the DC block, the loss at
+    # the base below the band, the form of the input's coils, and the PTAT
+    # bias
     variable input [dict create \
-        le        {= num >0 ""} \
-        lg        {= num >0 ""} \
-        cin       {= num 0 ""} \
-        cbase     {= num 0 ""} \
+        le        {low {= num >0 ""} high {= num >0 ""} step {= num >0 ""}} \
+        s11       {= num "" 0} \
         block     {= num >0 ""} \
+        damping   {r {= num >0 ""} c {= num >0 ""}} \
         coil      {metal {= {TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""} spacing {= num 0 ""}} \
         underpass $underpass \
     ]
@@ -136,6 +137,7 @@ namespace eval amires::record {
         load3     [dict create side1 $side output {= num >0 ""} match {= num >0 ""}] \
         le        $coil_device \
         lg        $coil_device \
+        match     {cin {= num 0 ""} cbase {= num 0 ""}} \
         references {core {= num >0 ""} e1 {= num >0 ""} e2 {= num >0 ""} e3 {= num >0 ""}} \
     ]
 }

@@ -719,18 +719,27 @@ proc amires::size::output_match {r w0} {
     return [dict create q $q series $series parallel [expr {$series * $q * $q / (1 + $q * $q)}]]
 }
 
-# The coils of the input match, drawn in the input's coil form at the
-# band's centre
-proc amires::size::input_coils {record} {
+# The input's coils before the match is sized: Le at the middle of the
+# record's range, for the bias search, and no match. Le's DC resistance is
+# under 0.5 ohm, so the bias hardly depends on which Le is kept.
+proc amires::size::first_input {record} {
     set input [dict get $record input]
-    set form [dict create coil [dict get $input coil] underpass [dict get $input underpass]]
     set f0 [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]
-    set result {}
-    foreach name {le lg} {
-        set found [inductor $form $f0 [dict get $input $name]]
-        dict set result $name [dict create f0 $f0 L [dict get $found model l] found $found]
-    }
-    return $result
+    set values [amires::match::le_values $input]
+    set found [inductor [amires::match::form $input] $f0 [lindex $values [expr {[llength $values] / 2}]]]
+    set coil [dict create f0 $f0 L [dict get $found model l] found $found]
+    return [dict create le $coil lg $coil match {cin 0 cbase 0}]
+}
+
+# The input's coils and MIMs as the match sizing chose them
+proc amires::size::sized_input {match} {
+    set f0 [dict get $match f0]
+    set chosen [dict get $match chosen]
+    set le [dict get $chosen le]
+    set lg [dict get $match lg]
+    return [dict create le [dict create f0 $f0 L [dict get $le model l] found $le] \
+        lg [dict create f0 $f0 L [dict get $lg model l] found $lg] \
+        match [dict create cin [dict get $chosen cin] cbase [dict get $chosen cbase]]]
 }
 
 # The devices at the primary's hot end of load n at f: the collector of
@@ -880,8 +889,9 @@ proc amires::size::run {record folder typ} {
         set scale [expr {$scale * $ratio}]
         set f0s [dict map {n f} $f0s {expr {$f * $ratio}}]
     }
-    set input [input_coils $record]
-    set bias [amires::lna::bias_search [dict merge $record [dict create le [dict get $input le found geometry]]] \
+    set input [first_input $record]
+    set le [dict merge [dict get $input le found geometry] [dict create L [dict get $input le L]]]
+    set bias [amires::lna::bias_search [dict merge $record [dict create le $le]] \
         $folder]
     return [dict merge $result [dict create engines $engines loads $loads stagger $stagger share $share \
         corrections $steps input $input bias $bias]]
@@ -962,7 +972,7 @@ proc amires::size::record_text {design_path result} {
         }
         lappend lines "$text\}"
     }
-    lappend lines "" "# The coils of the input match at the band's centre"
+    lappend lines "" "# The input match: its coils at the band's centre and its shunt MIMs"
     foreach name {le lg} {
         set coil [dict get $result input $name]
         set geometry [dict get $coil found geometry]
@@ -970,6 +980,8 @@ proc amires::size::record_text {design_path result} {
             "    coil [coil_text [dict get $geometry coil]]" \
             "    underpass [underpass_text [dict get $geometry underpass]]" "\}"
     }
+    set match [dict get $result input match]
+    lappend lines "match {cin [number [dict get $match cin]] cbase [number [dict get $match cbase]]}"
     set bias [dict get $result bias]
     lappend lines "" "# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter" \
         "# resistor of each stage's reference, found by ngspice at typ for the stage's ic" \
@@ -1292,10 +1304,27 @@ proc amires::size::report {result record corners figures} {
         }
     }
 
+    # Input match
+    set match [dict get $result match]
+    set f0 [dict get $match f0]
+    lappend lines "" "## Input match" "" \
+        "Each Le of the design record's range sat in stage 1's emitter in one ngspice run of the LNA at typ, on its\
+        supply leads, with the port taken to the base through a large DC block. The pi match of least worst S11 over\
+        the ripple band was then found on that impedance by grid, with Lg as its coil model. The least Le whose match\
+        reaches [format %.0f [dict get $record input s11]] dB is kept." "" \
+        "| Le | Zb at [format %.2f [expr {$f0 * 1e-9}]] GHz | Lg | cin | cbase | worst S11 |" "|---|---|---|---|---|---|"
+    foreach entry [dict get $match table] {
+        lassign [dict get $entry centre] f re im
+        set kept [expr {$entry eq [dict get $match chosen] ? " (kept)" : ""}]
+        lappend lines "| [pH [dict get $entry le model l]] pH$kept | [format %.1f $re] [expr {$im < 0 ? "-" : "+"}]\
+            j[format %.1f [expr {abs($im)}]] ohm | [pH [dict get $entry lg]] pH | [fF [dict get $entry cin]] fF |\
+            [fF [dict get $entry cbase]] fF | [format %.2f [expr {20 * log10([dict get $entry worst])}]] dB |"
+    }
+
     # Input coils and bias
     lappend lines "" "## Input coils and bias" "" \
-        "Le and Lg take the inductance of the design record's input block, drawn by the geometry search in its coil form\
-        at the band's centre." "" "| coil | L | geometry | coil Q |" "|---|---|---|---|"
+        "Le and Lg are drawn by the geometry search in the input's coil form at the band's centre." "" \
+        "| coil | L | geometry | coil Q |" "|---|---|---|---|"
     foreach name {le lg} {
         set found [dict get $result input $name found]
         set coil [dict get $found geometry coil]
@@ -1372,6 +1401,13 @@ proc amires::size::write {design_path sized_path report_path} {
         }
     }
     set result [run $record $folder [dict get $corners typ]]
+
+    # The match is sized on the LNA of a first sized record
+    set draft [file join $folder first.sized.tcl]
+    amires::tools::write_file $draft [record_text $design_path $result]
+    set match [amires::match::size [amires::record::sized $draft] [file join $folder match]]
+    dict set result match $match
+    dict set result input [sized_input $match]
     amires::tools::write_file $sized_path [record_text $design_path $result]
     amires::record::sized $sized_path
     set written [list $sized_path]

@@ -98,7 +98,8 @@ proc amires::tools::ngspice_log {folder deck} {
 
 proc amires::tools::scan_errors {text source} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*could not find*" $line]
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match "*Error:*" $line]
+                || [string match -nocase "*could not find*" $line]
                 || [string match -nocase "*iteration limit*" $line]} {
             error "ngspice reported in $source: [string trim $line]"
         }
