@@ -60,21 +60,21 @@ proc near {a b tolerance} {
 }
 
 # NOISE FIGURE AGAINST A 290 K SOURCE
-# The pad's noise figure by hand is 10 log10(1 + 2.981 T / 290)
-proc pad_hand {temperature} {
+# The pad's true noise figure is 10 log10(1 + 2.981 T / 290)
+proc pad_formula {temperature} {
     return [expr {10 * log10(1 + 2.981 * ($temperature + 273.15) / 290.0)}]
 }
 
-test bench-pad-nf-hot {the pad at 85 C reads 6.70 dB through the bench's deck and correction, as by hand} -body {
+test bench-pad-nf-hot {the pad at 85 C reads 6.70 dB through the bench's deck and correction, as its closed form gives} -body {
     set data [pad_data hot 85]
     set nf [amires::bench::noise_figure $data 85]
-    list [format %.2f [pad_hand 85]] [near $nf [pad_hand 85] 0.05] [format %.2f $nf]
+    list [format %.2f [pad_formula 85]] [near $nf [pad_formula 85] 0.05] [format %.2f $nf]
 } -result {6.70 1 6.70}
 
-test bench-pad-nf-cold {the pad at -40 C reads 5.31 dB through the bench's deck and correction, as by hand} -body {
+test bench-pad-nf-cold {the pad at -40 C reads 5.31 dB through the bench's deck and correction, as its closed form gives} -body {
     set data [pad_data cold -40]
     set nf [amires::bench::noise_figure $data -40]
-    list [format %.2f [pad_hand -40]] [near $nf [pad_hand -40] 0.05] [format %.2f $nf]
+    list [format %.2f [pad_formula -40]] [near $nf [pad_formula -40] 0.05] [format %.2f $nf]
 } -result {5.31 1 5.31}
 
 test bench-pad-nf-raw {without the correction ngspice reads 6.00 dB at 85 C, 0.70 dB under the true figure} -body {
@@ -90,7 +90,7 @@ test bench-nf-correction-sense {the correction raises a hot reading and lowers a
 # STABILITY ON THE PAD
 # A matched pad of loss a has S11 = S22 = 0 and S21 = S12 = a, so mu = 1 / a^2,
 # K = (1 + a^4) / (2 a^2) and |Delta| = a^2
-test bench-pad-mu {mu, K and |Delta| of the pad at 28 GHz are their hand values within 0.5%} -body {
+test bench-pad-mu {mu, K and |Delta| of the pad at 28 GHz are their closed-form values within 0.5%} -body {
     set data [pad_data mu 27]
     set i [expr {int(round(([amires::bench::at [dict get $data f] [dict get $data f] 28e9] - 1e9) / 1e8))}]
     set s [lmap name {s11 s12 s21 s22} {lindex [dict get $data $name] $i}]
@@ -130,7 +130,7 @@ proc rlc_s {f} {
     return [list $s21 $s11]
 }
 
-proc rlc_hand {} {
+proc rlc_formula {} {
     dict with ::rlc {}
     set loaded [expr {1.0 / (1.0 / $r + 1.0 / 25)}]
     set f0 [expr {1.0 / (2 * acos(-1) * sqrt($l * $c))}]
@@ -144,18 +144,18 @@ proc rlc_hand {} {
         ripple_db [expr {$peak - 20 * log10(min($low21, $high21))}] s11_max_db [expr {20 * log10(max($low11, $high11))}]]
 }
 
-test bench-rlc-figures {the rf bench's figures of a shunt RLC run in ngspice are its hand values} -body {
+test bench-rlc-figures {the rf bench's figures of a shunt RLC run in ngspice are its closed-form values} -body {
     set settings [signoff_folder rlc [pad_header 27] [rlc_netlist] 27]
     set printed [with_signoff $settings {amires::bench::rf}]
-    set hand [rlc_hand]
+    set formula [rlc_formula]
     set got [amires::tools::parse_values $printed rlc]
-    list [near [dict get $got band_low_ghz] [dict get $hand band_low_ghz] 0.02] \
-        [near [dict get $got band_high_ghz] [dict get $hand band_high_ghz] 0.02] \
-        [near [dict get $got s21_peak_db] [dict get $hand s21_peak_db] 0.01] \
-        [near [dict get $got ripple_db] [dict get $hand ripple_db] 0.01] \
-        [near [dict get $got s11_max_db] [dict get $hand s11_max_db] 0.01] \
+    list [near [dict get $got band_low_ghz] [dict get $formula band_low_ghz] 0.02] \
+        [near [dict get $got band_high_ghz] [dict get $formula band_high_ghz] 0.02] \
+        [near [dict get $got s21_peak_db] [dict get $formula s21_peak_db] 0.01] \
+        [near [dict get $got ripple_db] [dict get $formula ripple_db] 0.01] \
+        [near [dict get $got s11_max_db] [dict get $formula s11_max_db] 0.01] \
         [expr {[dict get $got mu_min] >= 1}] \
-        [format "%.2f %.2f" [dict get $hand band_low_ghz] [dict get $hand band_high_ghz]]
+        [format "%.2f %.2f" [dict get $formula band_low_ghz] [dict get $formula band_high_ghz]]
 } -result {1 1 1 1 1 1 {23.87 35.37}}
 
 # SYNTHETIC SWEEPS

@@ -23,9 +23,9 @@ test match-shunt-none {no susceptance leaves the impedance alone} -body {
     amires::match::shunt 12.0 -7.0 0
 } -result {12.0 -7.0}
 
-# 25 ohm at the base into 50 ohm by hand: Q = 1, a series reactance of
+# 25 ohm at the base into 50 ohm from the L-match formulas: Q = 1, a series reactance of
 # 25 ohm and a shunt susceptance of 1/50 S on the port's side
-test match-l-match-hand {the hand L-match of 25 ohm is a perfect match at its frequency} -body {
+test match-l-match-formula {the formula L-match of 25 ohm is a perfect match at its frequency} -body {
     set network [dict create cin [expr {0.02 / $w0}] cbase 0.0]
     set rows [list [list 29.23e9 25.0 0.0]]
     set got [lindex [amires::match::reflections $rows $network [ideal_lg [expr {25.0 / $w0}]] 1.0] 0]

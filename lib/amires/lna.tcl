@@ -108,8 +108,8 @@ proc amires::lna::bias_lines {record values} {
     return $lines
 }
 
-# The bias network with the three stages' devices, collectors at VCC and
-# Le in stage 1's emitter, at typ: prints each stage's collector current
+# The kit's models at typ, the supply and the coil models, for the decks
+# of the sizing
 proc amires::lna::typ_header {vdd} {
     set models [amires::device::models]
     return [list \
@@ -122,6 +122,8 @@ proc amires::lna::typ_header {vdd} {
         ".include [file join $amires::root models inductors.lib]"]
 }
 
+# The bias network with the three stages' devices, collectors at VCC and
+# Le in stage 1's emitter, at typ: prints each stage's collector current
 proc amires::lna::bias_deck {record values} {
     lappend lines "* amires size: bias of the three stages at typ" \
         {*}[typ_header [dict get $record lna vcc]] \
