@@ -94,7 +94,7 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 ### Le halved
 
-Before the half_degeneration fault was committed, the netlist with Le halved to 40 pH (the fault's own patch, tests/faults/half_degeneration.patch) was run through the rf bench at each corner on the schematic. S11 reached -8.81 dB at typ, 1.19 dB above the -10 dB row, as design review R6 asks, and -10.95 dB at slow_hot and -8.61 dB at fast_cold. mu fell below 0 at typ and fast_cold, because the damping below is sized for the design's Le. In sign-off the fault is caught by the s11 row on the schematic.
+Before the half_degeneration fault was committed, the netlist with Le halved to 40 pH (the change of its patch, tests/faults/half_degeneration.patch) was run through the rf bench at each corner on the schematic. S11 reached -8.81 dB at typ, 1.19 dB above the -10 dB row, as design review R6 asks, and -10.95 dB at slow_hot and -8.61 dB at fast_cold. mu also fell below 0 at typ and fast_cold. In sign-off the fault is caught by the s11 row on the schematic.
 
 The choice of Le bears on this. Scratch netlists with the same sizing at Le = 100 pH and 125 pH, run while the match was being sized and not kept, gave -9.22 dB and -9.14 dB at typ with Le halved, so at those values the fault would not have reached R6's 1 dB. 80 pH was chosen by the record's S11 target, as above.
 
@@ -102,7 +102,7 @@ The choice of Le bears on this. Scratch netlists with the same sizing at Le = 10
 
 Below the band load 1 is inductive, and the Miller feedback through Cbc turns the base's conductance negative (doc/sizing.md, step 4). In a run of the first schematic (Le = 70 pH) with its match taken out and no loss at the base, Zb had a negative real part from about 13 to 21 GHz, down to -9.3 - j154 ohm at 16 GHz. With the sized match and Le = 80 pH but without the loss, the rf bench gives mu under 1 from 16.4 to 21.0 GHz at typ, down to -0.19, with S11 just above 0 dB from 17.2 to 18.5 GHz, and mu of -0.87 at fast_cold.
 
-A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and loads the band by a few percent. With them mu stays at least 1.0001 at every corner. They cost 0.28 dB of noise figure at typ (2.85 dB without them, 3.13 dB with) and 0.24 dB of S21. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
+A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stays at least 1.0001 at every corner. They cost 0.28 dB of noise figure at typ (2.85 dB without them, 3.13 dB with) and 0.24 dB of S21. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
 
 ## Output match
 
