@@ -249,15 +249,19 @@ test size-columns-missing {an admittance file that ngspice did not write fails} 
 
 test size-columns-five {a row of five columns fails} -body {
     amires::device::columns [scratch_text columns-five port1.data "2e10 1 2 2e10 3 4\n3e10 1 3e10 3 4\n"]
-} -returnCodes error -match glob -result "*port1.data: expected six columns, got '3e10 1 3e10 3 4'"
+} -returnCodes error -match glob -result "*port1.data: line 2 is not 'f re im f re im': 3e10 1 3e10 3 4"
 
 test size-columns-nan {a nan in a row fails} -body {
     amires::device::columns [scratch_text columns-nan port1.data "2e10 1 2 2e10 3 4\n3e10 nan 2 3e10 3 4\n"]
-} -returnCodes error -match glob -result "*port1.data: not a finite number: 'nan'"
+} -returnCodes error -match glob -result "*port1.data: line 2 is not 'f re im f re im': 3e10 nan 2 3e10 3 4"
 
 test size-columns-inf {an inf in a row fails} -body {
     amires::device::columns [scratch_text columns-inf port1.data "2e10 1 2 2e10 3 4\n3e10 inf 2 3e10 3 4\n"]
-} -returnCodes error -match glob -result "*port1.data: not a finite number: 'inf'"
+} -returnCodes error -match glob -result "*port1.data: line 2 is not 'f re im f re im': 3e10 inf 2 3e10 3 4"
+
+test size-columns-short {an admittance of two rows is too short a sweep} -body {
+    amires::device::columns [scratch_text columns-short port1.data "2e10 1 2 2e10 3 4\n3e10 1 2 3e10 3 4\n"]
+} -returnCodes error -match glob -result "*port1.data: 2 points, fewer than 5"
 
 set limits [amires::tools::read_file [file join $::root signoff lna.limits.toml]]
 

@@ -53,27 +53,10 @@ proc amires::device::columns {path} {
     if {![file exists $path]} {
         error "$path is missing: ngspice wrote no admittance"
     }
-    set rows {}
-    foreach line [split [amires::tools::read_file $path] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 6} {
-            error "$path: expected six columns, got '[string trim $line]'"
-        }
-        foreach word $words {
-            if {![amires::measure::finite $word]} {
-                error "$path: not a finite number: '$word'"
-            }
-        }
-        lassign $words f a b - c d
-        lappend rows [list $f [list $a $b] [list $c $d]]
-    }
-    if {[llength $rows] < 2} {
-        error "$path holds fewer than two rows"
-    }
-    return $rows
+    return [lmap row [amires::measure::read_table $path 6 "'f re im f re im'" "the admittance"] {
+        lassign $row f a b - c d
+        list $f [list $a $b] [list $c $d]
+    }]
 }
 
 # The admittance of a stage at its bias, over the sweep: a dict of the
