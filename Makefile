@@ -3,14 +3,14 @@
 AMIRES := tclsh bin/amires
 DESIGN := designs/lna28.tcl
 RECORD := designs/lna28.sized.tcl
-PACKAGE := $(wildcard lib/amires/*.tcl)
+PACKAGE := $(wildcard lib/amires/*.tcl lib/amires/size/*.tcl)
 DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
 
 CELLS := xfmr1 xfmr2 tank1 ind3
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice) \
 	cells/lna.spice
 
-.PHONY: all views size test prove signoff study clean
+.PHONY: all views size test prove check-loads signoff study clean
 
 all: views
 
@@ -31,6 +31,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl la
 
 test: views
 	$(AMIRES) prove
+	$(AMIRES) check-loads
 	tclsh tests/all.tcl
 
 # The sized record and its report. Not a dependency of the views, because
@@ -38,6 +39,10 @@ test: views
 # CI checks that the committed record is what it writes.
 size:
 	$(AMIRES) size --record $(DESIGN) --out $(RECORD) --report reports/sizing.md
+
+# Each load's f0 and Q in the LNA against the sized record
+check-loads: $(RECORD)
+	$(AMIRES) check-loads
 
 # The Release 1 proof, with its report
 prove:

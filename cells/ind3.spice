@@ -1,5 +1,5 @@
 * ind3: stage-3 inductor of the 28 GHz LNA
 * Written by amires netlist from lna28.sized.tcl and the drawn layout; edit the design record, not this file.
 .subckt ind3 P VCC VSS
-XL1 P VCC VSS inductor2 w=6u s=3u d=76.73u nr_r=1 inductance=167.7p q=20.74 f0=31.08g csub=22.98f tc1a=0.0038
+XL1 P VCC VSS inductor2 w=6u s=3u d=74.23u nr_r=1 inductance=161.1p q=20.93 f0=32.1g csub=22.31f tc1a=0.0038
 .ends ind3

@@ -4,35 +4,35 @@
 .subckt lna RFIN RFOUT VCC VSS
 * STAGE 1
 XCblock RFIN in cap_cmim w=25.77u l=25.77u
-XCin in VSS cap_cmim w=5.72u l=5.72u
-XLg in b1 VSS inductor2 w=5u s=3u d=111.5u nr_r=1 inductance=270p q=19.2 f0=29.23g csub=30.87f tc1a=0.0038
+XCin in VSS cap_cmim w=4.6u l=4.6u
+XLg in b1 VSS inductor2 w=5u s=3u d=124.9u nr_r=1 inductance=310p q=19.81 f0=29.23g csub=34.35f tc1a=0.0038
 * Loss below the band, where the base has a negative resistance
 XRdamp b1 bd VSS rppd w=2u l=7.47u
 XCdamp bd VSS cap_cmim w=25.77u l=25.77u
 XQ1 c1 b1 e1 VSS npn13G2 Nx=8
-XLe e1 VSS VSS inductor2 w=5u s=3u d=40.44u nr_r=1 inductance=79.97p q=14.19 f0=29.23g csub=12.37f tc1a=0.0038
+XLe e1 VSS VSS inductor2 w=5u s=3u d=42.62u nr_r=1 inductance=84.96p q=14.41 f0=29.23g csub=12.94f tc1a=0.0038
 Xload1 c1 VCC s1 VSS xfmr1
-XC1p c1 VCC cap_cmim w=5.42u l=5.42u
-XR1p c1 VCC VSS rppd w=2u l=2.26u
-XC1s s1 VCC cap_cmim w=5.64u l=5.64u
-XR1s s1 VCC VSS rppd w=2u l=3.8u
+XC1p c1 VCC cap_cmim w=4.83u l=4.83u
+XR1p c1 VCC VSS rppd w=2u l=2.1u
+XC1s s1 VCC cap_cmim w=5.77u l=5.77u
+XR1s s1 VCC VSS rppd w=2u l=1.44u
 XCd1 VCC VSS cap_cmim w=30u l=30u m=2
 * STAGE 2
 XCc2 c1 b2 cap_cmim w=25.77u l=25.77u
 XQ2 c2 b2 VSS VSS npn13G2 Nx=2
 Xload2 c2 VCC s2 VSS xfmr2
-XC2p c2 VCC cap_cmim w=5.02u l=5.02u
-XR2p c2 VCC VSS rppd w=2u l=2.83u
-XC2s s2 VCC cap_cmim w=5.02u l=5.02u
-XR2s s2 VCC VSS rppd w=2u l=3.96u
+XC2p c2 VCC cap_cmim w=4.05u l=4.05u
+XR2p c2 VCC VSS rppd w=2u l=6.99u
+XC2s s2 VCC cap_cmim w=4.03u l=4.03u
+XR2s s2 VCC VSS rppd w=2u l=4.25u
 XCd2 VCC VSS cap_cmim w=30u l=30u m=2
 * STAGE 3
 XCc3 c2 b3 cap_cmim w=25.77u l=25.77u
 XQ3 c3 b3 VSS VSS npn13G2 Nx=2
 Xload3 c3 VCC VSS ind3
-XC3p c3 VCC cap_cmim w=6.33u l=6.33u
-XR3p c3 VCC VSS rppd w=2u l=1.26u
-XCout c3 RFOUT cap_cmim w=7.26u l=7.26u
+XC3p c3 VCC cap_cmim w=6.34u l=6.34u
+XR3p c3 VCC VSS rppd w=2u l=1.07u
+XCout c3 RFOUT cap_cmim w=7.17u l=7.17u
 XCd3 VCC VSS cap_cmim w=30u l=30u m=2
 * BIAS
 * PTAT core

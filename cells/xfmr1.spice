@@ -1,5 +1,5 @@
 * xfmr1: stage-1 transformer of the 28 GHz LNA
 * Written by amires netlist from lna28.sized.tcl and the drawn layout; edit the design record, not this file.
 .subckt xfmr1 P VCC S VSS
-XT1 P VCC S VSS inductor3 w=2.21u s=2.475u d=125.4u nr_r=1 l1=261.5p l2=444.7p k=0.2052 q1=26.94 q2=10.67 f0=27.38g csub1=36.96f csub2=36.74f tc1a=0.003798 tc1b=0.003786
+XT1 P VCC S VSS inductor3 w=3.359u s=2.475u d=116.2u nr_r=1 l1=243.3p l2=413.7p k=0.235 q1=26.87 q2=14.28 f0=27.88g csub1=34.86f csub2=37.93f tc1a=0.003798 tc1b=0.003779
 .ends xfmr1

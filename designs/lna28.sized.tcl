@@ -1,4 +1,4 @@
-# Sized record of the 28 GHz LNA, written by amires size from designs/lna28.tcl;
+# Sized record of the 28 GHz LNA, written by amires size from lna28.tcl;
 # edit that file and run make size, not this one.
 
 kit ihp-sg13g2
@@ -7,7 +7,7 @@ lna {
     vcc 1.2
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
-    bank {range 0.08 margin 0.1}
+    bank {range 0.08 margin 0.02}
     coupling 1p
     decoupling 2.7p
 }
@@ -16,7 +16,7 @@ stage1 {
     ic 3.6m
     nx 8
     load xfmr1
-    Q1 6
+    Q1 2.5
     wiring {C1 8f C2 8.4f}
 }
 stage2 {
@@ -72,43 +72,43 @@ tank1 {
 
 generated {by amires from lna28.tcl}
 
-# Z11 loads: the engine's k and Q2 at xi = 1, the stagger's f0, and the
-# model of the coils that the geometry search drew. C1 and C2 are the
-# whole tank capacitances at f0.
+# Z11 loads: the engine's k at xi = 1, the stagger's f0, and the model of
+# the coils that the geometry search drew. Q1 and Q2 are each side's tank
+# Q in the LNA, and C1 and C2 the whole tank capacitances at f0.
 xfmr1 {
-    f0 2.7377e+10
-    L1 2.61548e-10
-    L2 4.44653e-10
-    k 0.205162
-    Q1 6
-    Q2 4.15787
-    C1 1.29039e-13
-    C2 7.53441e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 113.82u}
-    secondary {metal TopMetal2 turns 2 width 2.21u spacing 2.5u diameter 50.96u}
+    f0 2.78793e+10
+    L1 2.43349e-10
+    L2 4.1368e-10
+    k 0.235017
+    Q1 2.50281
+    Q2 2.49942
+    C1 1.33736e-13
+    C2 7.83948e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 106.96u}
+    secondary {metal TopMetal2 turns 2 width 3.36u spacing 2.5u diameter 48.28u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.88116e+10
-    L1 2.70047e-10
-    L2 4.59065e-10
-    k 0.205041
-    Q1 6
-    Q2 4.15787
-    C1 1.12853e-13
-    C2 6.59681e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 116.98u}
-    secondary {metal TopMetal2 turns 2 width 2.3u spacing 2.5u diameter 52.5u}
+    f0 2.8362e+10
+    L1 3.26494e-10
+    L2 5.54987e-10
+    k 0.204951
+    Q1 6.0045
+    Q2 4.15171
+    C1 9.63324e-14
+    C2 5.64605e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 137.49u}
+    secondary {metal TopMetal2 turns 2 width 2.89u spacing 2.5u diameter 62.71u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.1083e+10
-    L 1.67656e-10
-    Q 2
-    C 1.56015e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 76.73u}
+    f0 3.21034e+10
+    L 1.61106e-10
+    Q 2.00218
+    C 1.52208e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 74.23u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -118,24 +118,24 @@ ind3 {
 # ohm (0 for none). output is the resistance that the output match is to
 # present at the stage-3 collector, and match its series MIM into 50 ohm,
 # whose parallel part is taken from the stage-3 MIM.
-load1 {side1 {device 5.76884e-14 gdevice -0.000183719 coil 1.84789e-14 wiring 8e-15 bank 2.90399e-14 mim 1.58314e-14 rppd 326.889} side2 {device 0 gdevice 0 coil 1.83721e-14 wiring 8.4e-15 bank 1.69561e-14 mim 3.16159e-14 rppd 525.667}}
-load2 {side1 {device 4.72427e-14 gdevice 0.000176227 coil 1.89375e-14 wiring 8e-15 bank 2.53974e-14 mim 1.32753e-14 rppd 400.249} side2 {device 0 gdevice 0 coil 1.89028e-14 wiring 8.4e-15 bank 1.4846e-14 mim 2.38193e-14 rppd 546.597}}
-load3 {side1 {device 2.56581e-14 gdevice 0.00110316 coil 1.14915e-14 wiring 8e-15 bank 3.51109e-14 mim 2.60256e-14 rppd 198.197} output 131.278 match 8.03204e-14}
+load1 {side1 {device 7.2502e-14 gdevice 0.00753749 coil 1.74302e-14 wiring 8e-15 bank 3.0097e-14 mim 5.70631e-15 rppd 306.954} side2 {device 2.35673e-16 gdevice 9.01919e-06 coil 1.89638e-14 wiring 8.4e-15 bank 1.76426e-14 mim 3.31527e-14 rppd 221.138}}
+load2 {side1 {device 4.12022e-14 gdevice 0.00126732 coil 2.19109e-14 wiring 8e-15 bank 2.16795e-14 mim 3.53992e-15 rppd 938.351} side2 {device 6.14677e-16 gdevice 6.56214e-07 coil 2.24813e-14 wiring 8.4e-15 bank 1.27064e-14 mim 1.22582e-14 rppd 583.945}}
+load3 {side1 {device 2.35275e-14 gdevice 0.00107015 coil 1.11527e-14 wiring 8e-15 bank 3.42541e-14 mim 2.70555e-14 rppd 173.179} output 130.285 match 7.82471e-14}
 
 # The input match: its coils at the band's centre and its shunt MIMs
 le {
     f0 2.92276e+10
-    L 7.99745e-11
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 40.44u}
+    L 8.49619e-11
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 42.62u}
     underpass {metal TopMetal1 width 3u}
 }
 lg {
     f0 2.92276e+10
-    L 2.69983e-10
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 111.55u}
+    L 3.09994e-10
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 124.91u}
     underpass {metal TopMetal1 width 3u}
 }
-match {cin 5e-14 cbase 0}
+match {cin 3.25e-14 cbase 0}
 
 # Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
 # resistor of each stage's reference, found by ngspice at typ for the stage's ic

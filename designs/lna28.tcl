@@ -14,13 +14,13 @@ lna {
     vcc 1.2
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
-    bank {range 0.08 margin 0.1}
+    bank {range 0.08 margin 0.02}
     coupling 1p
     decoupling 2.7p
 }
 
-# Stages 1 and 2 drive Z11 loads and stage 3 an inductor. Q1 is the
-# circuit Q of each primary tank. rtank is the stage-3 tank's resistance
+# Stages 1 and 2 drive Z11 loads and stage 3 an inductor. Q1 is the Q of
+# each primary tank in the LNA. rtank is the stage-3 tank's resistance
 # at resonance, and output the share of its conductance that the output
 # match is to present at the collector. The wiring is the
 # capacitance of rails and straps at each hot end.
@@ -28,7 +28,7 @@ stage1 {
     ic 3.6m
     nx 8
     load xfmr1
-    Q1 6
+    Q1 2.5
     wiring {C1 8f C2 8.4f}
 }
 stage2 {

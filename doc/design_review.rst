@@ -113,3 +113,38 @@ Cases of the second review
      - high
      - Noise figure is the amplifier's added noise against a 290 K source at every corner. The rule stands in the reason of lna:spec:nf in signoff/pending.
      - The rf bench scales F - 1 by T / 290. Tests bench-pad-nf-hot and bench-pad-nf-cold run a matched 6 dB pad through the bench's deck and correction at 85 C and -40 C and give the hand values 6.70 dB and 5.31 dB within 0.05 dB. Test bench-lna-noise-second holds ``.noise`` on the LNA at typ, corrected the same way, within 0.3 dB of the bench.
+
+Cases of the fourth reading
+---------------------------
+
+The fourth reading came after the load sizing, the LNA schematic and the rf bench. T1, T4, T6 and T7 are taken here with the loads in the circuit. The others stand with the issues that take them up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Load 1 was not the load of its record. Its collector side was sized with the base of stage 1 at AC ground, so in the LNA its primary sat near 24.6 GHz with a Q of about 3 against the record's 27.4 GHz and 6, and a chain correction of every f0 hid it.
+     - high
+     - ``amires size`` sizes every side of every load on what the rest of the LNA presents at its hot end, with the match, Le, the damping and the 50 ohm ports in place, and sizes the match and the loads again in turn until every side's f0 and the band's centre move by less than 0.5% (doc/sizing.md).
+     - ``amires check-loads`` in ``make test`` (CI) holds every side within 2% in f0 and 15% in Q of the record. Tests circuit-rlc, circuit-tolerance-*, circuit-sides-both-orders and circuit-check-off hold its measure and its tolerances, and size-hand-against-check-* hold the check against the resonance of the record's own figures. The fault q2_restored_to_q1 was run again on the new loads (doc/lna.md).
+   * - T4
+     - ``amires size`` on a copy of the design record under another name stopped after two minutes on "generated.from: must be one of lna28.tcl", and a ripple target above the limit was not refused before the runs.
+     - medium
+     - The sized record names any design record of a plain file name, and the design record is checked whole before the first ngspice run.
+     - Tests size-check-before-runs (with no ngspice on PATH), size-check-just-within, size-check-ripple-band, size-record-any-name and size-record-name-path.
+   * - T6
+     - The schematic has no wiring while the record sizes with 8 to 8.4 fF at each hot end, so a check against the record would read each f0 3 to 7% high on a correct design.
+     - high
+     - The in-circuit check, the sizing's passes and the match's impedance run add the record's wiring at each hot end until the LNA is extracted.
+     - Test circuit-deck-wiring reads the wiring in the check's deck. The extraction of the LNA is not built yet (handover:lef).
+   * - T7
+     - A record Q1 "as the coil gives" against an in-circuit Q of 9.2 fails the check, and the fault then asks a secondary whose coil has a Q of 11.5 for Q2 = 28, which no rppd reaches.
+     - high
+     - The record's Q1 and Q2 are the tank Qs that ``amires size`` computes for the circuit, from the coil, the rest of the LNA and the rppd, also where a side has no rppd. The fault's patch sizes each secondary rppd for the record's Q1 and states the Q2 that it reaches.
+     - ``amires check-loads``; tests size-tune-rlc, size-tune-past and size-tune-within; the patch tests/faults/q2_restored_to_q1.patch.

@@ -308,6 +308,23 @@ test bench-command-rlc {the command prints the seven figures of the shunt RLC an
     list $code [lmap line [split $output \n] {lindex $line 0}]
 } -result {0 {s21_peak_db band_low_ghz band_high_ghz ripple_db s11_max_db nf_28g_db mu_min}}
 
+# THE WIRING OF THE SIZED RECORD
+test bench-rf-wiring {the bench adds the record's wiring from each hot end of X1 to VCC, and none without it} -body {
+    set record [amires::record::sized [file join $::root designs lna28.sized.tcl]]
+    set with [amires::bench::rf_deck header.spice cells.spice [amires::circuit::wiring_lines $record]]
+    set without [amires::bench::rf_deck header.spice cells.spice]
+    list [llength [regexp -all -inline -line {^Cwire\S+ x1\.\S+ vcc \S+$} $with]] \
+        [regexp -line {^Cwirec1 x1.c1 vcc 8f$} $with] [regexp -line {^Cwire} $without] \
+        [expr {[string first Cwire $with] < [string first .control $with]}]
+} -result {5 1 0 1}
+
+test bench-command-wiring-garbled {a wiring record that can't be read makes the command exit non-zero} -body {
+    set settings [signoff_folder rlc-wiring [pad_header 27] [rlc_netlist] 27]
+    lassign [with_signoff $settings {run_command tclsh [file join $::root bin amires] bench rf --wiring [record_garbled]}] \
+        code output
+    list $code [string match "*the record is not a dict*" $output]
+} -result {1 1}
+
 # NGSPICE'S ERRORS
 test bench-ngspice-error-mid-line {an 'Error:' that ngspice prints after other text on a line fails the run} -body {
     amires::tools::scan_errors " Reference value :  2.80000e+10Error: indexing a scalar (inoise_spectrum)" log

@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-set subcommands {record coil layout netlist extract check-layout measure prove search}
+set subcommands {record coil layout netlist extract check-layout check-loads measure prove search}
 
 # Exit code, and the subcommands that the usage text lists
 proc usage_of {args} {

@@ -283,4 +283,41 @@ test lna-startup-no-stage-current {a bench that names a device the cell lacks do
     expr {[dict exists $printed settled] ? [dict get $printed settled] : "none"}
 } -match regexp -result {^(refused|none|0\.0+e\+00)$}
 
+# LE HALVED
+# Design review R6: with Le halved, S11 at typ must pass the row's -10 dB
+# by at least 1 dB somewhere in the ripple band, or the fault
+# half_degeneration is too close to call. The fault's own patch is applied
+# to a copy of the sized record, and the LNA of that copy runs through the
+# rf bench at typ with the record's wiring, as signoff runs it.
+test lna-le-halved-r6 {with Le halved the rf bench at typ gives S11 at least 1 dB above -10 dB} -body {
+    set folder [fresh_folder le-halved]
+    file mkdir [file join $folder designs]
+    file copy [file join $::root designs lna28.sized.tcl] [file join $folder designs lna28.sized.tcl]
+    lassign [run_command patch -s -p1 -d $folder -i [file join $::root tests faults half_degeneration.patch]] code output
+    if {$code} {
+        error "the fault's patch does not apply: $output"
+    }
+    set record [file join $folder designs lna28.sized.tcl]
+    set netlist ""
+    foreach cell {xfmr1 xfmr2 ind3} {
+        append netlist [amires::tools::read_file [file join $::root cells $cell.spice]]
+    }
+    append netlist [amires::lna::text [amires::record::sized $record] $record]
+    amires::tools::write_file [file join $folder header.spice] "[join [amires::lna::typ_header 1.2] \n]\n"
+    amires::tools::write_file [file join $folder cells.spice] $netlist
+    foreach {key value} [list SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice] \
+            SIGNOFF_DIR $folder SIGNOFF_TEMP 27] {
+        set ::env($key) $value
+    }
+    set failed [catch {amires::tools::parse_values [amires::bench::rf $record] bench} printed]
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+        unset ::env($key)
+    }
+    if {$failed} {
+        error $printed
+    }
+    set s11 [dict get $printed s11_max_db]
+    list [expr {$s11 >= -9.0}] [format %.2f $s11]
+} -match glob -result {1 *}
+
 cleanupTests

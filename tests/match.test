@@ -80,6 +80,17 @@ test match-choose-none {when no Le reaches the target the largest is kept, in ei
     list [dict get [amires::match::choose $table -15] le model l] [dict get [amires::match::choose [lreverse $table] -15] le model l]
 } -result {90e-12 90e-12}
 
+test match-choose-keep {an earlier Le that still reaches the target is kept over a lesser one, in either order} -body {
+    set table [list [entry 70e-12 -15.2] [entry 80e-12 -15.5] [entry 90e-12 -16.0]]
+    list [dict get [amires::match::choose $table -15 80e-12] le model l] \
+        [dict get [amires::match::choose [lreverse $table] -15 80e-12] le model l]
+} -result {80e-12 80e-12}
+
+test match-choose-keep-lost {an earlier Le 0.01 dB short of the target gives way to the least that reaches it} -body {
+    set table [list [entry 70e-12 -14.0] [entry 80e-12 -14.99] [entry 90e-12 -15.3]]
+    dict get [amires::match::choose $table -15 80e-12] le model l
+} -result 90e-12
+
 # THE IMPEDANCE RUN'S DATA
 proc impedance_file {name text} {
     set path [file join [scratch] match-$name.data]
@@ -101,7 +112,8 @@ test match-impedance-short {a run with fewer frequencies than asked for fails} -
 
 # THE SIZED MATCH AGAINST THE RF BENCH
 # The sizing's own S11 estimate, from the simulated base impedance and the
-# coil model of Lg, must agree with the rf bench on the schematic at typ
+# coil model of Lg, must agree with the rf bench on the schematic at typ,
+# which adds the record's wiring as signoff runs it
 test match-estimate-against-bench {the sized match's worst S11 over the ripple band is the rf bench's within 1 dB at typ} -body {
     set rows [amires::match::base_impedance $sized [file join [scratch] match-base]]
     set lg [dict get [amires::coil::inductor [dict get $sized lg]] model]
@@ -122,7 +134,7 @@ test match-estimate-against-bench {the sized match's worst S11 over the ripple b
             SIGNOFF_DIR $folder SIGNOFF_TEMP 27] {
         set ::env($key) $value
     }
-    set printed [amires::tools::parse_values [amires::bench::rf] bench]
+    set printed [amires::tools::parse_values [amires::bench::rf [file join $::root designs lna28.sized.tcl]] bench]
     foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         unset ::env($key)
     }

@@ -105,6 +105,54 @@ foreach {name path key} {
     } -result {1 1 0}
 }
 
+# A copy of the design record under a name of its own, with one change
+proc own_design {name path value} {
+    set record [amires::record::text $::design_path]
+    if {[llength $path]} {
+        dict set record {*}$path $value
+    }
+    set out [file join [scratch] $name]
+    amires::tools::write_file $out $record
+    return $out
+}
+
+# With no ngspice on PATH, the first run would fail on that; a check that
+# comes first names the record's fault instead
+test size-check-before-runs {a ripple target above the limit fails before any ngspice run} -body {
+    set copy [own_design my_lna.tcl {lna ripple target} 4.5]
+    set out [file join [scratch] my_lna.sized.tcl]
+    file delete $out
+    lassign [run_command env PATH=[file join [scratch] no-tools] [info nameofexecutable] \
+        [file join $::root bin amires] size --record $copy --out $out] code output
+    list $code [string match "*my_lna.tcl: lna.ripple.target: 4.5 dB lies above the limit of 4 dB*" $output] \
+        [file exists $out]
+} -result {1 1 0}
+
+test size-check-just-within {a ripple target equal to the limit passes the check} -body {
+    set copy [own_design my_lna.tcl {lna ripple target} 4]
+    amires::size::check_design [amires::record::read $copy] $copy
+} -result {}
+
+test size-check-ripple-band {a ripple band outside the band and an Le range upside down are both named} -body {
+    set copy [own_design other.tcl {lna ripple high} 34g]
+    set record [amires::record::read $copy]
+    dict set record input le low 130e-12
+    amires::size::check_design $record $copy
+} -returnCodes error -match glob -result "*other.tcl: lna.ripple: the ripple band must lie inside lna.band;\
+    input.le: low must not lie above high"
+
+test size-record-any-name {a sized record written from a design record of any name reads} -body {
+    set record [amires::record::text [file join $::root designs lna28.sized.tcl]]
+    dict set record generated from my_own_lna.tcl
+    dict get [amires::record::sized [record_file own-name $record]] generated from
+} -result my_own_lna.tcl
+
+test size-record-name-path {a sized record whose source names a folder fails} -body {
+    set record [amires::record::text [file join $::root designs lna28.sized.tcl]]
+    dict set record generated from designs/lna28.tcl
+    amires::record::sized [record_file folder-name $record]
+} -returnCodes error -match glob -result "*generated.from: not the name of a .tcl file: 'designs/lna28.tcl'"
+
 # LIMITS OF THE SIZING'S CHECKS
 # Range 0.08 from code 8:
 #   down by 8% at code 15: (1 / 0.92^2 - 1) / 7 = 0.181474 / 7 = 0.0259249
@@ -137,30 +185,60 @@ test size-rppd-within {devices 1% below the hand conductance leave 1% of it to t
     expr {[relative $rest [expr {0.01 * $g_full}]] < 0.01}
 } -result 1
 
-# A tank of 100 fF with a bank of 20 fF and a margin of 10 fF, so that the
-# devices, wiring and coil may take 70 fF. The coil's own Q of 1e6 leaves
-# its inductance as it is.
+# THE TUNING OF A SIDE
+# A lossless coil of 281.4 pH, 20 fF fixed and a rest of 30 fF and 0.5 mS
+# make a parallel RLC. For f0 = 30 GHz the whole capacitance is 100 fF, so
+# the MIM takes 50 fF, and for Q = 5 the whole conductance is
+# w0 100 fF / 5 = 3.76991 mS, so the rppd takes 3.26991 mS.
 set w30 [expr {2 * acos(-1) * 30e9}]
 set l100 [expr {1.0 / ($w30 * $w30 * 100e-15)}]
 
+proc rlc_part {c g} {
+    return [amires::size::first_part $::l100 1e12 30e9 5 20e-15 [amires::size::constant_rest $c $g] 0]
+}
+
+test size-tune-rlc {a side tuned to 30 GHz and Q 5 takes the hand MIM and rppd} -body {
+    set part [amires::size::tune "stage 1 primary" [rlc_part 30e-15 0.5e-3] 30e9 5]
+    list [expr {[relative [dict get $part cvar] 50e-15] < 0.002}] \
+        [expr {[relative [dict get $part g] 3.26991e-3] < 0.003}]
+} -result {1 1}
+
+test size-tune-past {a rest 1% above the whole conductance leaves no rppd for Q 5} -body {
+    amires::size::tune "stage 2 primary" [rlc_part 30e-15 [expr {1.01 * 3.76991e-3}]] 30e9 5
+} -returnCodes error -match glob -result "stage 2 primary: the coil and the circuit alone bring the tank to Q = 4.95, below the target of 5"
+
+test size-tune-within {a rest 1% below the whole conductance leaves 1% of it to the rppd} -body {
+    set part [amires::size::tune "stage 2 primary" [rlc_part 30e-15 [expr {0.99 * 3.76991e-3}]] 30e9 5]
+    expr {[relative [dict get $part g] 3.76991e-5] < 0.3}
+} -result 1
+
+# The sized side of a tuned part of 100 fF with a bank share of 0.2 and a
+# margin of 0.1: the devices, the wiring and the coil may take 70 fF
+proc sized_case {coil device {match 0}} {
+    set part [dict create l $::l100 r 0.0 c [expr {$coil + 8e-15}] cvar [expr {100e-15 - $coil - 8e-15 - $device}] \
+        g 1e-3 match $match rest [amires::size::constant_rest $device 2e-3] figures {Q 5}]
+    if {$match > 0} {
+        dict set part cvar [expr {[dict get $part cvar] - [amires::size::match_c $part $::w30]}]
+    }
+    return [amires::size::sized_side "stage 1 primary" $part 30e9 $coil 8e-15 0.2 0.1]
+}
+
 test size-side-past {a MIM 0.1 fF under the margin is refused} -body {
-    amires::size::side "stage 1 primary" $w30 $l100 1e6 50e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0
+    sized_case 12.1e-15 50e-15
 } -returnCodes error -match glob -result "stage 1 primary: the devices, the wiring and the coil take 70.1 fF of the tank's 100.0 fF,\
     which leaves 9.9 fF after the bank of 20.0 fF, less than the margin"
 
-test size-side-output-match {the output match's parallel capacitance is taken from the MIM and can push it under the margin} -body {
-    amires::size::side "stage 3" $w30 $l100 1e6 30e-15 2e-3 12.1e-15 8e-15 0.2 0.1 0 20e-15
-} -returnCodes error -match glob -result "stage 3: the devices, the wiring, the coil and the output match take 70.1 fF*"
+# A series MIM of 20.76 fF into 50 ohm at 30 GHz: X = 255.5 ohm, and its
+# parallel part X / (50^2 + X^2) / w = 20.0 fF
+test size-side-output-match {the output match's parallel capacitance counts against the margin} -body {
+    sized_case 12.1e-15 30e-15 20.76e-15
+} -returnCodes error -match glob -result "stage 1 primary: the devices, the wiring, the coil and the output match take 70.1 fF*"
 
-test size-side-within {a MIM 0.1 fF over the margin is kept} -body {
-    set side [amires::size::side "stage 1 primary" $w30 $l100 1e6 50e-15 2e-3 11.9e-15 8e-15 0.2 0.1 0]
-    format %.2f [expr {[dict get $side mim] * 1e15}]
-} -result 10.10
-
-test size-side-coil-q {the tank tunes the coil's parallel inductance: 100 fF / (1 + 1/10^2) = 99.01 fF at a Q of 10} -body {
-    set side [amires::size::side "stage 1 primary" $w30 $l100 10 50e-15 2e-3 5e-15 8e-15 0.2 0.1 0]
-    format %.2f [expr {[dict get $side total] * 1e15}]
-} -result 99.01
+test size-side-within {a MIM 0.1 fF over the margin is kept, with the devices and the rppd of the part} -body {
+    set side [sized_case 11.9e-15 50e-15]
+    list [format %.2f [expr {[dict get $side mim] * 1e15}]] [format %.2f [expr {[dict get $side device] * 1e15}]] \
+        [format %.1f [dict get $side rppd]] [dict get $side Q]
+} -result {10.10 50.00 1000.0 5}
 
 # DEVICE ADMITTANCE
 # Y11 = j w 10 fF, Y12 = -j w 2 fF, Y21 = 50 mS and Y22 = 0 at 20 and 40 GHz

@@ -63,37 +63,48 @@ test size-cascade-ngspice {the stagger's ripple and droop agree with ngspice .ac
         [expr {abs(20 * log10($peak / $least) - [dict get $figures droop]) < 0.01}]
 } -result {1 1}
 
-# THE RPPD AGAINST NGSPICE
-test size-primary-q-ngspice {load 1's primary with its coil loss, rppd and devices has Q1 by its -3 dB band in ngspice} -body {
-    # The primary alone: the coil as L1 with its series R, the whole tank C,
-    # the rppd and the devices' conductance. Its -3 dB band is f0 / Q.
-    set xfmr [dict get $sized xfmr1]
-    set side [dict get $sized load1 side1]
-    set model [amires::coil::model $xfmr]
-    set f0 [dict get $xfmr f0]
-    set l [dict get $model l1]
-    set r [expr {2 * acos(-1) * $f0 * $l / [dict get $model q1]}]
-    set folder [file join [scratch] size-primary-q]
-    file mkdir $folder
-    amires::tools::ngspice_log $folder "* primary of load 1
-I1 0 p dc 0 ac 1
-L1 p a $l
-R1 a 0 $r
-C1 p 0 [dict get $xfmr C1]
-Rppd p 0 [dict get $side rppd]
-Rdev p 0 [expr {1.0 / [dict get $side gdevice]}]
-.control
-ac lin 20001 20g 40g
-let z = mag(v(p))
-wrdata z.data z
-.endc
-.end
-"
-    set figures [amires::measure::band {*}[amires::measure::read_curve [file join $folder z.data]]]
-    set q [expr {[dict get $figures peak_frequency] / [dict get $figures band]}]
-    expr {abs($q / [dict get $xfmr Q1] - 1) < 0.02}
-} -result 1
+# EACH SIDE FROM THE RECORD'S FIGURES AGAINST THE CHECK
+# The resonance of each side from the record's own figures: the coil's
+# parallel inductance L (1 + 1/Qc^2) with the side's whole capacitance at
+# f0 (C1, C2 or C, the devices included), and its Q from the whole
+# conductance at f0 (the coil's parallel loss, the rppd, the devices and
+# for the stage-3 coil the output match). The check simulates the whole
+# LNA, where the devices' admittance changes across the band: at load 1's
+# primary their conductance rises from about 5 to 9 mS over the -3 dB
+# width, so the check's Q there is about 20% above the Q of the conductance
+# at f0. The two agree within 2% in f0 and 25% in Q, which still catches a
+# capacitance counted twice or a loss left out.
+set corner_typ [dict get [amires::size::corners [file join $::root signoff lna.limits.toml]] typ]
+set checked [amires::circuit::side_figures $sized $corner_typ [file join [scratch] size-hand]]
 
+proc from_figures {sized n side} {
+    set load [dict get $sized [dict get $sized stage$n load]]
+    set part [amires::size::part_of $sized $n $side]
+    set record_side [dict get $sized load$n side$side]
+    set w0 [expr {2 * acos(-1) * [dict get $load f0]}]
+    set l [dict get $part l]
+    set qc [expr {$w0 * $l / [dict get $part r]}]
+    set c [expr {$n == 3 ? [dict get $load C] : [dict get $load C$side]}]
+    set g [expr {[dict get $part g] + [dict get $record_side gdevice] + 1.0 / ($w0 * $l * ($qc + 1.0 / $qc))}]
+    if {$n == 3} {
+        set output [dict get $sized load3 output]
+        set g [expr {$g + 1.0 / $output}]
+    }
+    set lp [expr {$l * (1 + 1.0 / ($qc * $qc))}]
+    set f0 [expr {1.0 / (2 * acos(-1) * sqrt($lp * $c))}]
+    return [dict create f0 $f0 Q [expr {2 * acos(-1) * $f0 * $c / $g}]]
+}
+
+foreach entry $amires::circuit::sides {
+    lassign $entry n side
+    test size-hand-against-check-$n-$side "[amires::circuit::side_name $sized $n $side]: the hand resonance\
+            of the record's figures and the check agree within 2% in f0 and 25% in Q" -body {
+        set hand [from_figures $::sized $n $side]
+        set check [dict get $::checked $n $side]
+        list [expr {abs([dict get $hand f0] / [dict get $check f0] - 1) < 0.02}] \
+            [expr {abs([dict get $hand Q] / [dict get $check Q] - 1) < 0.25}]
+    } -result {1 1}
+}
 
 # THE MILLER PART AGAINST NGSPICE
 # Stage 3 at its bias, its base driven by 1 V AC and its collector on the

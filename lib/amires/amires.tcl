@@ -5,6 +5,10 @@ namespace eval amires {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {record model network search prove coil tank tools device size lna netlist layout extract check measure bench match} {
+foreach part {record model network search prove coil tank tools device size lna netlist layout extract check measure bench
+        circuit} {
     source [file join [file dirname [info script]] $part.tcl]
+}
+foreach part [lsort [glob -directory [file join [file dirname [info script]] size] *.tcl]] {
+    source $part
 }

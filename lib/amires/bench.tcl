@@ -154,8 +154,9 @@ proc amires::bench::lines {figures names} {
 
 # THE RF BENCH
 # The LNA between two 50 ohm ports that return to the chip's VSS, fed
-# through the supply leads, in one .sp with noise
-proc amires::bench::rf_deck {header netlist} {
+# through the supply leads, in one .sp with noise. extra holds lines of
+# the circuit, such as the wiring of the sized record.
+proc amires::bench::rf_deck {header netlist {extra {}}} {
     variable sweep
     variable port
     set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
@@ -168,6 +169,7 @@ proc amires::bench::rf_deck {header netlist} {
         "Vsupply vcc_board 0 dc {vdd}" \
         "V1 rfin vss dc 0 ac 1 portnum 1 z0 $port" \
         "V2 rfout vss dc 0 ac 0 portnum 2 z0 $port" \
+        {*}$extra \
         ".control" \
         "sp lin [dict get $sweep points] [dict get $sweep start] [dict get $sweep stop] 1" \
         "set wr_singlescale" \
@@ -176,11 +178,17 @@ proc amires::bench::rf_deck {header netlist} {
         ".end"] \n]\n
 }
 
-proc amires::bench::rf {} {
+# wiring names a sized record whose wiring capacitance the bench adds at
+# each hot end, while the LNA has no extraction that holds it, or is ""
+proc amires::bench::rf {{wiring ""}} {
     set env [environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}]
     set folder [dict get $env SIGNOFF_DIR]
     amires::tools::spiceinit $folder
-    set deck [rf_deck [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST]]
+    set extra {}
+    if {$wiring ne ""} {
+        set extra [amires::circuit::wiring_lines [amires::record::sized $wiring]]
+    }
+    set deck [rf_deck [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST] $extra]
     amires::tools::ngspice_log $folder $deck
     set figures [rf_figures [read_sp [file join $folder rf.data]] [dict get $env SIGNOFF_TEMP]]
     return [lines $figures {s21_peak_db band_low_ghz band_high_ghz ripple_db s11_max_db nf_28g_db mu_min}]

@@ -18,9 +18,6 @@ namespace eval amires::lna {
     # Side of one decoupling MIM and the rppd width of the tanks, m
     variable decoupling_side 30e-6
     variable tank_rppd_width 2e-6
-    # Bias search at typ, by count
-    variable bias_steps 8
-    variable bias_tolerance 0.005
     variable temperature 300.15
 }
 
@@ -108,94 +105,26 @@ proc amires::lna::bias_lines {record values} {
     return $lines
 }
 
-# The kit's models at typ, the supply and the coil models, for the decks
-# of the sizing
-proc amires::lna::typ_header {vdd} {
+# The kit's models at a corner, its temperature and supply, and the coil
+# models. corner is a corner dict of amires::size::corners.
+proc amires::lna::header {corner} {
     set models [amires::device::models]
     return [list \
-        ".lib $models/cornerMOSlv.lib mos_tt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".lib $models/cornerHBT.lib hbt_typ" \
-        ".temp 27" \
-        ".param vdd=$vdd metal_resistance=1" \
+        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
+        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd] metal_resistance=[dict get $corner metal_resistance]" \
         ".include [file join $amires::root models inductors.lib]"]
 }
 
-# The bias network with the three stages' devices, collectors at VCC and
-# Le in stage 1's emitter, at typ: prints each stage's collector current
-proc amires::lna::bias_deck {record values} {
-    lappend lines "* amires size: bias of the three stages at typ" \
-        {*}[typ_header [dict get $record lna vcc]] \
-        {*}[bias_lines $record $values] \
-        "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
-        [inductor XLe e1 VSS $record le]
-    foreach n {2 3} {
-        lappend lines "XQ$n VCC b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
-    }
-    lappend lines "Vcc VCC 0 dc [dict get $record lna vcc]" "Vss VSS 0 dc 0" \
-        ".control" "op"
-    foreach n {1 2 3} {
-        lappend lines "let ic$n = @q.xq$n.qnpn13g2\[ic\]" "print ic$n"
-    }
-    lappend lines ".endc" ".end"
-    return "[join $lines \n]\n"
+proc amires::lna::typ_corner {vdd} {
+    return [dict create name typ process tt res typ cap typ hbt typ temp 27 vdd $vdd metal_resistance 1]
 }
 
-# The emitter resistors that set each stage's current at typ: a secant on
-# log(ic) against each resistor, all three stages in one ngspice run per
-# step, by count. The record must hold le, the geometry of Le.
-proc amires::lna::bias_search {record folder} {
-    variable bias_steps
-    variable bias_tolerance
-    variable reference_nx
-    set bias [dict get $record bias]
-    set reference [dict get $bias reference]
-    set vt [thermal_voltage]
-    set values [dict create core [core_resistor [dict get $bias core]]]
-    foreach n {1 2 3} {
-        set ic [dict get $record stage$n ic]
-        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $reference_nx)}]
-        dict set values e$n [expr {max(20.0, 1.5 * $vt * log(max($density, 1.0)) / $reference + 20.0)}]
-    }
-    set history {}
-    for {set step 0} {$step < $bias_steps} {incr step} {
-        set work [file join $folder bias-$step]
-        amires::tools::spiceinit $work
-        set printed [amires::tools::ngspice $work [bias_deck $record $values]]
-        set worst 0.0
-        set next $values
-        foreach n {1 2 3} {
-            if {![dict exists $printed ic$n]} {
-                error "the bias run in $work printed no current of stage $n"
-            }
-            set ic [dict get $printed ic$n]
-            set target [dict get $record stage$n ic]
-            if {$ic <= 0} {
-                error "stage $n carries no current in the bias run in $work"
-            }
-            set miss [expr {log($ic / $target)}]
-            set worst [expr {max($worst, abs($miss))}]
-            set r [dict get $values e$n]
-            set slope [expr {$reference / (2.0 * $vt)}]
-            if {[dict exists $history $n]} {
-                lassign [dict get $history $n] r0 miss0
-                if {abs($r - $r0) > 1e-6 && ($miss - $miss0) / ($r - $r0) > 0} {
-                    set slope [expr {($miss - $miss0) / ($r - $r0)}]
-                }
-            }
-            dict set history $n [list $r $miss]
-            dict set next e$n [expr {max(1.0, $r - $miss / $slope)}]
-            dict set values ic$n $ic
-        }
-        if {$worst <= $bias_tolerance} {
-            return [dict merge $values [dict create steps [expr {$step + 1}]]]
-        }
-        set reached [join [lmap n {1 2 3} {amires::tools::spice [dict get $values ic$n]}] ", "]
-        set values $next
-    }
-    error "the bias search did not set the stage currents within [expr {100 * $bias_tolerance}]% in $bias_steps\
-        runs; the last run gave $reached A"
+proc amires::lna::typ_header {vdd} {
+    return [header [typ_corner $vdd]]
 }
 
 # THE SCHEMATIC
@@ -222,10 +151,14 @@ proc amires::lna::inductor {name a b record key} {
 }
 
 # The parts of a tank side that the schematic draws: the MIM (with the
-# bank's code-8 capacitance until the bank is built) and the rppd, both to
-# the load's common end
-proc amires::lna::tank_side {name node side width} {
-    set lines [list [mim XC$name $node VCC [expr {[dict get $side mim] + [dict get $side bank]}]]]
+# bank's capacitance at code until the bank is built) and the rppd, both
+# to the load's common end. At a code under 8 the fixed MIM alone may be
+# under the kit's smallest, and is then drawn at the smallest, which
+# shifts that code a little less than a bank of its own would.
+proc amires::lna::tank_side {name node side width {code 8}} {
+    set smallest [amires::tank::cmim_farad [expr {[dict get $amires::tank::cmim min_side] * 1e-6}]]
+    set c [expr {max($smallest, [dict get $side mim] + [dict get $side bank] * $code / 8.0)}]
+    set lines [list [mim XC$name $node VCC $c]]
     if {[dict get $side rppd] > 0} {
         lappend lines [rppd XR$name $node VCC [dict get $side rppd] $width]
     }
@@ -240,10 +173,13 @@ proc amires::lna::decoupling {name c} {
     return "$name VCC VSS cap_cmim w=$side l=$side[expr {$count > 1 ? " m=$count" : ""}]"
 }
 
-# The schematic. Without its match, RFIN reaches the base of stage 1
-# through an ideal DC block, for the sizing's impedance run alone.
-proc amires::lna::text {record path {with_match 1}} {
+# The schematic. The options are for the sizing's own decks: match 0
+# takes RFIN to the base of stage 1 through an ideal DC block in place of
+# the match, and code sets every tank's bank capacitance.
+proc amires::lna::text {record path {options {}}} {
     variable tank_rppd_width
+    set options [dict merge {match 1 code 8} $options]
+    set code [dict get $options code]
     set input [dict get $record input]
     lappend lines "* lna: the 28 GHz LNA, three npn13G2 stages with their loads and bias" \
         "* Written by amires netlist from [file tail $path]; edit the design record, not this file." \
@@ -251,7 +187,7 @@ proc amires::lna::text {record path {with_match 1}} {
         ".subckt lna RFIN RFOUT VCC VSS"
 
     lappend lines "* STAGE 1"
-    if {$with_match} {
+    if {[dict get $options match]} {
         set match [dict get $record match]
         lappend lines [mim XCblock RFIN in [dict get $input block]]
         if {[dict get $match cin] > 0} {
@@ -278,11 +214,15 @@ proc amires::lna::text {record path {with_match 1}} {
         }
         set name [dict get $record stage$n load]
         if {$n < 3} {
-            lappend lines "Xload$n c$n VCC s$n VSS $name" {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width] \
-                {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width]
+            lappend lines "Xload$n c$n VCC s$n VSS $name" \
+                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width $code]
         } else {
-            lappend lines "Xload$n c$n VCC VSS $name" {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width] \
+            lappend lines "Xload$n c$n VCC VSS $name" \
+                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width $code] \
                 [mim XCout c3 RFOUT [dict get $load match]]
+        }
+        if {$n < 3} {
+            lappend lines {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width $code]
         }
         lappend lines [decoupling XCd$n [dict get $record lna decoupling]]
     }
@@ -304,15 +244,7 @@ proc amires::lna::write {record_path out} {
 # includes from benches/ written in, and the given lines before its
 # control block. corner is a corner dict of amires::size::corners.
 proc amires::lna::bench_deck {bench corner {extra {}}} {
-    set models [amires::device::models]
-    lappend lines "* $bench at [dict get $corner name]" \
-        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
-        ".lib $models/cornerRES.lib res_[dict get $corner res]" \
-        ".lib $models/cornerCAP.lib cap_[dict get $corner cap]" \
-        ".lib $models/cornerHBT.lib hbt_[dict get $corner hbt]" \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd] metal_resistance=[dict get $corner metal_resistance]" \
-        ".include [file join $amires::root models inductors.lib]"
+    lappend lines "* $bench at [dict get $corner name]" {*}[header $corner]
     foreach cell {xfmr1 xfmr2 ind3 lna} {
         lappend lines ".include [file join $amires::root cells $cell.spice]"
     }

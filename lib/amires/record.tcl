@@ -3,7 +3,8 @@ namespace eval amires::record {
 
     # SCHEMA
     # A leaf is {= kind min max}: kind num is SI with an optional SPICE
-    # suffix, int a whole number, and any other kind a list of allowed words.
+    # suffix, int a whole number, file the name of a Tcl file without its
+    # folder, and any other kind a list of allowed words.
     # A bound of "" is open; min is inclusive unless it is written as >N.
     # Any other entry is the schema of a nested dict.
     variable coil {
@@ -128,7 +129,7 @@ namespace eval amires::record {
 
     # Blocks that amires size writes into the sized record, all or none
     variable sized [dict create \
-        generated {by {= {amires} "" ""} from {= {lna28.tcl} "" ""}} \
+        generated {by {= {amires} "" ""} from {= file "" ""}} \
         xfmr1     $transformer \
         xfmr2     $transformer \
         ind3      $inductor \
@@ -230,6 +231,12 @@ proc amires::record::leaf {path key item rule} {
         error "$path: $key: expected one value, got '$item'"
     }
     switch -- $kind {
+        file {
+            if {![regexp {^[A-Za-z0-9_.+-]+\.tcl$} $item]} {
+                error "$path: $key: not the name of a .tcl file: '$item'"
+            }
+            return $item
+        }
         num - int {
             if {[catch {number $item} value]} {
                 error "$path: $key: $value"

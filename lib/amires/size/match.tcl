@@ -29,33 +29,15 @@ proc amires::match::form {input} {
 }
 
 # THE IMPEDANCE AT THE BASE
-# The LNA at typ on its supply leads, with the base of stage 1 taken to the
-# port through a large DC block in place of the match, and the loads as the
-# models of the record's coils
-proc amires::match::load_cells {record} {
-    set lines {}
-    foreach name {xfmr1 xfmr2} {
-        set model [amires::coil::model [dict get $record $name]]
-        lappend lines ".subckt $name P VCC S VSS" \
-            [amires::netlist::line {XT1 P VCC S VSS inductor3} [amires::netlist::inductor3_model $model]] ".ends $name"
-    }
-    set model [dict get [amires::coil::inductor [dict get $record ind3]] model]
-    lappend lines ".subckt ind3 P VCC VSS" \
-        [amires::netlist::line {XL1 P VCC VSS inductor2} [amires::netlist::inductor2_model $model]] ".ends ind3"
-    return $lines
-}
-
+# The LNA at typ on its supply leads with the record's wiring, and the
+# base of stage 1 taken to the port through a large DC block in place of
+# the match
 proc amires::match::base_deck {record frequencies} {
     variable port
-    set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
-    lappend lines "* amires size: impedance at the base of stage 1 at typ, Le = [amires::tools::spice [dict get $record le L]]H" \
-        {*}[amires::lna::typ_header [dict get $record lna vcc]] {*}[load_cells $record] \
-        [string trimright [amires::lna::text $record "" 0]] $supply \
-        "X1 rfin rfout vcc vss lna" "Vsupply vcc_board 0 dc {vdd}" \
-        "V1 rfin vss dc 0 ac 1 portnum 1 z0 $port" "V2 rfout vss dc 0 ac 0 portnum 2 z0 $port" \
-        ".control" "sp lin [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end] 0" \
-        "let zb = $port * (1 + s_1_1) / (1 - s_1_1)" "set wr_singlescale" "wrdata zb.data zb" ".endc" ".end"
-    return "[join $lines \n]\n"
+    set control [list "sp lin [llength $frequencies] [lindex $frequencies 0] [lindex $frequencies end] 0" \
+        "let zb = $port * (1 + s_1_1) / (1 - s_1_1)" "set wr_singlescale" "wrdata zb.data zb"]
+    return [amires::circuit::deck $record [amires::lna::typ_corner [dict get $record lna vcc]] \
+        "impedance at the base of stage 1, Le = [amires::tools::spice [dict get $record le L]]H" {match 0 sp 1} {} $control]
 }
 
 # Rows of 'f re im', one per frequency of the run
@@ -152,16 +134,54 @@ proc amires::match::lg_models {input f0 values} {
     return $models
 }
 
-# The least worst reflection over the grids of Lg, cin and cbase
+# The least worst reflection over the grids of Lg, cin and cbase. The
+# same sums as reflections, with the base's shunt and Lg taken once for
+# each Lg and cbase, because the grid holds several hundred thousand
+# networks.
 proc amires::match::best_network {rows lgs cins cbases block} {
+    variable port
+    set ws [lmap row $rows {expr {2 * acos(-1) * [lindex $row 0]}}]
+    dict for {key lg} $lgs {
+        set l [dict get $lg l]
+        set r [expr {2 * acos(-1) * [dict get $lg f0] * $l / [dict get $lg q]}]
+        set end [expr {[dict get $lg csub] / 2.0}]
+        foreach cbase $cbases {
+            set c1 [expr {$cbase + $end}]
+            set ys {}
+            foreach row $rows w $ws {
+                lassign $row f re im
+                set d [expr {$re * $re + $im * $im}]
+                set yr [expr {$re / $d}]
+                set yi [expr {-$im / $d + $w * $c1}]
+                set d [expr {$yr * $yr + $yi * $yi}]
+                set zr [expr {$yr / $d + $r}]
+                set zi [expr {-$yi / $d + $w * $l}]
+                set d [expr {$zr * $zr + $zi * $zi}]
+                lappend ys [expr {$zr / $d}] [expr {-$zi / $d}]
+            }
+            foreach cin $cins {
+                set c2 [expr {$cin + $end}]
+                set worst 0.0
+                foreach {yr yi} $ys w $ws {
+                    set yi [expr {$yi + $w * $c2}]
+                    set d [expr {$yr * $yr + $yi * $yi}]
+                    set zr [expr {$yr / $d}]
+                    set zi [expr {-$yi / $d - 1.0 / ($w * $block)}]
+                    set gamma [expr {hypot($zr - $port, $zi) / hypot($zr + $port, $zi)}]
+                    if {$gamma > $worst} {
+                        set worst $gamma
+                    }
+                }
+                set found($key,$cin,$cbase) $worst
+            }
+        }
+    }
     set best {}
-    dict for {l model} $lgs {
+    dict for {key lg} $lgs {
         foreach cin $cins {
             foreach cbase $cbases {
-                set network [dict create lg $l cin $cin cbase $cbase]
-                set worst [worst $rows $network $model $block]
-                if {$best eq "" || $worst < [dict get $best worst]} {
-                    set best [dict merge $network [dict create worst $worst]]
+                if {$best eq "" || $found($key,$cin,$cbase) < [dict get $best worst]} {
+                    set best [dict create lg $key cin $cin cbase $cbase worst $found($key,$cin,$cbase)]
                 }
             }
         }
@@ -182,7 +202,7 @@ proc amires::match::band_rows {record rows} {
 # pi match of least worst S11 over the ripple band, coarse and then fine.
 # S11 falls as Le rises, and so does the gain, so the least Le whose match
 # reaches the record's S11 is kept, or the largest when none does.
-proc amires::match::size {record folder} {
+proc amires::match::size {record folder {keep ""}} {
     variable lg_grid
     variable c_grid
     variable fine
@@ -217,16 +237,26 @@ proc amires::match::size {record folder} {
             centre [centre $rows $f0]]]
         lappend table $entry
     }
-    set chosen [choose $table [dict get $input s11]]
+    set chosen [choose $table [dict get $input s11] $keep]
     set lg [amires::size::inductor [form $input] $f0 [dict get $chosen lg]]
     return [dict create f0 $f0 chosen $chosen lg $lg table $table]
 }
 
 # The entry of least Le whose worst S11 reaches target (dB), or the
-# entry of largest Le when none does
-proc amires::match::choose {table target} {
+# entry of largest Le when none does. When keep names the Le of an earlier
+# sizing and its entry still reaches the target, that entry is kept, so
+# that passes in the circuit do not swap Le back and forth.
+proc amires::match::choose {table target {keep ""}} {
     set limit [expr {10 ** ($target / 20.0)}]
     set order [lsort -real -index 1 [lmap entry $table {list $entry [dict get $entry le model l]}]]
+    if {$keep ne ""} {
+        foreach pair $order {
+            lassign $pair entry le
+            if {abs($le / $keep - 1) < 1e-3 && [dict get $entry worst] <= $limit} {
+                return $entry
+            }
+        }
+    }
     foreach pair $order {
         if {[dict get [lindex $pair 0] worst] <= $limit} {
             return [lindex $pair 0]

@@ -1,0 +1,82 @@
+namespace eval amires::lna {
+    # Bias search at typ, by count
+    variable bias_steps 8
+    variable bias_tolerance 0.005
+}
+
+# The bias network with the three stages' devices, collectors at VCC and
+# Le in stage 1's emitter, at typ: prints each stage's collector current
+proc amires::lna::bias_deck {record values} {
+    lappend lines "* amires size: bias of the three stages at typ" \
+        {*}[typ_header [dict get $record lna vcc]] \
+        {*}[bias_lines $record $values] \
+        "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
+        [inductor XLe e1 VSS $record le]
+    foreach n {2 3} {
+        lappend lines "XQ$n VCC b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+    }
+    lappend lines "Vcc VCC 0 dc [dict get $record lna vcc]" "Vss VSS 0 dc 0" \
+        ".control" "op"
+    foreach n {1 2 3} {
+        lappend lines "let ic$n = @q.xq$n.qnpn13g2\[ic\]" "print ic$n"
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The emitter resistors that set each stage's current at typ: a secant on
+# log(ic) against each resistor, all three stages in one ngspice run per
+# step, by count. The record must hold le, the geometry of Le.
+proc amires::lna::bias_search {record folder} {
+    variable bias_steps
+    variable bias_tolerance
+    variable reference_nx
+    set bias [dict get $record bias]
+    set reference [dict get $bias reference]
+    set vt [thermal_voltage]
+    set values [dict create core [core_resistor [dict get $bias core]]]
+    foreach n {1 2 3} {
+        set ic [dict get $record stage$n ic]
+        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $reference_nx)}]
+        dict set values e$n [expr {max(20.0, 1.5 * $vt * log(max($density, 1.0)) / $reference + 20.0)}]
+    }
+    set history {}
+    for {set step 0} {$step < $bias_steps} {incr step} {
+        set work [file join $folder bias-$step]
+        amires::tools::spiceinit $work
+        set printed [amires::tools::ngspice $work [bias_deck $record $values]]
+        set worst 0.0
+        set next $values
+        foreach n {1 2 3} {
+            if {![dict exists $printed ic$n]} {
+                error "the bias run in $work printed no current of stage $n"
+            }
+            set ic [dict get $printed ic$n]
+            set target [dict get $record stage$n ic]
+            if {$ic <= 0} {
+                error "stage $n carries no current in the bias run in $work"
+            }
+            set miss [expr {log($ic / $target)}]
+            set worst [expr {max($worst, abs($miss))}]
+            set r [dict get $values e$n]
+            set slope [expr {$reference / (2.0 * $vt)}]
+            if {[dict exists $history $n]} {
+                lassign [dict get $history $n] r0 miss0
+                if {abs($r - $r0) > 1e-6 && ($miss - $miss0) / ($r - $r0) > 0} {
+                    set slope [expr {($miss - $miss0) / ($r - $r0)}]
+                }
+            }
+            dict set history $n [list $r $miss]
+            dict set next e$n [expr {max(1.0, $r - $miss / $slope)}]
+            dict set values ic$n $ic
+        }
+        if {$worst <= $bias_tolerance} {
+            return [dict merge $values [dict create steps [expr {$step + 1}]]]
+        }
+        set reached [join [lmap n {1 2 3} {amires::tools::spice [dict get $values ic$n]}] ", "]
+        set values $next
+    }
+    error "the bias search did not set the stage currents within [expr {100 * $bias_tolerance}]% in $bias_steps\
+        runs; the last run gave $reached A"
+}
+

@@ -1,0 +1,94 @@
+namespace eval amires::size {
+    # Passes of the loads and the match in the circuit, by count, until
+    # every side's f0 and the band's centre lie within settled of the
+    # record's, and every side's Q within settled_q
+    variable most_passes 8
+    variable settled 0.005
+    variable settled_q 0.03
+}
+
+# The sized record of a result, written and read back
+proc amires::size::draft {design_path result path} {
+    amires::tools::write_file $path [record_text $design_path $result]
+    return [amires::record::sized $path]
+}
+
+# Each side of a draft's loads in the circuit, by the in-circuit check's
+# measure, with the load's f0 and Q
+proc amires::size::placed {draft rows} {
+    set figures {}
+    set stated [amires::circuit::stated $draft]
+    foreach entry $amires::circuit::sides {
+        lassign $entry n side
+        set reached [amires::circuit::resonance_of [dict get $rows $n $side]]
+        dict set figures $n $side [dict create f0 [dict get $reached f0] Q [dict get $reached Q] \
+            record_f0 [dict get $stated $n $side f0] record_Q [dict get $stated $n $side Q]]
+    }
+    return $figures
+}
+
+# The LNA's S21 at typ with the record's wiring: its peak, outer -3 dB
+# edges and their geometric mean
+proc amires::size::chain {draft corner folder} {
+    lassign [amires::circuit::s21 $draft $corner $folder] frequencies gains
+    set chain [amires::measure::band $frequencies $gains]
+    dict set chain centre [expr {sqrt([dict get $chain low] * [dict get $chain high])}]
+    return $chain
+}
+
+# THE PASSES
+# Each pass runs the in-circuit check on the last draft and takes S21.
+# When every side sits within settled of its f0 and settled_q of its Q,
+# and the band's centre within settled of the record's, the draft is the
+# sized record.
+# Otherwise every f0 is scaled by the band's correction, the loads are
+# sized again on what the rest of the LNA presents at their hot ends, and
+# the match again on those loads, keeping its Le while that still reaches
+# the record's S11.
+proc amires::size::passes {record design_path folder result corner} {
+    variable most_passes
+    variable settled
+    variable settled_q
+    set centre [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]
+    set history {}
+    for {set pass 1} {$pass <= $most_passes} {incr pass} {
+        set work [file join $folder pass-$pass]
+        set draft [draft $design_path $result [file join $work draft.sized.tcl]]
+        set rows [amires::circuit::side_rows $draft $corner [file join $work check]]
+        set placed [placed $draft $rows]
+        set rests [rests_of $draft $rows]
+        set chain [chain $draft $corner [file join $work s21]]
+        set ratio [expr {$centre / [dict get $chain centre]}]
+        set move [expr {abs($ratio - 1)}]
+        set q_move 0.0
+        dict for {n sides} $placed {
+            dict for {side one} $sides {
+                set move [expr {max($move, abs([dict get $one f0] / [dict get $one record_f0] - 1))}]
+                set q_move [expr {max($q_move, abs([dict get $one Q] / [dict get $one record_Q] - 1))}]
+            }
+        }
+        lappend history [dict create placed $placed chain $chain ratio $ratio scale [dict get $result scale] \
+            le [dict get $result input le L] lg [dict get $result input lg L] match [dict get $result input match] \
+            move $move q_move $q_move]
+        if {$move < $settled && $q_move < $settled_q} {
+            return [dict merge $result [dict create passes $history rests $rests]]
+        }
+        if {$pass == $most_passes} {
+            break
+        }
+        dict set result scale [expr {[dict get $result scale] * $ratio}]
+        dict set result f0s [dict map {n f} [dict get $result f0s] {expr {$f * $ratio}}]
+        set sized [loads_in_circuit $record $rests [dict get $result shapes] [dict get $result f0s] \
+            [dict get $result stagger q3] [dict get $result share]]
+        foreach n {1 2 3} {
+            dict set result load$n [dict get $sized $n]
+        }
+        set match [amires::match::size [draft $design_path $result [file join $work loads.sized.tcl]] \
+            [file join $work match] [dict get $result input le L]]
+        dict set result match $match
+        dict set result input [sized_input $match]
+    }
+    error "the loads and the match did not settle in $most_passes passes: in the last, f0 lay\
+        [format %.2f [expr {100 * $move}]]% off (against [format %.2f [expr {100 * $settled}]]%) and Q\
+        [format %.2f [expr {100 * $q_move}]]% (against [format %.2f [expr {100 * $settled_q}]]%)"
+}

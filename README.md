@@ -2,7 +2,7 @@
 
 amires sizes transformer-coupled resonator loads for mm-wave amplifiers and proves them on a 28 GHz LNA in IHP SG13G2. It is a Tcl package and command for plain tclsh 8.6. It reads design records, draws the layout with Magic Tcl, writes the LVS netlists, runs ngspice through control scripts, and makes its own extraction of cells that hold the kit's inductor devices.
 
-The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md. `amires size` turns the design record (designs/lna28.tcl: each stage's current and emitter count, the band, the ripple limit and the bank's range) into the sized record designs/lna28.sized.tcl, from which every view is built. Its method is in doc/sizing.md and its figures in reports/sizing.md.
+The sizes come from the pole and zero model of Z11 and Z21 in the first reference (Section II), which amires proves against ngspice (`amires prove`) and uses to choose Q2 and k (`amires search`). The design note is doc/release1.md. `amires size` turns the design record (designs/lna28.tcl: each stage's current and emitter count, the band, the ripple limit and the bank's range) into the sized record designs/lna28.sized.tcl, from which every view is built. It sizes each load on what the whole LNA presents at its hot ends, and `amires check-loads` holds every load in the LNA to its record. The method is in doc/sizing.md and the figures in reports/sizing.md.
 
 The blocks built so far are the LNA's schematic, its three loads and the stage-1 tank on its own:
 
@@ -16,12 +16,13 @@ The blocks built so far are the LNA's schematic, its three loads and the stage-1
 
 The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). Of three attempts with the primary inside (doc/xfmr1.md), only a primary of 59 pH leaves room for the trim bank, and its Z11 peak is a quarter of tank1's. That attempt is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
 
-The LNA departs from the plan in four places, each for a reason given in doc/lna.md:
+The LNA departs from the plan in five places, each for a reason given in doc/lna.md:
 
 - The bias feeds each stage's reference npn13G2 from PMOS mirror legs (sg13_lv_pmos) of a PTAT core, not from NMOS mirrors. Only a device that sources current from VCC can feed a reference that sits a VBE above ground, and at 1.08 V an NMOS or a second VBE does not fit. NMOS devices start the core.
 - The trim banks are not built. Each tank MIM holds its bank's capacitance at code 8, and the ports T1 to T3 are not on the cell yet (amires:trim in signoff/pending).
 - The loss below the band sits at the base of stage 1, an rppd of 1 kohm with a 1 pF MIM to VSS, not in stages 2 and 3 as the plan prefers. Without it the base of stage 1 has a negative resistance from 13 to 21 GHz, from its own feedback through Cbc while load 1 is inductive, so S11 rises above 0 dB there and mu falls below 0. The loss is placed where the negative resistance appears, and loss in stages 2 and 3 was not tried. It costs 0.28 dB of noise figure at typ and 0.24 dB of gain (doc/lna.md).
 - The benches return the RF ports to the chip's VSS, as GSG probes on the chip's ground pads do, and feed the supply through the stated leads. With the ports on the board's ground the VSS lead is common to input, output and supply, and a kick does not decay (reports/supply_kick.md).
+- The rf bench adds the sized record's wiring capacitance at each hot end (`--wiring designs/lna28.sized.tcl` in signoff/lna.toml), because the schematic has none and the loads are sized with it. Without it every load sits about 3% high, and S11 at typ reads -13 dB where the record's circuit gives -17 dB, because stage 1's input depends on load 1 through Cbc. The option goes when the LNA is extracted.
 
 ## Set-up
 
@@ -35,17 +36,20 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 ## Use
 
     make          # builds every view from the sized record and prints what it wrote
-    make size     # sizes the loads, the bias and the input match: designs/lna28.sized.tcl and reports/sizing.md (about four minutes)
-    make test     # the Release 1 proof, then the tests, ending with 'N passed, N failed'
+    make size     # sizes the loads, the bias and the input match: designs/lna28.sized.tcl and reports/sizing.md
+    make test     # the Release 1 proof, the in-circuit load check, then the tests, ending with 'N passed, N failed'
     make prove    # the Release 1 proof alone, writing reports/release1.md
+    make check-loads  # each load's f0 and Q in the LNA at typ against the sized record
 
 `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
+
+`amires check-loads` builds the LNA of the sized record at typ with 50 ohm at both ports, the supply leads and the record's wiring capacitance at each hot end, which the schematic lacks until the LNA is extracted. For each side of each load it sets that load's coupling to 0, drives an AC current into the side's hot end, and holds its f0 within 2% and its Q within 15% of the record. It ends with `CHECK-LOADS PASS` or `CHECK-LOADS FAIL`, naming the load, the side and the figure that is off.
 
 `amires prove` compares the model and the exact series-loss network with ngspice `.ac` and `.pz` at the six cases of the plan and ends with `PROVE PASS` or `PROVE FAIL`. `amires search` finds the k and Q2 of the largest gain-bandwidth product of Z11 and of Z21 under a ripple limit, by default for the first reference's load of L = 200 pH, C = 155 fF and Q1 = 12.7; `--k 0.2` holds k.
 
 The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any npn13G2 and each stage's current. The startup bench (benches/startup.sp) ramps VCC from 0 in 1 us and prints settled = 1 when the supply current and every stage's current lie within 5% of the operating point 5 us later. Both take the supply leads of benches/supply.inc.
 
-The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample. It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
+The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample, with the sized record's wiring added at each hot end (`--wiring`). It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
 
 The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three tanks with the primary inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, and kicks of the LNA schematic with its supply leads.
 
@@ -62,7 +66,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Until then, everythi
 | folder | contents |
 |---|---|
 | bin/amires | the command |
-| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, device admittance, load sizing, input match, coil model, tank sizing, LNA schematic and bias, netlist, layout, extraction, checks, measurements, rf bench |
+| lib/amires/ | the package: record, pole and zero model, exact network, proof, search, device admittance, coil model, tank, LNA schematic and bias, netlist, layout, extraction, checks, measurements, rf bench, the LNA in the circuit and the in-circuit load check |
+| lib/amires/size/ | `amires size`, one file for each step of doc/sizing.md |
 | layout/ | Magic Tcl generators and the KLayout scripts that mark and measure the GDS |
 | designs/ | the design record and the sized record that amires size writes from it |
 | benches/ | ngspice decks of the sign-off benches and the scripts of studies |
