@@ -35,8 +35,9 @@ test: views
 	tclsh tests/all.tcl
 
 # The sized record and its report. Not a dependency of the views, because
-# the sizing runs ngspice and the engine's search for about four minutes;
-# CI checks that the committed record is what it writes.
+# the sizing runs ngspice, the engine's search and the passes in the
+# circuit for about eight minutes; CI checks that the committed record is
+# what it writes.
 size:
 	$(AMIRES) size --record $(DESIGN) --out $(RECORD) --report reports/sizing.md
 

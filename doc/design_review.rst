@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A first round of review of the plan and the locked specification found R1 to R12 before design work began, and a second reading added five cases (S1 to S5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T4, T6 and T7 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -44,17 +44,17 @@ Findings of the first review
      - Re{Zin} is not wT Le. rb, re and the Miller feedback give 15 to 25 ohm before Le, so Le of 20 to 30 pH reaches only about -9 dB, and halving it leaves S11 near -11 dB.
      - high
      - Le (60 to 80 pH) and the pi match are sized from the simulated input impedance with the real stage-1 load; the netlist with Le halved must miss S11 by 1 dB before the fault is committed.
-     - ``amires size`` sizes Le (80 pH) and the pi match on the simulated impedance at the base of stage 1 in the whole LNA at typ (doc/sizing.md). The netlist with Le halved gave S11 of -8.81 dB at typ, 1.19 dB above -10 dB, before the fault was committed, and signoff's half_degeneration fault is caught by the s11 row on the schematic (doc/lna.md).
+     - ``amires size`` sizes Le (85 pH) and the pi match on the simulated impedance at the base of stage 1 in the whole LNA at typ, with the loads sized in the circuit (doc/sizing.md). With Le halved the rf bench gives S11 of -10.10 dB at typ, short of R6's 1 dB (test lna-le-halved-r6, a listed miss in signoff/pending), and signoff's half_degeneration fault is caught by the s11 row at slow_hot only, -9.82 dB (doc/lna.md).
    * - R7
      - A plain rppd feed moves the stage current by x1.63 at fast_cold, and a fully PTAT current at fast_hot is x1.31, which would pass 15 mA from 11.8 mA.
      - high
      - Typical total of 10.8 mA, a supply-independent reference, and the fast_hot corner for the dc and startup rows.
-     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.16 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.59 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
+     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.15 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.59 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
    * - R8
      - S21 at slow_hot falls by about 5.8 dB against a 4 dB margin.
      - high
      - Typical target of 26.5 dB, N x Rb in the reference base lead, and a gain budget from simulated gm.
-     - The rf bench at slow_hot, where S21 peaks at 25.90 dB against 31.99 dB at typ, a fall of 6.1 dB (doc/lna.md). The trim and the layout are not built yet (lna:spec:s21_peak).
+     - The rf bench at slow_hot, where S21 peaks at 27.09 dB against 33.71 dB at typ, a fall of 6.6 dB (doc/lna.md). The trim and the layout are not built yet (lna:spec:s21_peak).
    * - R9
      - CI would run over 60 minutes with 2 s per rf point, faults that re-run 20-sample rows, and a full rebuild per fault.
      - high
@@ -92,7 +92,7 @@ Cases of the second review
      - The low secondary Q existed only as a model value. The drawn secondary of xfmr1 has a Q of 10.8 at 30 GHz (``amires coil``), not the tank's Q2 = 5, and neither LVS nor the geometry check compared q2 with the metal.
      - high
      - The instance's l1, l2, k, q1, q2 and capacitances are those of the drawn coils, and ``amires check-layout`` fails when they differ by more than 1%. The rest of the loss must be a drawn rppd resistor in the secondary tank (about 550 ohm).
-     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 523 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. On the LNA's schematic at the nominal tuning the ripple row holds at typ, slow_hot and fast_cold, at most 1.13 dB (doc/lna.md). The fault q2_restored_to_q1 is not caught, because with the LNA's Q1 of 6 it raises Q2 from 4.16 to 6 only, and the ripple then stays at most 3.57 dB (lna:faults:q2_restored_to_q1).
+     - Tests layout-q2-of-tank, layout-q2-past and layout-q2-within. ``amires size`` sizes the rppd of every tank from the coil's own Q and the devices' conductance (reports/sizing.md). tank1 draws the rest of the secondary's loss as a 523 ohm rppd (test tank-q2-shunt), and its own rows tank1_ripple and tank1_band hold at every corner on its extraction. On the LNA's schematic at the nominal tuning the ripple row holds at typ, slow_hot and fast_cold, at most 2.62 dB (doc/lna.md). With the loads sized in the circuit, the fault q2_restored_to_q1 is caught by the ripple row at fast_cold, 5.31 dB (doc/lna.md).
    * - S2
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high

@@ -349,7 +349,8 @@ proc lna_netlist {} {
 test bench-lna-noise-second {.noise at 28 GHz and the rf bench agree within 0.3 dB on the LNA at typ} -body {
     set settings [signoff_folder lna-typ [amires::lna::typ_header 1.2] [lna_netlist] 27]
     amires::tools::spiceinit [dict get $settings SIGNOFF_DIR]
-    set bench [dict get [amires::tools::parse_values [with_signoff $settings {amires::bench::rf}] rf] nf_28g_db]
+    set record [file join $::root designs lna28.sized.tcl]
+    set bench [dict get [amires::tools::parse_values [with_signoff $settings [list amires::bench::rf $record]] rf] nf_28g_db]
     set supply [amires::tools::read_file [file join $::root benches supply.inc]]
     set folder [file join [scratch] bench-lna-noise]
     amires::tools::spiceinit $folder
@@ -357,6 +358,7 @@ test bench-lna-noise-second {.noise at 28 GHz and the rf bench agree within 0.3 
         ".include [dict get $settings SIGNOFF_HEADER]" ".include [dict get $settings SIGNOFF_NETLIST]" $supply \
         "X1 rfin rfout vcc vss lna" "Vsupply vcc_board 0 dc {vdd}" \
         "Vsource source vss dc 0 ac 1" "Rsource source rfin 50" "Rload rfout vss 50" \
+        {*}[amires::circuit::wiring_lines [amires::record::sized $record]] \
         ".control" "noise v(rfout) Vsource lin 1 28g 28g" "setplot noise1" \
         "let f = inoise_spectrum^2 / (4 * 1.380649e-23 * 300.15 * 50)" "print f" ".endc" ".end"] \n]]
     set second [amires::bench::noise_figure_290 [expr {10 * log10([dict get $printed f])}] 27]

@@ -3,6 +3,7 @@ namespace eval amires::size {
     variable k_low 0.10
     variable k_high 0.30
 }
+
 # THE ENGINE'S CHOICE FOR A Z11 LOAD
 # k and Q2 of the largest GBW of Z11 within the ripple limit, at xi = 1.
 # The shape of Z11 in f / f0 depends on k, Q1, Q2 and xi alone, so the

@@ -8,6 +8,7 @@ namespace eval amires::size {
     variable smallest_diameter 10.0
     variable largest_diameter 400.0
 }
+
 # GEOMETRY SEARCH
 # The nested transformer in the record's form: a one-turn primary outside
 # a spiral secondary. The primary's inner diameter, the secondary's inner

@@ -83,7 +83,7 @@ proc amires::size::source_of {record loads n f} {
 # less the admittance of the side's own parts: rows of 'f g b'. The rest
 # is not measured with the load left out, because the load returns to VCC
 # and the devices to VSS, so the decoupling between them couples the two
-# (about 0.7 mS at the stage-3 collector, 5% of its tank).
+# (on the loads of b613662, about 0.7 mS at the stage-3 collector, 5% of its tank).
 proc amires::size::rests_of {draft rows} {
     set rests {}
     foreach entry $amires::circuit::sides {

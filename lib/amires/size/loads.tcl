@@ -4,6 +4,7 @@ namespace eval amires::size {
     variable capacitance_rounds 8
     variable passes 3
 }
+
 # The tank capacitance to aim at: the fixed part over what the bank and
 # the margin leave, with room for the geometry search's tolerance in L
 proc amires::size::aim {fixed share margin} {

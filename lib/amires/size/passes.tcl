@@ -40,11 +40,10 @@ proc amires::size::chain {draft corner folder} {
 # Each pass runs the in-circuit check on the last draft and takes S21.
 # When every side sits within settled of its f0 and settled_q of its Q,
 # and the band's centre within settled of the record's, the draft is the
-# sized record.
-# Otherwise every f0 is scaled by the band's correction, the loads are
-# sized again on what the rest of the LNA presents at their hot ends, and
-# the match again on those loads, keeping its Le while that still reaches
-# the record's S11.
+# sized record. Otherwise every f0 is scaled by the band's correction,
+# the loads are sized again on what the rest of the LNA presents at their
+# hot ends, and the match again on those loads, keeping its Le while that
+# still reaches the record's S11.
 proc amires::size::passes {record design_path folder result corner} {
     variable most_passes
     variable settled

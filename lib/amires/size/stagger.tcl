@@ -9,6 +9,7 @@ namespace eval amires::size {
     variable q3_grid {2 2.5 3 3.5 4 4.5 5}
     variable band_step 0.25e9
 }
+
 # LOAD SHAPES
 # |Z| of a Z11 load at f for a tank of c_ref tuned to f0, so that its
 # scale falls as 1 / f0, and of the stage-3 tank relative to its stated

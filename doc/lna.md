@@ -15,30 +15,30 @@ The trim ports T1 to T3 are not on the cell, because the banks are not built. Ea
 
 ## Devices
 
-Values are those of cells/lna.spice at commit 9cb0445. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
+Values are those of cells/lna.spice at commit 7e676be. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
 
 | device | type | nodes | size | role |
 |---|---|---|---|---|
 | XCblock | cap_cmim | RFIN, in | 25.77 um, 1 pF | DC block |
-| XCin | cap_cmim | in, VSS | 5.72 um, 50 fF | shunt C of the pi match |
-| XLg | inductor2 | in, b1 | one turn of 5 um, 111.55 um inside, 270.0 pH, Q 19.2 | series L of the pi match |
+| XCin | cap_cmim | in, VSS | 4.6 um, 32.5 fF | shunt C of the pi match |
+| XLg | inductor2 | in, b1 | one turn of 5 um, 124.91 um inside, 310.0 pH, Q 19.8 | series L of the pi match |
 | XRdamp, XCdamp | rppd, cap_cmim | b1 to VSS | 2 um wide, 1 kohm, and 1 pF | loss below the band |
 | XQ1 | npn13G2 | c1, b1, e1 | Nx = 8, 3.6 mA | stage 1 |
-| XLe | inductor2 | e1, VSS | one turn of 5 um, 40.44 um inside, 80.0 pH, Q 14.2 | emitter degeneration |
+| XLe | inductor2 | e1, VSS | one turn of 5 um, 42.62 um inside, 85.0 pH, Q 14.4 | emitter degeneration |
 | Xload1 | xfmr1 | c1, VCC, s1 | cell | Z11 load of stage 1 |
-| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | 44.9 fF, 48.6 fF | tank MIMs (fixed MIM and bank at code 8) |
-| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide, 327 ohm, 526 ohm | tank loss for Q1 = 6 and Q2 = 4.16 |
+| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | 35.8 fF, 50.8 fF | tank MIMs (fixed MIM and bank at code 8) |
+| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide, 307 ohm, 221 ohm | tank loss for Q1 = 2.5 and Q2 = 2.5 in the LNA |
 | XCc2 | cap_cmim | c1, b2 | 25.77 um, 1 pF | coupling |
 | XQ2 | npn13G2 | c2, b2, VSS | Nx = 2, 2.5 mA | stage 2 |
 | Xload2 | xfmr2 | c2, VCC, s2 | cell | Z11 load of stage 2 |
-| XC2p, XC2s | cap_cmim | c2 or s2 to VCC | 38.7 fF each | tank MIMs |
-| XR2p, XR2s | rppd | c2 or s2 to VCC | 2 um wide, 400 ohm, 547 ohm | tank loss |
+| XC2p, XC2s | cap_cmim | c2 or s2 to VCC | 25.2 fF, 25.0 fF | tank MIMs |
+| XR2p, XR2s | rppd | c2 or s2 to VCC | 2 um wide, 938 ohm, 584 ohm | tank loss for Q1 = 6 and Q2 = 4.15 in the LNA |
 | XCc3 | cap_cmim | c2, b3 | 25.77 um, 1 pF | coupling |
 | XQ3 | npn13G2 | c3, b3, VSS | Nx = 2, 2.9 mA | stage 3 |
-| Xload3 | ind3 | c3, VCC | cell, 167.7 pH | stage-3 inductor |
-| XC3p | cap_cmim | c3, VCC | 61.1 fF | tank MIM |
-| XR3p | rppd | c3, VCC | 2 um wide, 198 ohm | tank loss for rtank = 65 ohm |
-| XCout | cap_cmim | c3, RFOUT | 7.26 um, 80.3 fF | output L-match and DC block |
+| Xload3 | ind3 | c3, VCC | cell, 161.1 pH | stage-3 inductor |
+| XC3p | cap_cmim | c3, VCC | 61.4 fF | tank MIM |
+| XR3p | rppd | c3, VCC | 2 um wide, 173 ohm | tank loss for rtank = 65 ohm |
+| XCout | cap_cmim | c3, RFOUT | 7.17 um, 78.2 fF | output L-match and DC block |
 | XCd1 to XCd3 | cap_cmim | VCC, VSS | 30 um, m = 2, 2.7 pF each | decoupling at each load's common end |
 | XQa, XQb | npn13G2 | a, a or b, a, ep | Nx = 1 and 8 | PTAT pair |
 | XRp | rppd | ep, VSS | 1 um wide, 1076 ohm | sets the core current, Vt ln 8 / 50 uA |
@@ -78,35 +78,55 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 ### Sized on the simulated impedance
 
-`amires size` now sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real load, its bias, the supply leads and the damping below (doc/sizing.md, step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH. Some of its rows at the band's centre, 29.23 GHz:
+`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing run at 7e676be:
 
 | Le | Zb at 29.23 GHz | Lg | cin | cbase | worst S11, estimated |
 |---|---|---|---|---|---|
-| 65.4 pH | 35.9 - j26.8 ohm | 270 pH | 90 fF | 30 fF | -13.93 dB |
-| 80.0 pH (kept) | 41.4 - j26.9 ohm | 270 pH | 50 fF | 0 | -15.25 dB |
-| 100.0 pH | 48.9 - j27.4 ohm | 265 pH | 32.5 fF | 0 | -16.42 dB |
-| 125.0 pH | 58.0 - j28.6 ohm | 245 pH | 7.5 fF | 0 | -17.65 dB |
+| 65.4 pH | 32.9 - j35.9 ohm | 310 pH | 55 fF | 0 | -15.62 dB |
+| 85.0 pH (kept) | 40.6 - j37.5 ohm | 310 pH | 32.5 fF | 0 | -17.37 dB |
+| 100.0 pH | 46.3 - j39.0 ohm | 310 pH | 27.5 fF | 0 | -18.22 dB |
+| 125.0 pH | 55.5 - j41.9 ohm | 285 pH | 0 | 0 | -19.84 dB |
 
-- **Le.** Re{Zb} rises by 0.37 ohm per pH. Carried on linearly to Le = 0, it would be about 12 ohm, so Le = 80 pH carries about 70% of the 41.4 ohm. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
-- **Choice.** S11 falls as Le rises, but each 20 pH of Le costs about 0.7 dB of S21 (31.98 dB at 80 pH and 31.25 dB at 100 pH at typ, in the scratch runs below). The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch, and 80 pH is the least Le that reaches it.
-- **Before and after.** Zb is 41.4 - j26.9 ohm at 29.23 GHz before the match. After it, the rf bench at typ sees at RFIN 35.5 + j2.3 ohm at 26.5 GHz, 47.0 - j4.2 ohm at 28 GHz, 49.2 - j7.6 ohm at 29.2 GHz and 68.4 - j8.6 ohm at 32.5 GHz. S11 is -15.31 dB at both ends of the ripple band and -25.5 dB at 28 GHz.
-- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -15.25 dB, and the rf bench gives -15.31 dB (test match-estimate-against-bench, within 1 dB).
+- **Le.** Re{Zb} rises by 0.38 ohm per pH. Carried on linearly to Le = 0, it would be about 8 ohm, so Le = 85 pH carries about 80% of the 40.6 ohm. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
+- **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. The least Le that reached it in the first pass was 85 pH (reports/sizing.md, pass 2), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 65 pH would reach -15.62 dB as well, for more gain. A run of the passes that took the least Le at every pass swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
+- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -17.37 dB, and the rf bench gives -17.36 dB at typ (test match-estimate-against-bench, within 1 dB).
 
 ### Le halved
 
-Before the half_degeneration fault was committed, the netlist with Le halved to 40 pH (the change of its patch, tests/faults/half_degeneration.patch) was run through the rf bench at each corner on the schematic. S11 reached -8.81 dB at typ, 1.19 dB above the -10 dB row, as design review R6 asks, and -10.95 dB at slow_hot and -8.61 dB at fast_cold. mu also fell below 0 at typ and fast_cold. In sign-off the fault is caught by the s11 row on the schematic.
+Before the half_degeneration fault was committed again, the netlist with Le halved to 42.5 pH (the change of its patch, tests/faults/half_degeneration.patch) was run through the rf bench at each corner, on the schematic with the record's wiring. S11 reached -10.10 dB at typ, -9.82 dB at slow_hot and -11.87 dB at fast_cold, and mu fell to -0.85 at typ and -0.91 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.10 dB under it, so the fault is caught only at slow_hot, by 0.18 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
 
-The choice of Le bears on this. Scratch netlists with the same sizing at Le = 100 pH and 125 pH, run while the match was being sized and not kept, gave -9.22 dB and -9.14 dB at typ with Le halved, so at those values the fault would not have reached R6's 1 dB. The record's S11 target of -15 dB was set after these runs. It holds the budget's -12 dB with 3 dB to spare and keeps 0.7 to 1.5 dB more gain than the larger Le, whose S11 would be 1 to 2.4 dB lower.
+On the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, the same change gave -8.81 dB at typ. Load 1 now sits at its record's f0 with a Q of 2.5, and Le is 85 pH, which carries more of Re{Zb}.
 
 ### Loss below the band
 
-Below the band load 1 is inductive, and the Miller feedback through Cbc turns the base's conductance negative (doc/sizing.md, step 4). In a run of the first schematic (Le = 70 pH) with its match taken out and no loss at the base, Zb had a negative real part from about 13 to 21 GHz, down to -9.3 - j154 ohm at 16 GHz. With the sized match and Le = 80 pH but without the loss, the rf bench gives mu under 1 from 16.4 to 21.0 GHz at typ, down to -0.19, with S11 just above 0 dB from 17.2 to 18.5 GHz, and mu of -0.87 at fast_cold.
+Below the band load 1 is inductive, and the Miller feedback through Cbc turns the base's conductance negative (doc/sizing.md, step 4). The figures of this section come from the schematics before 7e676be and were not run again on the new loads. In a run of the first schematic (Le = 70 pH) with its match taken out and no loss at the base, Zb had a negative real part from about 13 to 21 GHz, down to -9.3 - j154 ohm at 16 GHz. With the match of b613662 and Le = 80 pH but without the loss, the rf bench gave mu under 1 from 16.4 to 21.0 GHz at typ, down to -0.19, with S11 just above 0 dB from 17.2 to 18.5 GHz, and mu of -0.87 at fast_cold.
 
-A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stays at least 1.0001 at every corner. They cost 0.28 dB of noise figure at typ (2.85 dB without them, 3.13 dB with) and 0.24 dB of S21. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
+A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stayed at least 1.0001 at every corner, and it does on the new loads too. They cost 0.28 dB of noise figure at typ and 0.24 dB of S21 on the schematic of b613662. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
+
+Load 1's primary rppd holds stage 1 below the band as well. On the schematic of b613662, raising it from 327 ohm to 500 ohm brought mu to 0.97 at fast_cold, and to 1 kohm brought it to -0.30. Its Q1 of 2.5 in the LNA asks for 307 ohm (doc/sizing.md).
 
 ## Output match
 
-The stage-3 tank is held at 65 ohm at resonance, and the output match takes half its conductance, so it must present 131.3 ohm at the collector. A series MIM into 50 ohm does this with Q = sqrt(131.3 / 50 - 1) = 1.28, that is 80.3 fF at 31.08 GHz. The collector sees its parallel part, 80.3 fF x Q^2 / (1 + Q^2) = 49.8 fF, which `amires size` takes from the stage-3 tank's MIM (doc/sizing.md).
+The stage-3 tank is held at 65 ohm at resonance, and the output match takes half its conductance, so it must present 130.3 ohm at the collector. A series MIM into 50 ohm does this with Q = sqrt(130.3 / 50 - 1) = 1.27, that is 78.2 fF at 32.10 GHz. The collector sees its parallel part, 78.2 fF x Q^2 / (1 + Q^2) = 48.2 fF at f0, and the sizing takes the match's admittance as it is at each frequency when it tunes the stage-3 tank (doc/sizing.md, step 7).
+
+## Loads in the circuit
+
+Each load is sized on what the whole LNA presents at its hot ends (doc/sizing.md), and `amires check-loads` holds every side in the LNA to its record in CI: the LNA at typ with 50 ohm ports, the supply leads and the record's wiring, an AC current into the side's hot end with the load's coupling at 0, f0 where the phase crosses zero and Q over the -3 dB width, within 2% and 15%. Before this sizing, stage 1's collector was sized with its base at AC ground, where the LNA drives it through Le, the match and the damping.
+
+| load | side | record of b613662 | in the LNA of b613662 | record of 7e676be | in the LNA of 7e676be |
+|---|---|---|---|---|---|
+| xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.88 GHz, Q 2.50 | 27.83 GHz (-0.17%), Q 2.50 |
+| xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.88 GHz, Q 2.50 | 27.87 GHz (-0.05%), Q 2.50 |
+| xfmr2 | primary | 28.81 GHz, Q 6 | 29.62 GHz (+2.8%), Q 4.85 | 28.36 GHz, Q 6.00 | 28.39 GHz (+0.09%), Q 6.02 |
+| xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.36 GHz, Q 4.15 | 28.37 GHz (+0.01%), Q 4.15 |
+| ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 32.10 GHz, Q 2.00 | 32.08 GHz (-0.06%), Q 1.98 |
+
+Both columns of the LNA come from `amires check-loads` at 7e676be, run on each sized record. On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
+
+- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 72.8 fF and 7.69 mS at load 1's primary at 27.88 GHz, stage 2's base included, where the two-ports with stage 1's base at AC ground gave 60.4 fF and 0.54 mS (reports/sizing.md). That conductance alone holds the primary under a Q of about 2.9, so Q1 of stage 1 is 2.5 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
+- **The passes.** Seven passes ran. The first draft had Le = 65 pH, the match of the first pass took 85 pH, and in the seventh pass every side was within 0.5% of its f0 and 3% of its Q.
+- **Chain correction.** Before, every f0 was scaled by 0.9564, from a chain of the three stages driven from an ideal source without Le. Now it is scaled by 0.9655, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band 3.5% above the stagger's. The correction is not small, and it does not hide a load: each side is checked at its own f0.
+- **xi over the corners.** The devices are more than half of load 1's primary tank and none of its secondary, so the corners move the primary alone. In the circuit load 1's primary sits at 26.84 GHz at slow_hot and 30.00 GHz at fast_cold, against 26.90 and 28.85 GHz for its secondary (reports/sizing.md).
 
 ## Bias
 
@@ -123,18 +143,18 @@ Why PTAT and not a flat current: the stage currents rise by about 1.48 from typ 
 
 ### Figures at each corner
 
-From the sign-off run of CI at commit 9cb0445 (`signoff run signoff/lna.toml -v`), on the schematic (the dc and startup benches):
+From the sign-off run of CI at commit 7e676be (`signoff run signoff/lna.toml -v`), on the schematic (the dc and startup benches):
 
 | corner | Icc | largest VCE | settled |
 |---|---|---|---|
-| typ | 9.592 mA | 1.192 V | 1 |
-| slow_hot | 8.681 mA | 1.070 V | 1 |
-| fast_cold | 10.458 mA | 1.313 V | 1 |
-| fast_hot | 14.158 mA | 1.309 V | 1 |
+| typ | 9.584 mA | 1.192 V | 1 |
+| slow_hot | 8.674 mA | 1.070 V | 1 |
+| fast_cold | 10.449 mA | 1.313 V | 1 |
+| fast_hot | 14.145 mA | 1.309 V | 1 |
 
-The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met on the schematic at every corner. The largest VCE is the stage collectors' at the top supply, because every collector sits on VCC through its coil.
+The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met on the schematic at every corner. The largest VCE is the stage collectors' at the top supply, because every collector sits on VCC through its coil. The bias was not changed by the new loads.
 
-Over the 20 mismatch samples at typ (supply_current_mc), Icc runs from 7.97 to 12.12 mA (sample 6). The kit gives each npn13G2 instance an area mismatch of 10%, so each stage and its reference differ by about 14%, and the stage currents spread by 14 to 17% (one standard deviation, from the run at d7949e6).
+Over the 20 mismatch samples at typ (supply_current_mc), Icc runs from 7.96 to 12.10 mA (sample 6). The kit gives each npn13G2 instance an area mismatch of 10%, so each stage and its reference differ by about 14%, and the stage currents spread by 14 to 17% (one standard deviation, from the run at d7949e6).
 
 ## Supply network of the benches
 
@@ -151,42 +171,46 @@ The RF ports return to the chip's VSS, as GSG probes that land on the chip's gro
 
 ## RF figures
 
-The rf bench (`tclsh bin/amires bench rf`, README) puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run of CI at commit 9cb0445 (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8:
+The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run of CI at commit 7e676be (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8:
 
 | figure | row | budget at typ | typ | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| peak S21 | at least 20 dB | 26.5 dB | 31.99 dB | 25.90 dB | 37.65 dB |
-| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.71 GHz | 24.19 GHz | 25.04 GHz |
-| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 36.84 GHz | 35.81 GHz | 38.32 GHz |
-| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.02 dB | 1.02 dB | 1.13 dB |
-| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 3.13 dB | 4.47 dB | 1.97 dB |
-| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -15.31 dB | -13.49 dB | -16.39 dB |
+| peak S21 | at least 20 dB | 26.5 dB | 33.71 dB | 27.09 dB | 40.11 dB |
+| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.28 GHz | 23.69 GHz | 24.87 GHz |
+| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 35.20 GHz | 34.84 GHz | 35.80 GHz |
+| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.51 dB | 0.67 dB | 2.62 dB |
+| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 3.01 dB | 4.29 dB | 1.92 dB |
+| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -17.36 dB | -15.29 dB | -16.39 dB |
 | least mu, 1 to 100 GHz | at least 1 | 1.2 | 1.0002 | 1.0002 | 1.0001 |
 
 Every row is met on the schematic at the three corners, and every budget target at typ except mu.
 
-- **Gain.** S21 falls by 6.1 dB from typ to slow_hot, close to the 5.8 dB that design review R8 foresaw.
-- **Band.** The band's centre, the geometric mean of the edges, is 30.2 GHz at typ against the record's 29.2 GHz. The schematic has no wiring capacitance, and the sized record counts 8 to 8.4 fF at each hot end, so the extracted LNA will sit lower.
-- **Noise.** At slow_hot the noise figure is 4.47 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5).
-- **Stability.** mu is least at 1 GHz, the sweep's low end, at 1.0001 to 1.0002. There the output's 80 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. Between 12 and 40 GHz mu is at least 1.004 (fast_cold, 12 GHz). The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier; the stab bench of the next step kicks it.
+- **Gain.** S21 is 1.7 dB above that of b613662 at typ. Load 2's primary now has its Q1 of 6 in the LNA, where it had 4.85. S21 falls by 6.6 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB.
+- **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
+- **Noise.** At slow_hot the noise figure is 4.29 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5).
+- **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier; the stab bench of the next issue kicks it.
+- **Without the wiring.** The same schematic without the record's wiring, run through the bench at 7e676be, gives S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 misses -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does.
 
-Over the 20 mismatch samples at typ every RF row is met too. The worst samples are S21 29.45 dB, edges 25.25 and 35.97 GHz, ripple 1.49 dB, noise figure 3.29 dB, S11 -10.12 dB and mu 1.0002. S11 is the row closest to its limit over mismatch, 0.12 dB inside it at sample 4, because the 10% area mismatch of Q1 moves its input impedance.
+Over the 20 mismatch samples at typ every RF row is met too. The worst samples are S21 32.42 dB, edges 25.63 and 34.93 GHz, ripple 2.51 dB, noise figure 3.19 dB, S11 -11.41 dB and mu 1.0002. S11 is the row closest to its limit over mismatch, 1.41 dB inside it at sample 4, because the 10% area mismatch of Q1 moves its input impedance.
 
 ## Faults
 
 | fault | patch | result in sign-off |
 |---|---|---|
-| half_degeneration | Le in the sized record halved to 40 pH, the coil left as drawn | caught by the s11 row on the schematic: -8.81 dB at typ and -8.61 dB at fast_cold |
-| q2_restored_to_q1 | Q2 set to Q1 = 6 in both Z11 loads, each secondary rppd sized again (1058 and 1055 ohm) | not caught: the ripple is 2.97 dB at typ, 1.83 dB at slow_hot and 3.57 dB at fast_cold |
+| half_degeneration | Le in the sized record halved to 42.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.82 dB; -10.10 dB at typ and -11.87 dB at fast_cold |
+| q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (221.1 ohm, unchanged, and 1037.1 ohm) | caught by the ripple row at fast_cold, 5.31 dB; 3.63 dB at typ and 1.96 dB at slow_hot |
 
-The second fault stays open in signoff/pending. The LNA's loads have a circuit Q1 of 6, so restoring Q2 to Q1 raises it from 4.16 to 6 only. tank1 on its own, whose Q2 goes from 5 to 10, shows the deep notch (7.66 dB of Z11 ripple, reports/tank1_q2.md). In the LNA the ripple of S21 stays under the row with Q2 = 6. The design is not made weaker to catch it.
+q2_restored_to_q1 is caught now. Load 1 has Q1 = Q2 = 2.5, so the fault leaves it as it is, while load 2's secondary goes from Q2 = 4.15 to 6.00 beside a primary that has its Q1 of 6 in the LNA. On b613662 that primary had 4.85 in the LNA against a record of 6, and the fault's ripple stayed at 3.57 dB at fast_cold. At fast_cold the coils' loss falls to half, and the notch of load 2 deepens past the row.
+
+half_degeneration is caught by 0.18 dB at one corner, and design review R6's 1 dB at typ is not met (section Le halved and tests:miss:lna-le-halved-r6 in signoff/pending).
 
 ## Second computations
 
 - **Reference current.** From the formula, I0 = Vt ln 8 / R with R = 260 ohm/sq x 3.91 um / 1.012 um + 2 x 35 ohm = 1075 ohm, so 50.0 uA, and each reference leg carries 150 uA. The dc bench at typ gives 51.2 uA in the core and 146 to 148 uA in the references, whose leg also carries the stage's base current (test lna-reference-current-hand, within 10%).
 - **Start-up.** A copy of the startup bench whose mirror gate is held at VCC through the whole transient prints settled = 0 (lna-startup-reference-held). Held until 2 us and let go, the bias starts again and settles (lna-startup-recovers), and the same release without XMs stays off (lna-startup-needs-kick). An extra draw of 4.5% of the supply current in the transient still counts as settled, 5.5% more or less does not (lna-startup-just-within, lna-startup-just-past, lna-startup-just-past-below).
 - **Noise figure against 290 K.** A matched 6 dB pad (16.61, 66.93 and 16.61 ohm) runs through the rf bench's own deck and correction. It gives 6.70 dB at 85 C and 5.31 dB at -40 C, the values of 10 log10(1 + 2.981 T / 290), within 0.05 dB (tests bench-pad-nf-hot and bench-pad-nf-cold). Uncorrected, ngspice reads 6.00 dB at 85 C (bench-pad-nf-raw).
-- **Noise figure by .noise.** `.noise` of the LNA at 28 GHz at typ, with a 50 ohm source resistor, gives F = 2.021 against a source at 27 C, that is 3.12 dB against 290 K after the same correction. The rf bench gives 3.13 dB (test bench-lna-noise-second, within 0.3 dB).
+- **Noise figure by .noise.** `.noise` of the LNA at 28 GHz at typ with the record's wiring and a 50 ohm source resistor, corrected to 290 K in the same way, gives 3.01 dB, as the rf bench does (test bench-lna-noise-second, within 0.3 dB).
+- **Loads in the circuit.** The check's measure on a parallel RLC of 300 ohm, 200 pH and 150 fF gives its closed-form f0 and Q within 0.1% and 0.5% (test circuit-rlc). Each side's f0 and Q from the record's own figures (the coil's parallel inductance with the whole tank capacitance, and the whole conductance at f0) agree with the check within 2% and 25%; load 1's primary is the one near the Q bound, because its devices' conductance rises from about 5 to 9 mS across its -3 dB width (tests size-hand-against-check-*).
 - **Band edges, ripple and S11.** A shunt parallel RLC (300 ohm, 50 pH, 600 fF) between the ports is run through the bench. Its S21 is the tank loaded by 25 ohm, so its edges are those of 23.1 ohm with the same L and C, 23.87 and 35.37 GHz from the closed form. The bench's edges agree within 0.02 GHz, and its peak, ripple and largest S11 within 0.01 dB (bench-rlc-figures).
 - **mu.** On the same pad S11 = S22 = 0 and S21 = S12 = 0.501, so mu = 1 / 0.501^2 = 3.98, Rollett's K = 2.12 and |Delta| = 0.251. The bench's mu and K agree within 0.5% (bench-pad-mu).
 
@@ -194,4 +218,5 @@ The second fault stays open in signoff/pending. The LNA's loads have a circuit Q
 
 - The trim banks, and with them the rows at the codes that the trim picks. Every RF figure above is at the nominal tuning.
 - The stab and comp benches, and the layout of the LNA with the rail between the stages.
-- The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the LNA's extraction will add, so the schematic's resonances sit about 3% high.
+- The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
+- The kicks of reports/supply_kick.md ran on the loads of d7949e6 and were not run again on these.

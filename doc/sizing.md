@@ -27,7 +27,7 @@ The record is checked whole before the first ngspice run (size.tcl): besides eac
 1. **Devices** (devices.tcl). One ngspice run per stage finds the base voltage that sets the record's collector current at typ and takes the Y-parameters of the npn13G2 from 20 to 40 GHz.
 2. **Engine** (engine.tcl). `amires search` over k from 0.10 to 0.30 and Q2 from 1 to Q1 gives the k and Q2 of the largest GBW of Z11 with the ripple within the typical target, at xi = 1. The target and not the limit is used, because the coil loss falls to half at fast_cold and deepens the notch.
 3. **Stagger** (stagger.tcl). A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad.
-4. **Hot ends** (hot_ends.tcl). Without a cascode, Cbc ties each collector to its own base's source and to the next base, so neither side is the transistor alone. The first sizing takes them from the two-ports of step 1: the base side of stage n + 1 is Y11 - Y12 Y21 / Yn, with Yn its own collector node, and the collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the node of load n - 1. Stage 1's base is taken at AC ground there, because its two-port has no Le. The passes of step 12 then take the rest of the LNA at each hot end as it is: the impedance that the in-circuit check measures there, less the admittance of the side's own parts. It is not measured with the load left out, because the load returns to VCC and the devices to VSS, and the decoupling between the two couples them (about 0.7 mS at the stage-3 collector, 5% of its tank).
+4. **Hot ends** (hot_ends.tcl). Without a cascode, Cbc ties each collector to its own base's source and to the next base, so neither side is the transistor alone. The first sizing takes them from the two-ports of step 1: the base side of stage n + 1 is Y11 - Y12 Y21 / Yn, with Yn its own collector node, and the collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the node of load n - 1. Stage 1's base is taken at AC ground there, because its two-port has no Le. The passes of step 12 then take the rest of the LNA at each hot end as it is: the impedance that the in-circuit check measures there, less the admittance of the side's own parts. It is not measured with the load left out, because the load returns to VCC and the devices to VSS, and the decoupling between the two couples them (on the loads of b613662, about 0.7 mS at the stage-3 collector, 5% of its tank).
 5. **Loads from the output back** (loads.tcl). In the first sizing stage 3 comes first, because its base side on load 2 depends on its own load, and so on, three times over, each time with the sources of the last. Each tank's capacitance at f0 tunes the coil's parallel inductance L (1 + 1/Qc^2), and is the devices, the wiring and the coil's own capacitance at the hot end over what the bank and the fixed MIM leave, with room for the geometry's tolerance. The secondary's inductance follows from the record's ratio L2 / L1. The coil's capacitance depends on the drawing, so each load is drawn again until it moves by less than 0.05 fF, at most eight times.
 6. **Geometry search** (geometry.tcl). For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
 7. **Tuning** (tuning.tcl). Each side is the coil model (L with the series R of its own Q), its own capacitance and the wiring, the MIM with the bank at code 8, the rppd, for the stage-3 coil the output match's series MIM into 50 ohm, and the rest of the LNA at its hot end, all over the check's sweep. The MIM and the rppd are stepped until the side's resonance lies within 0.05% of f0 and its Q within 0.2% of the target, by the measure of the in-circuit check below, at most 30 steps. A step scales the whole capacitance by the square of the frequency's error and the whole conductance by the Q's, and is halved when it leaves the side further off. A side that misses its Q with no rppd is an error that names the Q it reaches. The record's Q1, Q2 and Q are the Qs that the tuning reaches, so they are always the tank Qs in the LNA (design review T7).

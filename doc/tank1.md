@@ -1,6 +1,6 @@
 # tank1: the stage-1 tank
 
-tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an rppd across each coil, where the MIM stands for the whole tank capacitance of the sized record (in the LNA, the devices and the bank take most of it). The primary tank (P to VCC) is tuned by C1 and loaded to Q1 = 6 by R1. The secondary tank (S to VCC) is tuned by C2 and loaded to Q2 = 4.16 by R2, so the secondary's Q is set by a drawn resistor and not by the metal (design review S1 and S4). Both MIMs have their bottom plate (Metal5) on VCC, so the plate's capacitance to substrate sits on AC ground.
+tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an rppd across each coil, where the MIM stands for the whole tank capacitance of the sized record (in the LNA, the devices and the bank take most of it). The primary tank (P to VCC) is tuned by C1 and loaded to the record's Q1 by R1. The secondary tank (S to VCC) is tuned by C2 and loaded to the record's Q2 by R2, so the secondary's Q is set by a drawn resistor and not by the metal (design review S1 and S4). Both MIMs have their bottom plate (Metal5) on VCC, so the plate's capacitance to substrate sits on AC ground.
 
 | port | use |
 |---|---|
@@ -19,15 +19,15 @@ tank1 is the Z11 load of stage 1 on its own. It is xfmr1 with a cap_cmim and an 
 
 | | primary | secondary |
 |---|---|---|
-| tank capacitance (sized record) | 130.3 fF | 76.1 fF |
-| coil's own capacitance at the hot end | 18.7 fF | 18.7 fF |
+| tank capacitance (sized record) | 133.7 fF | 78.4 fF |
+| coil's own capacitance at the hot end | 17.4 fF | 19.0 fF |
 | wiring at the hot end (record) | 8.0 fF | 8.4 fF |
-| cap_cmim | 8.25 um square, 103.4 fF | 5.66 um square, 49.0 fF |
-| coil's own Q at 27.02 GHz | 26.8 | 10.8 |
-| tank Q (sized record) | 6 | 4.16 |
-| rppd, 2 um wide | 2.43 um, 349 ohm | 3.78 um, 523 ohm |
+| cap_cmim | 8.44 um square, 108.2 fF | 5.78 um square, 51.0 fF |
+| coil's own Q at 27.88 GHz | 26.9 | 14.3 |
+| tank Q (sized record) | 2.50 | 2.50 |
+| rppd, 2 um wide | 0.64 um, 118 ohm | 1.44 um, 221 ohm |
 
-The primary's rppd differs from the 334 ohm that load 1 has in the LNA, because here no device loads the primary (in the LNA the devices' conductance there is slightly negative). The secondary's is the same as load 1's (test tank-q2-shunt). The figures are those of the sized record at commit e37b41b.
+The primary's rppd differs from the 307 ohm that load 1 has in the LNA, because here no device loads the primary, while in the LNA the rest of the circuit adds about 7.5 mS at its hot end. The secondary's is the same as load 1's (test tank-q2-shunt). The figures are those of the sized record at commit 7e676be.
 
 The wiring figures are those of the own extraction of tank1 (rails, straps and leads at P and S, to VSS and to VCC). Test tank-wiring-extracted fails when the record is more than 10% from the extraction, so a change of the drawing that moves the wiring must be carried into the record. The device formulas are checked against the kit's ngspice models within 0.2% (tests tank-rppd-kit and tank-cmim-kit), and the shunt formula against the -3 dB band of a coil with its shunt in ngspice (test tank-q-of-shunt).
 
@@ -47,16 +47,16 @@ benches/tank.sp drives 1 A AC into P with VCC at the corner's supply and at AC g
 
 The project's rows tank1_ripple (at most 4 dB) and tank1_band (at least 6 GHz) hold tank1 at all four corners. The tank is passive and carries no DC current, so the corners' supply bears only on the rppd's bias to the substrate, and the rows say so in their reason.
 
-The figures below are those of a sign-off run (`signoff run signoff/lna.toml -v`) on commit e37b41b (2026-12-20), read from each corner's post step.
+The figures below are those of `signoff sim signoff/lna.toml tank` at each corner on commit 7e676be, the same deck and post step as the sign-off run.
 
 | corner | Z11 peak | at | -3 dB edges | band | ripple |
 |---|---|---|---|---|---|
-| typ | 158.1 ohm | 24.74 GHz | 22.09 to 33.49 GHz | 11.40 GHz | 1.74 dB |
-| slow_hot | 152.7 ohm | 24.15 GHz | 21.41 to 31.87 GHz | 10.46 GHz | 1.37 dB |
-| fast_cold | 162.6 ohm | 31.76 GHz | 22.90 to 35.12 GHz | 12.22 GHz | 2.19 dB |
-| fast_hot | 153.8 ohm | 25.63 GHz | 22.73 to 35.36 GHz | 12.64 GHz | 1.40 dB |
+| typ | 80.0 ohm | 31.68 GHz | 20.43 to 39.33 GHz | 18.90 GHz | 0.25 dB |
+| slow_hot | 78.7 ohm | 25.13 GHz | 19.81 to 37.58 GHz | 17.76 GHz | 0.21 dB |
+| fast_cold | 82.2 ohm | 33.02 GHz | 21.33 to 40.97 GHz | 19.64 GHz | 0 |
+| fast_hot | 79.0 ohm | 32.84 GHz | 21.16 to 41.39 GHz | 20.22 GHz | 0 |
 
-The ripple is largest at fast_cold, where the metal loss of both coils is about half of typical, and the band is narrowest at slow_hot. fast_cold leaves 1.8 dB to the 4 dB row. With Q1 = 6 and Q2 = 4.16 set mainly by the rppds, the ripple moves less over the corners than it did with the first tank1 (Q1 = 10, Q2 = 5), which reached 3.30 dB at fast_cold. tank1 is tuned to load 1's f0 of 27.02 GHz, below the band's centre, because the stagger puts load 1 low and load 2 and the stage-3 tank higher (doc/sizing.md).
+Load 1 has Q1 = Q2 = 2.5 in the LNA (doc/sizing.md), so tank1 is one broad peak with a band of 18 to 20 GHz, and a ripple under 0.3 dB where a second, shallow peak rises above the -3 dB level. Its figures no longer say much about the Z11 premise, which load 2 carries now. The sign-off run of e37b41b, with Q1 = 6 and Q2 = 4.16, gave 1.37 to 2.19 dB of ripple and 10.5 to 12.6 GHz of band over the four corners.
 
 The studies below were run on the first tank1 (L1 = 225 pH, f0 = 30 GHz, Q1 = 10, Q2 = 5), before `amires size`, and their figures are those of that design.
 

@@ -1,15 +1,15 @@
 # xfmr1: the stage-1 transformer
 
-xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8 um TopMetal2 encloses a two-turn secondary of 2.26 um TopMetal2. `amires size` chooses its inductances, coupling and geometry (doc/sizing.md), and xfmr2, the stage-2 transformer, is drawn by the same generator from its own block. Both coils share one end, LC, which goes to VCC. The primary's hot end LA takes the collector of stage 1, and the secondary's hot end LB takes the secondary tank. The kit's LVS deck reads the drawing as one `inductor3` device, and the project's models/inductors.lib gives that device its inductances, coupling, loss and capacitance to substrate.
+xfmr1 is the nested transformer of the stage-1 Z11 load. A one-turn primary of 8 um TopMetal2 encloses a two-turn secondary of 3.36 um TopMetal2. `amires size` chooses its inductances, coupling and geometry (doc/sizing.md), and xfmr2, the stage-2 transformer, is drawn by the same generator from its own block. Both coils share one end, LC, which goes to VCC. The primary's hot end LA takes the collector of stage 1, and the secondary's hot end LB takes the secondary tank. The kit's LVS deck reads the drawing as one `inductor3` device, and the project's models/inductors.lib gives that device its inductances, coupling, loss and capacitance to substrate.
 
 ## Geometry
 
-All values are the sized record's (designs/lna28.sized.tcl, block xfmr1), as `amires size` wrote them at commit e37b41b.
+All values are the sized record's (designs/lna28.sized.tcl, block xfmr1), as `amires size` wrote them at commit 7e676be.
 
 | coil | metal | turns | width | spacing | inner diameter (flat to flat) |
 |---|---|---|---|---|---|
-| primary | TopMetal2 | 1 | 8 um | | 115.5 um |
-| secondary | TopMetal2 | 2 | 2.26 um | 2.5 um | 51.78 um |
+| primary | TopMetal2 | 1 | 8 um | | 106.96 um |
+| secondary | TopMetal2 | 2 | 3.36 um | 2.5 um | 48.28 um |
 | underpass | TopMetal1 | | 3 um | | |
 
 The coils are octagons with their flat sides on the axes. Every lead leaves on the bottom side. The secondary's inner end drops to TopMetal1 and runs under its own outer ring and out through the primary's gap. A TopMetal2 bar joins the secondary's outer end to the primary's LC lead, and the LB lead passes under the LC lead on TopMetal1. Both windings run clockwise from their hot ends, so M is positive. At the edge of the IND area the ports lie in the x order LA, LC, LB, with LA and LB on TopMetal1 and LC on TopMetal2, as the deck expects. The cell's own ports P, VCC and S are labelled on the leads outside the IND area, and a substrate tie carries VSS.
@@ -22,14 +22,14 @@ The primary is the outer coil, unlike the specification's text, which places it 
 
 | quantity | value | record |
 |---|---|---|
-| L1 | 266.1 pH | 266.061p |
-| L2 | 452.3 pH | 452.301p |
-| k | 0.205 | 0.20514 |
-| R1, R2 at 27.02 GHz | 1.68 ohm, 7.10 ohm | |
-| coil Q1, Q2 at 27.02 GHz | 26.8, 10.8 | tank Q1 = 6, Q2 = 4.16 |
-| capacitance to substrate | 37.5 fF, 37.3 fF | |
+| L1 | 243.3 pH | 243.349p |
+| L2 | 413.7 pH | 413.68p |
+| k | 0.235 | 0.235017 |
+| R1, R2 at 27.88 GHz | 1.59 ohm, 5.08 ohm | |
+| coil Q1, Q2 at 27.88 GHz | 26.9, 14.3 | tank Q1 = 2.50, Q2 = 2.50 |
+| capacitance to substrate | 34.9 fF, 37.9 fF | |
 
-`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the circuit Qs of the tanks. The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). At the secondary, Q2 = 4.16 needs a parallel resistance of 523 ohm across the 27.02 GHz tank, which tank1 draws as an rppd (doc/tank1.md).
+`amires netlist` refuses a record whose L1 or L2 is more than 3% from the drawn coils, or whose k is more than 5% off. The record's Q1 and Q2 are the Qs of the tanks in the LNA, which `amires check-loads` holds there (doc/sizing.md). The coils' own Qs are higher, so the rest of the loss must be drawn in the tanks (design review S1). In the LNA the secondary's Q2 = 2.50 takes an rppd of 221 ohm, and the primary's Q1 = 2.50 an rppd of 307 ohm beside the devices' conductance (doc/lna.md). The primary's inner diameter is near the least that the nested form draws, because in the LNA stage 1's collector and stage 2's base put about 73 fF on the primary's hot end.
 
 The Greenhouse sums are checked against the current-sheet formula on a 5-turn spiral (within 10%) and against a circular loop of equal area for one turn (within 5%). The closed forms for parallel filaments and for filaments meeting at a corner are checked against Neumann's integral.
 
