@@ -70,6 +70,18 @@ test circuit-deck-zero {the load under test has its coupling at 0 and the others
     list [regexp -inline -all {k=\S+} $deck]
 } -result [list [list k=0 k=[format %.4g [dict get $::sized xfmr2 k]]]]
 
+# Two humps, the larger first or last: the larger is the peak, and f0 is
+# the phase's zero beside it
+test circuit-larger-hump-orders {the larger of two humps gives the resonance, in either order} -body {
+    set frequencies {1 2 3 4 5 6 7 8 9 10 11}
+    set first {0.1 0.5 1.0 0.5 0.1 0.2 0.6 0.8 0.6 0.2 0.1}
+    set phase_first {1 1 0.2 -1 -1 1 1 -0.5 -1 -1 -1}
+    set last [lreverse $first]
+    set phase_last {1 1 1 0.5 -1 -1 1 1 -0.2 -1 -1}
+    list [dict get [amires::circuit::resonance $frequencies $first $phase_first] f0] \
+        [dict get [amires::circuit::resonance $frequencies $last $phase_last] f0]
+} -result {3.1666666666666665 8.833333333333334}
+
 # THE DATA OF A RUN
 proc rows_file {name lines} {
     set path [file join [fresh data] $name.data]

@@ -368,6 +368,30 @@ test size-corners-no-temp {a corner without a temperature fails} -body {
     amires::size::corners [scratch_text corners-no-temp lna.limits.toml $text]
 } -returnCodes error -match glob -result "*lna.limits.toml: a corner has no temp"
 
+# THE PASSES
+# A side whose f0 lies 0.6% off and one whose Q lies 4% off, in either
+# order, and the band's centre 0.7% off
+proc placed_case {order} {
+    set good {f0 28e9 record_f0 28e9 Q 2.5 record_Q 2.5}
+    set far_f0 {f0 28.168e9 record_f0 28e9 Q 6 record_Q 6}
+    set far_q {f0 32e9 record_f0 32e9 Q 2.08 record_Q 2.0}
+    set sides [dict create 1 [dict create 1 $good 2 $good] 2 [dict create 1 $far_f0 2 $good] 3 [dict create 1 $far_q]]
+    if {$order eq "reverse"} {
+        set sides [dict create 3 [dict get $sides 3] 2 [dict create 2 $good 1 $far_f0] 1 [dict get $sides 1]]
+    }
+    return $sides
+}
+
+test size-worst-move-orders {the worst f0 and Q are found with the sides in either order} -body {
+    lmap order {forward reverse} {
+        lmap value [amires::size::worst_move [placed_case $order] 1.0] {format %.4f $value}
+    }
+} -result {{0.0060 0.0400} {0.0060 0.0400}}
+
+test size-worst-move-centre {a centre further off than any side is the worst f0} -body {
+    lmap value [amires::size::worst_move [placed_case forward] [expr {1 / 1.007}]] {format %.4f $value}
+} -result {0.0070 0.0400}
+
 # THE SIZED RECORD
 test size-sized-reads {the committed sized record reads with every sized block} -body {
     set sized [amires::record::sized [file join $::root designs lna28.sized.tcl]]

@@ -27,6 +27,21 @@ proc amires::size::placed {draft rows} {
     return $figures
 }
 
+# How far the draft lies from its record at worst: the largest share by
+# which a side's f0 or the band's centre is off, and the largest by which
+# a side's Q is off
+proc amires::size::worst_move {placed ratio} {
+    set move [expr {abs($ratio - 1)}]
+    set q_move 0.0
+    dict for {n sides} $placed {
+        dict for {side one} $sides {
+            set move [expr {max($move, abs([dict get $one f0] / [dict get $one record_f0] - 1))}]
+            set q_move [expr {max($q_move, abs([dict get $one Q] / [dict get $one record_Q] - 1))}]
+        }
+    }
+    return [list $move $q_move]
+}
+
 # The LNA's S21 at typ with the record's wiring: its peak, outer -3 dB
 # edges and their geometric mean
 proc amires::size::chain {draft corner folder} {
@@ -58,14 +73,7 @@ proc amires::size::passes {record design_path folder result corner} {
         set rests [rests_of $draft $rows]
         set chain [chain $draft $corner [file join $work s21]]
         set ratio [expr {$centre / [dict get $chain centre]}]
-        set move [expr {abs($ratio - 1)}]
-        set q_move 0.0
-        dict for {n sides} $placed {
-            dict for {side one} $sides {
-                set move [expr {max($move, abs([dict get $one f0] / [dict get $one record_f0] - 1))}]
-                set q_move [expr {max($q_move, abs([dict get $one Q] / [dict get $one record_Q] - 1))}]
-            }
-        }
+        lassign [worst_move $placed $ratio] move q_move
         lappend history [dict create placed $placed chain $chain ratio $ratio scale [dict get $result scale] \
             le [dict get $result input le L] lg [dict get $result input lg L] match [dict get $result input match] \
             move $move q_move $q_move]
