@@ -368,6 +368,33 @@ test size-corners-no-temp {a corner without a temperature fails} -body {
     amires::size::corners [scratch_text corners-no-temp lna.limits.toml $text]
 } -returnCodes error -match glob -result "*lna.limits.toml: a corner has no temp"
 
+# THE REST OF THE CIRCUIT
+# Impedances made from each side's own parts in the committed record and
+# a known rest of 10 fF and 1 mS: rests_of gives that rest back
+test size-rests-of-recovers {the rest at every hot end is the impedance less the side's own parts} -body {
+    set sized [amires::record::sized [file join $::root designs lna28.sized.tcl]]
+    set rows {}
+    foreach entry $amires::circuit::sides {
+        lassign $entry n side
+        set part [amires::size::part_of $sized $n $side]
+        dict set rows $n $side [lmap f [amires::circuit::frequencies] {
+            lassign [amires::size::part_y $part $f] g b
+            list $f {*}[amires::device::div {1.0 0.0} [list [expr {$g + 1e-3}] [expr {$b + 2 * acos(-1) * $f * 10e-15}]]]
+        }]
+    }
+    set rests [amires::size::rests_of $sized $rows]
+    set worst 0.0
+    dict for {n sides} $rests {
+        dict for {side rest} $sides {
+            foreach row $rest {
+                lassign $row f g b
+                set worst [expr {max($worst, abs($g / 1e-3 - 1), abs($b / (2 * acos(-1) * $f * 10e-15) - 1))}]
+            }
+        }
+    }
+    list [dict size $rests] [expr {$worst < 1e-6}]
+} -result {3 1}
+
 # THE PASSES
 # A side whose f0 lies 0.6% off and one whose Q lies 4% off, in either
 # order, and the band's centre 0.7% off
