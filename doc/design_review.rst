@@ -74,7 +74,7 @@ Findings of the first review
      - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
      - medium
      - A startup row, an active-low reset to code 8, the stability_codes row at bank codes 0 and 15, and a register test with codes 1, 3 and 11.
-     - The startup bench settles at every corner on the schematic, and its tests hold the reference off, release it, and leave out the start-up's pull-down (doc/lna.md). The stab bench and the register test are not built yet (lna:spec:stability, amires:register).
+     - The startup bench settles at every corner on the schematic, and its tests hold the reference off, release it, and leave out the start-up's pull-down (doc/lna.md). The stab bench kicks the schematic at the nominal tuning at typ, slow_hot and fast_cold, and every kick decays (doc/lna.md). It runs no end code until the banks exist, and the register test is not built yet (lna:spec:stability_codes, amires:register).
 
 Cases of the second review
 --------------------------
@@ -97,12 +97,12 @@ Cases of the second review
      - VCC is an ideal RF ground in the plan: no decoupling and no lead inductance. With 50 pH of shared VCC lead, stages 2 and 3 close a loop through load 1 whose gain can exceed 1, which an ideal source hides from the gain, ripple and stability rows.
      - high
      - MIM decoupling to local ground at each load's common end, and rf, stab and transient benches with stated VCC and VSS lead inductances, the rail between stages included.
-     - The schematic has 2.7 pF of MIM decoupling at each load's common end, and benches/supply.inc states 0.5 nH in each of the VCC and VSS leads with the pad. reports/supply_kick.md kicks the schematic at every corner with these leads. Kicks decay with the RF ports on the chip's VSS and do not decay with the ports on the board's ground (doc/lna.md). The rf bench holds the same leads and prints mu from 1 to 100 GHz. The stab bench is not built yet (lna:spec:stability_codes).
+     - The schematic has 2.7 pF of MIM decoupling at each load's common end, and benches/supply.inc states 0.5 nH in each of the VCC and VSS leads with the pad. reports/supply_kick.md kicks the schematic at every corner with these leads. Kicks decay with the RF ports on the chip's VSS and do not decay with the ports on the board's ground (doc/lna.md). The rf bench holds the same leads and prints mu from 1 to 100 GHz. The stab bench kicks RFIN, RFOUT and each collector with the same leads and decoupling, and every kick decays at typ, slow_hot and fast_cold. Tests stab-lna-chip-ground and stab-lna-board-ground kick the LNA at typ with the ports on either ground and give 1 and 0.
    * - S3
      - mu of 1 or more proves stability only when the terminated amplifier has no growing natural mode. Three common-emitter stages without cascodes can oscillate at fast_cold with banks at 0 and 15 while ``.sp`` still reports mu above 1.
      - high
      - The stab bench kicks the amplifier at every corner and each of the eight codes, with a step that resolves 100 GHz, and reports mu_min = 0 when a kick does not decay.
-     - The stab bench. Not built yet (lna:spec:stability_codes).
+     - The stab bench, at the nominal tuning only: every kick decays and mu_nominal is at least 1.0001 at the three corners (own row stability_nominal, doc/lna.md). Its tests give 0 for a tank with a negative resistor and 1 for a damped one. The eight end codes need the trim banks (lna:spec:stability_codes).
    * - S4
      - The plan had the coil Q rising by a third at fast_cold. The series R there is 0.68 x (1 - 0.0038 x 67) = 0.507 of typical, so a coil's Q rises x1.97. On the series-loss network with k = 0.2, Q1 = 12.7 and Q2 = 5.2, the ripple of Z11 is 4.3 dB with both Qs at typical and 4.7 dB with Q1 alone raised. With both x1.97 the larger peak is 12.5 dB over the dip, and the upper peak falls under the -3 dB level, so the band breaks to 1.6 GHz about the lower peak. A Q2 set by the coil's own loss follows the metal.
      - high

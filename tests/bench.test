@@ -2,30 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 source [file join [file dirname [info script]] helpers.tcl]
 
-# SIGNOFF'S FOLDER, AS THE RF BENCH SEES IT
-# A header and a netlist in a fresh folder, and the variables that signoff
-# sets for a command
-proc signoff_folder {name header netlist temperature} {
-    set folder [file join [scratch] bench-$name]
-    file delete -force $folder
-    file mkdir $folder
-    amires::tools::write_file [file join $folder header.spice] "[join $header \n]\n"
-    amires::tools::write_file [file join $folder cells.spice] $netlist
-    return [dict create SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice] \
-        SIGNOFF_DIR $folder SIGNOFF_TEMP $temperature]
-}
-
-proc with_signoff {settings body} {
-    dict for {key value} $settings {
-        set ::env($key) $value
-    }
-    set code [catch {uplevel 1 $body} result options]
-    dict for {key value} $settings {
-        unset ::env($key)
-    }
-    return -options $options $result
-}
-
+# THE RF BENCH AS A COMMAND
 proc bench_command {settings} {
     set command [list env]
     dict for {key value} $settings {
@@ -53,10 +30,6 @@ proc pad_data {name temperature} {
     amires::tools::ngspice_log $folder [amires::bench::rf_deck [dict get $settings SIGNOFF_HEADER] \
         [dict get $settings SIGNOFF_NETLIST]]
     return [amires::bench::read_sp [file join $folder rf.data]]
-}
-
-proc near {a b tolerance} {
-    expr {abs($a - $b) <= $tolerance}
 }
 
 # NOISE FIGURE AGAINST A 290 K SOURCE

@@ -53,3 +53,31 @@ proc scratch {} {
     file mkdir $folder
     return $folder
 }
+
+# SIGNOFF'S FOLDER, AS A BENCH COMMAND SEES IT
+# A header and a netlist in a fresh folder, and the variables that signoff
+# sets for a command
+proc signoff_folder {name header netlist temperature} {
+    set folder [file join [scratch] bench-$name]
+    file delete -force $folder
+    file mkdir $folder
+    amires::tools::write_file [file join $folder header.spice] "[join $header \n]\n"
+    amires::tools::write_file [file join $folder cells.spice] $netlist
+    return [dict create SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_TEMP $temperature]
+}
+
+proc with_signoff {settings body} {
+    dict for {key value} $settings {
+        set ::env($key) $value
+    }
+    set code [catch {uplevel 1 $body} result options]
+    dict for {key value} $settings {
+        unset ::env($key)
+    }
+    return -options $options $result
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}

@@ -36,7 +36,7 @@ proc rlc_edges {r l c} {
     return [list [expr {$f0 * ($root - 1.0 / (2 * $q))}] [expr {$f0 * ($root + 1.0 / (2 * $q))}]]
 }
 
-proc near {a b tolerance} {
+proc near_share {a b tolerance} {
     expr {abs($a / $b - 1) < $tolerance}
 }
 
@@ -53,8 +53,8 @@ test measure-rlc-edges {the edges of a parallel RLC sampled every 10 MHz are its
     }
     set got [figures [curve_file rlc $lines]]
     lassign [rlc_edges $r $l $c] low high
-    list [near [dict get $got low] $low 1e-4] [near [dict get $got high] $high 1e-4] \
-        [near [dict get $got peak] $r 1e-4] [dict get $got ripple] [dict get $got peaks]
+    list [near_share [dict get $got low] $low 1e-4] [near_share [dict get $got high] $high 1e-4] \
+        [near_share [dict get $got peak] $r 1e-4] [dict get $got ripple] [dict get $got peaks]
 } -result {1 1 1 0.0 1}
 
 test measure-rlc-ngspice {the same RLC run in ngspice and written by wrdata gives the exact edges within 0.01%} -body {
@@ -75,7 +75,7 @@ test measure-rlc-ngspice {the same RLC run in ngspice and written by wrdata give
     }]
     lassign [rlc_edges $r $l $c] low high
     set got [figures [file join $folder z11.data]]
-    list [near [dict get $got low] $low 1e-4] [near [dict get $got high] $high 1e-4]
+    list [near_share [dict get $got low] $low 1e-4] [near_share [dict get $got high] $high 1e-4]
 } -result {1 1}
 
 # RIPPLE

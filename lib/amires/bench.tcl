@@ -39,8 +39,8 @@ proc amires::bench::db {a} {
 }
 
 # STABILITY
-# Edwards-Sinsky mu of the input side: the distance from the centre of the
-# Smith chart to the nearest unstable source reflection
+# Edwards-Sinsky mu: the distance from the centre of the Smith chart to
+# the nearest load reflection that makes |S11'| reach 1
 proc amires::bench::mu {s11 s12 s21 s22} {
     set delta [amires::device::sub [amires::device::mul $s11 $s22] [amires::device::mul $s12 $s21]]
     set denominator [expr {[cabs [amires::device::sub $s22 [amires::device::mul $delta [conj $s11]]]] + [cabs [amires::device::mul $s12 $s21]]}]
@@ -152,21 +152,24 @@ proc amires::bench::lines {figures names} {
     return [join [lmap name $names {format "%s = %.6g" $name [dict get $figures $name]}] \n]
 }
 
+# THE CIRCUIT OF THE BENCHES
+# The LNA on its supply leads, without its ports
+proc amires::bench::circuit {header netlist} {
+    set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
+    return [list ".include $header" ".include $netlist" $supply "X1 rfin rfout vcc vss lna" \
+        "Vsupply vcc_board 0 dc {vdd}"]
+}
+
 # THE RF BENCH
-# The LNA between two 50 ohm ports that return to the chip's VSS, fed
-# through the supply leads, in one .sp with noise. extra holds lines of
-# the circuit, such as the wiring of the sized record.
+# The LNA between two 50 ohm ports that return to the chip's VSS, in one
+# .sp with noise. extra holds lines of the circuit, such as the wiring of
+# the sized record.
 proc amires::bench::rf_deck {header netlist {extra {}}} {
     variable sweep
     variable port
-    set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
     return [join [list \
         "* rf bench of the lna: S-parameters, mu and noise figure" \
-        ".include $header" \
-        ".include $netlist" \
-        $supply \
-        "X1 rfin rfout vcc vss lna" \
-        "Vsupply vcc_board 0 dc {vdd}" \
+        {*}[circuit $header $netlist] \
         "V1 rfin vss dc 0 ac 1 portnum 1 z0 $port" \
         "V2 rfout vss dc 0 ac 0 portnum 2 z0 $port" \
         {*}$extra \

@@ -79,6 +79,9 @@ proc amires::tools::ngspice_log {folder deck} {
         error "ngspice is not on PATH"
     }
     file mkdir $folder
+    if {![file exists [file join $folder .spiceinit]]} {
+        write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    }
     write_file [file join $folder deck.sp] $deck
     set saved [pwd]
     cd $folder
@@ -124,11 +127,13 @@ proc amires::tools::parse_values {text source} {
 }
 
 # The kit's compiled models that a deck with MOS devices or rppd needs,
-# in the .spiceinit of its folder
+# in the .spiceinit of its folder. ngspice starts two OpenMP threads
+# whatever OMP_NUM_THREADS says, and the second one spins without making
+# a run faster, so num_threads is set to 1.
 proc amires::tools::spiceinit {work} {
     file mkdir $work
     set osdi [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi]
-    set lines {}
+    set lines [list "set num_threads=1"]
     foreach model {psp103 psp103_nqs r3_cmc} {
         lappend lines "osdi '$osdi/$model.osdi'"
     }

@@ -167,7 +167,19 @@ benches/supply.inc is included by every LNA bench. The bench drives vcc_board, a
 | VSS lead (bond wire) | 0.5 nH with 0.2 ohm, to the board's ground |
 | decoupling on chip | 2.7 pF at each load's common end (in the cell) |
 
-The RF ports return to the chip's VSS, as GSG probes that land on the chip's ground pads do. reports/supply_kick.md (run at d7949e6) kicks the bases of stages 1 and 3 from the operating point at every corner. With the ports on the chip's VSS every kick decays. With the ports on the board's ground, so that the VSS lead is common to the input, the output and the supply, the kick does not decay at any corner with a 0.5 nH lead, nor at typ, fast_cold and fast_hot with 50 pH. So the ground between RFIN, RFOUT and the supply must be the chip's, and the stability row stays open until the stab bench kicks the amplifier at every corner and code.
+The RF ports return to the chip's VSS, as GSG probes that land on the chip's ground pads do. With the ports on the board's ground, so that the VSS lead is common to the input, the output and the supply, a kick from the operating point does not decay (reports/supply_kick.md, and the test stab-lna-board-ground on these loads at typ). So the ground between RFIN, RFOUT and the supply must be the chip's.
+
+## Stability
+
+mu of the terminated two-port does not see a mode that grows inside the amplifier, for instance through the supply leads (design review S2 and S3). The stab bench (README) therefore kicks the LNA from its operating point before it runs the rf bench's `.sp`. The kicks are 100 uA for 2 ps into RFIN, RFOUT and each collector in turn, 2 ns apart, in one transient with steps of 0.5 ps. The bench watches the ports, the collectors, the secondaries and VCC, each against its own return. A kick decays when its largest swing in the last 0.5 ns before the next kick is under a tenth of its largest swing in the first 0.5 ns.
+
+| corner | kicks_decay | largest late over early swing | mu_nominal |
+|---|---|---|---|
+| typ | 1 | 7.3e-6 | 1.0002 |
+| slow_hot | 1 | 6.0e-5 | 1.0002 |
+| fast_cold | 1 | 4.0e-6 | 1.0001 |
+
+These are the stab bench's figures in the sign-off of CI at RUN. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
@@ -188,10 +200,25 @@ Every row is met on the schematic at the three corners, and every budget target 
 - **Gain.** S21 is 1.7 dB above that of b613662 at typ. Load 2's primary now has its Q1 of 6 in the LNA, where it had 4.85. S21 falls by 6.6 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB.
 - **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
 - **Noise.** At slow_hot the noise figure is 4.29 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5).
-- **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier; the stab bench of the next issue kicks it.
+- **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
 - **Without the wiring.** The same schematic without the record's wiring, run through the bench at 7e676be, gives S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 misses -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does.
 
 Over the 20 mismatch samples at typ every RF row is met too. The worst samples are S21 32.42 dB, edges 25.63 and 34.93 GHz, ripple 2.51 dB, noise figure 3.19 dB, S11 -11.41 dB and mu 1.0002. S11 is the row closest to its limit over mismatch, 1.41 dB inside it at sample 4, because the 10% area mismatch of Q1 moves its input impedance.
+
+## Compression
+
+The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off of CI at RUN.
+
+| corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point |
+|---|---|---|---|
+| typ | 32.22 dB | -39.77 dBm | 1.43 V |
+| slow_hot | 26.42 dB | -36.08 dBm | 1.23 V |
+| fast_cold | 37.53 dB | -42.44 dBm | 1.66 V |
+| fast_hot | 35.78 dB | -40.70 dBm | 1.66 V |
+
+The stretch row ip1db (-25 dBm) is missed by 11 to 16 dB. Stage 3 compresses first, and its load line is the subject of the next issue. At fast_cold and fast_hot the collectors already swing above 1.4 V at the 1 dB point.
+
+The base's DC level follows the mean current of stage 1 with a time constant near 1.5 ns (the base feed and the damping MIM), so each level settles for 3 ns before it is measured. Runs at typ with 1, 2 and 4 ns of settling gave -39.24, -39.60 and -39.87 dBm, so the 3 ns of the bench read about 0.2 dB above the settled figure. Integration by Gear's method was tried at fast_cold, where the trapezoid rule first stopped on a time step too small deep in compression. At 2 ps steps Gear's damping took 0.74 dB off the small-signal S21 at typ and moved the 1 dB point by 0.95 dB, so the bench keeps the trapezoid rule and stops its sweep short of the levels where stage 2 swings into avalanche.
 
 ## Faults
 
@@ -213,10 +240,14 @@ half_degeneration is caught by 0.18 dB at one corner, and design review R6's 1 d
 - **Loads in the circuit.** The check's measure on a parallel RLC of 300 ohm, 200 pH and 150 fF gives its closed-form f0 and Q within 0.1% and 0.5% (test circuit-rlc). Each side's f0 and Q from the record's own figures (the coil's parallel inductance with the whole tank capacitance, and the whole conductance at f0) agree with the check within 2% and 25%; load 1's primary is the one near the Q bound, because its devices' conductance rises from about 5 to 9 mS across its -3 dB width (tests size-hand-against-check-*).
 - **Band edges, ripple and S11.** A shunt parallel RLC (300 ohm, 50 pH, 600 fF) between the ports is run through the bench. Its S21 is the tank loaded by 25 ohm, so its edges are those of 23.1 ohm with the same L and C, 23.87 and 35.37 GHz from the closed form. The bench's edges agree within 0.02 GHz, and its peak, ripple and largest S11 within 0.01 dB (bench-rlc-figures).
 - **mu.** On the same pad S11 = S22 = 0 and S21 = S12 = 0.501, so mu = 1 / 0.501^2 = 3.98, Rollett's K = 2.12 and |Delta| = 0.251. The bench's mu and K agree within 0.5% (bench-pad-mu).
+- **mu and K of an amplifier stage.** A stage of 100 ohm in, 200 ohm out, 40 mS and a feedback capacitor runs through the rf bench's deck. Its S-parameters agree with those converted from its Y-parameters within 1e-4. Rollett's K from the Y-parameters, (2 Re y11 Re y22 - Re y12 y21) / |y12 y21|, is 1.464 with 10 fF and 0.600 with 30 fF, and the bench's K from S agrees. mu is checked against its meaning, the least |gamma_L| of a load that makes |S11'| reach 1, found by a scan of 720 directions: 1.165 and 0.760 both ways (stab-stage-stable, stab-stage-unstable). The same scan tells mu from its source-side twin, which gives 1.309 and 0.691 here.
+- **Kicks.** A 28 GHz tank of 300 pH and 107.7 fF with 500 ohm across it decays, and with -450 ohm beside the 500 ohm it grows, and the judgement gives 1 and 0 (stab-kick-damped, stab-kick-growing). On the LNA at typ every kick decays with the ports on the chip's VSS, and one does not with the ports on the board's ground (stab-lna-chip-ground, stab-lna-board-ground).
+- **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 32.22 dB, against 32.32 dB for the rf bench at 28 GHz (comp-lna-second, within 0.3 dB).
+- **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -11.66 dBm, with 106.5 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF 18 mA and NF 1.018 for Nx = 8 from the kit's model) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base on a DC level that the 5 kohm feed lowers by Rb / beta times the rise of the mean current. It steps that one equation through four periods and reads the fundamental. It gives 108.6 mV, 0.17 dB from the bench (comp-lna-second, within 2 dB). A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at that swing, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
 
 ## Not done yet
 
 - The trim banks, and with them the rows at the codes that the trim picks. Every RF figure above is at the nominal tuning.
-- The stab and comp benches, and the layout of the LNA with the rail between the stages.
+- The layout of the LNA with the rail between the stages.
+- The stab bench's end codes, which need the trim banks.
 - The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
-- The kicks of reports/supply_kick.md ran on the loads of d7949e6 and were not run again on these.
