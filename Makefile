@@ -56,7 +56,7 @@ signoff: views
 STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md reports/search.md \
-	reports/search_benchmark.md reports/supply_kick.md
+	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -66,6 +66,10 @@ reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
 
 reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STUDY)
 	tclsh benches/primary_inside.tcl
+
+# Three attempts, each sizing the LNA in a copy for about ten minutes of one core, run at once
+reports/primary_inside_lna.md: benches/primary_inside_lna.tcl designs/lna28.tcl models/inductors.lib $(STUDY)
+	tclsh benches/primary_inside_lna.tcl
 
 reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl

@@ -46,6 +46,7 @@ proc amires::check::layout {name record_path gds netlist} {
     set ok 1
     set record [amires::record::read $record_path]
     set load [dict get $record [amires::netlist::load_of $record $name]]
+    amires::netlist::drawn $record_path [amires::netlist::load_of $record $name] $load
     set measured [amires::tools::run_python measure.py $gds $name]
     set drawn [dict get $measured coils]
     if {[dict get [amires::netlist::block $name] kind] eq "inductor"} {

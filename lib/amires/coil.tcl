@@ -102,6 +102,9 @@ proc amires::coil::xfmr_drawing {geom} {
     variable lead
     variable keepout
     variable tan8
+    if {[inside $geom]} {
+        error "the primary inside the secondary is modelled only, and the generator draws the primary outside"
+    }
     if {[dict get $geom primary turns] != 1} {
         error "primary: a nested transformer has a one-turn primary, got [dict get $geom primary turns] turns"
     }
@@ -189,6 +192,81 @@ proc amires::coil::xfmr_drawing {geom} {
     return [dict create wires $wires pads $pads ind $ind pins $pins ypin $ypin \
         windings [dict create primary [concat $lp $lc] secondary [concat $ls $lc] common $lc] \
         coils [dict create primary [list $ap] secondary [dict get $spiral rings]]]
+}
+
+proc amires::coil::inside {geom} {
+    return [expr {[dict exists $geom arrangement] && [dict get $geom arrangement] eq "inside"}]
+}
+
+# THE PRIMARY INSIDE
+# The one-turn primary sits inside the spiral secondary with a gap between
+# them. The primary is an octagon open at its top side, whose ends drop to
+# the underpass metal and run out under the secondary. The secondary is
+# the spiral of the drawn form, open at its bottom side, with its inner end
+# on the underpass metal under its outer ring. The join of the two LC ends
+# runs in the VCC rail and is left out. The form is not drawn, so the
+# windings are centre-line paths for the inductance sums only.
+proc amires::coil::inside_windings {geom} {
+    variable clear
+    variable lead
+    variable tan8
+    if {[dict get $geom primary turns] != 1} {
+        error "primary: the primary inside has one turn, got [dict get $geom primary turns] turns"
+    }
+    foreach side {primary secondary} {
+        foreach key {turns width spacing diameter} {
+            set value [dict get $geom $side $key]
+            dict set coil $side $key [expr {$key eq "turns" ? $value : $value * 1e6}]
+        }
+        dict set coil $side metal [dict get $geom $side metal]
+        check_coil $side [dict get $coil $side]
+    }
+    set up [expr {[dict get $geom underpass width] * 1e6}]
+    set upmetal [dict get $geom underpass metal]
+    if {$up < [metal $upmetal width]} {
+        error "underpass: width [format %g $up] um is under the $upmetal minimum of [metal $upmetal width] um"
+    }
+    set wp [dict get $coil primary width]
+    set dp [dict get $coil primary diameter]
+    set ws [dict get $coil secondary width]
+    set ds [dict get $coil secondary diameter]
+    set pmetal [dict get $coil primary metal]
+    set smetal [dict get $coil secondary metal]
+    set space [expr {max([metal $pmetal space], [metal $smetal space]) + $clear}]
+
+    # Primary ends one space apart on its top side
+    set ap [snap [expr {$dp / 2.0 + $wp / 2.0}]]
+    set h [expr {($up + $space) / 2.0}]
+    if {$h + $up / 2.0 > $ap * $tan8} {
+        error "primary: the inner diameter [format %g $dp] um leaves no room for the leads"
+    }
+    set gap [expr {$ds / 2.0 - $ap - $wp / 2.0}]
+    if {$gap < $space - 1e-9} {
+        error "secondary: its inner diameter [format %g $ds] um leaves a gap of [format %.3f $gap] um to the\
+            primary, under the [format %g $space] um that the coils must keep"
+    }
+    set spiral [spiral_path [dict get $coil secondary turns] $ws [dict get $coil secondary spacing] $ds]
+    set outer [lindex [dict get $spiral rings] 0]
+    set inner [lindex [dict get $spiral rings] end]
+    set reach [expr {$outer + $ws / 2.0 + $lead}]
+
+    # The primary turned half a turn, so that it opens at the top
+    set turned {}
+    foreach {x y} [list $h -$ap {*}[corners $ap] -$h -$ap] {
+        lappend turned [expr {-$x}] [expr {-$y}]
+    }
+    set primary [concat \
+        [segments $upmetal $up [list -$h $reach -$h $ap]] \
+        [segments $pmetal $wp $turned] \
+        [segments $upmetal $up [list $h $ap $h $reach]]]
+    set xout [dict get $spiral xout]
+    set xin [dict get $spiral xin]
+    set secondary [concat \
+        [segments $smetal $ws [list $xout -$reach $xout -$outer]] \
+        [segments $smetal $ws [dict get $spiral points]] \
+        [segments $upmetal $up [list $xin -$inner $xin -$reach]]]
+    return [dict create windings [dict create primary $primary secondary $secondary common {}] \
+        gap [expr {$gap * 1e-6}] coils [dict create primary [list $ap] secondary [dict get $spiral rings]]]
 }
 
 proc amires::coil::check_coil {side coil} {
@@ -430,9 +508,15 @@ proc amires::coil::length {segments} {
 # THE MODEL OF A TRANSFORMER
 # l1, l2 and k of the drawn windings, series R and Q at f0, and each
 # coil's capacitance to substrate. The common LC lead is in both windings,
-# and its capacitance is counted with the primary.
+# and its capacitance is counted with the primary. The primary inside has
+# no drawn sense of its windings, so its M is taken as a magnitude, which
+# is all that Z11 needs, and its model adds the gap between the coils.
 proc amires::coil::model {geom} {
-    set drawing [xfmr_drawing $geom]
+    if {[inside $geom]} {
+        set drawing [inside_windings $geom]
+    } else {
+        set drawing [xfmr_drawing $geom]
+    }
     set f0 [dict get $geom f0]
     set primary [dict get $drawing windings primary]
     set secondary [dict get $drawing windings secondary]
@@ -440,15 +524,22 @@ proc amires::coil::model {geom} {
     set l1 [inductance $primary $primary]
     set l2 [inductance $secondary $secondary]
     set m [inductance $primary $secondary]
+    if {[inside $geom]} {
+        set m [expr {abs($m)}]
+    }
     set r1 [resistance $primary $f0]
     set r2 [resistance $secondary $f0]
     set w [expr {2 * acos(-1) * $f0}]
     set own [lrange $secondary 0 end-[llength $common]]
-    return [dict create l1 $l1 l2 $l2 m $m k [amires::model::coupling $m $l1 $l2] \
+    set model [dict create l1 $l1 l2 $l2 m $m k [amires::model::coupling $m $l1 $l2] \
         r1 $r1 r2 $r2 q1 [expr {$w * $l1 / $r1}] q2 [expr {$w * $l2 / $r2}] \
         rdc1 [resistance $primary 0] rdc2 [resistance $secondary 0] \
         tc1a [tc1 $primary $f0] tc1b [tc1 $secondary $f0] \
         csub1 [substrate_cap $primary] csub2 [substrate_cap $own] f0 $f0]
+    if {[inside $geom]} {
+        dict set model gap [dict get $drawing gap]
+    }
+    return $model
 }
 
 # CURRENT-SHEET FORMULA

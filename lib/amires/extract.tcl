@@ -9,6 +9,9 @@ namespace eval amires::extract {
 # substrate as C elements at its terminals, so that it is counted once
 proc amires::extract::run {name record_path} {
     set spec [amires::netlist::block $name]
+    set record [amires::record::read $record_path]
+    set load [amires::netlist::load_of $record $name]
+    amires::netlist::drawn $record_path $load [dict get $record $load]
     set gds [file join $amires::root build gds $name.gds]
     if {![file exists $gds]} {
         error "$gds is missing: build the layout first (amires layout $name)"
@@ -21,8 +24,6 @@ proc amires::extract::run {name record_path} {
     if {![file exists $work/$name.spice]} {
         error "magic wrote no netlist for $name (see $work/magic.log)"
     }
-    set record [amires::record::read $record_path]
-    set load [amires::netlist::load_of $record $name]
     set deck [dict get [amires::netlist::measured $name] deck]
     if {[dict get $spec kind] eq "inductor"} {
         set model [dict get [amires::coil::inductor [dict get $record $load]] model]

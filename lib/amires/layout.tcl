@@ -4,6 +4,9 @@ namespace eval amires::layout {}
 # for, and measures the drawn coils. Each cell has its own work folder.
 proc amires::layout::build {name record_path} {
     amires::netlist::block $name
+    set record [amires::record::read $record_path]
+    set load [amires::netlist::load_of $record $name]
+    amires::netlist::drawn $record_path $load [dict get $record $load]
     set out [file join $amires::root build layout]
     set work [file join $out $name]
     file delete -force $work
@@ -14,7 +17,6 @@ proc amires::layout::build {name record_path} {
         error "magic wrote no GDS for $name (see $work/magic.log)"
     }
     set gds [file join $amires::root build gds $name.gds]
-    set load [amires::netlist::load_of [amires::record::read $record_path] $name]
     set marks [list $work/${load}_coil.marks ${load}_coil]
     if {$load ne $name} {
         lappend marks $work/$name.marks $name

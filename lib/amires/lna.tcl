@@ -43,9 +43,22 @@ proc amires::lna::pmos_units {bias} {
     return [expr {int(round($ratio))}]
 }
 
+# A resistance under the least length at the width is drawn as parallel
+# units, at most eight
 proc amires::lna::rppd {name a b r width} {
-    set length [amires::tank::rppd_length $r $width]
-    return "$name $a $b VSS rppd w=[amires::netlist::um $width] l=[amires::netlist::um $length]"
+    for {set units 1} {$units <= 8} {incr units} {
+        if {![catch {amires::tank::rppd_length [expr {$r * $units}] $width} length]} {
+            break
+        }
+        if {$units == 8} {
+            error $length
+        }
+    }
+    set text "$name $a $b VSS rppd w=[amires::netlist::um $width] l=[amires::netlist::um $length]"
+    if {$units > 1} {
+        append text " m=$units"
+    }
+    return $text
 }
 
 proc amires::lna::mim {name a b c} {

@@ -109,6 +109,15 @@ proc amires::netlist::um {value} {
     return [string trimright $text .]u
 }
 
+# A cell's netlist and layout come from the drawing, and a primary inside
+# the secondary is modelled only
+proc amires::netlist::drawn {path name load} {
+    if {[amires::coil::inside $load]} {
+        error "$path: $name has its primary inside the secondary, which is modelled but not drawn;\
+            its cell is written from the coil model (amires::circuit::load_cells), not from a layout"
+    }
+}
+
 # The transformer block under a cell: the cell itself or the load of a tank
 proc amires::netlist::load_of {record name} {
     if {[dict get [block $name] kind] eq "tank"} {
@@ -142,6 +151,7 @@ proc amires::netlist::write {name record_path out} {
     set record [amires::record::read $record_path]
     set load_name [load_of $record $name]
     set load [dict get $record $load_name]
+    drawn $record_path $load_name $load
     set inductor [expr {[dict get $spec kind] eq "inductor"}]
     if {$inductor} {
         set model [dict get [amires::coil::inductor $load] model]

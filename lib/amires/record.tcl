@@ -4,9 +4,12 @@ namespace eval amires::record {
     # SCHEMA
     # A leaf is {= kind min max}: kind num is SI with an optional SPICE
     # suffix, int a whole number, file the name of a Tcl file without its
-    # folder, and any other kind a list of allowed words.
+    # folder, word a name of letters, digits and underscores, and any other
+    # kind a list of allowed words.
     # A bound of "" is open; min is inclusive unless it is written as >N.
-    # Any other entry is the schema of a nested dict.
+    # Any other entry is the schema of a nested dict. A key written with a
+    # trailing ? may be left out, and the schema under * takes any key that
+    # is not named.
     variable coil {
         metal     {= {TopMetal1 TopMetal2} "" ""}
         turns     {= int 1 8}
@@ -24,6 +27,7 @@ namespace eval amires::record {
         Q2        {= num >0 ""} \
         C1        {= num >0 ""} \
         C2        {= num >0 ""} \
+        arrangement? {= {outside inside} "" ""} \
         primary   $coil \
         secondary $coil \
         underpass $underpass \
@@ -57,6 +61,7 @@ namespace eval amires::record {
         ic        {= num >0 ""}
         nx        {= int 1 10}
         load      {= {xfmr1 xfmr2} "" ""}
+        form?     {= word "" ""}
         Q1        {= num >1 ""}
         wiring    {C1 {= num 0 ""} C2 {= num 0 ""}}
     }
@@ -86,20 +91,28 @@ namespace eval amires::record {
         rb        {= num 2000 ""}
         width     {= num 0.5e-6 ""}
     }
-    variable geometry {
-        transformer {
-            ratio     {= num >0 ""}
-            primary   {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
-            secondary {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
-                       spacing {= num 0 ""}}
-            underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
-        }
+    # The coil forms that the geometry search varies. A Z11 stage takes the
+    # form named transformer unless its key form names another. margin is
+    # the share of the primary's tank kept as a fixed MIM, in place of
+    # lna.bank.margin, which sets the primary's L and so the level of Z11.
+    variable transformer_form {
+        arrangement? {= {outside inside} "" ""}
+        margin?   {= num 0 0.8}
+        ratio     {= num >0 ""}
+        primary   {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+        secondary {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
+                   spacing {= num 0 ""}}
+        underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
+    }
+    variable geometry [dict create \
+        transformer $transformer_form \
+        * $transformer_form \
         inductor {
             coil      {metal {= {TopMetal1 TopMetal2} "" ""} turns {= int 1 8} width {= num >0 ""}
                        spacing {= num 0 ""}}
             underpass {metal {= {TopMetal1 TopMetal2} "" ""} width {= num >0 ""}}
-        }
-    }
+        } \
+    ]
 
     # What amires size chose for one load: the devices' capacitance and
     # conductance at the hot ends, the coil's own, the wiring, the bank at
@@ -207,15 +220,20 @@ proc amires::record::check {path prefix value schema} {
     }
     set result [dict create]
     dict for {key rule} $schema {
-        if {![dict exists $value $key]} {
+        if {$key ne "*" && [string index $key end] ne "?" && ![dict exists $value $key]} {
             error "$path: $prefix$key: missing key"
         }
     }
     dict for {key item} $value {
-        if {![dict exists $schema $key]} {
+        if {[dict exists $schema $key] && [string index $key end] ne "?" && $key ne "*"} {
+            set rule [dict get $schema $key]
+        } elseif {[dict exists $schema $key?]} {
+            set rule [dict get $schema $key?]
+        } elseif {[dict exists $schema *] && [regexp {^[A-Za-z][A-Za-z0-9_]*$} $key]} {
+            set rule [dict get $schema *]
+        } else {
             error "$path: $prefix$key: unknown key"
         }
-        set rule [dict get $schema $key]
         if {[lindex $rule 0] eq "="} {
             dict set result $key [leaf $path $prefix$key $item [lrange $rule 1 end]]
         } else {
@@ -234,6 +252,12 @@ proc amires::record::leaf {path key item rule} {
         file {
             if {![regexp {^[A-Za-z0-9_.+-]+\.tcl$} $item]} {
                 error "$path: $key: not the name of a .tcl file: '$item'"
+            }
+            return $item
+        }
+        word {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $item]} {
+                error "$path: $key: not a name: '$item'"
             }
             return $item
         }

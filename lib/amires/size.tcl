@@ -35,6 +35,14 @@ proc amires::size::check_design {record path} {
     if {[dict get $le low] > [dict get $le high]} {
         lappend faults "input.le: low must not lie above high"
     }
+    foreach n {1 2} {
+        if {[dict exists $record stage$n form]} {
+            set name [dict get $record stage$n form]
+            if {$name eq "inductor" || ![dict exists $record geometry $name]} {
+                lappend faults "stage$n.form: no transformer form '$name' in geometry"
+            }
+        }
+    }
     if {[catch {amires::lna::pmos_units [dict get $record bias]} message]} {
         lappend faults $message
     }

@@ -11,10 +11,11 @@ namespace eval amires::size {
 
 # GEOMETRY SEARCH
 # The nested transformer in the record's form: a one-turn primary outside
-# a spiral secondary. The primary's inner diameter, the secondary's inner
-# diameter and the secondary's width are varied by Newton steps on the
-# logarithms of L1, L2 and k, with the Jacobian from finite differences,
-# by count. A step whose geometry can't be drawn is halved.
+# a spiral secondary, or inside it where the form says so. The primary's
+# inner diameter, the secondary's inner diameter and the secondary's width
+# are varied by Newton steps on the logarithms of L1, L2 and k, with the
+# Jacobian from finite differences, by count. A step whose geometry can't
+# be drawn is halved.
 proc amires::size::transformer_geometry {form f0 dp ds ws} {
     variable diameter_grid
     variable width_grid
@@ -27,7 +28,11 @@ proc amires::size::transformer_geometry {form f0 dp ds ws} {
     dict set primary diameter [expr {round($dp / $snap_d) * $snap_d}]
     dict set secondary width [expr {round($ws / $snap_w) * $snap_w}]
     dict set secondary diameter [expr {round($ds / $snap_d) * $snap_d}]
-    return [dict create f0 $f0 primary $primary secondary $secondary underpass [dict get $form underpass]]
+    set geometry [dict create f0 $f0 primary $primary secondary $secondary underpass [dict get $form underpass]]
+    if {[amires::coil::inside $form]} {
+        dict set geometry arrangement inside
+    }
+    return $geometry
 }
 
 # The logarithms of the snapped primary and secondary diameters and width
@@ -66,10 +71,16 @@ proc amires::size::transformer {form f0 targets {start ""}} {
     set keys {L1 l1 L2 l2 k k}
 
     # A first guess: xfmr1's first form, a primary of 100 um inner diameter
-    # for 225 pH with a secondary of 45% of it, or the given start
+    # for 225 pH with a secondary of 45% of it, or the given start. With
+    # the primary inside, its 10 um ring of 20 um gives 59 pH and the
+    # secondary starts 10 um outside it.
     set ws [dict get $form secondary width]
     set dp [expr {100e-6 * [dict get $targets L1] / 225e-12}]
     set ds [expr {0.45 * $dp}]
+    if {[amires::coil::inside $form]} {
+        set dp [expr {max($smallest_diameter * 1e-6, 20e-6 * ([dict get $targets L1] / 59e-12) ** 1.3)}]
+        set ds [expr {$dp + 2 * [dict get $form primary width] + 20e-6}]
+    }
     if {$start ne ""} {
         lassign $start dp ds ws
     }
@@ -144,7 +155,8 @@ proc amires::size::transformer {form f0 targets {start ""}} {
     }
     if {$best eq "" || [dict get $best score] > 1.0} {
         set closest [expr {$best eq "" ? "none could be drawn" : [described [dict get $best model] $keys]}]
-        error "no geometry of the nested form meets L1 [amires::tools::spice [dict get $targets L1]]H,\
+        set name [expr {[amires::coil::inside $form] ? "primary-inside" : "nested"}]
+        error "no geometry of the $name form meets L1 [amires::tools::spice [dict get $targets L1]]H,\
             L2 [amires::tools::spice [dict get $targets L2]]H and k [format %.3g [dict get $targets k]] within\
             3%, 3% and 5% after $evaluations evaluations of the coil model; the closest gives $closest"
     }

@@ -41,6 +41,15 @@ proc amires::size::stage3 {record rest f0 q share} {
         C [dict get $side1 total] target $target found $found side1 $side1]
 }
 
+# The transformer form of a Z11 stage
+proc amires::size::form_of {record n} {
+    set name transformer
+    if {[dict exists $record stage$n form]} {
+        set name [dict get $record stage$n form]
+    }
+    return [dict get $record geometry $name]
+}
+
 # A Z11 load of stage n on the rests of its primary and its secondary.
 # The coil's own capacitance depends on the drawing, so the geometry is
 # searched again until it moves by less than 0.05 fF, by count.
@@ -48,7 +57,8 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
     variable capacitance_rounds
     set block [dict get $record stage$n]
     set margin [dict get $record lna bank margin]
-    set form [dict get $record geometry transformer]
+    set form [form_of $record $n]
+    set margin1 [expr {[dict exists $form margin] ? [dict get $form margin] : $margin}]
     set w0 [w $f0]
     lassign [rest_at $rest $f0] - b
     set cdevice [expr {$b / $w0}]
@@ -60,7 +70,7 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
     set coil1 16e-15
     set start ""
     for {set round 0} {$round < $capacitance_rounds} {incr round} {
-        set total [aim [expr {$cdevice + $wiring1 + $coil1}] $share $margin]
+        set total [aim [expr {$cdevice + $wiring1 + $coil1}] $share $margin1]
         set targets [dict create L1 [expr {1.0 / ($w0 ** 2 * $total)}] k $k]
         dict set targets L2 [expr {[dict get $form ratio] * [dict get $targets L1]}]
         set found [transformer $form $f0 $targets $start]
@@ -82,7 +92,7 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
     set secondary [first_part [dict get $model l2] [dict get $model q2] $f0 [dict get $engine Q2] \
         [expr {$coil2 + $wiring2}] $rest2 0]
     set secondary [tune "stage $n secondary" $secondary $f0 [dict get $engine Q2]]
-    set side1 [sized_side "stage $n primary" $primary $f0 $coil1 $wiring1 $share $margin]
+    set side1 [sized_side "stage $n primary" $primary $f0 $coil1 $wiring1 $share $margin1]
     set side2 [sized_side "stage $n secondary" $secondary $f0 $coil2 $wiring2 $share $margin]
     return [dict create kind z11 name [dict get $block load] f0 $f0 L1 [dict get $model l1] L2 [dict get $model l2] \
         k [dict get $model k] Q1 [dict get $side1 Q] Q2 [dict get $side2 Q] C1 [dict get $side1 total] \

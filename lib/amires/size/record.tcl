@@ -43,6 +43,9 @@ proc amires::size::record_text {design_path result} {
         foreach key {f0 L1 L2 k Q1 Q2 C1 C2} {
             lappend lines "    $key [number [dict get $load $key]]"
         }
+        if {[dict exists $geometry arrangement]} {
+            lappend lines "    arrangement [dict get $geometry arrangement]"
+        }
         foreach part {primary secondary} {
             lappend lines "    $part [coil_text [dict get $geometry $part]]"
         }

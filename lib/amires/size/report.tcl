@@ -154,7 +154,7 @@ proc amires::size::report {result record figures design_path sized_path} {
                 L2 [pH [dict get $model l2]] pH, k [format %.3f [dict get $model k]] | primary [amires::netlist::um [dict get $geometry primary width]]\
                 wide, [amires::netlist::um [dict get $geometry primary diameter]] inside; secondary\
                 [dict get $geometry secondary turns] turns of [amires::netlist::um [dict get $geometry secondary width]],\
-                [amires::netlist::um [dict get $geometry secondary diameter]] inside | [format %.1f [dict get $model q1]],\
+                [amires::netlist::um [dict get $geometry secondary diameter]] inside[inside_words $model] | [format %.1f [dict get $model q1]],\
                 [format %.1f [dict get $model q2]] | Q1 [format %.2f [dict get $load Q1]], Q2 [format %.2f [dict get $load Q2]] |"
         } else {
             lappend lines "| [dict get $load name] | [GHz [dict get $load f0]] GHz | L [pH [dict get $load target]] pH |\
@@ -252,4 +252,11 @@ proc amires::size::report {result record figures design_path sized_path} {
             [GHz [dict get $one band]] GHz | [format %.2f [dict get $one flat]] dB |"
     }
     return "[join $lines \n]\n"
+}
+
+proc amires::size::inside_words {model} {
+    if {![dict exists $model gap]} {
+        return ""
+    }
+    return "; the primary inside, [amires::netlist::um [dict get $model gap]] from the secondary"
 }

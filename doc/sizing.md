@@ -19,6 +19,7 @@ Each load is sized on what it sees in the LNA. The first sizing takes the device
 | input | the range of Le to try, the S11 that the match must reach, the DC block, the loss at the base below the band, and the coil form of Le and Lg |
 | bias | the PTAT core's current, each stage reference's current, the base feed Rb and the width of the bias rppds |
 | geometry | the coil forms that the geometry search varies |
+| stage1.form, stage2.form | the transformer form of the stage's load, when it is not the form named transformer |
 
 The record is checked whole before the first ngspice run (size.tcl): besides each key's range, the ripple target must not lie above the limit, the ripple band must lie inside the band, and the range of Le must run upwards.
 
@@ -29,7 +30,7 @@ The record is checked whole before the first ngspice run (size.tcl): besides eac
 3. **Stagger** (stagger.tcl). A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad.
 4. **Hot ends** (hot_ends.tcl). Without a cascode, Cbc ties each collector to its own base's source and to the next base, so neither side is the transistor alone. The first sizing takes them from the two-ports of step 1: the base side of stage n + 1 is Y11 - Y12 Y21 / Yn, with Yn its own collector node, and the collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the node of load n - 1. Stage 1's base is taken at AC ground there, because its two-port has no Le. The passes of step 12 then take the rest of the LNA at each hot end as it is: the impedance that the in-circuit check measures there, less the admittance of the side's own parts. It is not measured with the load left out, because the load returns to VCC and the devices to VSS, and the decoupling between the two couples them (on the loads of b613662, about 0.7 mS at the stage-3 collector, 5% of its tank).
 5. **Loads from the output back** (loads.tcl). In the first sizing stage 3 comes first, because its base side on load 2 depends on its own load, and so on, three times over, each time with the sources of the last. Each tank's capacitance at f0 tunes the coil's parallel inductance L (1 + 1/Qc^2), and is the devices, the wiring and the coil's own capacitance at the hot end over what the bank and the fixed MIM leave, with room for the geometry's tolerance. The secondary's inductance follows from the record's ratio L2 / L1. The coil's capacitance depends on the drawing, so each load is drawn again until it moves by less than 0.05 fF, at most eight times.
-6. **Geometry search** (geometry.tcl). For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
+6. **Geometry search** (geometry.tcl). For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. A form with `arrangement inside` puts the one-turn primary inside the secondary, and the same three sizes are varied (the secondary's inner diameter then sets the gap between the coils, which must keep 3 um). Its ratio L2 / L1 must be far above the drawn form's 1.7, because k near 0.2 needs the secondary well outside a small primary (about 6.5 at k = 0.235). Such a form also carries `margin`, the share of the primary's tank kept as a fixed MIM in place of lna.bank.margin, because the primary's L, and with it the level of Z11, is chosen by it. The primary inside is modelled and not drawn, so `amires layout`, `netlist`, `extract` and `check-layout` refuse a record that holds it (doc/xfmr1.md). For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
 7. **Tuning** (tuning.tcl). Each side is the coil model (L with the series R of its own Q), its own capacitance and the wiring, the MIM with the bank at code 8, the rppd, for the stage-3 coil the output match's series MIM into 50 ohm, and the rest of the LNA at its hot end, all over the check's sweep. The MIM and the rppd are stepped until the side's resonance lies within 0.05% of f0 and its Q within 0.2% of the target, by the measure of the in-circuit check below, at most 30 steps. A step scales the whole capacitance by the square of the frequency's error and the whole conductance by the Q's, and is halved when it leaves the side further off. A side that misses its Q with no rppd is an error that names the Q it reaches. The record's Q1, Q2 and Q are the Qs that the tuning reaches, so they are always the tank Qs in the LNA (design review T7).
 8. **Bank** (bank.tcl). A binary 4-bit bank of MIM units holds the share of the tank at code 8 that moves f0 by the record's range at codes 0 and 15, also with the units at the MIM corner of least capacitance (an ngspice run of a cap_cmim at each cap corner). What is left after the bank and the fixed share is the tank's MIM. A side with less is an error.
 9. **Output match** (output.tcl). The output match is a series MIM into the 50 ohm port. It must present the stage-3 collector with the share of the tank's conductance that the record gives (stage3.output), so its Q is sqrt(R / 50 - 1) and the MIM is 1 / (w0 50 Q). The tuning takes its admittance as it is at each frequency.
