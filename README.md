@@ -14,7 +14,7 @@ The blocks built so far are the LNA's schematic, its three loads and the stage-1
 | ind3 | the stage-3 spiral inductor, one kit `inductor2` device | doc/ind3.md |
 | tank1 | xfmr1 with a cap_cmim and an rppd across each coil | doc/tank1.md |
 
-The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). Of three attempts with the primary inside (doc/xfmr1.md), only a primary of 59 pH leaves room for the trim bank, and its Z11 peak is a quarter of tank1's. That attempt is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
+The transformer departs from the specification's text. The specification places the one-turn primary inside the two-turn secondary. We draw the single turn outside, enclosing the secondary, as in the nested layout of the reference paper (Section III-C). With the record's primary inside, k near 0.19 makes L2 eight to ten times L1, and the C2 that tunes the secondary is under a quarter of the secondary's own capacitance to substrate, so the secondary tank cannot be tuned (test coil-primary-inside). A small primary inside does leave room for the bank. The design record can name a transformer form with `arrangement inside` for stage 1 or stage 2, which `amires size` models and sizes but does not draw. Of three LNAs sized with load 1's primary inside (doc/xfmr1.md), two meet every RF row at typ on the schematic with about 4 dB less S21. The form is not drawn, so the arrangement stays open in signoff/pending (amires:primary_inside).
 
 The LNA departs from the plan in five places, each for a reason given in doc/lna.md:
 
