@@ -55,7 +55,7 @@ signoff: views
 # Studies outside CI, each writing a report that names its run
 STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
-study: reports/tank1_q2.md reports/tank1_own_loss.md reports/primary_inside.md reports/search.md \
+study: reports/tank1_q2.md reports/tank1_own_loss.md reports/search.md \
 	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
@@ -63,9 +63,6 @@ reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 
 reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
 	tclsh benches/tank_own_loss.tcl
-
-reports/primary_inside.md: benches/primary_inside.tcl models/inductors.lib $(STUDY)
-	tclsh benches/primary_inside.tcl
 
 # Three attempts, each sizing the LNA in a copy for about ten minutes of one core, run at once
 reports/primary_inside_lna.md: benches/primary_inside_lna.tcl designs/lna28.tcl models/inductors.lib $(STUDY)

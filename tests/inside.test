@@ -24,9 +24,9 @@ proc inside_record {} {
 }
 
 # THE COIL MODEL
-# Attempt C of benches/primary_inside.tcl: a 10 um primary of 20 um, two
-# 2 um rings 9.02 um outside it, so the secondary's inner diameter is
-# 20 + 2 x 10 + 2 x 9.02 = 58.04 um
+# Attempt C of the older tank study (commit 380b59e): a 10 um primary of
+# 20 um, two 2 um rings 9.02 um outside it, so the secondary's inner
+# diameter is 20 + 2 x 10 + 2 x 9.02 = 58.04 um
 test inside-attempt-c {the primary inside gives the older study's attempt C} -body {
     set model [amires::coil::model [inside_geometry 10 20 2 2 58.04]]
     list [format %.1f [expr {[dict get $model l1] * 1e12}]] [format %.1f [expr {[dict get $model l2] * 1e12}]] \

@@ -54,7 +54,7 @@ The specification places the one-turn primary inside the two-turn secondary. ami
 
 With the primary inside, a k near 0.2 needs the secondary well outside a small primary, and L2 / L1 is about 6.5 against 1.7 for the drawn form. The secondary's C for xi = 1 is then C1 / 6.5, and it must still hold the secondary's own capacitance, its wiring and the bank (22.5% of each tank at code 8). So the primary needs a large tank C, which the form's margin keeps as a fixed MIM at the primary. That choice sets L1, and with Q1 fixed it sets the level of Z11.
 
-An older study (benches/primary_inside.tcl, reports/primary_inside.md, commit 380b59e) took three geometries of this form through the tank bench alone, against xfmr1 as it was first drawn. Its best (a 10 um primary of 20 um, L1 = 58.8 pH) met tank1's rows at a Z11 peak of 53 ohm against 204 ohm. amires::coil now models the same windings (test inside-attempt-c).
+An older study, at commit 380b59e and since replaced by the one below, took three geometries of this form through the tank bench alone, against xfmr1 as it was first drawn. Its best (a 10 um primary of 20 um, L1 = 58.8 pH) met tank1's rows at a Z11 peak of 53 ohm against 204 ohm. amires::coil now models the same windings (test inside-attempt-c).
 
 ### Three attempts in the LNA
 
