@@ -43,19 +43,6 @@ proc attempt_record {changes} {
     return $text
 }
 
-# Figures of one bench at one corner, as signoff sim prints them
-proc bench_figures {output bench corner} {
-    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
-        error "signoff sim printed no figures of the $bench bench at $corner:\n$output"
-    }
-    set figures {}
-    foreach pair [split $line ,] {
-        lassign [split [string trim $pair] =] name value
-        dict set figures $name $value
-    }
-    return $figures
-}
-
 # ONE ATTEMPT
 # Sized in its own copy. A sizing that fails is an attempt too, and its
 # figures are the error that amires size gave.

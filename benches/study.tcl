@@ -25,24 +25,30 @@ proc copy_project {name} {
     return $copy
 }
 
-# The figures of the tank bench at one corner, as signoff sim prints them.
-# It exits non-zero when a row is missed, which some studies mean to do.
-proc tank_figures {folder corner args} {
-    set saved [pwd]
-    cd $folder
-    catch {exec signoff sim signoff/lna.toml tank --corner $corner {*}$args 2>@1} output
-    cd $saved
-    if {![regexp -line "^tank $corner: (.*)\$" $output -> line]} {
-        error "signoff sim in $folder printed no figures of the tank bench at $corner:\n$output"
+# Figures of one bench at one corner, as signoff sim prints them
+proc bench_figures {output bench corner} {
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
+        error "signoff sim printed no figures of the $bench bench at $corner:\n$output"
     }
     set figures {}
     foreach pair [split $line ,] {
         lassign [split [string trim $pair] =] name value
         dict set figures $name $value
     }
+    return $figures
+}
+
+# The figures of the tank bench at one corner. signoff sim exits non-zero
+# when a row is missed, which some studies mean to do.
+proc tank_figures {folder corner args} {
+    set saved [pwd]
+    cd $folder
+    catch {exec signoff sim signoff/lna.toml tank --corner $corner {*}$args 2>@1} output
+    cd $saved
+    set figures [bench_figures $output tank $corner]
     foreach name {z11_peak_ohm z11_low_ghz z11_high_ghz z11_band_ghz z11_ripple_db} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
-            error "signoff sim in $folder gave no number for $name at $corner: $line"
+            error "signoff sim in $folder gave no number for $name at $corner: $figures"
         }
     }
     return $figures

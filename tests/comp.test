@@ -178,7 +178,7 @@ test comp-stage1-point {stage 1's 1 dB point, its base amplitude and its small-s
         [format %.1f [expr {[dict get $got gm_s] * 1e3}]]
 } -result {-47.500 1.0000 50.0}
 
-# STAGE 1 BY HAND
+# STAGE 1 FROM ITS TRANSPORT LAW
 set quiet {ic 3.6e-3 ikf 0.018 nf 1.018 temp 27 re 4.5 le 85e-12 rdc 7 f 28e9}
 set bare {re 0 le 0 rdc 0 ikf 1e9}
 

@@ -108,22 +108,7 @@ proc amires::coil::xfmr_drawing {geom} {
     if {[dict get $geom primary turns] != 1} {
         error "primary: a nested transformer has a one-turn primary, got [dict get $geom primary turns] turns"
     }
-    foreach side {primary secondary} {
-        foreach key {turns width spacing diameter} {
-            set value [dict get $geom $side $key]
-            if {$key ne "turns"} {
-                set value [expr {$value * 1e6}]
-            }
-            dict set coil $side $key $value
-        }
-        dict set coil $side metal [dict get $geom $side metal]
-        check_coil $side [dict get $coil $side]
-    }
-    set up [expr {[dict get $geom underpass width] * 1e6}]
-    set upmetal [dict get $geom underpass metal]
-    if {$up < [metal $upmetal width]} {
-        error "underpass: width [format %g $up] um is under the $upmetal minimum of [metal $upmetal width] um"
-    }
+    lassign [coils_um $geom] coil up upmetal
     set wp [dict get $coil primary width]
     set dp [dict get $coil primary diameter]
     set ws [dict get $coil secondary width]
@@ -213,19 +198,7 @@ proc amires::coil::inside_windings {geom} {
     if {[dict get $geom primary turns] != 1} {
         error "primary: the primary inside has one turn, got [dict get $geom primary turns] turns"
     }
-    foreach side {primary secondary} {
-        foreach key {turns width spacing diameter} {
-            set value [dict get $geom $side $key]
-            dict set coil $side $key [expr {$key eq "turns" ? $value : $value * 1e6}]
-        }
-        dict set coil $side metal [dict get $geom $side metal]
-        check_coil $side [dict get $coil $side]
-    }
-    set up [expr {[dict get $geom underpass width] * 1e6}]
-    set upmetal [dict get $geom underpass metal]
-    if {$up < [metal $upmetal width]} {
-        error "underpass: width [format %g $up] um is under the $upmetal minimum of [metal $upmetal width] um"
-    }
+    lassign [coils_um $geom] coil up upmetal
     set wp [dict get $coil primary width]
     set dp [dict get $coil primary diameter]
     set ws [dict get $coil secondary width]
@@ -267,6 +240,25 @@ proc amires::coil::inside_windings {geom} {
         [segments $upmetal $up [list $xin -$inner $xin -$reach]]]
     return [dict create windings [dict create primary $primary secondary $secondary common {}] \
         gap [expr {$gap * 1e-6}] coils [dict create primary [list $ap] secondary [dict get $spiral rings]]]
+}
+
+# Both coils of a transformer in um, each checked, and the underpass's
+# width and metal
+proc amires::coil::coils_um {geom} {
+    foreach side {primary secondary} {
+        foreach key {turns width spacing diameter} {
+            set value [dict get $geom $side $key]
+            dict set coil $side $key [expr {$key eq "turns" ? $value : $value * 1e6}]
+        }
+        dict set coil $side metal [dict get $geom $side metal]
+        check_coil $side [dict get $coil $side]
+    }
+    set up [expr {[dict get $geom underpass width] * 1e6}]
+    set upmetal [dict get $geom underpass metal]
+    if {$up < [metal $upmetal width]} {
+        error "underpass: width [format %g $up] um is under the $upmetal minimum of [metal $upmetal width] um"
+    }
+    return [list $coil $up $upmetal]
 }
 
 proc amires::coil::check_coil {side coil} {

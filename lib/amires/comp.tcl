@@ -288,7 +288,7 @@ proc amires::comp::run {{wiring ""}} {
     return [amires::bench::lines [figures $gains] {ip1db_dbm s21_28g_db vce_peak_v}]
 }
 
-# STAGE 1 BY HAND
+# STAGE 1 FROM ITS TRANSPORT LAW
 # The npn13G2's transport law, the exponential with its high-injection
 # knee (VBIC's qb with IKF), in series with its degeneration: re and Le
 # carry the collector current, so Le di/dt = vb - vbe(i) - re i. A tone
