@@ -138,17 +138,17 @@ proc tank_kicks {name resistors} {
     set watched {tank {t 0}}
     set printed [amires::tools::ngspice $folder \
         [amires::stab::kick_deck "kick of a tank" $circuit $kicks $watched]]
-    return [amires::stab::ratios $printed $kicks $watched]
+    return [amires::stab::swings $printed $kicks $watched]
 }
 
 test stab-kick-growing {a kick into a tank with a negative resistor does not decay} -body {
-    set ratios [tank_kicks growing {"Rloss t 0 500" "Rneg t 0 -450"}]
-    list [amires::stab::decays $ratios] [expr {[dict get $ratios tank] > 1}]
+    set swings [tank_kicks growing {"Rloss t 0 500" "Rneg t 0 -450"}]
+    list [amires::stab::decays $swings] [expr {[amires::stab::ratio $swings] > 1}]
 } -result {0 1}
 
 test stab-kick-damped {a kick into the damped tank decays} -body {
-    set ratios [tank_kicks damped {"Rloss t 0 500"}]
-    list [amires::stab::decays $ratios] [expr {[dict get $ratios tank] < 1e-4}]
+    set swings [tank_kicks damped {"Rloss t 0 500"}]
+    list [amires::stab::decays $swings] [expr {[amires::stab::ratio $swings] < 1e-4}]
 } -result {1 1}
 
 # THE LNA KICKED, ITS PORTS ON EITHER GROUND
@@ -164,7 +164,7 @@ proc lna_kicks {name ground} {
     set record [amires::record::sized [file join $::root designs lna28.sized.tcl]]
     set circuit [amires::stab::circuit [dict get $settings SIGNOFF_HEADER] [dict get $settings SIGNOFF_NETLIST] \
         [amires::circuit::wiring_lines $record] $ground]
-    return [amires::stab::kick_ratios [file join [dict get $settings SIGNOFF_DIR] kicks] $circuit]
+    return [amires::stab::kick_swings [file join [dict get $settings SIGNOFF_DIR] kicks] $circuit]
 }
 
 test stab-lna-chip-ground {at typ every kick of the LNA decays with its ports on the chip's VSS} -body {
@@ -176,29 +176,49 @@ test stab-lna-board-ground {at typ a kick of the LNA does not decay with its por
 } -result 0
 
 # THE JUDGEMENT
-test stab-decay-limit {a ratio just under a tenth decays, and one at a tenth or just over does not} -body {
-    list [amires::stab::decays {a 0.0999 b 0.001}] [amires::stab::decays {a 0.001 b 0.1}] \
-        [amires::stab::decays {a 0.1001 b 0.001}]
+proc swing {early middle late} {
+    return [dict create k [dict create early $early middle $middle late $late]]
+}
+
+test stab-decay-limit {a late swing just under a tenth of the early one decays, one at a tenth or just over does not} -body {
+    list [amires::stab::decays [swing 1.0 0.2 0.0999]] [amires::stab::decays [swing 1.0 0.2 0.1]] \
+        [amires::stab::decays [swing 1.0 0.2 0.1001]]
 } -result {1 0 0}
 
-test stab-ratio-orders {the largest early and late swings are found whichever node holds them} -body {
+test stab-decay-rising {a small late swing that still rises does not decay, one that falls does} -body {
+    list [amires::stab::decays [swing 1.0 1e-3 1.1e-3]] [amires::stab::decays [swing 1.0 1e-3 0.9e-3]]
+} -result {0 1}
+
+test stab-decay-floor {a rising swing just under the floor decays, one just over does not} -body {
+    list [amires::stab::decays [swing 1.0 5e-5 0.99e-4]] [amires::stab::decays [swing 1.0 5e-5 1.01e-4]]
+} -result {1 0}
+
+test stab-decay-any {one kick that does not decay among others that do gives 0, in either order} -body {
+    set good [dict create early 1.0 middle 1e-3 late 1e-4]
+    set bad [dict create early 1.0 middle 0.2 late 0.3]
+    list [amires::stab::decays [dict create a $good b $bad]] [amires::stab::decays [dict create a $bad b $good]]
+} -result {0 0}
+
+test stab-swing-orders {the largest swing of each window is found whichever node holds it} -body {
     set kicks {k {0 a}}
     set watched {a {a 0} b {b 0}}
-    set first [amires::stab::ratios {early_k_a 2.0 late_k_a 0.01 early_k_b 1.0 late_k_b 0.3} $kicks $watched]
-    set second [amires::stab::ratios {early_k_a 1.0 late_k_a 0.3 early_k_b 2.0 late_k_b 0.01} $kicks $watched]
-    list [dict get $first k] [dict get $second k]
-} -result {0.15 0.15}
+    set first [amires::stab::swings {early_k_a 2.0 middle_k_a 0.1 late_k_a 0.01 early_k_b 1.0 middle_k_b 0.5 late_k_b 0.3} \
+        $kicks $watched]
+    set second [amires::stab::swings {early_k_a 1.0 middle_k_a 0.5 late_k_a 0.3 early_k_b 2.0 middle_k_b 0.1 late_k_b 0.01} \
+        $kicks $watched]
+    list [dict get $first k] [dict get $second k] [amires::stab::ratio $first]
+} -result {{early 2.0 middle 0.5 late 0.3} {early 2.0 middle 0.5 late 0.3} 0.15}
 
-test stab-ratio-missing {a swing that was not printed fails} -body {
-    amires::stab::ratios {early_k_a 2.0} {k {0 a}} {a {a 0}}
+test stab-swing-missing {a swing that was not printed fails} -body {
+    amires::stab::swings {early_k_a 2.0 middle_k_a 1.0} {k {0 a}} {a {a 0}}
 } -returnCodes error -result {the kick run printed no late_k_a}
 
-test stab-ratio-negative {a negative swing fails} -body {
-    amires::stab::ratios {early_k_a 2.0 late_k_a -1} {k {0 a}} {a {a 0}}
+test stab-swing-negative {a negative swing fails} -body {
+    amires::stab::swings {early_k_a 2.0 middle_k_a 1.0 late_k_a -1} {k {0 a}} {a {a 0}}
 } -returnCodes error -match glob -result {late_k_a is a negative swing*}
 
-test stab-ratio-still {a kick that moves no watched node fails} -body {
-    amires::stab::ratios {early_k_a 0 late_k_a 0} {k {0 a}} {a {a 0}}
+test stab-swing-still {a kick that moves no watched node fails} -body {
+    amires::stab::swings {early_k_a 0 middle_k_a 0 late_k_a 0} {k {0 a}} {a {a 0}}
 } -returnCodes error -result {the kick k moved no watched node}
 
 test stab-decays-empty {no judged kick fails} -body {

@@ -9,8 +9,11 @@ namespace eval amires::stab {
     variable window 0.5e-9
     variable step 0.5e-12
     # A kick decays when its largest late swing is under this share of its
-    # largest early swing
+    # largest early swing, and either still falls from the window before
+    # or lies under the floor's share of the early swing, where only the
+    # simulator's own error is left
     variable decay 0.1
+    variable floor 1e-4
 
     # Where the LNA is kicked (current into the node, returning through
     # the other) and what is watched, each node against its own return
@@ -69,9 +72,11 @@ proc amires::stab::kick_deck {title circuit kicks watched} {
         foreach {node pins} $watched {
             lappend lines [format "meas tran early_%s_%s pp d_%s from=%.6g to=%.6g" $name $node $node \
                 $start [expr {$start + $window}]]
+            lappend lines [format "meas tran middle_%s_%s pp d_%s from=%.6g to=%.6g" $name $node $node \
+                [expr {$end - 2 * $window}] [expr {$end - $window}]]
             lappend lines [format "meas tran late_%s_%s pp d_%s from=%.6g to=%.6g" $name $node $node \
                 [expr {$end - $window}] $end]
-            lappend printed early_${name}_$node late_${name}_$node
+            lappend printed early_${name}_$node middle_${name}_$node late_${name}_$node
         }
         incr k
     }
@@ -83,15 +88,14 @@ proc amires::stab::kick_deck {title circuit kicks watched} {
 }
 
 # THE JUDGEMENT
-# For each kick, the largest late swing over the largest early swing of
-# the watched nodes; every swing must be printed
-proc amires::stab::ratios {printed kicks watched} {
+# For each kick, the largest swing of the watched nodes in each window;
+# every swing must be printed
+proc amires::stab::swings {printed kicks watched} {
     set result {}
     foreach {name pins} $kicks {
-        set early 0.0
-        set late 0.0
+        set largest {early 0.0 middle 0.0 late 0.0}
         foreach {node pins} $watched {
-            foreach window {early late} {
+            foreach window {early middle late} {
                 set key ${window}_${name}_$node
                 if {![dict exists $printed $key]} {
                     error "the kick run printed no $key"
@@ -100,28 +104,37 @@ proc amires::stab::ratios {printed kicks watched} {
                 if {$value < 0} {
                     error "$key is a negative swing: $value"
                 }
-                set $window [expr {max([set $window], $value)}]
+                dict set largest $window [expr {max([dict get $largest $window], $value)}]
             }
         }
-        if {$early <= 0} {
+        if {[dict get $largest early] <= 0} {
             error "the kick $name moved no watched node"
         }
-        dict set result $name [expr {$late / $early}]
+        dict set result $name $largest
     }
     return $result
 }
 
-proc amires::stab::decays {ratios} {
+proc amires::stab::decays {swings} {
     variable decay
-    if {![dict size $ratios]} {
+    variable floor
+    if {![dict size $swings]} {
         error "no kick was judged"
     }
-    foreach ratio [dict values $ratios] {
-        if {!($ratio < $decay)} {
+    dict for {name swing} $swings {
+        dict with swing {}
+        if {!($late < $decay * $early && ($late < $middle || $late < $floor * $early))} {
             return 0
         }
     }
     return 1
+}
+
+# The largest late swing over the early one, of any kick
+proc amires::stab::ratio {swings} {
+    return [tcl::mathfunc::max {*}[lmap swing [dict values $swings] {
+        expr {[dict get $swing late] / [dict get $swing early]}
+    }]]
 }
 
 # THE LNA KICKED
@@ -133,13 +146,13 @@ proc amires::stab::circuit {header netlist extra {ground vss}} {
         [list "Rsource rfin $ground $port" "Rload rfout $ground $port"] $extra]
 }
 
-proc amires::stab::kick_ratios {folder circuit} {
+proc amires::stab::kick_swings {folder circuit} {
     variable kicks
     variable watched
     amires::tools::spiceinit $folder
     set printed [amires::tools::ngspice $folder \
         [kick_deck "stab bench of the lna: current kicks from the operating point" $circuit $kicks $watched]]
-    return [ratios $printed $kicks $watched]
+    return [swings $printed $kicks $watched]
 }
 
 # THE STAB BENCH
@@ -154,9 +167,9 @@ proc amires::stab::run {{wiring ""}} {
     if {$wiring ne ""} {
         set extra [amires::circuit::wiring_lines [amires::record::sized $wiring]]
     }
-    set ratios [kick_ratios [file join $folder kicks] \
+    set swings [kick_swings [file join $folder kicks] \
         [circuit [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST] $extra]]
-    set decay [decays $ratios]
+    set decay [decays $swings]
 
     set sweep_folder [file join $folder sweep]
     amires::tools::spiceinit $sweep_folder
@@ -165,6 +178,6 @@ proc amires::stab::run {{wiring ""}} {
     set mu [dict get [amires::bench::rf_figures [amires::bench::read_sp [file join $sweep_folder rf.data]] \
         [dict get $env SIGNOFF_TEMP]] mu_min]
     set lines [list "kicks_decay = $decay" [format "mu_nominal = %.6g" [expr {$decay ? $mu : 0}]] \
-        [format "kick_ratio_max = %.6g" [tcl::mathfunc::max {*}[dict values $ratios]]]]
+        [format "kick_ratio_max = %.6g" [ratio $swings]]]
     return [join $lines \n]
 }

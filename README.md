@@ -52,7 +52,7 @@ The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any n
 
 The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample, with the sized record's wiring added at each hot end (`--wiring`). It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
 
-The stab bench is the command `tclsh bin/amires bench stab`, run by signoff at typ, slow_hot and fast_cold with the same circuit and wiring as the rf bench and 50 ohm at both ports. From the operating point it kicks RFIN, RFOUT and each collector in turn with 100 uA for 2 ps, 2 ns apart, in one transient with steps of 0.5 ps. For each kick it takes the largest peak-to-peak swing of the ports, the collectors, the secondaries and VCC (each against its own return) in the first 0.5 ns after the kick and in the last 0.5 ns before the next. A kick decays when the late swing is under a tenth of the early one. The bench then runs the rf bench's `.sp`, and prints kicks_decay (1 or 0), mu_nominal (the least mu from 1 to 100 GHz at the nominal tuning, or 0 when a kick does not decay) and kick_ratio_max. The own row stability_nominal holds mu_nominal to 1 or more. Until the trim banks exist the bench runs no end codes and prints no mu_min, so the specification's stability_codes row stays open.
+The stab bench is the command `tclsh bin/amires bench stab`, run by signoff at typ, slow_hot and fast_cold with the same circuit and wiring as the rf bench and 50 ohm at both ports. From the operating point it kicks RFIN, RFOUT and each collector in turn with 100 uA for 2 ps, 2 ns apart, in one transient with steps of 0.5 ps. For each kick it takes the largest peak-to-peak swing of the ports, the collectors, the secondaries and VCC (each against its own return) in the first 0.5 ns after the kick and in the last two windows of 0.5 ns before the next. A kick decays when the last swing is under a tenth of the first and is still falling from the window before, or lies under 1e-4 of the first swing, where only the simulator's own error is left. The bench then runs the rf bench's `.sp`, and prints kicks_decay (1 or 0), mu_nominal (the least mu from 1 to 100 GHz at the nominal tuning, or 0 when a kick does not decay) and kick_ratio_max. The own row stability_nominal holds mu_nominal to 1 or more. Until the trim banks exist the bench runs no end codes and prints no mu_min, so the specification's stability_codes row stays open.
 
 The comp bench is the command `tclsh bin/amires bench comp`, run by signoff at every corner. A 50 ohm source drives a 28 GHz tone into RFIN and a 50 ohm load closes RFOUT, both returning to the chip's VSS. In one transient with steps of 2 ps the tone steps from -60 dBm (the small-signal level) to -50 dBm and on in steps of 1 dB to -31 dBm. Where S21 has not fallen 1 dB by then, a second run goes on from -30 to -15 dBm. Each level settles for 3 ns, the first after the jump from -60 dBm for 6 ns, and is measured over the next 14 periods. The sweep stops short of where it must, because far past its 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops on a time step too small. S21 at each level comes from the fundamentals of the output and the source, by the trapezoid rule over those whole periods. The bench prints ip1db_dbm (the source power at which S21 has fallen 1 dB, interpolated between levels), s21_28g_db (S21 at -60 dBm) and vce_peak_v (the largest collector-emitter voltage of any stage at the first level at or past the 1 dB point). It fails when S21 does not fall by 1 dB within the sweep.
 

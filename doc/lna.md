@@ -171,7 +171,7 @@ The RF ports return to the chip's VSS, as GSG probes that land on the chip's gro
 
 ## Stability
 
-mu of the terminated two-port does not see a mode that grows inside the amplifier, for instance through the supply leads (design review S2 and S3). The stab bench (README) therefore kicks the LNA from its operating point before it runs the rf bench's `.sp`. The kicks are 100 uA for 2 ps into RFIN, RFOUT and each collector in turn, 2 ns apart, in one transient with steps of 0.5 ps. The bench watches the ports, the collectors, the secondaries and VCC, each against its own return. A kick decays when its largest swing in the last 0.5 ns before the next kick is under a tenth of its largest swing in the first 0.5 ns.
+mu of the terminated two-port does not see a mode that grows inside the amplifier, for instance through the supply leads (design review S2 and S3). The stab bench (README) therefore kicks the LNA from its operating point before it runs the rf bench's `.sp`. The kicks are 100 uA for 2 ps into RFIN, RFOUT and each collector in turn, 2 ns apart, in one transient with steps of 0.5 ps. The bench watches the ports, the collectors, the secondaries and VCC, each against its own return. A kick decays when its largest swing in the last 0.5 ns before the next kick is under a tenth of its largest swing in the first 0.5 ns, and is either still falling from the 0.5 ns before or under 1e-4 of the first swing. The second condition catches a mode that grows slowly from a small start, which the first alone would pass.
 
 | corner | kicks_decay | largest late over early swing | mu_nominal |
 |---|---|---|---|
