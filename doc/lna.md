@@ -167,7 +167,7 @@ benches/supply.inc is included by every LNA bench. The bench drives vcc_board, a
 | VSS lead (bond wire) | 0.5 nH with 0.2 ohm, to the board's ground |
 | decoupling on chip | 2.7 pF at each load's common end (in the cell) |
 
-The RF ports return to the chip's VSS, as GSG probes that land on the chip's ground pads do. With the ports on the board's ground, so that the VSS lead is common to the input, the output and the supply, a kick from the operating point does not decay (reports/supply_kick.md, and the test stab-lna-board-ground on these loads at typ). So the ground between RFIN, RFOUT and the supply must be the chip's.
+The RF ports return to the chip's VSS, as GSG probes that land on the chip's ground pads do. With the ports on the board's ground, so that the VSS lead is common to the input, the output and the supply, a kick from the operating point does not decay at any corner, with a VSS lead of 0.5 nH or of 50 pH (reports/supply_kick.md, run at dadaaed, and the test stab-lna-board-ground at typ). So the ground between RFIN, RFOUT and the supply must be the chip's, and a package must return the RF grounds to the chip's VSS pads, not through the supply's bond wire.
 
 ## Stability
 
