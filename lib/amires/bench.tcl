@@ -181,16 +181,20 @@ proc amires::bench::rf_deck {header netlist {extra {}}} {
         ".end"] \n]\n
 }
 
-# wiring names a sized record whose wiring capacitance the bench adds at
+# wiring names a sized record whose wiring capacitance the benches add at
 # each hot end, while the LNA has no extraction that holds it, or is ""
+proc amires::bench::wiring {wiring} {
+    if {$wiring eq ""} {
+        return {}
+    }
+    return [amires::circuit::wiring_lines [amires::record::sized $wiring]]
+}
+
 proc amires::bench::rf {{wiring ""}} {
     set env [environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}]
     set folder [dict get $env SIGNOFF_DIR]
     amires::tools::spiceinit $folder
-    set extra {}
-    if {$wiring ne ""} {
-        set extra [amires::circuit::wiring_lines [amires::record::sized $wiring]]
-    }
+    set extra [wiring $wiring]
     set deck [rf_deck [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST] $extra]
     amires::tools::ngspice_log $folder $deck
     set figures [rf_figures [read_sp [file join $folder rf.data]] [dict get $env SIGNOFF_TEMP]]

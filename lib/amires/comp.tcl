@@ -247,7 +247,7 @@ proc amires::comp::figures {gains} {
 proc amires::comp::stage1_point {gains} {
     set powers [dict get $gains dbm]
     set point [one_db $powers [dict get $gains stage1]]
-    set at [lsearch -real -bisect $powers $point]
+    set at [expr {min([lsearch -real -bisect $powers $point], [llength $powers] - 2)}]
     set b0 [lindex [dict get $gains base] $at]
     set b1 [lindex [dict get $gains base] $at+1]
     set p0 [lindex $powers $at]
@@ -273,10 +273,7 @@ proc amires::comp::run {{wiring ""}} {
     variable further
     set env [amires::bench::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}]
     set folder [dict get $env SIGNOFF_DIR]
-    set extra {}
-    if {$wiring ne ""} {
-        set extra [amires::circuit::wiring_lines [amires::record::sized $wiring]]
-    }
+    set extra [amires::bench::wiring $wiring]
     set circuit [concat [amires::bench::circuit [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST]] $extra]
     set gains [measure $folder $circuit [levels]]
     if {![compressed $gains]} {

@@ -38,8 +38,8 @@ namespace eval amires::stab {
 
 # THE KICK DECK
 # circuit holds the deck's lines up to .control. Each kick k prints
-# early_k_node and late_k_node, the peak-to-peak swing of every watched
-# node in the two windows.
+# early_k_node, middle_k_node and late_k_node, the peak-to-peak swing of
+# every watched node in the three windows.
 proc amires::stab::kick_deck {title circuit kicks watched} {
     variable kick
     variable spacing
@@ -163,10 +163,7 @@ proc amires::stab::kick_swings {folder circuit} {
 proc amires::stab::run {{wiring ""}} {
     set env [amires::bench::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}]
     set folder [dict get $env SIGNOFF_DIR]
-    set extra {}
-    if {$wiring ne ""} {
-        set extra [amires::circuit::wiring_lines [amires::record::sized $wiring]]
-    }
+    set extra [amires::bench::wiring $wiring]
     set swings [kick_swings [file join $folder kicks] \
         [circuit [dict get $env SIGNOFF_HEADER] [dict get $env SIGNOFF_NETLIST] $extra]]
     set decay [decays $swings]
