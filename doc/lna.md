@@ -179,7 +179,7 @@ mu of the terminated two-port does not see a mode that grows inside the amplifie
 | slow_hot | 1 | 6.0e-5 | 1.0002 |
 | fast_cold | 1 | 4.0e-6 | 1.0001 |
 
-These are the stab bench's figures in the sign-off of CI at RUN. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
+These are the stab bench's figures in the sign-off of CI at commit 454d5fa. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
@@ -207,7 +207,7 @@ Over the 20 mismatch samples at typ every RF row is met too. The worst samples a
 
 ## Compression
 
-The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off of CI at RUN.
+The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off of CI at commit 454d5fa.
 
 | corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point |
 |---|---|---|---|
