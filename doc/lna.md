@@ -216,7 +216,7 @@ The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in st
 | fast_cold | 37.53 dB | -42.44 dBm | 1.66 V |
 | fast_hot | 35.78 dB | -40.70 dBm | 1.66 V |
 
-The stretch row ip1db (-25 dBm) is missed by 11 to 16 dB. Stage 3 compresses first, and its load line is the subject of the next issue. At fast_cold and fast_hot the collectors already swing above 1.4 V at the 1 dB point.
+The stretch row ip1db (-25 dBm) is missed by 11 to 16 dB. Stage 1 stays within 1 dB up to -11.7 dBm at typ (section Second computations), so a later stage sets the point, and the review runs on b613662 found it to be stage 3, whose load line is not yet chosen for this row. At fast_cold and fast_hot a collector already swings above 1.4 V at the 1 dB point.
 
 The base's DC level follows the mean current of stage 1 with a time constant near 1.5 ns (the base feed and the damping MIM), so each level settles for 3 ns before it is measured. Runs at typ with 1, 2 and 4 ns of settling gave -39.24, -39.60 and -39.87 dBm, so the 3 ns of the bench read about 0.2 dB above the settled figure. Integration by Gear's method was tried at fast_cold, where the trapezoid rule first stopped on a time step too small deep in compression. At 2 ps steps Gear's damping took 0.74 dB off the small-signal S21 at typ and moved the 1 dB point by 0.95 dB, so the bench keeps the trapezoid rule and stops its sweep short of the levels where stage 2 swings into avalanche.
 
