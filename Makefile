@@ -56,7 +56,8 @@ signoff: views
 STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/search.md \
-	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md
+	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md \
+	reports/q1.md reports/ip1db_attempts.md reports/base_source.md reports/comp_stages.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -67,6 +68,19 @@ reports/tank1_own_loss.md: benches/tank_own_loss.tcl $(STUDY)
 # Three attempts, each sizing the LNA in a copy for about ten minutes of one core, run at once
 reports/primary_inside_lna.md: benches/primary_inside_lna.tcl designs/lna28.tcl models/inductors.lib $(STUDY)
 	tclsh benches/primary_inside_lna.tcl
+
+reports/q1.md: benches/q1_study.tcl $(STUDY)
+	tclsh benches/q1_study.tcl
+
+# Four attempts, each sizing the LNA in a copy for about ten minutes of one core, run at once
+reports/ip1db_attempts.md: benches/ip1db_attempts.tcl benches/ip1db_report.tcl designs/lna28.tcl $(STUDY)
+	tclsh benches/ip1db_attempts.tcl
+
+reports/base_source.md: benches/base_source.tcl $(STUDY)
+	tclsh benches/base_source.tcl
+
+reports/comp_stages.md: benches/comp_stages.tcl $(STUDY)
+	tclsh benches/comp_stages.tcl
 
 reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl

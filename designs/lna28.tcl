@@ -20,29 +20,34 @@ lna {
 }
 
 # Stages 1 and 2 drive Z11 loads and stage 3 an inductor. Q1 is the Q of
-# each primary tank in the LNA. rtank is the stage-3 tank's resistance
-# at resonance, and output the share of its conductance that the output
-# match is to present at the collector. The wiring is the
-# capacitance of rails and straps at each hot end.
+# each primary tank in the LNA, at most what the coil and the devices
+# give with no rppd (doc/sizing.md says why each is what it is). rtank is
+# the stage-3 tank's resistance at resonance, Q its Q (the stagger picks
+# it where it is not given), and output the share of its conductance that
+# the output match is to present at the collector. The wiring is the
+# capacitance of rails and straps at each hot end. The currents spend
+# load 2's gain on stage 3, whose current swing sets the input P1dB
+# (doc/lna.md).
 stage1 {
     ic 3.6m
     nx 8
     load xfmr1
-    Q1 2.5
+    Q1 2.2
     wiring {C1 8f C2 8.4f}
 }
 stage2 {
-    ic 2.5m
+    ic 1.2m
     nx 2
     load xfmr2
-    Q1 6
+    Q1 7
     wiring {C1 8f C2 8.4f}
 }
 stage3 {
-    ic 2.9m
-    nx 2
+    ic 4.25m
+    nx 3
     load ind3
     rtank 65
+    Q 2.5
     output 0.5
     wiring {C1 8f}
 }

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T4, T6 and T7 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T3, T4, T6, T7 and T9 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -117,7 +117,7 @@ Cases of the second review
 Cases of the fourth reading
 ---------------------------
 
-The fourth reading came after the load sizing, the LNA schematic and the rf bench. T1, T4, T6 and T7 are taken here with the loads in the circuit. The others stand with the issues that take them up.
+The fourth reading came after the load sizing, the LNA schematic and the rf bench. T1, T4, T6 and T7 are taken here with the loads in the circuit, and T3 and T9 with the last stage's load line. The others stand with the issues that take them up.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,11 @@ The fourth reading came after the load sizing, the LNA schematic and the rf benc
      - high
      - ``amires size`` sizes every side of every load on what the rest of the LNA presents at its hot end, with the match, Le, the damping and the 50 ohm ports in place, and sizes the match and the loads again in turn until every side's f0 and the band's centre move by less than 0.5% (doc/sizing.md).
      - ``amires check-loads`` in ``make test`` (CI) holds every side within 2% in f0 and 15% in Q of the record. Tests circuit-rlc, circuit-tolerance-*, circuit-sides-both-orders and circuit-check-off hold its measure and its tolerances, and size-hand-against-check-* hold the check against the resonance of the record's own figures. The fault q2_restored_to_q1 was run again on the new loads (doc/lna.md).
+   * - T3
+     - iP1dB is -40.4 dBm at typ (-36.1 dBm at slow_hot, -43.2 dBm at fast_cold) against the stretch row's -25 dBm, and stage 3 compresses first, its collector seeing about 57 ohm.
+     - medium
+     - The stage currents, the stage-3 device and its tank chosen for the row: load 2's Q1 raised to 7 and its gain spent on less current in stage 2 (1.2 mA) and more in stage 3 (4.4 mA, Nx = 3), within the supply row at fast_hot. The row is still missed, by about 13 dB, and stays a printed stretch row: stage 3's 1 dB point is set by its current swing, and the output share of its tank is bounded by its coil's and its device's own loss (doc/lna.md, section The last stage's load line).
+     - The comp bench at every corner in CI (row ip1db). The three attempts and a fourth, each sized and run at four corners, in reports/ip1db_attempts.md (benches/ip1db_attempts.tcl, run named there).
    * - T4
      - ``amires size`` on a copy of the design record under another name stopped after two minutes on "generated.from: must be one of lna28.tcl", and a ripple target above the limit was not refused before the runs.
      - medium
@@ -148,3 +153,8 @@ The fourth reading came after the load sizing, the LNA schematic and the rf benc
      - high
      - The record's Q1 and Q2 are the tank Qs that ``amires size`` computes for the circuit, from the coil, the rest of the LNA and the rppd, also where a side has no rppd. The fault's patch sizes each secondary rppd for the record's Q1 and states the Q2 that it reaches.
      - ``amires check-loads``; tests size-tune-rlc, size-tune-past and size-tune-within; the patch tests/faults/q2_restored_to_q1.patch.
+   * - T9
+     - The plan counted 0.8 V of headroom for stage 3, but an inductively loaded collector swings as far above VCC as below it: the swing already peaks near 1.49 V at fast_cold, and the 1.4 V row is a DC figure that no swing reaches.
+     - medium
+     - The comp bench prints the peak VCE of any stage at the 1 dB point, and doc/lna.md states it at fast_cold against the npn13G2's BVCEO and BVCBO of the kit's process specification, with the impedance that each base sees at 28 GHz.
+     - The comp bench's vce_peak_v at every corner in CI. reports/base_source.md (benches/base_source.tcl) for the base's impedance; doc/lna.md, section Peak VCE against breakdown.

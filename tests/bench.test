@@ -198,6 +198,24 @@ test bench-sweep-mu-orders {the least mu is found whether its point comes early 
     list [format %.1f [dict get $early mu_min]] [format %.1f [dict get $late mu_min]]
 } -result {30.0 30.0}
 
+# mu above a frequency: a planted S21 of 30 sets mu to 30, of 40 to 22.5
+test bench-mu-above-orders {the least mu at or above 5 GHz is found in either order, with its frequency} -body {
+    set a [amires::bench::mu_above [amires::bench::read_sp [sweep_file above-a {6.0 30.0 50.0 40.0}]] 5e9]
+    set b [amires::bench::mu_above [amires::bench::read_sp [sweep_file above-b {6.0 40.0 50.0 30.0}]] 5e9]
+    list [format %.2f [lindex $a 0]] [format %.1f [expr {[lindex $a 1] * 1e-9}]] \
+        [format %.2f [lindex $b 0]] [format %.1f [expr {[lindex $b 1] * 1e-9}]]
+} -result {22.50 50.0 22.50 6.0}
+
+test bench-mu-above-below {a lower mu at 4.9 GHz, just below 5 GHz, is left out, and one at 5.0 GHz counts} -body {
+    set below [amires::bench::mu_above [amires::bench::read_sp [sweep_file above-below {4.9 40.0 20.0 30.0}]] 5e9]
+    set on [amires::bench::mu_above [amires::bench::read_sp [sweep_file above-on {5.0 40.0 20.0 30.0}]] 5e9]
+    list [format %.2f [lindex $below 0]] [format %.2f [lindex $on 0]]
+} -result {30.00 22.50}
+
+test bench-mu-above-none {a sweep with no point at or above the frequency fails} -body {
+    amires::bench::mu_above [amires::bench::read_sp [sweep_file above-none]] 200e9
+} -returnCodes error -result {the sweep holds no point at or above 2e+11 Hz}
+
 test bench-sweep-nf-at-28 {the noise figure is read at 28 GHz and corrected to 290 K} -body {
     set got [sweep_figures [sweep_file nf]]
     format %.3f [dict get $got nf_28g_db]

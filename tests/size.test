@@ -212,6 +212,36 @@ test size-tune-within {a rest 1% below the whole conductance leaves 1% of it to 
     expr {[relative [dict get $part g] 3.76991e-5] < 0.3}
 } -result 1
 
+# A measure that jumps: any f0 within gap of 30 GHz reads 3% low, as when
+# the check's zero of the phase jumps to another crossing
+proc jumping_tune {gap} {
+    rename amires::size::side_resonance amires::size::saved_side_resonance
+    proc amires::size::side_resonance {part} [string map [list GAP $gap] {
+        set figures [saved_side_resonance $part]
+        if {abs([dict get $figures f0] / 30e9 - 1) < GAP} {
+            dict set figures f0 [expr {[dict get $figures f0] * 0.97}]
+        }
+        return $figures
+    }]
+    set failed [catch {amires::size::tune "stage 1 primary" [rlc_part 30e-15 0.5e-3] 30e9 5} result]
+    rename amires::size::side_resonance {}
+    rename amires::size::saved_side_resonance amires::size::side_resonance
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+test size-tune-jump-kept {with no f0 reachable within 0.2% of the target, the best step within the passes' 0.5% is kept} -body {
+    set part [jumping_tune 0.002]
+    set f [dict get $part figures f0]
+    list [dict get $part loose] [expr {abs($f / 30e9 - 1) >= 0.002 && abs($f / 30e9 - 1) < 0.005}]
+} -result {1 1}
+
+test size-tune-jump-refused {with no f0 reachable within 1% of the target, the tuning fails} -body {
+    jumping_tune 0.01
+} -returnCodes error -match glob -result "stage 1 primary: the tuning did not settle in 30 steps: at best f0 *"
+
 # The sized side of a tuned part of 100 fF with a bank share of 0.2 and a
 # margin of 0.1: the devices, the wiring and the coil may take 70 fF
 proc sized_case {coil device {match 0}} {
@@ -302,6 +332,20 @@ test size-stagger-grid-orders {the stagger grid picks the same best with its lis
     }
     list [expr {[lindex $picks 0] ne ""}] [expr {[lindex $picks 0] eq [lindex $picks 1]}]
 } -result {1 1}
+
+test size-stagger-given-q3 {a stage-3 Q from the record is kept, and the grid's choice left alone without it} -body {
+    set given [amires::size::stagger $stagger_loads $band $ripple_band 2.5 3.25]
+    set free [amires::size::stagger $stagger_loads $band $ripple_band 2.5]
+    list [dict get $given q3] [expr {[dict get $free q3] in {2 2.25 2.5 2.75 3 3.25 3.5 3.75 4 4.25 4.5 4.75 5}}] \
+        $amires::size::q3_grid
+} -result {3.25 1 {2 2.5 3 3.5 4 4.5 5}}
+
+test size-rests-mixed {two passes' rests mix row by row, and rests on different frequencies fail} -body {
+    set new {1 {1 {{10e9 2e-3 4e-3} {20e9 4e-3 8e-3}}}}
+    set old {1 {1 {{10e9 1e-3 2e-3} {20e9 2e-3 6e-3}}}}
+    set moved {1 {1 {{10e9 1e-3 2e-3} {21e9 2e-3 6e-3}}}}
+    list [amires::size::mixed_rests $new $old 0.5] [catch {amires::size::mixed_rests $new $moved 0.5} message] $message
+} -result {{1 {1 {{10e9 0.0015 0.003} {20e9 0.003 0.007}}}} 1 {the rests of two passes lie on different frequencies}}
 
 test size-stagger-unreachable {a ripple target of 0.01 dB has no stagger tuning} -body {
     amires::size::stagger $stagger_loads $band $ripple_band 0.01

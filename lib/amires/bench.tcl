@@ -47,6 +47,26 @@ proc amires::bench::mu {s11 s12 s21 s22} {
     return [expr {(1 - [cabs $s11] ** 2) / $denominator}]
 }
 
+# The least mu of a sweep at and above a frequency, with its frequency.
+# Below a few GHz the output's series MIM leaves S22 near 1 and pins mu
+# near 1 whatever the loads, so the loads' stability is ranked above it.
+proc amires::bench::mu_above {data from} {
+    set least ""
+    foreach f [dict get $data f] a [dict get $data s11] b [dict get $data s12] c [dict get $data s21] \
+            d [dict get $data s22] {
+        if {$f >= $from} {
+            set mu [mu $a $b $c $d]
+            if {$least eq "" || $mu < [lindex $least 0]} {
+                set least [list $mu $f]
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "the sweep holds no point at or above [format %g $from] Hz"
+    }
+    return $least
+}
+
 # Rollett's K and |Delta|, the second test of the same two-port
 proc amires::bench::rollett {s11 s12 s21 s22} {
     set delta [cabs [amires::device::sub [amires::device::mul $s11 $s22] [amires::device::mul $s12 $s21]]]

@@ -18,6 +18,8 @@ namespace eval amires::lna {
     # Side of one decoupling MIM and the rppd width of the tanks, m
     variable decoupling_side 30e-6
     variable tank_rppd_width 2e-6
+    # Width of an emitter rppd of a few ohm, drawn as parallel units
+    variable degeneration_width 10e-6
     variable temperature 300.15
 }
 
@@ -178,6 +180,20 @@ proc amires::lna::tank_side {name node side width {code 8}} {
     return $lines
 }
 
+# The device line of stage 2 or 3, with its collector at collector: the
+# emitter on VSS, or on an rppd of the record's re (stage 3's
+# degeneration, which lets its junction swing further before it
+# compresses)
+proc amires::lna::stage_device {record n collector} {
+    variable degeneration_width
+    set device "XQ$n $collector b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+    if {![dict exists $record stage$n re]} {
+        return [list $device]
+    }
+    return [list "XQ$n $collector b$n e$n VSS npn13G2 Nx=[dict get $record stage$n nx]" \
+        [rppd XRd$n e$n VSS [dict get $record stage$n re] $degeneration_width]]
+}
+
 proc amires::lna::decoupling {name c} {
     variable decoupling_side
     set one [amires::tank::cmim_farad $decoupling_side]
@@ -223,7 +239,7 @@ proc amires::lna::text {record path {options {}}} {
         if {$n > 1} {
             set previous c[expr {$n - 1}]
             lappend lines "* STAGE $n" [mim XCc$n $previous b$n [dict get $record lna coupling]] \
-                "XQ$n c$n b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+                {*}[stage_device $record $n c$n]
         }
         set name [dict get $record stage$n load]
         if {$n < 3} {

@@ -69,7 +69,9 @@ namespace eval amires::record {
         ic        {= num >0 ""}
         nx        {= int 1 10}
         load      {= {ind3} "" ""}
+        re?       {= num >0 ""}
         rtank     {= num >0 ""}
+        Q?        {= num >1 ""}
         output    {= num >0 1}
         wiring    {C1 {= num 0 ""}}
     }

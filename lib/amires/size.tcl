@@ -71,7 +71,8 @@ proc amires::size::run {record design_path folder typ} {
     }
     set band [list [dict get $record lna band low] [dict get $record lna band high]]
     set ripple_band [list [dict get $record lna ripple low] [dict get $record lna ripple high]]
-    set stagger [stagger $shapes $band $ripple_band [dict get $record lna ripple target]]
+    set q3 [expr {[dict exists $record stage3 Q] ? [dict get $record stage3 Q] : ""}]
+    set stagger [stagger $shapes $band $ripple_band [dict get $record lna ripple target] $q3]
     set f0s [dict create 1 [dict get $stagger f1] 2 [dict get $stagger f2] 3 [dict get $stagger f3]]
     set result [dict create admittance $admittance mim $mim share $share engines $engines shapes $shapes \
         stagger $stagger f0s $f0s scale 1.0]

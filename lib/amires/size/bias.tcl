@@ -13,7 +13,7 @@ proc amires::lna::bias_deck {record values} {
         "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
         [inductor XLe e1 VSS $record le]
     foreach n {2 3} {
-        lappend lines "XQ$n VCC b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
+        lappend lines {*}[stage_device $record $n VCC]
     }
     lappend lines "Vcc VCC 0 dc [dict get $record lna vcc]" "Vss VSS 0 dc 0" \
         ".control" "op"

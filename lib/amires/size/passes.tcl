@@ -2,9 +2,31 @@ namespace eval amires::size {
     # Passes of the loads and the match in the circuit, by count, until
     # every side's f0 and the band's centre lie within settled of the
     # record's, and every side's Q within settled_q
-    variable most_passes 8
+    variable most_passes 12
     variable settled 0.005
     variable settled_q 0.03
+    # From the third pass on, each side is sized on the mean of the rests of
+    # the last two passes. The loads reach each other through the devices'
+    # feedback (Cbc), so that a high-Q load 2 moves what stage 1's and
+    # stage 3's collectors see; sized on the last rest alone, the passes
+    # then swing from one side of the fixed point to the other.
+    variable rest_mixing 0.5
+}
+
+# The rests of two passes mixed: rows of 'f g b', share of the new
+proc amires::size::mixed_rests {new old share} {
+    return [dict map {n sides} $new {
+        dict map {side rows} $sides {
+            lmap row $rows before [dict get $old $n $side] {
+                lassign $row f g b
+                lassign $before f_old g_old b_old
+                if {$f != $f_old} {
+                    error "the rests of two passes lie on different frequencies"
+                }
+                list $f [expr {$share * $g + (1 - $share) * $g_old}] [expr {$share * $b + (1 - $share) * $b_old}]
+            }
+        }
+    }]
 }
 
 # The sized record of a result, written and read back
@@ -64,13 +86,20 @@ proc amires::size::passes {record design_path folder result corner} {
     variable settled
     variable settled_q
     set centre [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]
+    variable rest_mixing
     set history {}
+    set previous ""
     for {set pass 1} {$pass <= $most_passes} {incr pass} {
         set work [file join $folder pass-$pass]
         set draft [draft $design_path $result [file join $work draft.sized.tcl]]
         set rows [amires::circuit::side_rows $draft $corner [file join $work check]]
         set placed [placed $draft $rows]
         set rests [rests_of $draft $rows]
+        set measured $rests
+        if {$previous ne "" && $pass > 2} {
+            set rests [mixed_rests $rests $previous $rest_mixing]
+        }
+        set previous $measured
         set chain [chain $draft $corner [file join $work s21]]
         set ratio [expr {$centre / [dict get $chain centre]}]
         lassign [worst_move $placed $ratio] move q_move
@@ -78,7 +107,7 @@ proc amires::size::passes {record design_path folder result corner} {
             le [dict get $result input le L] lg [dict get $result input lg L] match [dict get $result input match] \
             move $move q_move $q_move]
         if {$move < $settled && $q_move < $settled_q} {
-            return [dict merge $result [dict create passes $history rests $rests]]
+            return [dict merge $result [dict create passes $history rests $measured]]
         }
         if {$pass == $most_passes} {
             break

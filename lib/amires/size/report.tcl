@@ -41,14 +41,31 @@ proc amires::size::flat {frequencies values low high} {
 proc amires::size::corner_figures {sized corner folder} {
     set figures {}
     foreach code {8 0 15} {
-        dict set figures code$code [amires::circuit::side_figures $sized $corner [file join $folder code$code] \
-            [dict create code $code]]
+        set rows [amires::circuit::side_rows $sized $corner [file join $folder code$code] [dict create code $code]]
+        dict set figures code$code [dict map {n sides} $rows {
+            dict map {side one} $sides {
+                if {$code != 8 && [catch {amires::circuit::resonance_of $one} reached]} {
+                    set reached [dict create error $reached]
+                } elseif {$code == 8} {
+                    set reached [amires::circuit::resonance_of $one]
+                }
+                set reached
+            }
+        }]
     }
     lassign [amires::circuit::s21 $sized $corner [file join $folder s21]] frequencies gains
     set s21 [amires::measure::band $frequencies $gains]
     dict set s21 flat [flat $frequencies $gains [dict get $sized lna ripple low] [dict get $sized lna ripple high]]
     dict set figures s21 $s21
     return $figures
+}
+
+# The shift of a side's f0 at another code, or why it was not measured
+proc amires::size::code_shift {one f} {
+    if {[dict exists $one error]} {
+        return "not measured: [dict get $one error]"
+    }
+    return "[format %+.1f [expr {100 * ([dict get $one f0] / $f - 1)}]]%"
 }
 
 proc amires::size::side_label {n side} {
@@ -229,7 +246,8 @@ proc amires::size::report {result record figures design_path sized_path} {
     lappend lines "" "## In the circuit at the corners" "" \
         "Each side of each load in the LNA of the sized record, by the measure of the in-circuit check (the record's wiring\
         added, the load's coupling at 0), with every bank at code 8, and the shift of its f0 with every bank at codes 0\
-        and 15. The bank's MIM units and the devices are at the corner." "" \
+        and 15. The bank's MIM units and the devices are at the corner. A side whose -3 dB edges at a code leave the\
+        sweep of 10 to 60 GHz is not measured there, and the cell says why." "" \
         "| load | side | corner | f0 | Q | code 0 | code 15 |" "|---|---|---|---|---|---|---|"
     foreach entry $amires::circuit::sides {
         lassign $entry n side
@@ -238,8 +256,7 @@ proc amires::size::report {result record figures design_path sized_path} {
             set f [dict get $one f0]
             lappend lines "| [dict get $result load$n name] | [side_label $n $side] | $name | [GHz $f] GHz |\
                 [format %.2f [dict get $one Q]] |\
-                [format %+.1f [expr {100 * ([dict get $figures $name code0 $n $side f0] / $f - 1)}]]% |\
-                [format %+.1f [expr {100 * ([dict get $figures $name code15 $n $side f0] / $f - 1)}]]% |"
+                [code_shift [dict get $figures $name code0 $n $side] $f] | [code_shift [dict get $figures $name code15 $n $side] $f] |"
         }
     }
     lappend lines "" "S21 of the LNA with the record's wiring, every bank at code 8. The ripple is the largest over the\

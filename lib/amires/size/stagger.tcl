@@ -50,12 +50,15 @@ proc amires::size::cascade {loads band ripple_band f1 f2 f3 q3} {
 
 # Resonances of the three loads and the stage-3 Q for the largest least
 # gain over the band, with the ripple within target and the band inside
-# the -3 dB edges: a coarse grid, then a fine one about its best, by count
-proc amires::size::stagger {loads band ripple_band target} {
+# the -3 dB edges: a coarse grid, then a fine one about its best, by count.
+# q3 is the stage-3 Q where the record gives it, or "" to choose it from
+# the grid.
+proc amires::size::stagger {loads band ripple_band target {q3 ""}} {
     variable stagger_span
     variable stagger_step
     variable fine_step
     variable q3_grid
+    set q3s [expr {$q3 ne "" ? [list $q3] : $q3_grid}]
     lassign $band low high
     set centre [expr {($low + $high) / 2.0}]
     set grid {}
@@ -63,7 +66,7 @@ proc amires::size::stagger {loads band ripple_band target} {
     for {set i -$n} {$i <= $n} {incr i} {
         lappend grid [expr {$centre + $i * $stagger_step}]
     }
-    set best [stagger_grid $loads $band $ripple_band $target $grid $grid $grid $q3_grid]
+    set best [stagger_grid $loads $band $ripple_band $target $grid $grid $grid $q3s]
     if {$best eq ""} {
         error "no stagger tuning of the three loads keeps the ripple within $target dB over\
             [format %.2f [expr {[lindex $ripple_band 0] / 1e9}]] to [format %.2f [expr {[lindex $ripple_band 1] / 1e9}]] GHz\
@@ -79,7 +82,7 @@ proc amires::size::stagger {loads band ripple_band target} {
     }
     set q3 [dict get $best q3]
     set q3s [lsort -unique -real [lmap q [list [expr {$q3 - 0.25}] $q3 [expr {$q3 + 0.25}]] {
-        expr {min(max($q, [lindex $q3_grid 0]), [lindex $q3_grid end])}
+        expr {min(max($q, [lindex $q3s 0]), [lindex $q3s end])}
     }]]
     set fine [stagger_grid $loads $band $ripple_band $target {*}$axes $q3s]
     return $fine

@@ -4,6 +4,11 @@ namespace eval amires::size {
     variable tune_steps 30
     variable tune_f0 5e-4
     variable tune_q 2e-3
+    # Where the check's measure jumps between two zeros of the phase, as
+    # when a sharp load beyond the next stage puts a wiggle on the rest, no
+    # MIM may reach f0 within tune_f0. The best step seen is then kept if
+    # it lies within the passes' own settling, amires::size::settled and
+    # settled_q.
 }
 
 # Conductance of the rppd that brings a coil of own Q qc to the tank Q q
@@ -101,14 +106,18 @@ proc amires::size::whole_c {part w0} {
 # Q q, by the measure of the in-circuit check. The whole capacitance goes
 # as 1 / f0^2 and the whole conductance as 1 / Q, so each step scales
 # them; a step that leaves the side further off than the last is halved.
-# A Q that the side misses with no rppd is an error.
+# A Q that the side misses with no rppd is an error. When the count runs
+# out, the best step seen is kept if it lies within the passes' settling.
 proc amires::size::tune {name part f0 q} {
     variable tune_steps
     variable tune_f0
     variable tune_q
+    variable settled
+    variable settled_q
     set w0 [w $f0]
     set relax 1.0
     set last Inf
+    set best ""
     for {set step 0} {$step < $tune_steps} {incr step} {
         set figures [side_resonance $part]
         set f [dict get $figures f0]
@@ -116,6 +125,9 @@ proc amires::size::tune {name part f0 q} {
         set off [expr {max(abs($f / $f0 - 1) / $tune_f0, abs($reached / $q - 1) / $tune_q)}]
         if {$off < 1} {
             return [dict merge $part [dict create figures $figures steps [expr {$step + 1}]]]
+        }
+        if {$best eq "" || $off < [lindex $best 0]} {
+            set best [list $off [dict merge $part [dict create figures $figures steps [expr {$step + 1}] loose 1]]]
         }
         if {$off > $last} {
             set relax [expr {$relax / 2}]
@@ -133,7 +145,13 @@ proc amires::size::tune {name part f0 q} {
         }
         dict set part g $g
     }
-    error "$name: the tuning did not settle in $tune_steps steps: f0 [GHz $f] GHz against [GHz $f0] GHz,\
+    set kept [lindex $best 1]
+    set f [dict get $kept figures f0]
+    set reached [dict get $kept figures Q]
+    if {abs($f / $f0 - 1) < $settled && abs($reached / $q - 1) < $settled_q} {
+        return $kept
+    }
+    error "$name: the tuning did not settle in $tune_steps steps: at best f0 [GHz $f] GHz against [GHz $f0] GHz,\
         Q [format %.3f $reached] against [format %.3f $q]"
 }
 

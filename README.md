@@ -56,7 +56,7 @@ The stab bench is the command `tclsh bin/amires bench stab`, run by signoff at t
 
 The comp bench is the command `tclsh bin/amires bench comp`, run by signoff at every corner. A 50 ohm source drives a 28 GHz tone into RFIN and a 50 ohm load closes RFOUT, both returning to the chip's VSS. In one transient with steps of 2 ps the tone steps from -60 dBm (the small-signal level) to -50 dBm and on in steps of 1 dB to -31 dBm. Where S21 has not fallen 1 dB by then, a second run goes on from -30 to -15 dBm. Each level settles for 3 ns, the first after the jump from -60 dBm for 6 ns, and is measured over the next 14 periods. The sweep stops short of where it must, because far past its 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops on a time step too small. S21 at each level comes from the fundamentals of the output and the source, by the trapezoid rule over those whole periods. The bench prints ip1db_dbm (the source power at which S21 has fallen 1 dB, interpolated between levels), s21_28g_db (S21 at -60 dBm) and vce_peak_v (the largest collector-emitter voltage of any stage at the first level at or past the 1 dB point). It fails when S21 does not fall by 1 dB within the sweep.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, and kicks of the LNA schematic with its supply leads.
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, kicks of the LNA schematic with its supply leads, each Z11 load's Q1 against the LNA's stability and gain, the attempts at the input P1dB stretch row, the impedance at each stage's base at 28 GHz, and which stage compresses first.
 
 ## Sign-off
 

@@ -12,8 +12,8 @@ Each load is sized on what it sees in the LNA. The first sizing takes the device
 | lna.ripple | the ripple limit (4 dB), the typical target (2.5 dB) and the band it is judged on (26.5 to 32.5 GHz) |
 | lna.bank | the bank's range in frequency either way from code 8 (8%) and the share of each tank kept as a fixed MIM |
 | stageN.ic, stageN.nx | each stage's collector current and emitter count |
-| stage1.Q1, stage2.Q1 | the Q of each Z11 load's primary tank in the LNA |
-| stage3.rtank, stage3.output | the stage-3 tank's resistance at resonance and the share of its conductance that the output match is to take |
+| stage1.Q1, stage2.Q1 | the Q of each Z11 load's primary tank in the LNA, at most what the coil and the devices give with no rppd |
+| stage3.rtank, stage3.Q, stage3.output | the stage-3 tank's resistance at resonance, its Q (the stagger picks it when it is not given) and the share of its conductance that the output match is to take |
 | stageN.wiring | the capacitance of rails and straps at each hot end |
 | lna.coupling, lna.decoupling | the MIM between stages and the decoupling MIM at each load's common end |
 | input | the range of Le to try, the S11 that the match must reach, the DC block, the loss at the base below the band, and the coil form of Le and Lg |
@@ -27,16 +27,16 @@ The record is checked whole before the first ngspice run (size.tcl): besides eac
 
 1. **Devices** (devices.tcl). One ngspice run per stage finds the base voltage that sets the record's collector current at typ and takes the Y-parameters of the npn13G2 from 20 to 40 GHz.
 2. **Engine** (engine.tcl). `amires search` over k from 0.10 to 0.30 and Q2 from 1 to Q1 gives the k and Q2 of the largest GBW of Z11 with the ripple within the typical target, at xi = 1. The target and not the limit is used, because the coil loss falls to half at fast_cold and deepens the notch.
-3. **Stagger** (stagger.tcl). A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad.
+3. **Stagger** (stagger.tcl). A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad. Where the record gives stage3.Q, the grid holds it, because a tank of that resistance must hold the device, the coil, the wiring, the output match's parallel part and the bank, and the grid's least Q may leave no room for them.
 4. **Hot ends** (hot_ends.tcl). Without a cascode, Cbc ties each collector to its own base's source and to the next base, so neither side is the transistor alone. The first sizing takes them from the two-ports of step 1: the base side of stage n + 1 is Y11 - Y12 Y21 / Yn, with Yn its own collector node, and the collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the node of load n - 1. Stage 1's base is taken at AC ground there, because its two-port has no Le. The passes of step 12 then take the rest of the LNA at each hot end as it is: the impedance that the in-circuit check measures there, less the admittance of the side's own parts. It is not measured with the load left out, because the load returns to VCC and the devices to VSS, and the decoupling between the two couples them (on the loads of b613662, about 0.7 mS at the stage-3 collector, 5% of its tank).
 5. **Loads from the output back** (loads.tcl). In the first sizing stage 3 comes first, because its base side on load 2 depends on its own load, and so on, three times over, each time with the sources of the last. Each tank's capacitance at f0 tunes the coil's parallel inductance L (1 + 1/Qc^2), and is the devices, the wiring and the coil's own capacitance at the hot end over what the bank and the fixed MIM leave, with room for the geometry's tolerance. The secondary's inductance follows from the record's ratio L2 / L1. The coil's capacitance depends on the drawing, so each load is drawn again until it moves by less than 0.05 fF, at most eight times.
 6. **Geometry search** (geometry.tcl). For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. A form with `arrangement inside` puts the one-turn primary inside the secondary, and the same three sizes are varied (the secondary's inner diameter then sets the gap between the coils, which must keep 3 um). Its ratio L2 / L1 must be far above the drawn form's 1.7, because k near 0.2 needs the secondary well outside a small primary (about 6.5 at k = 0.235). Such a form also carries `margin`, the share of the primary's tank kept as a fixed MIM in place of lna.bank.margin, because the primary's L, and with it the level of Z11, is chosen by it. The primary inside is modelled and not drawn, so `amires layout`, `netlist`, `extract` and `check-layout` refuse a record that holds it (doc/xfmr1.md). For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
-7. **Tuning** (tuning.tcl). Each side is the coil model (L with the series R of its own Q), its own capacitance and the wiring, the MIM with the bank at code 8, the rppd, for the stage-3 coil the output match's series MIM into 50 ohm, and the rest of the LNA at its hot end, all over the check's sweep. The MIM and the rppd are stepped until the side's resonance lies within 0.05% of f0 and its Q within 0.2% of the target, by the measure of the in-circuit check below, at most 30 steps. A step scales the whole capacitance by the square of the frequency's error and the whole conductance by the Q's, and is halved when it leaves the side further off. A side that misses its Q with no rppd is an error that names the Q it reaches. The record's Q1, Q2 and Q are the Qs that the tuning reaches, so they are always the tank Qs in the LNA (design review T7).
+7. **Tuning** (tuning.tcl). Each side is the coil model (L with the series R of its own Q), its own capacitance and the wiring, the MIM with the bank at code 8, the rppd, for the stage-3 coil the output match's series MIM into 50 ohm, and the rest of the LNA at its hot end, all over the check's sweep. The MIM and the rppd are stepped until the side's resonance lies within 0.05% of f0 and its Q within 0.2% of the target, by the measure of the in-circuit check below, at most 30 steps. A step scales the whole capacitance by the square of the frequency's error and the whole conductance by the Q's, and is halved when it leaves the side further off. A side that misses its Q with no rppd is an error that names the Q it reaches. Where the rest has a wiggle (a high-Q load 2 seen through stage 2's Cbc puts one on load 1's primary), the check's zero of the phase can jump between two crossings, and no MIM then reaches f0 within 0.05%: in a sizing with load 2's Q1 at 8, run in a copy while this change was made and not kept, load 1's primary jumped from 27.87 to 26.93 GHz between two steps. When the 30 steps run out, the best step seen is kept if it lies within the passes' own settling (0.5% and 3%), and otherwise the tuning fails (tests size-tune-jump-kept and size-tune-jump-refused). The record's Q1, Q2 and Q are the Qs that the tuning reaches, so they are always the tank Qs in the LNA (design review T7).
 8. **Bank** (bank.tcl). A binary 4-bit bank of MIM units holds the share of the tank at code 8 that moves f0 by the record's range at codes 0 and 15, also with the units at the MIM corner of least capacitance (an ngspice run of a cap_cmim at each cap corner). What is left after the bank and the fixed share is the tank's MIM. A side with less is an error.
 9. **Output match** (output.tcl). The output match is a series MIM into the 50 ohm port. It must present the stage-3 collector with the share of the tank's conductance that the record gives (stage3.output), so its Q is sqrt(R / 50 - 1) and the MIM is 1 / (w0 50 Q). The tuning takes its admittance as it is at each frequency.
 10. **Bias** (bias.tcl). The PTAT core's rppd is Vt ln 8 over the core current at 27 C. The emitter rppd of each stage's reference is found by a secant on log(Ic), with the whole bias network, the three stages (collectors at VCC, Le in stage 1's emitter) in one ngspice run at typ per step, at most eight runs. It stops when every stage is within 0.5% of the record's current. Le is the middle of the record's range here, and its DC resistance is under 0.5 ohm.
 11. **Input match** (match.tcl). The whole LNA is built from a draft of the sized record with the base of stage 1 taken to a 50 ohm port through a large ideal DC block in place of the match. For each Le of the record's range (65 to 125 pH in steps of 5 pH, each drawn by the inductor's secant search), one `.sp` at typ on the supply leads and with the record's wiring gives the impedance at the base Zb from 25.5 to 33.5 GHz. On each Zb a grid search finds the pi match of least worst S11 over the ripple band: Lg from 60 to 400 pH as its coil model, the shunt MIM cin on the port's side and cbase at the base from 0 to 200 fF, then a finer grid about the best point. S11 falls as Le rises, and so does the gain, so the least Le whose match reaches the record's s11 is kept.
-12. **Passes in the circuit** (passes.tcl). The first sizing, the bias and the match give the first draft. Each pass then runs the in-circuit check on the draft and takes the LNA's S21 with the same deck. When every side's f0 lies within 0.5% of the record's and the centre of S21's -3 dB band (the geometric mean of its edges) within 0.5% of the record's band centre, the draft is the sized record. Otherwise every f0 is scaled by the centre's correction, the loads are sized again on what the pass measured at their hot ends (steps 5 to 9), and the match again on those loads (step 11), because the match depends on load 1 through Cbc. At most six passes run, and a sizing that does not settle in six is an error.
+12. **Passes in the circuit** (passes.tcl). The first sizing, the bias and the match give the first draft. Each pass then runs the in-circuit check on the draft and takes the LNA's S21 with the same deck. When every side's f0 lies within 0.5% of the record's, every Q within 3%, and the centre of S21's -3 dB band (the geometric mean of its edges) within 0.5% of the record's band centre, the draft is the sized record. Otherwise every f0 is scaled by the centre's correction, the loads are sized again on what the pass measured at their hot ends (steps 5 to 9), and the match again on those loads (step 11), because the match depends on load 1 through Cbc. From the third pass on, the loads are sized on the mean of the rests of the last two passes: the loads reach each other through the devices' Cbc, and with load 2's primary at Q1 = 8 and the last rest alone the passes swung from one side of the fixed point to the other (in that sizing with Q1 = 8, the eighth pass left load 1's primary 1.6% off its f0 and the stage-3 tank 14% off its Q). At most twelve passes run, and a sizing that does not settle in twelve is an error.
 
 The sized record is written by record.tcl and the report by report.tcl. The report gives each pass, and each side in the circuit at typ, slow_hot and fast_cold with every bank at codes 8, 0 and 15, and the LNA's S21 at those corners.
 
