@@ -22,7 +22,7 @@ set attempts [dict create \
     D [dict create changes [list {stage1 Q1} 2.0 {stage2 nx} 1 {stage3 ic} 4.4m]] \
     E [dict create changes [list {stage1 Q1} 2.0 {stage2 ic} 0.8m {stage2 nx} 1 {stage3 ic} 5.0m]] \
     F [dict create changes {}] \
-    G [dict create changes [list {stage2 ic} 1.6m {stage3 re} 4 {stage3 output} 0.4]] \
+    G [dict create changes [list {stage1 Q1} 2.0 {stage2 ic} 1.6m {stage3 re} 4 {stage3 output} 0.4]] \
 ]
 set corners {typ slow_hot fast_cold fast_hot}
 set benches {rf dc comp stab}
@@ -92,6 +92,15 @@ proc run_attempt {name changes} {
     return $result
 }
 
+# tclsh benches/ip1db_attempts.tcl report writes the report again from
+# the last run's results, which name their run
+if {$argv eq "report"} {
+    set saved [amires::tools::read_file [file join $root build study ip1db-all.result]]
+    source [file join $root benches ip1db_report.tcl]
+    write_report [dict get $saved attempts] [dict get $saved commit] [dict get $saved date]
+    exit
+}
+
 if {[llength $argv] == 1} {
     set name [lindex $argv 0]
     set result [run_attempt $name [dict get $attempts $name changes]]
@@ -115,6 +124,7 @@ dict for {name channel} $children {
     }
     dict set attempts $name result [amires::tools::read_file [file join $root build study ip1db-$name.result]]
 }
-amires::tools::write_file [file join $root build study ip1db-all.result] $attempts
+amires::tools::write_file [file join $root build study ip1db-all.result] \
+    [dict create commit $commit date $date attempts $attempts]
 source [file join $root benches ip1db_report.tcl]
 write_report $attempts $commit $date

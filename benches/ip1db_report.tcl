@@ -37,7 +37,8 @@ proc report_stage3 {name record} {
     return [format "| %s | %.2f mA, Nx %d | %s | %.2f GHz | %.1f pH | %.2f | %.0f ohm | %.1f ohm | %s | %.1f fF |\n" \
         $name [expr {[dict get $record stage3 ic] * 1e3}] [dict get $record stage3 nx] $re \
         [expr {[dict get $load f0] * 1e-9}] [expr {[dict get $load L] * 1e12}] [dict get $load Q] \
-        [dict get $record stage3 rtank] [dict get $side output] $rppd [expr {[dict get $side match] * 1e15}]]
+        [dict get $record stage3 rtank] [dict get $record load3 output] $rppd \
+        [expr {[dict get $record load3 match] * 1e15}]]
 }
 
 proc write_report {attempts commit date} {

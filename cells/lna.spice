@@ -4,35 +4,34 @@
 .subckt lna RFIN RFOUT VCC VSS
 * STAGE 1
 XCblock RFIN in cap_cmim w=25.77u l=25.77u
-XCin in VSS cap_cmim w=4.6u l=4.6u
-XLg in b1 VSS inductor2 w=5u s=3u d=124.9u nr_r=1 inductance=310p q=19.81 f0=29.23g csub=34.35f tc1a=0.0038
+XLg in b1 VSS inductor2 w=5u s=3u d=92.56u nr_r=1 inductance=215p q=18.2 f0=29.23g csub=25.93f tc1a=0.0038
 * Loss below the band, where the base has a negative resistance
 XRdamp b1 bd VSS rppd w=2u l=7.47u
 XCdamp bd VSS cap_cmim w=25.77u l=25.77u
 XQ1 c1 b1 e1 VSS npn13G2 Nx=8
-XLe e1 VSS VSS inductor2 w=5u s=3u d=42.62u nr_r=1 inductance=84.96p q=14.41 f0=29.23g csub=12.94f tc1a=0.0038
+XLe e1 VSS VSS inductor2 w=5u s=3u d=59.13u nr_r=1 inductance=125p q=15.92 f0=29.23g csub=17.23f tc1a=0.0038
 Xload1 c1 VCC s1 VSS xfmr1
-XC1p c1 VCC cap_cmim w=4.83u l=4.83u
-XR1p c1 VCC VSS rppd w=2u l=2.1u
-XC1s s1 VCC cap_cmim w=5.77u l=5.77u
-XR1s s1 VCC VSS rppd w=2u l=1.44u
+XC1p c1 VCC cap_cmim w=4.41u l=4.41u
+XR1p c1 VCC VSS rppd w=2u l=4.51u
+XC1s s1 VCC cap_cmim w=4.73u l=4.73u
+XR1s s1 VCC VSS rppd w=2u l=1.43u
 XCd1 VCC VSS cap_cmim w=30u l=30u m=2
 * STAGE 2
 XCc2 c1 b2 cap_cmim w=25.77u l=25.77u
 XQ2 c2 b2 VSS VSS npn13G2 Nx=2
 Xload2 c2 VCC s2 VSS xfmr2
-XC2p c2 VCC cap_cmim w=4.05u l=4.05u
-XR2p c2 VCC VSS rppd w=2u l=6.99u
-XC2s s2 VCC cap_cmim w=4.03u l=4.03u
-XR2s s2 VCC VSS rppd w=2u l=4.25u
+XC2p c2 VCC cap_cmim w=4.3u l=4.3u
+XR2p c2 VCC VSS rppd w=2u l=4.96u
+XC2s s2 VCC cap_cmim w=4.69u l=4.69u
+XR2s s2 VCC VSS rppd w=2u l=3.94u
 XCd2 VCC VSS cap_cmim w=30u l=30u m=2
 * STAGE 3
 XCc3 c2 b3 cap_cmim w=25.77u l=25.77u
-XQ3 c3 b3 VSS VSS npn13G2 Nx=2
+XQ3 c3 b3 VSS VSS npn13G2 Nx=3
 Xload3 c3 VCC VSS ind3
-XC3p c3 VCC cap_cmim w=6.34u l=6.34u
-XR3p c3 VCC VSS rppd w=2u l=1.07u
-XCout c3 RFOUT cap_cmim w=7.17u l=7.17u
+XC3p c3 VCC cap_cmim w=7u l=7u
+XR3p c3 VCC VSS rppd w=2u l=0.6u
+XCout c3 RFOUT cap_cmim w=7.18u l=7.18u
 XCd3 VCC VSS cap_cmim w=30u l=30u m=2
 * BIAS
 * PTAT core
@@ -57,15 +56,15 @@ XRb1 x1 b1 VSS rppd w=1u l=19.19u
 * Reference of stage 2
 XMr2 x2 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr2 x2 br2 er2 VSS npn13G2 Nx=1
-XRe2 er2 VSS VSS rppd w=1u l=2.13u
-XRn2 x2 br2 VSS rppd w=1u l=324.09u
+XRe2 er2 VSS VSS rppd w=1u l=0.97u
+XRn2 x2 br2 VSS rppd w=1u l=155.42u
 XCx2 x2 VSS cap_cmim w=19.95u l=19.95u
 XRb2 x2 b2 VSS rppd w=1u l=19.19u
 * Reference of stage 3
 XMr3 x3 b VCC VCC sg13_lv_pmos w=120u l=2u m=6
 XQr3 x3 br3 er3 VSS npn13G2 Nx=1
-XRe3 er3 VSS VSS rppd w=1u l=2.48u
-XRn3 x3 br3 VSS rppd w=1u l=375.98u
+XRe3 er3 VSS VSS rppd w=1u l=2.62u
+XRn3 x3 br3 VSS rppd w=1u l=551.14u
 XCx3 x3 VSS cap_cmim w=19.95u l=19.95u
 XRb3 x3 b3 VSS rppd w=1u l=19.19u
 .ends lna

@@ -58,33 +58,39 @@ proc amires::layout::tank {name coil drawing devices ports marks} {
     set y0 [expr {[dict get $drawing ypin] - $extension}]
 
     # MIMs
-    set a1 [expr {[dict get $devices 1 cmim_side] * 1e6}]
-    set a2 [expr {[dict get $devices 2 cmim_side] * 1e6}]
-    if {min($a1, $a2) < 5.0} {
-        error "a MIM side under 5 um leaves no room for the straps of the tank"
+    # Each MIM is w wide (x) and l long (y); a MIM under 5 um is drawn 5 um
+    # long and narrower (amires::tank::cmim_strapped)
+    foreach side {1 2} {
+        set w$side [expr {[dict get $devices $side cmim_w] * 1e6}]
+        set l$side [expr {[dict get $devices $side cmim_l] * 1e6}]
     }
-    set plate1 [expr {$a1 / 2.0 + 0.6}]
-    set plate2 [expr {$a2 / 2.0 + 0.6}]
-    set yc [expr {$y0 - $tank_gap - max($plate1, $plate2)}]
+    if {min($l1, $l2) < 5.0} {
+        error "a MIM under 5 um long leaves no room for the straps of the tank"
+    }
+    set plate1 [expr {$w1 / 2.0 + 0.6}]
+    set plate2 [expr {$w2 / 2.0 + 0.6}]
+    set height1 [expr {$l1 / 2.0 + 0.6}]
+    set height2 [expr {$l2 / 2.0 + 0.6}]
+    set yc [expr {$y0 - $tank_gap - max($height1, $height2)}]
     set xc1 [expr {([lindex $lead(LA) 2] + [lindex $lead(LC) 1]) / 2.0}]
     set xc2 [expr {[lindex $lead(LB) 2] + $tank_gap + $plate2}]
     if {$xc1 + $plate1 + $tank_gap > $xv - $stack / 2.0} {
-        error "C1: a MIM of [format %.3f $a1] um does not fit between the P and VCC leads"
+        error "C1: a MIM of [format %.3f $w1] um does not fit between the P and VCC leads"
     }
-    device ${name}_mim1 sg13g2::cap_cmim $xc1 $yc w $a1 l $a1
-    device ${name}_mim2 sg13g2::cap_cmim $xc2 $yc w $a2 l $a2
+    device ${name}_mim1 sg13g2::cap_cmim $xc1 $yc w $w1 l $l1
+    device ${name}_mim2 sg13g2::cap_cmim $xc2 $yc w $w2 l $l2
 
     # Top plates strapped above the centre line, bottom plates joined below it
-    set inner [expr {min($a1, $a2) / 2.0 - 0.2}]
+    set inner [expr {min($l1, $l2) / 2.0 - 0.2}]
     paint_rect $pmetal [lindex $lead(LA) 1] [expr {$yc + 0.5}] $xc1 [expr {$yc + $inner}]
     paint_rect $smetal [lindex $lead(LB) 1] [expr {$yc + 0.5}] $xc2 [expr {$yc + $inner}]
-    set low [expr {$yc - min($plate1, $plate2)}]
+    set low [expr {$yc - min($height1, $height2)}]
     paint_rect metal5 $xc1 $low $xc2 [expr {$yc - 0.5}]
     stack $xv [expr {($low + $yc - 0.5) / 2.0}] $stack metal5 TopMetal2
 
     # rppds
     set channel [open $marks w]
-    set top [expr {$yc - max($plate1, $plate2) - $tank_gap - $stack / 2.0}]
+    set top [expr {$yc - max($height1, $height2) - $tank_gap - $stack / 2.0}]
     set length [expr {max([dict get $devices 1 rppd_l], [dict get $devices 2 rppd_l]) * 1e6}]
     set bottom [expr {$top - $stack - 2 * $tank_gap - $length}]
     foreach side {1 2} x [list $xp $xs] {

@@ -102,16 +102,26 @@ test tank-wiring-exceeds {wiring that exceeds the tank's C1 is refused} -body {
     amires::tank::devices [dict get $record xfmr1] [dict get $tank model] 2e-6 [dict get $broken wiring]
 } -returnCodes error -match glob -result "primary: the coil's own capacitance and the wiring*"
 
+# A MIM under the strap length of 5 um keeps the length and narrows
+test tank-mim-strapped {a MIM of 60 fF is square, one of 34.5 fF is 5 um long and narrower with its capacitance, one of 10 fF fails} -body {
+    lassign [amires::tank::cmim_strapped 60e-15] w1 l1
+    lassign [amires::tank::cmim_strapped 34.5e-15] w2 l2
+    list [expr {$w1 == $l1 && $w1 >= 5e-6}] [format %.2f [expr {$l2 * 1e6}]] [expr {$w2 < 5e-6}] \
+        [expr {abs([amires::tank::cmim_farad_wl $w2 $l2] / 34.5e-15 - 1) < 0.005}] \
+        [catch {amires::tank::cmim_strapped 10e-15} message] $message
+} -result {1 5.00 1 1 1 {a cap_cmim of 10.0 fF and 5.0 um long is 1.270 um wide, under the kit's 2.0 um}}
+
 # THE DRAWN TANK
 test tank-netlist {the tank's netlist holds the MIMs and rppds that the record sizes} -body {
     set text [amires::tools::read_file [file join $::root cells tank1.spice]]
     set devices [dict get $tank devices]
     set got {}
     foreach side {1 2} {
-        set a [amires::netlist::um [dict get $devices $side cmim_side]]
+        set cw [amires::netlist::um [dict get $devices $side cmim_w]]
+        set cl [amires::netlist::um [dict get $devices $side cmim_l]]
         set w [amires::netlist::um [dict get $devices $side rppd_w]]
         set l [amires::netlist::um [dict get $devices $side rppd_l]]
-        lappend got [regexp "cap_cmim w=$a l=$a" $text] [regexp "rppd w=$w l=$l" $text]
+        lappend got [regexp "cap_cmim w=$cw l=$cl" $text] [regexp "rppd w=$w l=$l" $text]
     }
     set got
 } -result {1 1 1 1}

@@ -132,8 +132,8 @@ proc amires::netlist::tank_devices {record name} {
     set devices [dict get [amires::tank::of $record $name] devices]
     set lines {}
     foreach side {1 2} hot {LA LB} {
-        set a [um [dict get $devices $side cmim_side]]
-        lappend lines "XC$side [dict get $pins $hot] [dict get $pins LC] cap_cmim w=$a l=$a"
+        lappend lines "XC$side [dict get $pins $hot] [dict get $pins LC] cap_cmim\
+            w=[um [dict get $devices $side cmim_w]] l=[um [dict get $devices $side cmim_l]]"
     }
     foreach side {1 2} hot {LA LB} {
         set device [dict get $devices $side]

@@ -5,6 +5,10 @@ namespace eval amires::tank {
     # perimeter (F/um) capacitance, all as in the kit's ngspice models
     variable rppd {sheet 260.0 xw 0.006e-6 head 35e-6 min_width 0.5e-6 min_length 0.5e-6}
     variable cmim {area 1.5e-15 perimeter 0.04e-15 min_side 2.0 max_side 30.0}
+    # The tank cell straps each MIM's plates across its width, above and
+    # below its centre line, which needs a length of 5 um (layout/tank.tcl);
+    # a smaller MIM keeps that length and is narrower
+    variable strap_width 5.0
     # Devices are drawn centred, so their sizes are whole steps of 10 nm
     variable grid 0.01
 }
@@ -42,6 +46,35 @@ proc amires::tank::cmim_farad {a} {
     variable cmim
     set a [expr {$a * 1e6}]
     return [expr {[dict get $cmim area] * $a * $a + [dict get $cmim perimeter] * 4 * $a}]
+}
+
+# Capacitance of a cap_cmim of width w and length l, in m
+proc amires::tank::cmim_farad_wl {w l} {
+    variable cmim
+    set w [expr {$w * 1e6}]
+    set l [expr {$l * 1e6}]
+    return [expr {[dict get $cmim area] * $w * $l + [dict get $cmim perimeter] * 2 * ($w + $l)}]
+}
+
+# Width and length in m, on the grid, of the tank cell's cap_cmim of
+# capacitance c: square, or strap_width long and narrower where the square
+# would be shorter. The cell straps the plates along the width, above and
+# below the MIM's centre line, so the length holds the straps.
+proc amires::tank::cmim_strapped {c} {
+    variable cmim
+    variable strap_width
+    set a [expr {[cmim_side $c] * 1e6}]
+    if {$a >= $strap_width} {
+        return [list [expr {$a * 1e-6}] [expr {$a * 1e-6}]]
+    }
+    dict with cmim {}
+    set l $strap_width
+    set w [snap [expr {($c - 2 * $perimeter * $l) / ($area * $l + 2 * $perimeter)}]]
+    if {$w < $min_side} {
+        error "a cap_cmim of [format %.1f [expr {$c * 1e15}]] fF and $l um long is [format %.3f $w] um wide,\
+            under the kit's $min_side um"
+    }
+    return [list [expr {$w * 1e-6}] [expr {$l * 1e-6}]]
 }
 
 # Side in m, on the grid, of the square cap_cmim of capacitance c
@@ -89,11 +122,11 @@ proc amires::tank::devices {load model width wiring} {
             error "$name: the coil's own capacitance and the wiring, [format %.1f [expr {$own * 1e15}]] fF,\
                 already exceed the tank's C$side"
         }
-        set a [cmim_side $c]
+        lassign [cmim_strapped $c] cw cl
         set length [rppd_length $r $width]
         dict set result $side [dict create \
             r $r rppd_w $width rppd_l $length rppd_ohm [rppd_ohm $width $length] \
-            c $c cmim_side $a cmim_farad [cmim_farad $a]]
+            c $c cmim_w $cw cmim_l $cl cmim_farad [cmim_farad_wl $cw $cl]]
     }
     return $result
 }
