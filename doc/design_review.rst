@@ -136,8 +136,8 @@ The fourth reading came after the load sizing, the LNA schematic and the rf benc
    * - T3
      - iP1dB is -40.4 dBm at typ (-36.1 dBm at slow_hot, -43.2 dBm at fast_cold) against the stretch row's -25 dBm, and stage 3 compresses first, its collector seeing about 57 ohm.
      - medium
-     - The stage currents, the stage-3 device and its tank chosen for the row: load 2's Q1 raised to 7 and its gain spent on less current in stage 2 (1.2 mA) and more in stage 3 (4.4 mA, Nx = 3), within the supply row at fast_hot. The row is still missed, by about 13 dB, and stays a printed stretch row: stage 3's 1 dB point is set by its current swing, and the output share of its tank is bounded by its coil's and its device's own loss (doc/lna.md, section The last stage's load line).
-     - The comp bench at every corner in CI (row ip1db). The three attempts and a fourth, each sized and run at four corners, in reports/ip1db_attempts.md (benches/ip1db_attempts.tcl, run named there).
+     - The stage currents, Q1 per stage and the stage-3 device and tank chosen for the row: load 2's Q1 raised to 7, load 1's set to 2.2, stage 2 at 1.2 mA and stage 3 at 4.25 mA with three emitters and a tank Q of 2.5, within the supply row at fast_hot. iP1dB is -37.98 dBm at typ (-34.32 at slow_hot, -41.03 at fast_cold), 1.4 to 1.8 dB above the record before. The row stays a printed stretch row: stage 3 runs out of current at its 1 dB point with its collector swinging 0.19 V, so the input P1dB is its base's swing over the gain ahead of it, which the slow_hot S21 row does not let fall by the 13 dB that the row needs (doc/lna.md, section The last stage's load line).
+     - The comp bench at every corner in CI (row ip1db, printed as a missed stretch row). The attempts, each sized and run at four corners, in reports/ip1db_attempts.md (benches/ip1db_attempts.tcl, run named there), and the compression of each stage in reports/comp_stages.md (benches/comp_stages.tcl).
    * - T4
      - ``amires size`` on a copy of the design record under another name stopped after two minutes on "generated.from: must be one of lna28.tcl", and a ripple target above the limit was not refused before the runs.
      - medium

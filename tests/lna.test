@@ -34,7 +34,7 @@ test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with i
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set found {}
     foreach pattern {
-        {^XQ1 c1 b1 e1 VSS npn13G2 Nx=8$} {^XQ2 c2 b2 VSS VSS npn13G2 Nx=2$} {^XQ3 c3 b3 VSS VSS npn13G2 Nx=2$}
+        {^XQ1 c1 b1 e1 VSS npn13G2 Nx=8$} {^XQ2 c2 b2 VSS VSS npn13G2 Nx=2$} {^XQ3 c3 b3 VSS VSS npn13G2 Nx=3$}
         {^XLe e1 VSS VSS inductor2 } {^XLg in b1 VSS inductor2 } {^Xload1 c1 VCC s1 VSS xfmr1$}
         {^Xload2 c2 VCC s2 VSS xfmr2$} {^Xload3 c3 VCC VSS ind3$} {^XCout c3 RFOUT cap_cmim }
         {^XCd1 VCC VSS cap_cmim } {^XCd2 VCC VSS cap_cmim } {^XCd3 VCC VSS cap_cmim }
@@ -43,6 +43,15 @@ test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with i
     }
     set found
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test lna-stage-degeneration {stage 3 with re in the record has its emitter on an rppd of that value, and without it on VSS} -body {
+    set record [amires::record::sized $sized_path]
+    set plain [amires::lna::stage_device $record 3 c3]
+    dict set record stage3 re 4
+    set lines [amires::lna::stage_device $record 3 c3]
+    regexp {w=(\S+)u l=(\S+)u m=(\d+)} [lindex $lines 1] -> w l m
+    list $plain [lindex $lines 0] [format %.2f [expr {[amires::tank::rppd_ohm [expr {$w * 1e-6}] [expr {$l * 1e-6}]] / $m}]]
+} -result {{{XQ3 c3 b3 VSS VSS npn13G2 Nx=3}} {XQ3 c3 b3 e3 VSS npn13G2 Nx=3} 4.00}
 
 test lna-netlist-no-ideal {every device of the LNA is a kit device, a coil model or a cell} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]

@@ -1,6 +1,6 @@
 # The LNA schematic
 
-The LNA is three common-emitter npn13G2 stages on one 1.2 V supply, with no cascode. Stage 1 drives the Z11 load xfmr1 and has emitter degeneration Le and a pi input match. Stage 2 drives xfmr2, stagger-tuned against xfmr1. Stage 3 drives the inductor ind3, whose tank feeds RFOUT through a series MIM. The stages are AC-coupled by MIMs and biased from a PTAT core through one reference npn13G2 per stage.
+The LNA is three common-emitter npn13G2 stages on one 1.2 V supply, with no cascode. Stage 1 drives the Z11 load xfmr1 and has emitter degeneration Le and an L input match (Lg with no shunt MIM on this record). Stage 2 drives xfmr2, stagger-tuned against xfmr1. Stage 3 drives the inductor ind3, whose tank feeds RFOUT through a series MIM. The stages are AC-coupled by MIMs and biased from a PTAT core through one reference npn13G2 per stage.
 
 `amires netlist lna` writes cells/lna.spice from the sized record designs/lna28.sized.tcl. The loads are the cells xfmr1, xfmr2 and ind3, so the LNA's netlist needs no layout. The LNA itself is not laid out yet.
 
@@ -15,30 +15,29 @@ The trim ports T1 to T3 are not on the cell, because the banks are not built. Ea
 
 ## Devices
 
-Values are those of cells/lna.spice at commit 7e676be. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
+Values are those of cells/lna.spice at commit 97876a4. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
 
 | device | type | nodes | size | role |
 |---|---|---|---|---|
 | XCblock | cap_cmim | RFIN, in | 25.77 um, 1 pF | DC block |
-| XCin | cap_cmim | in, VSS | 4.6 um, 32.5 fF | shunt C of the pi match |
-| XLg | inductor2 | in, b1 | one turn of 5 um, 124.91 um inside, 310.0 pH, Q 19.8 | series L of the pi match |
+| XLg | inductor2 | in, b1 | one turn of 5 um, 92.56 um inside, 215.0 pH, Q 18.2 | series L of the match (the match's sizing chose no shunt MIM) |
 | XRdamp, XCdamp | rppd, cap_cmim | b1 to VSS | 2 um wide, 1 kohm, and 1 pF | loss below the band |
 | XQ1 | npn13G2 | c1, b1, e1 | Nx = 8, 3.6 mA | stage 1 |
-| XLe | inductor2 | e1, VSS | one turn of 5 um, 42.62 um inside, 85.0 pH, Q 14.4 | emitter degeneration |
+| XLe | inductor2 | e1, VSS | one turn of 5 um, 59.13 um inside, 125.0 pH, Q 15.9 | emitter degeneration |
 | Xload1 | xfmr1 | c1, VCC, s1 | cell | Z11 load of stage 1 |
-| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | 35.8 fF, 50.8 fF | tank MIMs (fixed MIM and bank at code 8) |
-| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide, 307 ohm, 221 ohm | tank loss for Q1 = 2.5 and Q2 = 2.5 in the LNA |
+| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | 29.8 fF, 34.3 fF | tank MIMs (fixed MIM and bank at code 8) |
+| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide, 617 ohm, 220 ohm | tank loss for Q1 = 2.2 and Q2 = 2.2 in the LNA |
 | XCc2 | cap_cmim | c1, b2 | 25.77 um, 1 pF | coupling |
-| XQ2 | npn13G2 | c2, b2, VSS | Nx = 2, 2.5 mA | stage 2 |
+| XQ2 | npn13G2 | c2, b2, VSS | Nx = 2, 1.2 mA | stage 2 |
 | Xload2 | xfmr2 | c2, VCC, s2 | cell | Z11 load of stage 2 |
-| XC2p, XC2s | cap_cmim | c2 or s2 to VCC | 25.2 fF, 25.0 fF | tank MIMs |
-| XR2p, XR2s | rppd | c2 or s2 to VCC | 2 um wide, 938 ohm, 584 ohm | tank loss for Q1 = 6 and Q2 = 4.15 in the LNA |
+| XC2p, XC2s | cap_cmim | c2 or s2 to VCC | 28.4 fF, 33.7 fF | tank MIMs |
+| XR2p, XR2s | rppd | c2 or s2 to VCC | 2 um wide, 676 ohm, 545 ohm | tank loss for Q1 = 7 and Q2 = 4.10 in the LNA |
 | XCc3 | cap_cmim | c2, b3 | 25.77 um, 1 pF | coupling |
-| XQ3 | npn13G2 | c3, b3, VSS | Nx = 2, 2.9 mA | stage 3 |
-| Xload3 | ind3 | c3, VCC | cell, 161.1 pH | stage-3 inductor |
-| XC3p | cap_cmim | c3, VCC | 61.4 fF | tank MIM |
-| XR3p | rppd | c3, VCC | 2 um wide, 173 ohm | tank loss for rtank = 65 ohm |
-| XCout | cap_cmim | c3, RFOUT | 7.17 um, 78.2 fF | output L-match and DC block |
+| XQ3 | npn13G2 | c3, b3, VSS | Nx = 3, 4.25 mA | stage 3 |
+| Xload3 | ind3 | c3, VCC | cell, 129.4 pH | stage-3 inductor |
+| XC3p | cap_cmim | c3, VCC | 74.7 fF | tank MIM |
+| XR3p | rppd | c3, VCC | 2 um wide, 113 ohm | tank loss for rtank = 65 ohm and Q = 2.5 |
+| XCout | cap_cmim | c3, RFOUT | 7.18 um, 78.5 fF | output L-match and DC block |
 | XCd1 to XCd3 | cap_cmim | VCC, VSS | 30 um, m = 2, 2.7 pF each | decoupling at each load's common end |
 | XQa, XQb | npn13G2 | a, a or b, a, ep | Nx = 1 and 8 | PTAT pair |
 | XRp | rppd | ep, VSS | 1 um wide, 1076 ohm | sets the core current, Vt ln 8 / 50 uA |
@@ -46,8 +45,8 @@ Values are those of cells/lna.spice at commit 7e676be. Every MIM is a square cap
 | XMd, XRd, XRs, XMk, XMs | pmos, rppd, nmos | d, s, b | 5/1 um, 150 kohm, 200 kohm, 1/0.5 um, 0.5/1 um | start-up |
 | XMr1 to XMr3 | sg13_lv_pmos | x1 to x3, gate b | 120/2 um, m = 6 each | 150 uA into each reference |
 | XQr1 to XQr3 | npn13G2 | x, br, er | Nx = 1 | stage references |
-| XRe1 to XRe3 | rppd | er, VSS | 1 um wide, 288, 617 and 707 ohm | reference emitter, sets each stage's current |
-| XRn1 to XRn3 | rppd | x, br | 1 um wide, 120, 83 and 97 kohm | N x Rb in the reference's base lead |
+| XRe1 to XRe3 | rppd | er, VSS | 1 um wide, 288, 320 and 743 ohm | reference emitter, sets each stage's current |
+| XRn1 to XRn3 | rppd | x, br | 1 um wide, 120, 40 and 142 kohm | N x Rb in the reference's base lead |
 | XCx1 to XCx3 | cap_cmim | x, VSS | 19.95 um, 600 fF | reference node decoupling |
 | XRb1 to XRb3 | rppd | x, b | 1 um wide, 5 kohm | base feed |
 
@@ -78,24 +77,24 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 ### Sized on the simulated impedance
 
-`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing run at 7e676be:
+`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing run at d9ee37e:
 
 | Le | Zb at 29.23 GHz | Lg | cin | cbase | worst S11, estimated |
 |---|---|---|---|---|---|
-| 65.4 pH | 32.9 - j35.9 ohm | 310 pH | 55 fF | 0 | -15.62 dB |
-| 85.0 pH (kept) | 40.6 - j37.5 ohm | 310 pH | 32.5 fF | 0 | -17.37 dB |
-| 100.0 pH | 46.3 - j39.0 ohm | 310 pH | 27.5 fF | 0 | -18.22 dB |
-| 125.0 pH | 55.5 - j41.9 ohm | 285 pH | 0 | 0 | -19.84 dB |
+| 65.4 pH | 29.1 - j25.5 ohm | 270 pH | 50 fF | 0 | -14.56 dB |
+| 85.0 pH | 35.4 - j26.1 ohm | 260 pH | 40 fF | 0 | -15.99 dB |
+| 100.0 pH | 40.2 - j26.8 ohm | 250 pH | 20 fF | 0 | -16.90 dB |
+| 125.0 pH (kept) | 48.1 - j28.1 ohm | 215 pH | 0 | 0 | -18.17 dB |
 
-- **Le.** Re{Zb} rises by 0.38 ohm per pH. Carried on linearly to Le = 0, it would be about 8 ohm, so Le = 85 pH carries about 80% of the 40.6 ohm. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
-- **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. The least Le that reached it in the first pass was 85 pH (reports/sizing.md, pass 2), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 65 pH would reach -15.62 dB as well, for more gain. A run of the passes that took the least Le at every pass swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
-- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -17.37 dB, and the rf bench gives -17.36 dB at typ (test match-estimate-against-bench, within 1 dB).
+- **Le.** Re{Zb} rises by 0.32 ohm per pH. Carried on linearly to Le = 0, it would be about 8 ohm, so Le = 125 pH carries about 83% of the 48.1 ohm. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
+- **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. In the second pass no Le under 125 pH reached it (reports/sizing.md), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 70.4 pH would reach -15.14 dB as well, for more gain; the gain that Le = 125 pH gives up is not wanted here, because gain ahead of stage 3 lowers the input P1dB. On the record of 7e676be the kept Le was 85 pH. A run of the passes that took the least Le at every pass, on that record, swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
+- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -18.17 dB, and the rf bench gives -18.25 dB at typ in the sign-off run at 97876a4 (test match-estimate-against-bench, within 1 dB).
 
 ### Le halved
 
-Before the half_degeneration fault was committed again, the netlist with Le halved to 42.5 pH (the change of its patch, tests/faults/half_degeneration.patch) was run through the rf bench at each corner, on the schematic with the record's wiring. S11 reached -10.10 dB at typ, -9.82 dB at slow_hot and -11.87 dB at fast_cold, and mu fell to -0.85 at typ and -0.91 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.10 dB under it, so the fault is caught only at slow_hot, by 0.18 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
+The fault half_degeneration halves Le in the sized record, from 125.0 to 62.5 pH on this record (tests/faults/half_degeneration.patch, written by tests/faults/write_patches.tcl), with its coil left as drawn. In the sign-off run at 97876a4 it gave S11 of -10.19 dB at typ, -9.68 dB at slow_hot and -12.16 dB at fast_cold, and mu fell to -0.85 at typ and -0.89 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.19 dB under it, so the fault is caught only at slow_hot, by 0.32 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
 
-On the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, the same change gave -8.81 dB at typ. Load 1 now sits at its record's f0 with a Q of 2.5, and Le is 85 pH, which carries more of Re{Zb}.
+On the record of 7e676be (Le = 85 pH) the same change gave -10.10 dB at typ, and on the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, -8.81 dB.
 
 ### Loss below the band
 
@@ -103,58 +102,60 @@ Below the band load 1 is inductive, and the Miller feedback through Cbc turns th
 
 A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stayed at least 1.0001 at every corner, and it does on the new loads too. They cost 0.28 dB of noise figure at typ and 0.24 dB of S21 on the schematic of b613662. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
 
-Load 1's primary rppd holds stage 1 below the band as well. On the schematic of b613662, raising it from 327 ohm to 500 ohm brought mu to 0.97 at fast_cold, and to 1 kohm brought it to -0.30. Its Q1 of 2.5 in the LNA asks for 307 ohm (doc/sizing.md).
+Load 1's primary rppd held stage 1 below the band as well, on the records before this one. On the schematic of b613662, raising it from 327 ohm to 500 ohm brought mu to 0.97 at fast_cold, and to 1 kohm brought it to -0.30. On this record, with stage 2 at 1.2 mA, mu holds at every corner with no primary rppd at all (reports/q1.md), and the rppd of 617 ohm sets Q1 = 2.2 for S11 and the sizing (doc/sizing.md).
 
 ## Output match
 
-The stage-3 tank is held at 65 ohm at resonance, and the output match takes half its conductance, so it must present 130.3 ohm at the collector. A series MIM into 50 ohm does this with Q = sqrt(130.3 / 50 - 1) = 1.27, that is 78.2 fF at 32.10 GHz. The collector sees its parallel part, 78.2 fF x Q^2 / (1 + Q^2) = 48.2 fF at f0, and the sizing takes the match's admittance as it is at each frequency when it tunes the stage-3 tank (doc/sizing.md, step 7).
+The stage-3 tank is held at 65 ohm at resonance with a Q of 2.5, and the output match takes half its conductance, so it must present 130.3 ohm at the collector. A series MIM into 50 ohm does this with Q = sqrt(130.3 / 50 - 1) = 1.27, that is 78.5 fF at 31.97 GHz. The collector sees its parallel part, 78.5 fF x Q^2 / (1 + Q^2) = 48.4 fF at f0, and the sizing takes the match's admittance as it is at each frequency when it tunes the stage-3 tank (doc/sizing.md, step 7).
+
+The 65 ohm hold for the Q by the check's measure, not at f0. The conductance of the record's own figures at f0 is 20.8 mS: the rppd 8.89 mS, the devices 2.29 mS, the coil 1.94 mS and the match 7.67 mS. So the tank is 48 ohm at f0, where a Q of 2.5 with its 191 fF would be 15.4 mS. The devices' conductance at the collector rises from about 15 to 27 mS between 24 and 36 GHz with the rest of the tank, so the check's -3 dB width, from 24.1 to 36.9 GHz, is lopsided and gives 2.50. Test size-hand-against-check-3-1, which holds the two within 25% in Q, misses by 26% and is listed in signoff/pending; on the record of 7e676be, with two emitters in stage 3, it held.
 
 ## Loads in the circuit
 
 Each load is sized on what the whole LNA presents at its hot ends (doc/sizing.md), and `amires check-loads` holds every side in the LNA to its record in CI: the LNA at typ with 50 ohm ports, the supply leads and the record's wiring, an AC current into the side's hot end with the load's coupling at 0, f0 where the phase crosses zero and Q over the -3 dB width, within 2% and 15%. Before this sizing, stage 1's collector was sized with its base at AC ground, where the LNA drives it through Le, the match and the damping.
 
-| load | side | record of b613662 | in the LNA of b613662 | record of 7e676be | in the LNA of 7e676be |
-|---|---|---|---|---|---|
-| xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.88 GHz, Q 2.50 | 27.83 GHz (-0.17%), Q 2.50 |
-| xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.88 GHz, Q 2.50 | 27.87 GHz (-0.05%), Q 2.50 |
-| xfmr2 | primary | 28.81 GHz, Q 6 | 29.62 GHz (+2.8%), Q 4.85 | 28.36 GHz, Q 6.00 | 28.39 GHz (+0.09%), Q 6.02 |
-| xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.36 GHz, Q 4.15 | 28.37 GHz (+0.01%), Q 4.15 |
-| ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 32.10 GHz, Q 2.00 | 32.08 GHz (-0.06%), Q 1.98 |
+| load | side | record of b613662 | in the LNA of b613662 | record of 7e676be | in the LNA of 7e676be | record of d9ee37e | in the LNA of d9ee37e |
+|---|---|---|---|---|---|---|---|
+| xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.88 GHz, Q 2.50 | 27.83 GHz (-0.17%), Q 2.50 | 27.46 GHz, Q 2.20 | 27.33 GHz (-0.46%), Q 2.21 |
+| xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.88 GHz, Q 2.50 | 27.87 GHz (-0.05%), Q 2.50 | 27.46 GHz, Q 2.20 | 27.45 GHz (-0.02%), Q 2.20 |
+| xfmr2 | primary | 28.81 GHz, Q 6 | 29.62 GHz (+2.8%), Q 4.85 | 28.36 GHz, Q 6.00 | 28.39 GHz (+0.09%), Q 6.02 | 28.31 GHz, Q 7.01 | 28.34 GHz (+0.11%), Q 7.13 |
+| xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.36 GHz, Q 4.15 | 28.37 GHz (+0.01%), Q 4.15 | 28.31 GHz, Q 4.10 | 28.30 GHz (-0.05%), Q 4.10 |
+| ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 32.10 GHz, Q 2.00 | 32.08 GHz (-0.06%), Q 1.98 | 31.97 GHz, Q 2.50 | 31.98 GHz (+0.01%), Q 2.50 |
 
-Both columns of the LNA come from `amires check-loads` at 7e676be, run on each sized record. On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
+The columns of the LNA come from `amires check-loads` at 7e676be and at d9ee37e, run on each sized record. On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
 
-- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 72.8 fF and 7.69 mS at load 1's primary at 27.88 GHz, stage 2's base included, where the two-ports with stage 1's base at AC ground gave 60.4 fF and 0.54 mS (reports/sizing.md). That conductance alone holds the primary under a Q of about 2.9, so Q1 of stage 1 is 2.5 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
-- **The passes.** Seven passes ran. The first draft had Le = 65 pH, the match of the first pass took 85 pH, and in the seventh pass every side was within 0.5% of its f0 and 3% of its Q.
-- **Chain correction.** Before, every f0 was scaled by 0.9564, from a chain of the three stages driven from an ideal source without Le. Now it is scaled by 0.9655, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band 3.5% above the stagger's. The correction is not small, and it does not hide a load: each side is checked at its own f0.
-- **xi over the corners.** The devices are more than half of load 1's primary tank and none of its secondary, so the corners move the primary alone. In the circuit load 1's primary sits at 26.84 GHz at slow_hot and 30.00 GHz at fast_cold, against 26.90 and 28.85 GHz for its secondary (reports/sizing.md).
+- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 54.6 fF and 6.90 mS at load 1's primary at its f0, stage 2's base included (reports/sizing.md, run at d9ee37e). On the record of 7e676be, with stage 2 at 2.5 mA, it was 72.8 fF and 7.69 mS. That conductance holds the primary under a Q of about 2.6 with no rppd, so Q1 of stage 1 is 2.2 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
+- **The passes.** Eight passes ran. The first draft had Le = 65 pH, the match of the second pass took 125 pH, and in the eighth pass every side was within 0.5% of its f0 and 3% of its Q. From the third pass on, each pass sized the loads on the mean of the last two passes' rests (doc/sizing.md, step 12).
+- **Chain correction.** Every f0 is scaled by 0.9763, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band above the stagger's. The correction does not hide a load: each side is checked at its own f0.
+- **xi over the corners.** The devices are about half of each primary's tank and none of its secondary, so the corners move the primaries alone. In the circuit load 1's primary sits at 26.14 GHz at slow_hot and 30.06 GHz at fast_cold, against 26.71 and 28.21 GHz for its secondary, and load 2's primary at 27.92 and 28.65 GHz against 27.43 and 29.14 GHz (reports/sizing.md). The stage-3 tank's Q runs from 1.36 at slow_hot to 3.28 at fast_cold, with the devices' conductance at the collector.
 
 ## Bias
 
 The core is a PTAT cell: XQa (Nx = 1, diode) and XQb (Nx = 8, with XRp in its emitter) under the PMOS mirror XMa and XMb, so I0 = Vt ln 8 / Rp, 50 uA at 27 C. Each stage has a PMOS leg of six units (150 uA) into its reference XQr, a diode-connected npn13G2 of one emitter. The stage's base is fed from the reference node x through Rb = 5 kohm.
 
-- **Current ratio.** The reference runs at a lower current density than its stage (150 uA in one emitter against 450 uA to 1.45 mA per emitter). Its emitter rppd XRe raises the reference node by the VBE difference. `amires size` finds each XRe by ngspice at typ, with the whole bias network and the three stages, until every stage is within 0.5% of the record's current (reports/sizing.md). Because the core current is PTAT and XRe and XRp are both rppd, Iref Re / Vt stays about constant over temperature and the rppd corner.
+- **Current ratio.** The reference runs at a lower current density than its stage (150 uA in one emitter against 450 uA, 600 uA and 1.42 mA per emitter in stages 1 to 3). Its emitter rppd XRe raises the reference node by the VBE difference. `amires size` finds each XRe by ngspice at typ, with the whole bias network and the three stages, until every stage is within 0.5% of the record's current (reports/sizing.md). Because the core current is PTAT and XRe and XRp are both rppd, Iref Re / Vt stays about constant over temperature and the rppd corner.
 - **Base current.** XRn, N x Rb with N = Ic / Iref, in the reference's base lead drops as much as the stage's base current does in Rb. At slow_hot beta falls to about 300 (from the reference leg's current less the reference's own), so the drop of stage 1's base current in Rb is about 57 mV, and it cancels.
 - **Supply.** The core current does not follow VCC. The PMOS units are 120/2 um, so that the reference legs stay saturated with 0.2 V across them at 1.08 V and 85 C (test lna-reference-legs-slow-hot).
 - **Start-up.** XMd senses the core current into XRd. While it is off, XRs pulls s up and XMs pulls the mirror's gate b down, so the core starts. Once XRd carries current, XMk pulls s to ground and XMs is off.
 
 The plan fed the references from NMOS mirrors. A reference that sits one VBE above ground needs a device that sources current from VCC, and at 1.08 V neither an NMOS nor a second VBE fits under VCC, so the legs are PMOS. NMOS devices are used in the start-up.
 
-Why PTAT and not a flat current: the stage currents rise by about 1.48 from typ to fast_hot, of which the PTAT core gives 1.34 (358 K against 300 K, rppd bcs). The rest comes from the mirror ratio, which grows at hbt bcs and with self-heating of the stages. A flatter core (half the core rppd as rsil, whose tc1 is 3100 ppm/K) was tried in a scratch deck before this netlist, with smaller PMOS units. There the PTAT core gave 1.54 at fast_hot and 0.90 at slow_hot, and the flatter one 1.41 and 0.79. slow_hot is the corner of least gain, so we kept the PTAT core. So the stage currents are set lower instead, 3.6, 2.5 and 2.9 mA, which keeps fast_hot under 15 mA.
+Why PTAT and not a flat current: the stage currents rise by about 1.48 from typ to fast_hot, of which the PTAT core gives 1.34 (358 K against 300 K, rppd bcs). The rest comes from the mirror ratio, which grows at hbt bcs and with self-heating of the stages. A flatter core (half the core rppd as rsil, whose tc1 is 3100 ppm/K) was tried in a scratch deck before this netlist, with smaller PMOS units. There the PTAT core gave 1.54 at fast_hot and 0.90 at slow_hot, and the flatter one 1.41 and 0.79. slow_hot is the corner of least gain, so we kept the PTAT core. So the stage currents are set lower instead, 3.6, 1.2 and 4.25 mA (3.6, 2.5 and 2.9 mA before the stage currents were chosen for the input P1dB), which keeps fast_hot under 15 mA.
 
 ### Figures at each corner
 
-From the sign-off run of CI at commit 7e676be (`signoff run signoff/lna.toml -v`), on the schematic (the dc and startup benches):
+From the sign-off run on the tree committed as 97876a4 (`signoff run signoff/lna.toml -v`), on the schematic (the dc and startup benches):
 
 | corner | Icc | largest VCE | settled |
 |---|---|---|---|
-| typ | 9.584 mA | 1.192 V | 1 |
-| slow_hot | 8.674 mA | 1.070 V | 1 |
-| fast_cold | 10.449 mA | 1.313 V | 1 |
-| fast_hot | 14.145 mA | 1.309 V | 1 |
+| typ | 9.566 mA | 1.194 V | 1 |
+| slow_hot | 8.580 mA | 1.073 V | 1 |
+| fast_cold | 10.549 mA | 1.315 V | 1 |
+| fast_hot | 13.965 mA | 1.312 V | 1 |
 
-The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met on the schematic at every corner. The largest VCE is the stage collectors' at the top supply, because every collector sits on VCC through its coil. The bias was not changed by the new loads.
+The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met on the schematic at every corner. The largest VCE is the stage collectors' at the top supply, because every collector sits on VCC through its coil. Icc at typ is 9.57 mA, within the budget's 9.6 mA, and 1.46 times that at fast_hot.
 
-Over the 20 mismatch samples at typ (supply_current_mc), Icc runs from 7.96 to 12.10 mA (sample 6). The kit gives each npn13G2 instance an area mismatch of 10%, so each stage and its reference differ by about 14%, and the stage currents spread by 14 to 17% (one standard deviation, from the run at d7949e6).
+Over the 20 mismatch samples at typ (supply_current_mc), Icc runs from 6.97 mA (sample 13) to 10.65 mA (sample 17) in the same run. The kit gives each npn13G2 instance an area mismatch of 10%, so each stage and its reference differ by about 14%; on the record of b613662 the stage currents spread by 14 to 17% (one standard deviation, from the run at d7949e6), and the spread was not run again on this record.
 
 ## Supply network of the benches
 
@@ -175,61 +176,100 @@ mu of the terminated two-port does not see a mode that grows inside the amplifie
 
 | corner | kicks_decay | largest late over early swing | mu_nominal |
 |---|---|---|---|
-| typ | 1 | 7.3e-6 | 1.0002 |
-| slow_hot | 1 | 6.0e-5 | 1.0002 |
-| fast_cold | 1 | 4.0e-6 | 1.0001 |
+| typ | 1 | 4.0e-6 | 1.0002 |
+| slow_hot | 1 | 4.8e-5 | 1.0002 |
+| fast_cold | 1 | 3.0e-6 | 1.0001 |
 
-These are the stab bench's figures in the sign-off of CI at commit 454d5fa. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
+These are the stab bench's figures in the sign-off run on the tree committed as 97876a4; on the record of 454d5fa they were 7.3e-6, 6.0e-5 and 4.0e-6. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
-The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run of CI at commit 7e676be (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8:
+The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run on the tree committed as 97876a4 (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8:
 
 | figure | row | budget at typ | typ | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| peak S21 | at least 20 dB | 26.5 dB | 33.71 dB | 27.09 dB | 40.11 dB |
-| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.28 GHz | 23.69 GHz | 24.87 GHz |
-| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 35.20 GHz | 34.84 GHz | 35.80 GHz |
-| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.51 dB | 0.67 dB | 2.62 dB |
-| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 3.01 dB | 4.29 dB | 1.92 dB |
-| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -17.36 dB | -15.29 dB | -16.39 dB |
+| peak S21 | at least 20 dB | 26.5 dB | 31.10 dB | 24.64 dB | 37.49 dB |
+| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.57 GHz | 23.82 GHz | 25.33 GHz |
+| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 34.92 GHz | 34.69 GHz | 35.35 GHz |
+| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.37 dB | 0.72 dB | 2.36 dB |
+| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 2.87 dB | 4.06 dB | 1.86 dB |
+| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -18.25 dB | -16.24 dB | -14.64 dB |
 | least mu, 1 to 100 GHz | at least 1 | 1.2 | 1.0002 | 1.0002 | 1.0001 |
 
 Every row is met on the schematic at the three corners, and every budget target at typ except mu.
 
-- **Gain.** S21 is 1.7 dB above that of b613662 at typ. Load 2's primary now has its Q1 of 6 in the LNA, where it had 4.85. S21 falls by 6.6 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB.
+- **Gain.** S21 is 2.6 dB below that of 7e676be at typ (33.71 dB), because stage 2 runs at 1.2 mA where it ran at 2.5 mA, and load 1's Q1 is 2.2 where it was 2.5; load 2's Q1 of 7 gives some of it back. The gain is spent for the input P1dB (section The last stage's load line). S21 falls by 6.5 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB, and stays 4.6 dB above its row there.
 - **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
-- **Noise.** At slow_hot the noise figure is 4.29 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5).
-- **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
-- **Without the wiring.** The same schematic without the record's wiring, run through the bench at 7e676be, gives S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 misses -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does.
+- **Noise.** At slow_hot the noise figure is 4.06 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). Le of 125 pH and the match without shunt MIMs bring the figure at typ from 3.01 to 2.87 dB.
+- **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. Above 5 GHz its least value is 1.0006 to 1.0018, at 5 to 6 GHz (reports/q1.md). The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
+- **Without the wiring.** On the record of 7e676be, the schematic without the record's wiring gave S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 missed -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does. This was not run again on this record.
 
-Over the 20 mismatch samples at typ every RF row is met too. The worst samples are S21 32.42 dB, edges 25.63 and 34.93 GHz, ripple 2.51 dB, noise figure 3.19 dB, S11 -11.41 dB and mu 1.0002. S11 is the row closest to its limit over mismatch, 1.41 dB inside it at sample 4, because the 10% area mismatch of Q1 moves its input impedance.
+Over the 20 mismatch samples at typ every RF row is met too, in the same run. The worst samples are S21 29.52 dB (sample 13), lower edge 26.33 GHz (sample 2), upper edge 33.80 GHz (sample 20), ripple 2.90 dB (sample 2), noise figure 3.14 dB (sample 16), S11 -11.57 dB (sample 2) and mu 1.0002. The lower edge is the row closest to its limit over mismatch, 0.17 GHz inside it at sample 2, which is also the sample of the largest ripple and S11; on the record of 7e676be the highest lower edge was 25.63 GHz and S11 the closest row, 1.41 dB inside it. Stage 2 now runs at 0.6 mA per emitter, and the 10% area mismatch moves its current, and with it load 2's primary and the low end of the band, more than before. The spread of the stage currents over mismatch was not studied on this record.
 
 ## Compression
 
-The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off of CI at commit 454d5fa.
+The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off run on the tree committed as 97876a4.
 
 | corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point |
 |---|---|---|---|
-| typ | 32.22 dB | -39.77 dBm | 1.43 V |
-| slow_hot | 26.42 dB | -36.08 dBm | 1.23 V |
-| fast_cold | 37.53 dB | -42.44 dBm | 1.66 V |
-| fast_hot | 35.78 dB | -40.70 dBm | 1.66 V |
+| typ | 29.73 dB | -37.98 dBm | 1.41 V |
+| slow_hot | 24.01 dB | -34.32 dBm | 1.22 V |
+| fast_cold | 35.21 dB | -41.03 dBm | 1.61 V |
+| fast_hot | 33.19 dB | -39.02 dBm | 1.60 V |
 
-The stretch row ip1db (-25 dBm) is missed by 11 to 16 dB. Stage 1 stays within 1 dB up to -11.7 dBm at typ (section Second computations), so a later stage sets the point, and the review runs on b613662 found it to be stage 3, whose load line is not yet chosen for this row. At fast_cold and fast_hot a collector already swings above 1.4 V at the 1 dB point.
+The stretch row ip1db (-25 dBm) is missed by 9.3 to 16.0 dB, and stays a printed stretch row. On the record of 454d5fa the figures were -39.77, -36.08, -42.44 and -40.70 dBm, so the stage currents and Q1s chosen here gain 1.4 to 1.8 dB at each corner.
 
-The base's DC level follows the mean current of stage 1 with a time constant near 1.5 ns (the base feed and the damping MIM), so each level settles for 3 ns before it is measured. Runs at typ with 1, 2 and 4 ns of settling gave -39.24, -39.60 and -39.87 dBm, so the 3 ns of the bench read about 0.2 dB above the settled figure. Integration by Gear's method was tried at fast_cold, where the trapezoid rule first stopped on a time step too small deep in compression. At 2 ps steps Gear's damping took 0.74 dB off the small-signal S21 at typ and moved the 1 dB point by 0.95 dB, so the bench keeps the trapezoid rule and stops its sweep short of the levels where stage 2 swings into avalanche.
+The base's DC level follows the mean current of stage 1 with a time constant near 1.5 ns (the base feed and the damping MIM), so each level settles for 3 ns before it is measured. Runs at typ with 1, 2 and 4 ns of settling, on the record of 454d5fa, gave -39.24, -39.60 and -39.87 dBm, so the 3 ns of the bench read about 0.2 dB above the settled figure. Integration by Gear's method was tried at fast_cold, where the trapezoid rule first stopped on a time step too small deep in compression. At 2 ps steps Gear's damping took 0.74 dB off the small-signal S21 at typ and moved the 1 dB point by 0.95 dB, so the bench keeps the trapezoid rule and stops its sweep short of the levels where stage 2 swings into avalanche.
+
+### Which stage compresses
+
+benches/comp_stages.tcl runs the comp bench's deck again with each stage's nodes saved (reports/comp_stages.md). At typ, at -38 dBm, the gain from the source to stage 3's collector has fallen 1.04 dB, while the gain to its base has fallen 0.01 dB and the gain to stage 1's base has risen 0.30 dB, as stage 1 expands. Stage 3's base then swings 96 mV and its collector 192 mV. slow_hot and fast_cold read the same way: stage 3 compresses first at each corner.
+
+### The last stage's load line
+
+At the 1 dB point stage 3's collector swings 0.19 V at typ and 0.29 V at fast_cold, far from the 0.8 V below VCC where saturation begins. Its collector sees about 48 ohm at f0 (section Output match), so the fundamental of its collector current is about 4.0 mA against its DC current of 4.25 mA: stage 3 runs out of current, not out of swing, as a class-A stage does where its current reaches zero on each cycle.
+
+A current limit of this kind makes the input P1dB a property of what comes before stage 3's junction. At the limit the collector's fundamental is about Ic3, and the junction's swing is about Ic3 / gm3, the thermal voltage, whatever Ic3 is. So:
+
+- the collector's impedance |Zc| (the load line) and the output match move the output's power at compression and S21 by the same amount, and leave the input P1dB where it is;
+- Ic3 moves the output's power at compression with Ic3 squared and S21 with gm3 squared, which is the same again;
+- what sets the input P1dB is the swing at stage 3's base at its 1 dB point (96 mV at typ, with its base network and rbb) against the voltage gain from RFIN to that base. Emitter degeneration multiplies the first by (1 + gm3 Re), and stage 3's gain falls by the same factor.
+
+The attempts below bear this out. Between attempts C and F, stage 3's current differs by 0.15 mA and stage 2 is the same: the input P1dB differs by 0.13 dB. Between A and F the gain ahead of stage 3 falls by about 3 dB (stage 2 from 2.5 to 1.2 mA, load 1's Q1 from 2.5 to 2.2), and the input P1dB rises by 2.1 dB.
+
+So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration does not help, because it takes from stage 3's gain what it gives to its swing. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F, which is the record. A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
+
+### Attempts at the input P1dB
+
+benches/ip1db_attempts.tcl sizes each attempt with `amires size` in a copy of the project and runs the rf, dc, comp and stab benches at typ, slow_hot and fast_cold, and dc and comp at fast_hot (reports/ip1db_attempts.md, which names its run; the load cells there are the coil models, because the copies draw no layout). The record before this change had stage currents of 3.6, 2.5 and 2.9 mA (Nx 8, 2 and 2), Q1 of 2.5 and 6, and the stage-3 tank at 65 ohm with its Q from the stagger.
+
+ATTEMPTS_TABLE
+
+- **A** keeps the old currents and raises load 2's Q1 from 6 to 7. S21 rises by 0.55 dB at typ and the input P1dB falls by 0.3 dB, as the gain ahead of stage 3 rises.
+- **B to F** spend that gain on stage 2's current and give the current to stage 3 with three emitters, whose tank then needs a Q of 2.5 (at 2 the parts at the collector left no room for the bank). The input P1dB rises by the gain that they take out ahead of stage 3. E reaches -35.05 dBm at typ but holds S21 at slow_hot 0.56 dB above its row and puts Icc at fast_hot at 14.46 mA; D reaches -37.19 dBm with S21 at slow_hot 2.3 dB above its row and S11 at -12.55 dB there. F keeps 4.6 dB of S21 at slow_hot, S11 under -14.6 dB and Icc within the budget's 9.6 mA at typ, and is the record.
+- **G** puts 4 ohm of rppd in stage 3's emitter and gives stage 2 more current to win back the gain. GATTEMPT
+
+### Peak VCE against breakdown
+
+At fast_cold the comp bench gives a peak VCE of 1.61 V at the 1 dB point, and 1.60 V at fast_hot: stage 3's collector, at VCC 1.32 V plus a swing of about 0.29 V (reports/comp_stages.md). The SG13G2 Process Specification (Rev. 1.2, section 3.1 "npn13g2", with the conditions of section 4, A.p and A.q) gives for the npn13G2:
+
+| figure | minimum | target | condition |
+|---|---|---|---|
+| BVCEO | 1.4 V | 1.6 V | extrapolated from the VCE(IC) characteristic at JC = 0.3 to 0.75 mA/um2 |
+| BVCBO | 3.8 V | 4.8 V | IE = 0, ICB = 0.1 uA |
+
+The peak lies 0.21 V above BVCEO's minimum, at its target, and 2.2 V under BVCBO's minimum. BVCEO is the breakdown with the base open, where the collector junction's avalanche current flows into the base and is multiplied by beta; a base held at a low impedance carries that current away, and the breakdown moves toward BVCBO. Stage 3's base sees 91 + j93 ohm (130 ohm) at 28 GHz at fast_cold, and 89 + j80 ohm at typ (reports/base_source.md): load 2's primary through the 1 pF coupling MIM. At DC it is fed through Rb = 5 kohm from a reference node that a 600 fF MIM holds, so for the mean of any avalanche current the base is nearer open. The specification gives no breakdown figure with a resistance at the base (no BVCER), so where between 1.4 and 3.8 V this base breaks down is not stated by the kit. The kit's VBIC models carry avalanche, and the comp bench runs with them: far past the 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops, while up to the 1 dB point it runs through. The DC row vce_max (1.4 V, the minimum BVCEO) is met at 1.315 V at fast_cold; the swing at the 1 dB point goes past that minimum, so the LNA should not be driven past its 1 dB point at fast_cold and fast_hot. A higher load line would swing further above VCC, which is one more reason that it is not the way to the stretch row here.
 
 ## Faults
 
-| fault | patch | result in sign-off |
+| fault | patch | result in the sign-off run on the tree of 97876a4 |
 |---|---|---|
-| half_degeneration | Le in the sized record halved to 42.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.82 dB; -10.10 dB at typ and -11.87 dB at fast_cold |
-| q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (221.1 ohm, unchanged, and 1037.1 ohm) | caught by the ripple row at fast_cold, 5.31 dB; 3.63 dB at typ and 1.96 dB at slow_hot |
+| half_degeneration | Le in the sized record halved, from 125.0 to 62.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.68 dB; -10.19 dB at typ and -12.16 dB at fast_cold |
+| q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (219.8 ohm, unchanged, and 1432.1 ohm) | caught by the ripple row at typ, 4.74 dB, and at fast_cold, 7.44 dB; 2.49 dB at slow_hot |
 
-q2_restored_to_q1 is caught now. Load 1 has Q1 = Q2 = 2.5, so the fault leaves it as it is, while load 2's secondary goes from Q2 = 4.15 to 6.00 beside a primary that has its Q1 of 6 in the LNA. On b613662 that primary had 4.85 in the LNA against a record of 6, and the fault's ripple stayed at 3.57 dB at fast_cold. At fast_cold the coils' loss falls to half, and the notch of load 2 deepens past the row.
+Both patches are written from the sized record by tests/faults/write_patches.tcl, so that they follow each sizing. q2_restored_to_q1 is caught at two corners now. Load 1 has Q1 = Q2 = 2.2, so the fault leaves it as it is, while load 2's secondary goes from Q2 = 4.10 to 7.01 beside a primary of Q1 = 7.01 in the LNA, and the notch between its two peaks deepens past the row. On the record of 7e676be (load 2's Q1 = 6) it was caught at fast_cold alone, by 5.31 dB.
 
-half_degeneration is caught by 0.18 dB at one corner, and design review R6's 1 dB at typ is not met (section Le halved and tests:miss:lna-le-halved-r6 in signoff/pending).
+half_degeneration is caught by 0.32 dB at one corner, and design review R6's 1 dB at typ is not met (section Le halved and tests:miss:lna-le-halved-r6 in signoff/pending).
 
 ## Second computations
 
@@ -242,8 +282,8 @@ half_degeneration is caught by 0.18 dB at one corner, and design review R6's 1 d
 - **mu.** On the same pad S11 = S22 = 0 and S21 = S12 = 0.501, so mu = 1 / 0.501^2 = 3.98, Rollett's K = 2.12 and |Delta| = 0.251. The bench's mu and K agree within 0.5% (bench-pad-mu).
 - **mu and K of an amplifier stage.** A stage of 100 ohm in, 200 ohm out, 40 mS and a feedback capacitor runs through the rf bench's deck. Its S-parameters agree with those converted from its Y-parameters within 1e-4. Rollett's K from the Y-parameters, (2 Re y11 Re y22 - Re y12 y21) / |y12 y21|, is 1.464 with 10 fF and 0.600 with 30 fF, and the bench's K from S agrees. mu is checked against its meaning, the least |gamma_L| of a load that makes |S11'| reach 1, found by a scan of 720 directions: 1.165 and 0.760 both ways (stab-stage-stable, stab-stage-unstable). The same scan tells mu from its source-side twin, which gives 1.309 and 0.691 here.
 - **Kicks.** A 28 GHz tank of 300 pH and 107.7 fF with 500 ohm across it decays, and with -450 ohm beside the 500 ohm it grows, and the judgement gives 1 and 0 (stab-kick-damped, stab-kick-growing). On the LNA at typ every kick decays with the ports on the chip's VSS, and one does not with the ports on the board's ground (stab-lna-chip-ground, stab-lna-board-ground).
-- **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 32.22 dB, against 32.32 dB for the rf bench at 28 GHz (comp-lna-second, within 0.3 dB).
-- **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -11.66 dBm, with 106.5 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF 18 mA and NF 1.018 for Nx = 8 from the kit's model) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base on a DC level that the 5 kohm feed lowers by Rb / beta times the rise of the mean current. It steps that one equation through four periods and reads the fundamental. It gives 108.6 mV, 0.17 dB from the bench (comp-lna-second, within 2 dB). A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at that swing, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
+- **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 29.72 dB, against 29.79 dB for the rf bench at 28 GHz on this record (comp-lna-second, within 0.3 dB; 32.22 and 32.32 dB on the record of 454d5fa).
+- **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -5.86 dBm on this record, with 183.6 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF 18 mA and NF 1.018 for Nx = 8 from the kit's model) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base on a DC level that the 5 kohm feed lowers by Rb / beta times the rise of the mean current. It steps that one equation through four periods and reads the fundamental. It gives 149.6 mV, 1.78 dB from the bench (comp-lna-second, within 2 dB). On the record of 454d5fa, with Le = 85 pH, the point lay at -11.66 dBm and the two were 106.5 and 108.6 mV, 0.17 dB apart. With Le = 125 pH the point lies 6 dB further up, where the base swings 0.18 V. The hand calculation leaves out the AC action of the base feed and of the damping at the base; how much of the 1.78 dB they make was not run. The test still holds, by 0.22 dB. A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at the swing of 454d5fa, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
 
 ## Not done yet
 
@@ -251,3 +291,5 @@ half_degeneration is caught by 0.18 dB at one corner, and design review R6's 1 d
 - The layout of the LNA with the rail between the stages.
 - The stab bench's end codes, which need the trim banks.
 - The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
+- The spread of the stage currents over mismatch on this record, where stage 2 runs at 0.6 mA per emitter.
+- A last stage that reaches the input P1dB stretch row (section The last stage's load line).
