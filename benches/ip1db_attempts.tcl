@@ -27,55 +27,20 @@ set attempts [dict create \
 set corners {typ slow_hot fast_cold fast_hot}
 set benches {rf dc comp stab}
 
-# The design record of an attempt, one top-level key a line
-proc attempt_record {changes} {
-    set record [amires::record::text [file join $::root designs lna28.tcl]]
-    foreach {path value} $changes {
-        if {$value eq "none"} {
-            dict unset record {*}$path
-        } else {
-            dict set record {*}$path $value
-        }
-    }
-    set text ""
-    dict for {key value} $record {
-        append text "$key [list $value]\n"
-    }
-    return $text
-}
-
 # ONE ATTEMPT
-# Sized in its own copy. The load cells are written from the coil model
-# of the sized record, because the copy draws no layout. A sizing that
-# fails is an attempt too, and its figures are the error that amires size
-# gave.
+# Sized in its own copy. A sizing that fails is an attempt too, and its
+# figures are the error that amires size gave.
 proc run_attempt {name changes} {
     global corners benches
-    set copy [copy_project ip1db-$name]
-    set design [file join $copy designs $name.tcl]
-    amires::tools::write_file $design [attempt_record $changes]
     set saved [pwd]
-    cd $copy
-    set ::env(OMP_NUM_THREADS) 1
     set result [dict create name $name]
-    if {[catch {run tclsh bin/amires size --record designs/$name.tcl --out designs/lna28.sized.tcl \
-            --report reports/sizing-$name.md} message]} {
+    set sized [sized_copy ip1db-$name $name $changes benches/ip1db_attempts.tcl]
+    if {[dict exists $sized error]} {
         cd $saved
-        if {![regexp -line {^amires: (.*)$} $message -> reason]} {
-            set reason $message
-        }
-        dict set result error $reason
+        dict set result error [dict get $sized error]
         return $result
     }
-    set record [amires::record::sized designs/lna28.sized.tcl]
-    set lines [amires::circuit::load_cells $record]
-    foreach cell [list [dict get $record stage1 load] [dict get $record stage2 load] [dict get $record stage3 load]] {
-        set first [lsearch -glob $lines ".subckt $cell *"]
-        set last [lsearch -exact $lines ".ends $cell"]
-        amires::tools::write_file [file join cells $cell.spice] \
-            "* $cell of attempt $name, from the coil model of benches/ip1db_attempts.tcl\n[join [lrange $lines $first $last] \n]\n"
-    }
-    run tclsh bin/amires netlist lna
+    set record [dict get $sized record]
     foreach corner $corners {
         set names [expr {$corner eq "fast_hot" ? {dc comp} : $benches}]
         catch {exec signoff sim signoff/lna.toml {*}$names --corner $corner --samples 0 --schematic -j 1 \

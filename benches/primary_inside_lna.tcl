@@ -30,50 +30,19 @@ set attempts [dict create \
         {stage2 form} inside2]] \
 ]
 
-# The design record of an attempt, one top-level key a line
-proc attempt_record {changes} {
-    set record [amires::record::text [file join $::root designs lna28.tcl]]
-    foreach {path value} $changes {
-        dict set record {*}$path $value
-    }
-    set text ""
-    dict for {key value} $record {
-        append text "$key [list $value]\n"
-    }
-    return $text
-}
-
 # ONE ATTEMPT
 # Sized in its own copy. A sizing that fails is an attempt too, and its
 # figures are the error that amires size gave.
 proc run_attempt {name changes} {
-    set copy [copy_project primary_inside_lna-$name]
-    set design [file join $copy designs $name.tcl]
-    amires::tools::write_file $design [attempt_record $changes]
     set saved [pwd]
-    cd $copy
-    set ::env(OMP_NUM_THREADS) 1
     set result [dict create name $name]
-    if {[catch {run tclsh bin/amires size --record designs/$name.tcl --out designs/lna28.sized.tcl \
-            --report reports/sizing-$name.md} message]} {
+    set sized [sized_copy primary_inside_lna-$name $name $changes benches/primary_inside_lna.tcl]
+    if {[dict exists $sized error]} {
         cd $saved
-        if {![regexp -line {^amires: (.*)$} $message -> reason]} {
-            set reason $message
-        }
-        dict set result error $reason
+        dict set result error [dict get $sized error]
         return $result
     }
-
-    # Load cells from the coil model, the LNA's netlist from the record
-    set record [amires::record::sized designs/lna28.sized.tcl]
-    set lines [amires::circuit::load_cells $record]
-    foreach cell [list [dict get $record stage1 load] [dict get $record stage2 load] [dict get $record stage3 load]] {
-        set first [lsearch -glob $lines ".subckt $cell *"]
-        set last [lsearch -exact $lines ".ends $cell"]
-        amires::tools::write_file [file join cells $cell.spice] \
-            "* $cell of attempt $name, from the coil model of benches/primary_inside_lna.tcl\n[join [lrange $lines $first $last] \n]\n"
-    }
-    run tclsh bin/amires netlist lna
+    set record [dict get $sized record]
 
     catch {exec signoff sim signoff/lna.toml rf dc --corner typ --samples 0 --schematic -j 1 2>@1} output
     dict set result rf [bench_figures $output rf typ]

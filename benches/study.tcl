@@ -65,3 +65,52 @@ proc figure_cells {figures} {
         [dict get $figures z11_peak_ohm] [dict get $figures z11_low_ghz] [dict get $figures z11_high_ghz] \
         [dict get $figures z11_band_ghz] [dict get $figures z11_ripple_db]]
 }
+
+# AN LNA SIZED IN A COPY
+# The design record designs/lna28.tcl with changes, as paths and values;
+# the value none takes the key out. One top-level key a line.
+proc attempt_record {changes} {
+    set record [amires::record::text [file join $::root designs lna28.tcl]]
+    foreach {path value} $changes {
+        if {$value eq "none"} {
+            dict unset record {*}$path
+        } else {
+            dict set record {*}$path $value
+        }
+    }
+    set text ""
+    dict for {key value} $record {
+        append text "$key [list $value]\n"
+    }
+    return $text
+}
+
+# The copy build/study/COPY with the changed record sized by amires size,
+# its load cells written from the coil model (the copy draws no layout)
+# and the LNA's netlist from the sized record. Returns the sized record,
+# or {error REASON} with the error that amires size gave. The caller runs
+# its benches in the copy, which is then the current folder.
+proc sized_copy {copy name changes generator} {
+    set folder [copy_project $copy]
+    amires::tools::write_file [file join $folder designs $name.tcl] [attempt_record $changes]
+    cd $folder
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {run tclsh bin/amires size --record designs/$name.tcl --out designs/lna28.sized.tcl \
+            --report reports/sizing-$name.md} message]} {
+        if {![regexp -line {^amires: (.*)$} $message -> reason]} {
+            set reason $message
+        }
+        return [list error $reason]
+    }
+    set record [amires::record::sized designs/lna28.sized.tcl]
+    set lines [amires::circuit::load_cells $record]
+    foreach cell [list [dict get $record stage1 load] [dict get $record stage2 load] [dict get $record stage3 load]] {
+        set first [lsearch -glob $lines ".subckt $cell *"]
+        set last [lsearch -exact $lines ".ends $cell"]
+        amires::tools::write_file [file join cells $cell.spice] \
+            "* $cell of attempt $name, from the coil model of $generator\n[join [lrange $lines $first $last] \n]\n"
+    }
+    run tclsh bin/amires netlist lna
+    return [list record $record]
+}
+

@@ -237,17 +237,27 @@ A current limit of this kind makes the input P1dB a property of what comes befor
 
 The attempts below bear this out. Between attempts C and F, stage 3's current differs by 0.15 mA and stage 2 is the same: the input P1dB differs by 0.13 dB. Between A and F the gain ahead of stage 3 falls by about 3 dB (stage 2 from 2.5 to 1.2 mA, load 1's Q1 from 2.5 to 2.2), and the input P1dB rises by 2.1 dB.
 
-So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration does not help, because it takes from stage 3's gain what it gives to its swing. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F, which is the record. A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
+So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration takes from stage 3's gain about what it gives to its swing: 4 ohm in its emitter (attempt G) gave 1.4 dB more input P1dB at typ for 0.8 dB less S21 at 28 GHz, so 0.6 dB net, and a stage 2 of more current to win back the gain. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F, which is the record. A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
 
 ### Attempts at the input P1dB
 
-benches/ip1db_attempts.tcl sizes each attempt with `amires size` in a copy of the project and runs the rf, dc, comp and stab benches at typ, slow_hot and fast_cold, and dc and comp at fast_hot (reports/ip1db_attempts.md, which names its run; the load cells there are the coil models, because the copies draw no layout). The record before this change had stage currents of 3.6, 2.5 and 2.9 mA (Nx 8, 2 and 2), Q1 of 2.5 and 6, and the stage-3 tank at 65 ohm with its Q from the stagger.
+Seven attempts were run. benches/ip1db_attempts.tcl sizes each with `amires size` in a copy of the project and runs the rf, dc, comp and stab benches at typ, slow_hot and fast_cold, and dc and comp at fast_hot (reports/ip1db_attempts.md, which names its run; the load cells there are the coil models, because the copies draw no layout). The record before this change had stage currents of 3.6, 2.5 and 2.9 mA (Nx 8, 2 and 2), Q1 of 2.5 and 6, and the stage-3 tank at 65 ohm with its Q from the stagger.
 
-ATTEMPTS_TABLE
+| attempt | stage currents, Nx | Q1 of loads 1, 2 | stage 3 | ip1db typ, slow_hot, fast_cold, fast_hot | S21 peak typ, slow_hot | worst NF, S11 | Icc typ, fast_hot |
+|---|---|---|---|---|---|---|---|
+| A | 3.60, 2.50, 2.90 mA; 8, 2, 2 | 2.5, 7.0 | Q 2.00, output 130 ohm | -40.08, -36.29, -42.79, -40.95 dBm | 34.26, 27.56 dB | 4.36 dB, -15.28 dB | 9.59, 14.16 mA |
+| B | 3.60, 1.60, 4.00 mA; 8, 2, 3 | 2.0, 7.0 | Q 2.50, output 130 ohm | -38.43, -34.66, -41.27, -39.26 dBm | 31.52, 25.14 dB | 4.19 dB, -13.42 dB | 9.71, 14.21 mA |
+| C | 3.60, 1.20, 4.40 mA; 8, 2, 3 | 2.2, 7.0 | Q 2.50, output 130 ohm | -37.85, -34.23, -40.89, -38.90 dBm | 31.06, 24.59 dB | 4.06 dB, -14.47 dB | 9.71, 14.17 mA |
+| D | 3.60, 1.20, 4.40 mA; 8, 1, 3 | 2.0, 7.0 | Q 2.50, output 130 ohm | -37.19, -33.09, -40.71, -38.81 dBm | 28.63, 22.30 dB | 4.49 dB, -12.55 dB | 9.71, 14.25 mA |
+| E | 3.60, 0.80, 5.00 mA; 8, 1, 3 | 2.0, 7.0 | Q 2.50, output 130 ohm | -35.05, -31.30, -38.80, -36.73 dBm | 26.94, 20.56 dB | 4.69 dB, -12.36 dB | 9.91, 14.46 mA |
+| F | 3.60, 1.20, 4.25 mA; 8, 2, 3 | 2.2, 7.0 | Q 2.50, output 130 ohm | -37.98, -34.33, -41.03, -39.02 dBm | 31.10, 24.64 dB | 4.06 dB, -14.64 dB | 9.57, 13.96 mA |
+| G | 3.60, 1.60, 4.25 mA; 8, 2, 3 | 2.0, 7.0 | Q 2.50, output 163 ohm, re 4.0 ohm | -36.56, -33.00, -40.04, -37.46 dBm | 30.48, 24.20 dB | 4.40 dB, -15.48 dB | 10.02, 14.60 mA |
+
+Every attempt meets every binding row at the corners that it ran (S21, band, ripple, noise figure, S11 and mu at typ, slow_hot and fast_cold, Icc at fast_hot, the stab bench's kicks). The figures are those of reports/ip1db_attempts.md, run at 6e6d5d0.
 
 - **A** keeps the old currents and raises load 2's Q1 from 6 to 7. S21 rises by 0.55 dB at typ and the input P1dB falls by 0.3 dB, as the gain ahead of stage 3 rises.
 - **B to F** spend that gain on stage 2's current and give the current to stage 3 with three emitters, whose tank then needs a Q of 2.5 (at 2 the parts at the collector left no room for the bank). The input P1dB rises by the gain that they take out ahead of stage 3. E reaches -35.05 dBm at typ but holds S21 at slow_hot 0.56 dB above its row and puts Icc at fast_hot at 14.46 mA; D reaches -37.19 dBm with S21 at slow_hot 2.3 dB above its row and S11 at -12.55 dB there. F keeps 4.6 dB of S21 at slow_hot, S11 under -14.6 dB and Icc within the budget's 9.6 mA at typ, and is the record.
-- **G** puts 4 ohm of rppd in stage 3's emitter and gives stage 2 more current to win back the gain. GATTEMPT
+- **G** puts 4 ohm of rppd in stage 3's emitter (gm3 Re about 0.6), gives stage 2 1.6 mA to win back the gain, and needs load 1's Q1 at 2.0 (at 2.2 its first sizing stopped, the primary reaching 2.13 with no rppd). It reaches -36.56 dBm at typ with S21 of 30.48 dB, but Icc is 10.02 mA at typ, over the budget's 9.6 mA, and 14.60 mA at fast_hot. So F, 1.4 dB lower in the input P1dB, stays the record.
 
 ### Peak VCE against breakdown
 
