@@ -174,4 +174,26 @@ test circuit-check-garbled {the check of a record that can't be read fails} -bod
     list $code [string match "error: *CHECK-LOADS FAIL" $output]
 } -result {1 1}
 
+# THE IMPEDANCE AT A STAGE'S BASE
+# The device parted from its base by 1 H and the device taken out give the
+# same impedance, so that the 1 H neither loads the node at 28 GHz nor
+# moves the other stages' bias
+test circuit-base-parted-removed {stage 1's and stage 3's base impedance at typ is the same with the device parted or removed, within 0.5%} -body {
+    set typ [dict get $corners typ]
+    lmap n {1 3} {
+        set parted [amires::circuit::base_impedance $sized $typ [fresh base-parted-$n] $n 28e9 parted]
+        set removed [amires::circuit::base_impedance $sized $typ [fresh base-removed-$n] $n 28e9 removed]
+        expr {hypot([lindex $parted 0] - [lindex $removed 0], [lindex $parted 1] - [lindex $removed 1]) \
+            < 0.005 * hypot([lindex $removed 0], [lindex $removed 1]) && [lindex $parted 0] > 0}
+    }
+} -result {1 1}
+
+test circuit-base-no-stage {a stage with no device line in the netlist fails} -body {
+    amires::circuit::base_impedance $sized [dict get $corners typ] [fresh base-none] 4 28e9
+} -returnCodes error -result "the LNA's netlist holds no single device line of stage 4"
+
+test circuit-base-unknown-way {a way of keeping the device off the node other than parted or removed fails} -body {
+    amires::circuit::base_impedance $sized [dict get $corners typ] [fresh base-way] 3 28e9 shorted
+} -returnCodes error -result "the device is parted or removed, not shorted"
+
 cleanupTests

@@ -266,3 +266,42 @@ proc amires::circuit::s21 {record corner folder} {
     amires::tools::ngspice_log $folder [deck $record $corner "S21" {sp 1} {} $control]
     return [amires::measure::read_curve [file join $folder s21.data]]
 }
+
+# THE IMPEDANCE AT A STAGE'S BASE
+# 1 A AC into the base node of stage n at a corner, with the device kept
+# off the node at AC: parted from it by 1 H, which holds the bias and is an
+# open at the tone ("parted"), or taken out of the netlist ("removed").
+# Returns {re im} in ohm at frequency, from a sweep of five points about it.
+proc amires::circuit::base_impedance {record corner folder n frequency {how parted}} {
+    set control [list "ac lin 5 [expr {$frequency - 2e9}] [expr {$frequency + 2e9}]" \
+        "let z = v(x1.b$n) - v(vss)" "set wr_singlescale" "wrdata z.data z"]
+    set deck [deck $record $corner "base of stage $n" {} [list "Iprobe vss x1.b$n dc 0 ac 1"] $control]
+    set pattern "\nXQ$n c$n b$n "
+    set at [string first $pattern $deck]
+    if {$at < 0 || [string first $pattern $deck [expr {$at + 1}]] >= 0} {
+        error "the LNA's netlist holds no single device line of stage $n"
+    }
+    set end [string first \n $deck [expr {$at + 1}]]
+    switch -- $how {
+        parted {
+            set deck [string replace $deck $at [expr {$at + [string length $pattern] - 1}] \
+                "\nLpart$n b$n b${n}x 1\nXQ$n c$n b${n}x "]
+        }
+        removed {
+            set deck [string replace $deck $at [expr {$end - 1}] ""]
+        }
+        default {
+            error "the device is parted or removed, not $how"
+        }
+    }
+    amires::tools::spiceinit $folder
+    amires::tools::ngspice_log $folder $deck
+    set rows [amires::measure::read_table [file join $folder z.data] 3 "'frequency re im'" "the impedance"]
+    foreach row $rows {
+        if {abs([lindex $row 0] / $frequency - 1) < 1e-6} {
+            return [lrange $row 1 2]
+        }
+    }
+    error "[file join $folder z.data] holds no row at [format %g $frequency] Hz"
+}
+

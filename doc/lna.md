@@ -295,6 +295,8 @@ half_degeneration is caught by 0.32 dB at one corner, and design review R6's 1 d
 - **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 29.72 dB, against 29.79 dB for the rf bench at 28 GHz on this record (comp-lna-second, within 0.3 dB; 32.22 and 32.32 dB on the record of 454d5fa).
 - **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -5.86 dBm on this record, with 183.6 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF 18 mA and NF 1.018 for Nx = 8 from the kit's model) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base on a DC level that the 5 kohm feed lowers by Rb / beta times the rise of the mean current. It steps that one equation through four periods and reads the fundamental. It gives 149.6 mV, 1.78 dB from the bench (comp-lna-second, within 2 dB). On the record of 454d5fa, with Le = 85 pH, the point lay at -11.66 dBm and the two were 106.5 and 108.6 mV, 0.17 dB apart. With Le = 125 pH the point lies 6 dB further up, where the base swings 0.18 V. The hand calculation leaves out the AC action of the base feed and of the damping at the base; how much of the 1.78 dB they make was not run. The test still holds, by 0.22 dB. A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at the swing of 454d5fa, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
 
+- **Impedance at a base.** reports/base_source.md parts each device from its base by 1 H and drives the node with 1 A. With the device taken out of the netlist instead, the impedance at typ is the same within 0.06% at each stage's base (54.0 + j17.9 ohm at stage 1's, 89.5 + j80.3 ohm at stage 3's), so the 1 H neither loads the node at 28 GHz nor moves the bias (test circuit-base-parted-removed, within 0.5%).
+
 ## Not done yet
 
 - The trim banks, and with them the rows at the codes that the trim picks. Every RF figure above is at the nominal tuning.
