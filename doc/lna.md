@@ -200,7 +200,7 @@ Every row is met on the schematic at the three corners, and every budget target 
 
 - **Gain.** S21 is 2.6 dB below that of 7e676be at typ (33.71 dB), because stage 2 runs at 1.2 mA where it ran at 2.5 mA, and load 1's Q1 is 2.2 where it was 2.5; load 2's Q1 of 7 gives some of it back. The gain is spent for the input P1dB (section The last stage's load line). S21 falls by 6.5 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB, and stays 4.6 dB above its row there.
 - **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
-- **Noise.** At slow_hot the noise figure is 4.06 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). Le of 125 pH and the match without shunt MIMs bring the figure at typ from 3.01 to 2.87 dB.
+- **Noise.** At slow_hot the noise figure is 4.06 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). At typ it is 2.87 dB, against 3.01 dB on the record of 7e676be; which of the changes (Le of 125 pH, the match without shunt MIMs, the stage currents) gives the 0.14 dB was not run apart.
 - **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. Above 5 GHz its least value is 1.0006 to 1.0018, at 5 to 6 GHz (reports/q1.md). The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
 - **Without the wiring.** On the record of 7e676be, the schematic without the record's wiring gave S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 missed -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does. This was not run again on this record.
 
@@ -235,7 +235,7 @@ A current limit of this kind makes the input P1dB a property of what comes befor
 - Ic3 moves the output's power at compression with Ic3 squared and S21 with gm3 squared, which is the same again;
 - what sets the input P1dB is the swing at stage 3's base at its 1 dB point (96 mV at typ, with its base network and rbb) against the voltage gain from RFIN to that base. Emitter degeneration multiplies the first by (1 + gm3 Re), and stage 3's gain falls by the same factor.
 
-The attempts below bear this out. Between attempts C and F, stage 3's current differs by 0.15 mA and stage 2 is the same: the input P1dB differs by 0.13 dB. Between A and F the gain ahead of stage 3 falls by about 3 dB (stage 2 from 2.5 to 1.2 mA, load 1's Q1 from 2.5 to 2.2), and the input P1dB rises by 2.1 dB.
+The attempts below bear this out. Between attempts C and F, stage 3's current differs by 0.15 mA and stage 2 is the same: the input P1dB differs by 0.13 dB. Against the record of 98b3d9b, F has 3.1 dB less gain from the source to stage 3's base (24.0 mV there at -50 dBm, against 34.4 mV in a run of benches/comp_stages.tcl on 98b3d9b, not kept), and its base's swing at the 1 dB point is 1.2 dB smaller (96 mV against 110 mV, with three emitters for two): the input P1dB rises by the difference, 1.8 dB.
 
 So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration takes from stage 3's gain about what it gives to its swing: 4 ohm in its emitter (attempt G) gave 1.4 dB more input P1dB at typ for 0.8 dB less S21 at 28 GHz, so 0.6 dB net, and a stage 2 of more current to win back the gain. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F, which is the record. A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
 

@@ -51,9 +51,9 @@ The resonance is taken at the phase's zero and not at the largest |Z| because a 
 
 Each load's Q1 was chosen with benches/q1_study.tcl (reports/q1.md, run at db7bded on this record): on the sized record, the primary rppd of one load at a time is scaled or left out, Q1 is measured in the LNA at typ as the in-circuit check measures it, and the rf bench's `.sp` runs from 1 to 100 GHz at typ, slow_hot and fast_cold. mu is ranked from 1 to 100 GHz and above 5 GHz, because at 1 GHz the output's series MIM pins it near 1. On this record mu does not rank them: it is at least 1.0001 over the whole sweep and 1.0006 above 5 GHz (its least value there lies at 5 to 6 GHz) at every Q1 tried, up to no rppd on either load. What ranks them is S11, the sizing itself and the input P1dB.
 
-- **Q1 of load 1: 2.2.** With no rppd the primary reaches 2.63 in the LNA at typ, and 2.1 to 2.3 on the first sizing's draft when stage 2 runs at 1.2 to 1.6 mA; a target above what a pass reaches stops the sizing. In sizings run in copies while this record was chosen (not kept), 2.5 and 2.2 stopped with stage 2 at 1.5 and 1.6 mA ("the coil and the circuit alone bring the tank to Q = 2.16", and 2.13), so attempts B and G of reports/ip1db_attempts.md take 2.0. Each step up also costs S11, through stage 1's Cbc: -18.25 dB at 2.21, -14.96 dB at 2.52 and -13.68 dB at 2.63 at typ. The 1.3 dB of gain that the rppd takes is not wanted, because gain ahead of stage 3 lowers the input P1dB (doc/lna.md). On the record before this one (stage 2 at 2.5 mA), the same study, run at 98b3d9b, gave mu 0.94 at fast_cold with Q1 = 2.93 and 0.95 at typ with no rppd (Q1 = 3.18): there load 1's rppd held stage 1's stability. Stage 2's device is smaller now, and the rppd is no longer needed for it. With Q1 this low the engine's best Z11 has Q2 = Q1 and one peak, so load 1 is a broad tank whose secondary adds capacitance and no notch.
-- **Q1 of load 2: 7.** Here the premise of amires is used: Q1 = 7 beside Q2 = 4.10, with k = 0.205 from the engine for the ripple target. With no rppd the primary reaches 13.98 in the LNA, and every Q1 up to that holds mu; S21 rises by 2.1 dB from 7 to no rppd, but S11 at fast_cold rises from -14.64 dB to -10.44 dB, 0.44 dB inside its row, because load 2's resonance reaches the input through the Cbc of stages 2 and 1. A sizing with Q1 = 8 did not settle in eight passes before the passes mixed two passes' rests (step 12), and its stage-1 primary jumped between two zeros of the phase (step 7). So Q1 is 7, and its gain goes into less current in stage 2 (below).
-- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1 of about 220 pH, and with it a largest tank capacitance at each f0. With stage 2 at 2.5 mA, three or four emitters in stages 2 and 3 took nearly all of it with their base sides and the Miller part, and the geometry search found no primary small enough. With stage 2 at 1.2 mA (two emitters, 0.6 mA each) load 1's primary sees less and is 298 pH, and stage 3 has three emitters (1.4 mA each, near the density of stage 1's), whose base side load 2's primary of 293 pH holds.
+- **Q1 of load 1: 2.2.** With no rppd the primary reaches 2.63 in the LNA at typ, and 2.1 to 2.3 on the first sizing's draft when stage 2 runs at 1.2 to 1.6 mA; a target above what a pass reaches stops the sizing. In sizings run in copies while this record was chosen (not kept), 2.5 stopped with stage 2 at 1.5 mA ("the coil and the circuit alone bring the tank to Q = 2.34"), and 2.2 with stage 2 at 1.6 mA (2.16 and 2.13), so attempts B and G of reports/ip1db_attempts.md take 2.0. Each step up also costs S11, through stage 1's Cbc: -18.25 dB at 2.21, -14.96 dB at 2.52 and -13.68 dB at 2.63 at typ. The 1.3 dB of gain that the rppd takes is not wanted, because gain ahead of stage 3 lowers the input P1dB (doc/lna.md). On the record before this one (stage 2 at 2.5 mA), the same study, run at 98b3d9b, gave mu 0.94 at fast_cold with Q1 = 2.93 and 0.95 at typ with no rppd (Q1 = 3.18): there load 1's rppd held stage 1's stability. Stage 2's device is smaller now, and the rppd is no longer needed for it. With Q1 this low the engine's best Z11 has Q2 = Q1 and one peak, so load 1 is a broad tank whose secondary adds capacitance and no notch.
+- **Q1 of load 2: 7.** Here the premise of amires is used: Q1 = 7 beside Q2 = 4.10, with k = 0.205 from the engine for the ripple target. With no rppd the primary reaches 13.98 in the LNA, and every Q1 up to that holds mu; S21 rises by 2.1 dB from 7 to no rppd, but S11 at fast_cold rises from -14.64 dB to -10.44 dB, 0.44 dB inside its row (reports/q1.md). A sizing with Q1 = 8 did not settle in eight passes before the passes mixed two passes' rests (step 12), and its stage-1 primary jumped between two zeros of the phase (step 7). So Q1 is 7, and its gain goes into less current in stage 2 (below).
+- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1 of about 220 pH, and with it a largest tank capacitance at each f0. With stage 2 at 2.5 mA, three or four emitters in stages 2 and 3 took nearly all of it with their base sides and the Miller part, and the geometry search found no primary small enough. With stage 2 at 1.2 mA (two emitters, 0.6 mA each) load 1's primary sees less and is 298 pH, and stage 3 has three emitters (1.42 mA each, near the 1.45 mA each of its two emitters before), whose base side load 2's primary of 293 pH holds.
 - **Fixed MIM.** 2% of each tank is kept as a fixed MIM beyond the bank. In the LNA, load 1's primary has about 80 fF of devices at its hot end, and with 10% or 5% kept the primary it asked for (218 and 217 pH) lay under the least that the nested form draws, about 222 pH with an inner diameter of 100 um.
 - **Currents.** The stage currents are 3.6, 1.2 and 4.25 mA. Stage 1 keeps its current for the noise figure. The gain of load 2's higher Q1 is spent on a smaller stage 2 (from 2.5 to 1.2 mA), and the current saved goes to stage 3 (from 2.9 to 4.25 mA with three emitters), whose current swing sets the input P1dB (doc/lna.md). The bias scales every stage current by about 1.46 from typ to fast_hot, so the 15 mA supply-current row at fast_hot leaves about 9.6 mA at typ, bias included: 9.57 mA here.
 - **Stage-3 tank.** The tank is held at 65 ohm (rtank) with a Q of 2.5 (stage3.Q). In sizings run in copies while this record was chosen (not kept), three emitters, the coil, the wiring and the output match's parallel part took 129 fF at the collector, and the 151 fF of a Q of 2 left -12 fF after the bank. A larger rtank buys little: the share of the tank's conductance that the output may take is what the coil's loss and the device's output conductance leave, and in those sizings a tank of 65 ohm and Q 2.5 with an output share of 0.7 reached only Q = 2.21 with no rppd, and one of 120 ohm and Q 3 with 0.8 only 2.94. So the output takes 0.5, as before. Its coil is one turn of 6 um, because two turns of 3 um draw no coil under about 300 pH.
