@@ -77,18 +77,7 @@ if {[llength $argv] == 1} {
 # One child per attempt, all at once, one core each. The run is named
 # before the copies are made, from the tree that they copy.
 lassign [run_name] commit date
-set children {}
-foreach name [dict keys $attempts] {
-    file delete [file join $root build study ip1db-$name.result]
-    dict set children $name [open |[list [info nameofexecutable] [info script] $name 2>@1]]
-}
-dict for {name channel} $children {
-    set output [read $channel]
-    if {[catch {close $channel} message]} {
-        error "attempt $name failed:\n$output\n$message"
-    }
-    dict set attempts $name result [amires::tools::read_file [file join $root build study ip1db-$name.result]]
-}
+set attempts [run_attempts $attempts ip1db [info script]]
 amires::tools::write_file [file join $root build study ip1db-all.result] \
     [dict create commit $commit date $date attempts $attempts]
 source [file join $root benches ip1db_report.tcl]

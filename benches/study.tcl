@@ -114,3 +114,36 @@ proc sized_copy {copy name changes generator} {
     return [list record $record]
 }
 
+# THE ATTEMPTS OF A STUDY, ONE CHILD EACH
+# The study's own script, run with one attempt's name, writes that
+# attempt's result to build/study/PREFIX-NAME.result. All children run at
+# once, one core each; each attempt of the dict gains its result.
+proc run_attempts {attempts prefix script} {
+    set children {}
+    foreach name [dict keys $attempts] {
+        file delete [file join $::root build study $prefix-$name.result]
+        dict set children $name [open |[list [info nameofexecutable] $script $name 2>@1]]
+    }
+    dict for {name channel} $children {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            error "attempt $name failed:\n$output\n$message"
+        }
+        dict set attempts $name result [amires::tools::read_file [file join $::root build study $prefix-$name.result]]
+    }
+    return $attempts
+}
+
+# The rows of a report's table of attempts and their changes
+proc changes_rows {attempts} {
+    set text ""
+    dict for {name attempt} $attempts {
+        set words {}
+        foreach {path value} [dict get $attempt changes] {
+            lappend words "[join $path .] = $value"
+        }
+        append text "| $name | [join $words {; }] |\n"
+    }
+    return $text
+}
+
