@@ -57,7 +57,8 @@ STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/search.md \
 	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md \
-	reports/q1.md reports/ip1db_attempts.md reports/base_source.md reports/comp_stages.md
+	reports/q1.md reports/ip1db_attempts.md reports/base_source.md reports/comp_stages.md \
+	reports/bias_mismatch.md reports/bias_nmos.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -81,6 +82,14 @@ reports/base_source.md: benches/base_source.tcl $(STUDY)
 
 reports/comp_stages.md: benches/comp_stages.tcl $(STUDY)
 	tclsh benches/comp_stages.tcl
+
+# About 4,100 dc runs of half a second each, on the head and on the netlist before the units
+reports/bias_mismatch.md: benches/bias_mismatch.tcl lib/amires/mismatch.tcl benches/supply.inc $(STUDY)
+	tclsh benches/bias_mismatch.tcl --jobs 2 --before d77979c
+
+# Three NMOS-mirror biases and the PMOS legs, each tuned and run in a copy, about four minutes
+reports/bias_nmos.md: benches/bias_nmos.tcl $(STUDY)
+	tclsh benches/bias_nmos.tcl
 
 reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl

@@ -21,7 +21,7 @@ proc stage_gains {corner} {
     }
     set deck [amires::tools::read_file [file join $folder deck.sp]]
     set vectors [concat v(src) [lmap n $nodes {expr {$n in {rfin rfout} ? "v($n)" : "v(x1.$n)"}}]]
-    foreach {pattern line} [list {^save .*$} "save [join $vectors { }]" \
+    foreach {pattern line} [list {^save .*$} "save [join $vectors { }]" {^let ic1 = .*$} "" \
             {^wrdata .*$} "wrdata stages.data [join $vectors { }]"] {
         if {[regsub -line $pattern $deck $line deck] != 1} {
             error "the comp deck at $corner holds no single line '$pattern'"

@@ -8,10 +8,11 @@ Rload rfout vss 50
 .control
 op
 let icc_ma = -i(Vsupply) * 1e3
-let ic1_ma = @q.x1.xq1.qnpn13g2[ic] * 1e3
-let ic2_ma = @q.x1.xq2.qnpn13g2[ic] * 1e3
-let ic3_ma = @q.x1.xq3.qnpn13g2[ic] * 1e3
-let core_ua = @q.x1.xqa.qnpn13g2[ic] * 1e6
+* Each stage and the core's XQa are arrays of units
+let ic1_ma = (@q.x1.xq1_1.qnpn13g2[ic] + @q.x1.xq1_2.qnpn13g2[ic] + @q.x1.xq1_3.qnpn13g2[ic] + @q.x1.xq1_4.qnpn13g2[ic]) * 1e3
+let ic2_ma = (@q.x1.xq2_1.qnpn13g2[ic] + @q.x1.xq2_2.qnpn13g2[ic]) * 1e3
+let ic3_ma = (@q.x1.xq3_1.qnpn13g2[ic] + @q.x1.xq3_2.qnpn13g2[ic] + @q.x1.xq3_3.qnpn13g2[ic]) * 1e3
+let core_ua = (@q.x1.xqa_1.qnpn13g2[ic] + @q.x1.xqa_2.qnpn13g2[ic] + @q.x1.xqa_3.qnpn13g2[ic] + @q.x1.xqa_4.qnpn13g2[ic] + @q.x1.xqa_5.qnpn13g2[ic] + @q.x1.xqa_6.qnpn13g2[ic] + @q.x1.xqa_7.qnpn13g2[ic] + @q.x1.xqa_8.qnpn13g2[ic]) * 1e6
 let iref1_ua = @q.x1.xqr1.qnpn13g2[ic] * 1e6
 let iref2_ua = @q.x1.xqr2.qnpn13g2[ic] * 1e6
 let iref3_ua = @q.x1.xqr3.qnpn13g2[ic] * 1e6

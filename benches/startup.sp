@@ -9,18 +9,25 @@ Rload rfout vss 50
 
 .control
 * op takes the dc value, tran starts from the pwl at 0
+* Each stage is an array of units
 op
+let ic1 = @q.x1.xq1_1.qnpn13g2[ic] + @q.x1.xq1_2.qnpn13g2[ic] + @q.x1.xq1_3.qnpn13g2[ic] + @q.x1.xq1_4.qnpn13g2[ic]
+let ic2 = @q.x1.xq2_1.qnpn13g2[ic] + @q.x1.xq2_2.qnpn13g2[ic]
+let ic3 = @q.x1.xq3_1.qnpn13g2[ic] + @q.x1.xq3_2.qnpn13g2[ic] + @q.x1.xq3_3.qnpn13g2[ic]
 set icc_op = "$&i(vsupply)"
-set ic1_op = "$&@q.x1.xq1.qnpn13g2[ic]"
-set ic2_op = "$&@q.x1.xq2.qnpn13g2[ic]"
-set ic3_op = "$&@q.x1.xq3.qnpn13g2[ic]"
+set ic1_op = "$&ic1"
+set ic2_op = "$&ic2"
+set ic3_op = "$&ic3"
 
-save i(vsupply) @q.x1.xq1.qnpn13g2[ic] @q.x1.xq2.qnpn13g2[ic] @q.x1.xq3.qnpn13g2[ic]
+save i(vsupply) @q.x1.xq1_1.qnpn13g2[ic] @q.x1.xq1_2.qnpn13g2[ic] @q.x1.xq1_3.qnpn13g2[ic] @q.x1.xq1_4.qnpn13g2[ic] @q.x1.xq2_1.qnpn13g2[ic] @q.x1.xq2_2.qnpn13g2[ic] @q.x1.xq3_1.qnpn13g2[ic] @q.x1.xq3_2.qnpn13g2[ic] @q.x1.xq3_3.qnpn13g2[ic]
 tran 2n 6u
+let ic1 = @q.x1.xq1_1.qnpn13g2[ic] + @q.x1.xq1_2.qnpn13g2[ic] + @q.x1.xq1_3.qnpn13g2[ic] + @q.x1.xq1_4.qnpn13g2[ic]
+let ic2 = @q.x1.xq2_1.qnpn13g2[ic] + @q.x1.xq2_2.qnpn13g2[ic]
+let ic3 = @q.x1.xq3_1.qnpn13g2[ic] + @q.x1.xq3_2.qnpn13g2[ic] + @q.x1.xq3_3.qnpn13g2[ic]
 meas tran icc_end find i(vsupply) at=6u
-meas tran ic1_end find @q.x1.xq1.qnpn13g2[ic] at=6u
-meas tran ic2_end find @q.x1.xq2.qnpn13g2[ic] at=6u
-meas tran ic3_end find @q.x1.xq3.qnpn13g2[ic] at=6u
+meas tran ic1_end find ic1 at=6u
+meas tran ic2_end find ic2 at=6u
+meas tran ic3_end find ic3 at=6u
 
 let within_icc = abs(icc_end / $icc_op - 1) <= 0.05
 let within1 = abs(ic1_end / $ic1_op - 1) <= 0.05

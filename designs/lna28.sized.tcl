@@ -15,6 +15,7 @@ lna {
 stage1 {
     ic 3.6m
     nx 8
+    units 4
     load xfmr1
     Q1 2.2
     wiring {C1 8f C2 8.4f}
@@ -22,6 +23,8 @@ stage1 {
 stage2 {
     ic 1.2m
     nx 2
+    units 2
+    rb 15k
     load xfmr2
     Q1 7
     wiring {C1 8f C2 8.4f}
@@ -29,6 +32,7 @@ stage2 {
 stage3 {
     ic 4.25m
     nx 3
+    units 3
     load ind3
     rtank 65
     Q 2.5
@@ -50,6 +54,7 @@ bias {
     reference 150u
     rb 5k
     width 1u
+    units {core 8 reference 1}
 }
 
 geometry {
@@ -77,39 +82,39 @@ generated {by amires from lna28.tcl}
 # the coils that the geometry search drew. Q1 and Q2 are each side's tank
 # Q in the LNA, and C1 and C2 the whole tank capacitances at f0.
 xfmr1 {
-    f0 2.74581e+10
-    L1 2.97598e-10
-    L2 5.05877e-10
-    k 0.239935
-    Q1 2.20084
-    Q2 2.19924
-    C1 1.12748e-13
-    C2 6.62099e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 127.21u}
-    secondary {metal TopMetal2 turns 2 width 4.41u spacing 2.5u diameter 58.6u}
+    f0 2.74405e+10
+    L1 2.80429e-10
+    L2 4.76663e-10
+    k 0.239945
+    Q1 2.20064
+    Q2 2.19952
+    C1 1.19801e-13
+    C2 7.03319e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 120.89u}
+    secondary {metal TopMetal2 turns 2 width 4.16u spacing 2.5u diameter 55.36u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.83124e+10
-    L1 2.93307e-10
-    L2 4.98591e-10
-    k 0.204992
-    Q1 7.00905
-    Q2 4.09816
-    C1 1.07602e-13
-    C2 6.29791e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 125.53u}
-    secondary {metal TopMetal2 turns 2 width 2.55u spacing 2.5u diameter 56.72u}
+    f0 2.82942e+10
+    L1 2.93284e-10
+    L2 4.9851e-10
+    k 0.204979
+    Q1 7.00534
+    Q2 4.09832
+    C1 1.07749e-13
+    C2 6.30699e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 125.52u}
+    secondary {metal TopMetal2 turns 2 width 2.55u spacing 2.5u diameter 56.71u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.19735e+10
-    L 1.29418e-10
-    Q 2.49687
-    C 1.90966e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.79u}
+    f0 3.19529e+10
+    L 1.2949e-10
+    Q 2.50345
+    C 1.91104e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.82u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -119,9 +124,9 @@ ind3 {
 # ohm (0 for none). output is the resistance that the output match is to
 # present at the stage-3 collector, and match its series MIM into 50 ohm,
 # whose parallel part is taken from the stage-3 MIM.
-load1 {side1 {device 5.45854e-14 gdevice 0.00689535 coil 2.03475e-14 wiring 8e-15 bank 2.53738e-14 mim 4.44155e-15 rppd 617.207} side2 {device 2.0478e-16 gdevice 1.05663e-05 coil 2.32995e-14 wiring 8.4e-15 bank 1.49004e-14 mim 1.94052e-14 rppd 219.83}}
-load2 {side1 {device 5.09891e-14 gdevice 0.000865347 coil 2.01767e-14 wiring 8e-15 bank 2.42156e-14 mim 4.22039e-15 rppd 675.892} side2 {device 5.12439e-16 gdevice 2.29218e-06 coil 2.03742e-14 wiring 8.4e-15 bank 1.41733e-14 mim 1.95191e-14 rppd 544.59}}
-load3 {side1 {device 5.04045e-14 gdevice 0.0022899 coil 9.46792e-15 wiring 8e-15 bank 4.29766e-14 mim 3.17066e-14 rppd 112.508} output 130.33 match 7.85429e-14}
+load1 {side1 {device 6.06127e-14 gdevice 0.00702154 coil 1.94338e-14 wiring 8e-15 bank 2.69609e-14 mim 4.79318e-15 rppd 508.374} side2 {device 1.79229e-16 gdevice 7.19218e-06 coil 2.20144e-14 wiring 8.4e-15 bank 1.58281e-14 mim 2.39101e-14 rppd 208.623}}
+load2 {side1 {device 5.10936e-14 gdevice 0.000870003 coil 2.01754e-14 wiring 8e-15 bank 2.42487e-14 mim 4.23093e-15 rppd 702.53} side2 {device 5.15682e-16 gdevice 1.70032e-06 coil 2.03722e-14 wiring 8.4e-15 bank 1.41938e-14 mim 1.95883e-14 rppd 544.099}}
+load3 {side1 {device 5.10666e-14 gdevice 0.00215515 coil 9.47187e-15 wiring 8e-15 bank 4.30078e-14 mim 3.11158e-14 rppd 110.435} output 130.319 match 7.85985e-14}
 
 # The input match: its coils at the band's centre and its shunt MIMs
 le {
@@ -132,12 +137,12 @@ le {
 }
 lg {
     f0 2.92276e+10
-    L 2.14982e-10
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 92.56u}
+    L 2.20002e-10
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 94.33u}
     underpass {metal TopMetal1 width 3u}
 }
 match {cin 0 cbase 0}
 
 # Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
 # resistor of each stage's reference, found by ngspice at typ for the stage's ic
-references {core 1075.69 e1 288.129 e2 319.604 e3 743.429}
+references {core 1075.69 e1 304.155 e2 352.505 e3 773.121}

@@ -27,10 +27,13 @@ lna {
 # the output match is to present at the collector. The wiring is the
 # capacitance of rails and straps at each hot end. The currents spend
 # load 2's gain on stage 3, whose current swing sets the input P1dB
-# (doc/lna.md).
+# (doc/lna.md). nx is each stage's emitters in all, drawn as units of
+# equal npn13G2, and rb a stage's own base feed where it differs from the
+# bias's (doc/lna.md, section Bias).
 stage1 {
     ic 3.6m
     nx 8
+    units 4
     load xfmr1
     Q1 2.2
     wiring {C1 8f C2 8.4f}
@@ -38,6 +41,8 @@ stage1 {
 stage2 {
     ic 1.2m
     nx 2
+    units 2
+    rb 15k
     load xfmr2
     Q1 7
     wiring {C1 8f C2 8.4f}
@@ -45,6 +50,7 @@ stage2 {
 stage3 {
     ic 4.25m
     nx 3
+    units 3
     load ind3
     rtank 65
     Q 2.5
@@ -69,12 +75,14 @@ input {
 }
 
 # PTAT bias: the core current, each stage reference's current, the base
-# feed resistor Rb and the width of the bias rppds
+# feed resistor Rb, the width of the bias rppds, and the npn13G2 units of
+# the core's pair and of each reference
 bias {
     core 50u
     reference 150u
     rb 5k
     width 1u
+    units {core 8 reference 1}
 }
 
 # The coil forms that the geometry search varies: the primary's inner

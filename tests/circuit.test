@@ -190,7 +190,7 @@ test circuit-base-parted-removed {stage 1's and stage 3's base impedance at typ 
 
 test circuit-base-no-stage {a stage with no device line in the netlist fails} -body {
     amires::circuit::base_impedance $sized [dict get $corners typ] [fresh base-none] 4 28e9
-} -returnCodes error -result "the LNA's netlist holds no single device line of stage 4"
+} -returnCodes error -result "the LNA's netlist holds no device line of stage 4"
 
 test circuit-base-unknown-way {a way of keeping the device off the node other than parted or removed fails} -body {
     amires::circuit::base_impedance $sized [dict get $corners typ] [fresh base-way] 3 28e9 shorted

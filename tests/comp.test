@@ -219,14 +219,19 @@ proc lna_settings {name} {
     return $settings
 }
 
+# Stage 1's units in parallel are one device of their summed current, its
+# re over the count and its ikf times the count
 proc q1_device {settings record} {
     set folder [file join [dict get $settings SIGNOFF_DIR] op]
     amires::tools::spiceinit $folder
+    set count [amires::lna::stage_units $record 1]
+    set first [string tolower [lindex [amires::lna::unit_names XQ1 $count] 0]]
     set lines [list "* operating point of Q1" \
         {*}[amires::bench::circuit [dict get $settings SIGNOFF_HEADER] [dict get $settings SIGNOFF_NETLIST]] \
         "Rsource rfin vss 50" "Rload rfout vss 50" {*}[amires::circuit::wiring_lines $record] ".control" "op" \
-        "let q1_ic = @q.x1.xq1.qnpn13g2\[ic\]" "let q1_beta = @q.x1.xq1.qnpn13g2\[beta\]" "print q1_ic q1_beta" \
-        "showmod q.x1.xq1.qnpn13g2 : re ikf nf" ".endc" ".end"]
+        "let q1_ic = [amires::lna::collector_current x1. XQ1 $count]" \
+        "let q1_beta = @q.x1.$first.qnpn13g2\[beta\]" "print q1_ic q1_beta" \
+        "showmod q.x1.$first.qnpn13g2 : re ikf nf" ".endc" ".end"]
     set log [amires::tools::ngspice_log $folder "[join $lines \n]\n"]
     set printed [amires::tools::parse_values $log op]
     foreach key {re ikf nf} {
@@ -238,8 +243,9 @@ proc q1_device {settings record} {
     set le [dict get [amires::coil::inductor [dict get $record le]] model]
     set f 28e9
     set rle [expr {[dict get $le r] * sqrt($f / [dict get $le f0])}]
-    return [dict create ic [dict get $printed q1_ic] ikf $ikf nf $nf temp 27 re [expr {$re + $rle}] \
-        le [dict get $record le L] rdc [expr {[dict get $record bias rb] / [dict get $printed q1_beta]}] f $f]
+    return [dict create ic [dict get $printed q1_ic] ikf [expr {$ikf * $count}] nf $nf temp 27 \
+        re [expr {$re / $count + $rle}] le [dict get $record le L] \
+        rdc [expr {[amires::lna::stage_rb $record 1] / [dict get $printed q1_beta]}] f $f]
 }
 
 test comp-lna-second {at typ the comp bench's S21 is the rf bench's at 28 GHz within 0.3 dB, and stage 1's base swing at its 1 dB point is the hand value within 2 dB} -body {

@@ -34,7 +34,7 @@ test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with i
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set found {}
     foreach pattern {
-        {^XQ1 c1 b1 e1 VSS npn13G2 Nx=8$} {^XQ2 c2 b2 VSS VSS npn13G2 Nx=2$} {^XQ3 c3 b3 VSS VSS npn13G2 Nx=3$}
+        {^XQ1_1 c1 b1 e1 VSS npn13G2 Nx=2$} {^XQ2_1 c2 b2 VSS VSS npn13G2 Nx=1$} {^XQ3_1 c3 b3 VSS VSS npn13G2 Nx=1$}
         {^XLe e1 VSS VSS inductor2 } {^XLg in b1 VSS inductor2 } {^Xload1 c1 VCC s1 VSS xfmr1$}
         {^Xload2 c2 VCC s2 VSS xfmr2$} {^Xload3 c3 VCC VSS ind3$} {^XCout c3 RFOUT cap_cmim }
         {^XCd1 VCC VSS cap_cmim } {^XCd2 VCC VSS cap_cmim } {^XCd3 VCC VSS cap_cmim }
@@ -46,12 +46,65 @@ test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with i
 
 test lna-stage-degeneration {stage 3 with re in the record has its emitter on an rppd of that value, and without it on VSS} -body {
     set record [amires::record::sized $sized_path]
+    dict set record stage3 units 1
     set plain [amires::lna::stage_device $record 3 c3]
     dict set record stage3 re 4
     set lines [amires::lna::stage_device $record 3 c3]
     regexp {w=(\S+)u l=(\S+)u m=(\d+)} [lindex $lines 1] -> w l m
     list $plain [lindex $lines 0] [format %.2f [expr {[amires::tank::rppd_ohm [expr {$w * 1e-6}] [expr {$l * 1e-6}]] / $m}]]
 } -result {{{XQ3 c3 b3 VSS VSS npn13G2 Nx=3}} {XQ3 c3 b3 e3 VSS npn13G2 Nx=3} 4.00}
+
+test lna-stage-units {a stage of three units is three npn13G2 of one emitter on the same nodes, and its degeneration is shared} -body {
+    set record [amires::record::sized $sized_path]
+    dict set record stage3 units 3
+    dict set record stage3 re 4
+    set lines [amires::lna::stage_device $record 3 c3]
+    list [lrange $lines 0 2] [lrange [lindex $lines 3] 0 2]
+} -result {{{XQ3_1 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_2 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_3 c3 b3 e3 VSS npn13G2 Nx=1}} {XRd3 e3 VSS}}
+
+# Each device of the record is drawn as its units, and the emitters add up
+# to the record's
+test lna-netlist-units {the stages, the core's pair and the references hold the record's units and emitters} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    set result {}
+    foreach {name nx count} [list XQ1 [dict get $sized stage1 nx] [dict get $sized stage1 units] \
+            XQ2 [dict get $sized stage2 nx] [dict get $sized stage2 units] \
+            XQ3 [dict get $sized stage3 nx] [dict get $sized stage3 units] \
+            XQa [dict get $sized bias units core] [dict get $sized bias units core] \
+            XQb [expr {8 * [dict get $sized bias units core]}] [dict get $sized bias units core] \
+            XQr1 [dict get $sized bias units reference] [dict get $sized bias units reference]] {
+        set emitters 0
+        set found 0
+        foreach {- unit each} [regexp -all -inline -line "^(${name}(?:_\\d+)?) .* npn13G2 Nx=(\\d+)\$" $text] {
+            incr found
+            incr emitters $each
+        }
+        lappend result [expr {$found == $count && $emitters == $nx}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# The dc and startup benches are decks of their own, so their sums must
+# name every unit of the netlist
+test lna-benches-sum-units {the dc and startup benches sum every unit of each stage, and dc every XQa unit of the core} -body {
+    set text [amires::tools::read_file [file join $::root cells lna.spice]]
+    set dc [amires::tools::read_file [file join $::root benches dc.sp]]
+    set startup [amires::tools::read_file [file join $::root benches startup.sp]]
+    set result {}
+    foreach {name pattern} {XQ1 {^let ic1_ma = (.*)$} XQ2 {^let ic2_ma = (.*)$} XQ3 {^let ic3_ma = (.*)$}
+            XQa {^let core_ua = (.*)$}} {
+        set units [lmap {- unit} [regexp -all -inline -line "^(${name}(?:_\\d+)?) " $text] {string tolower $unit}]
+        regexp -line $pattern $dc -> sum
+        set probes [lmap {- unit} [regexp -all -inline {@q\.x1\.([a-z0-9_]+)\.qnpn13g2} $sum] {set unit}]
+        lappend result [expr {[lsort $probes] eq [lsort $units]}]
+        if {$name ne "XQa"} {
+            regexp -line "^let ic[string index $name end] = (.*)\$" $startup -> sum
+            set probes [lmap {- unit} [regexp -all -inline {@q\.x1\.([a-z0-9_]+)\.qnpn13g2} $sum] {set unit}]
+            lappend result [expr {[lsort $probes] eq [lsort $units]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1}
 
 test lna-netlist-no-ideal {every device of the LNA is a kit device, a coil model or a cell} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
@@ -82,7 +135,7 @@ test lna-base-feed-at-least-2k {each base is fed through at least 2 kohm of rppd
 
 # The dc bench's VCE list holds the collector and emitter of every
 # npn13G2 of the cell, so that vce_max_v is the largest of all
-test lna-dc-bench-every-npn {the dc bench takes VCE of each npn13G2 of cells/lna.spice} -body {
+test lna-dc-bench-every-npn {the dc bench takes VCE of each npn13G2 of cells/lna.spice, once for the units of an array} -body {
     set net {{node} {expr {$node eq "VSS" ? "vss" : "x1.$node"}}}
     set wanted {}
     foreach line [split [amires::tools::read_file [file join $::root cells lna.spice]] \n] {
@@ -96,7 +149,8 @@ test lna-dc-bench-every-npn {the dc bench takes VCE of each npn13G2 of cells/lna
             lappend taken $pair
         }
     }
-    list [llength $wanted] [expr {[lsort $wanted] eq [lsort $taken]}]
+    set wanted [lsort -unique $wanted]
+    list [llength $wanted] [expr {$wanted eq [lsort $taken]}]
 } -result {8 1}
 
 # HAND VALUES
@@ -285,7 +339,7 @@ test lna-startup-just-past-below {5.5% less supply current is not settled} -body
 test lna-startup-no-stage-current {a bench that names a device the cell lacks does not print settled = 1} -body {
     set folder [fresh_folder missing-device]
     amires::tools::spiceinit $folder
-    set deck [string map {@q.x1.xq2.qnpn13g2 @q.x1.xq9.qnpn13g2} [amires::lna::bench_deck startup [dict get $corners typ]]]
+    set deck [string map {@q.x1.xq2_1.qnpn13g2 @q.x1.xq9_1.qnpn13g2} [amires::lna::bench_deck startup [dict get $corners typ]]]
     if {[catch {amires::tools::ngspice $folder $deck} printed]} {
         return refused
     }

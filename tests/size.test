@@ -141,6 +141,19 @@ test size-check-ripple-band {a ripple band outside the band and an Le range upsi
 } -returnCodes error -match glob -result "*other.tcl: lna.ripple: the ripple band must lie inside lna.band;\
     input.le: low must not lie above high"
 
+test size-check-units {units that do not divide a stage's emitters, and a unit of 12 emitters, are both named} -body {
+    set copy [own_design units.tcl {stage1 units} 3]
+    set record [amires::record::read $copy]
+    dict set record stage2 nx 24
+    amires::size::check_design $record $copy
+} -returnCodes error -match glob -result "*units.tcl: stage1: nx 8 is no whole number of emitters in each of 3 units;\
+    stage2: a unit of 12 emitters is past the npn13G2's 10"
+
+test size-check-units-just-within {a unit of 10 emitters passes the check} -body {
+    set copy [own_design units.tcl {stage2 nx} 20]
+    amires::size::check_design [amires::record::read $copy] $copy
+} -result {}
+
 test size-record-any-name {a sized record written from a design record of any name reads} -body {
     set record [amires::record::text [file join $::root designs lna28.sized.tcl]]
     dict set record generated from my_own_lna.tcl

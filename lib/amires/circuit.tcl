@@ -276,24 +276,33 @@ proc amires::circuit::base_impedance {record corner folder n frequency {how part
     set control [list "ac lin 5 [expr {$frequency - 2e9}] [expr {$frequency + 2e9}]" \
         "let z = v(x1.b$n) - v(vss)" "set wr_singlescale" "wrdata z.data z"]
     set deck [deck $record $corner "base of stage $n" {} [list "Iprobe vss x1.b$n dc 0 ac 1"] $control]
-    set pattern "\nXQ$n c$n b$n "
-    set at [string first $pattern $deck]
-    if {$at < 0 || [string first $pattern $deck [expr {$at + 1}]] >= 0} {
-        error "the LNA's netlist holds no single device line of stage $n"
+    if {$how ni {parted removed}} {
+        error "the device is parted or removed, not $how"
     }
-    set end [string first \n $deck [expr {$at + 1}]]
-    switch -- $how {
-        parted {
-            set deck [string replace $deck $at [expr {$at + [string length $pattern] - 1}] \
-                "\nLpart$n b$n b${n}x 1\nXQ$n c$n b${n}x "]
+    set units [amires::lna::unit_names XQ$n [amires::lna::stage_units $record $n]]
+    set lines {}
+    set found {}
+    foreach line [split $deck \n] {
+        if {[regexp {^(\S+) (\S+) (\S+) (.*)$} $line -> name collector base rest] && $name in $units
+                && $collector eq "c$n" && $base eq "b$n"} {
+            lappend found $name
+            if {$how eq "removed"} {
+                continue
+            }
+            if {[llength $found] == 1} {
+                lappend lines "Lpart$n b$n b${n}x 1"
+            }
+            set line "$name $collector b${n}x $rest"
         }
-        removed {
-            set deck [string replace $deck $at [expr {$end - 1}] ""]
-        }
-        default {
-            error "the device is parted or removed, not $how"
-        }
+        lappend lines $line
     }
+    if {![llength $found]} {
+        error "the LNA's netlist holds no device line of stage $n"
+    }
+    if {$found ne $units} {
+        error "the LNA's netlist holds the units [join $found {, }] of stage $n, not [join $units {, }]"
+    }
+    set deck [join $lines \n]
     amires::tools::spiceinit $folder
     amires::tools::ngspice_log $folder $deck
     set rows [amires::measure::read_table [file join $folder z.data] 3 "'frequency re im'" "the impedance"]

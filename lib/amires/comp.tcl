@@ -27,7 +27,7 @@ namespace eval amires::comp {
         c1 v(x1.c1)
         c2 v(x1.c2)
         c3 v(x1.c3)
-        ic1 @q.x1.xq1.qnpn13g2[ic]
+        ic1 ic1
     }
 }
 
@@ -66,6 +66,28 @@ proc amires::comp::amplitude {dbm} {
     return [expr {sqrt(8 * $amires::bench::port * 1e-3 * 10 ** ($dbm / 10.0))}]
 }
 
+# Stage 1's collector current, the sum over its units as the netlist
+# names them (XQ1, or XQ1_1 and on), in the circuit's lines or the files
+# that they include
+proc amires::comp::stage1_probes {circuit} {
+    set lines [split [join $circuit \n] \n]
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file isfile $path]} {
+            lappend lines {*}[split [amires::tools::read_file $path] \n]
+        }
+    }
+    set probes {}
+    foreach line $lines {
+        if {[regexp -nocase {^(XQ1(?:_[0-9]+)?)\s} $line -> name]} {
+            lappend probes "@q.x1.[string tolower $name].qnpn13g2\[ic\]"
+        }
+    }
+    if {![llength $probes]} {
+        error "the netlist holds no device of stage 1 (XQ1 or XQ1_1 and on)"
+    }
+    return $probes
+}
+
 # THE DECK
 # One transient: the tone's amplitude steps from level to level
 proc amires::comp::deck {circuit levels} {
@@ -80,12 +102,18 @@ proc amires::comp::deck {circuit levels} {
     # Past the last window, so that its end lies inside the run
     set stop [expr {[dict get [lindex $levels end] to] + 10e-12}]
     set port $amires::bench::port
+    set probes [stage1_probes $circuit]
+    set saved [concat [dict values [dict remove $vectors ic1]] $probes]
+    # The tone's amplitude is a function of time alone. Taken from the node
+    # of Vlevel, it left the operating point at slow_hot to gmin and source
+    # stepping, which failed; Vlevel stays for its breakpoints.
     return [join [list "* comp bench of the lna: a 28 GHz tone in steps of 1 dB" {*}$circuit \
         "Vlevel level 0 pwl([join $points { }])" \
-        "Btone src vss v = v(level) * sin(2 * pi * [format %.6g $tone] * time)" \
+        "Btone src vss v = pwl(time, [join $points {, }]) * sin(2 * pi * [format %.6g $tone] * time)" \
         "Rsource src rfin $port" "Rload rfout vss $port" \
-        ".control" "set numdgt=12" "save [join [dict values $vectors] { }]" \
+        ".control" "set numdgt=12" "save [join $saved { }]" \
         [format "tran %s %.6g 0 %s" [amires::tools::spice $step] $stop [amires::tools::spice $step]] \
+        "let ic1 = [join $probes { + }]" \
         "set wr_singlescale" "wrdata comp.data [join [dict values $vectors] { }]" ".endc" ".end"] \n]\n
 }
 

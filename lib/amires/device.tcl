@@ -9,20 +9,21 @@ proc amires::device::models {} {
     return [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
 }
 
-# The deck of one npn13G2 at its collector current: the base voltage is
-# found by a DC sweep, then each port in turn is driven with 1 V AC while
-# the other sits at AC ground, so the terminal currents are the columns of
-# Y. Current into a terminal is minus the current of its source.
-proc amires::device::deck {ic nx vcc {hbt typ} {temp 27}} {
+# The deck of one stage's npn13G2 (nx emitters in all, in units of equal
+# instances) at its collector current: the base voltage is found by a DC
+# sweep, then each port in turn is driven with 1 V AC while the other sits
+# at AC ground, so the terminal currents are the columns of Y. Current into
+# a terminal is minus the current of its source.
+proc amires::device::deck {ic nx vcc {hbt typ} {temp 27} {units 1}} {
     variable low
     variable high
     variable points
-    set models [models]
-    return [format {* amires device admittance: npn13G2 Nx=%d at %s A
+    set devices [join [lmap unit [amires::lna::unit_names X1 $units] {string cat "$unit c b 0 0 npn13G2 Nx=[expr {$nx / $units}]"}] \n]
+    return [format {* amires device admittance: npn13G2 of %d emitters in %d units at %s A
 .lib %s/cornerHBT.lib hbt_%s
 .temp %s
 .param vbe=0.85
-X1 c b 0 0 npn13G2 Nx=%d
+%s
 Vb b 0 dc {vbe} ac 1
 Vc c 0 dc %s ac 0
 .control
@@ -45,7 +46,7 @@ let y22 = -i(Vc)
 wrdata port2.data y12 y22
 .endc
 .end
-} $nx $ic [models] $hbt $temp $nx $vcc $ic $points $low $high $points $low $high]
+} $nx $units $ic [models] $hbt $temp $devices $vcc $ic $points $low $high $points $low $high]
 }
 
 # Reads a wrdata file of two complex vectors: rows of f re im f re im
@@ -61,8 +62,8 @@ proc amires::device::columns {path} {
 
 # The admittance of a stage at its bias, over the sweep: a dict of the
 # collector current that ngspice set and the rows {f y11 y12 y21 y22}
-proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27}} {
-    set values [amires::tools::ngspice $folder [deck $ic $nx $vcc $hbt $temp]]
+proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27} {units 1}} {
+    set values [amires::tools::ngspice $folder [deck $ic $nx $vcc $hbt $temp $units]]
     if {![dict exists $values ic_bias]} {
         error "ngspice printed no bias current in $folder"
     }

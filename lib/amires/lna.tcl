@@ -63,6 +63,66 @@ proc amires::lna::rppd {name a b r width} {
     return $text
 }
 
+# UNIT DEVICES
+# A device of several npn13G2 units is drawn as that many instances,
+# named NAME_1 and on. The kit draws each instance's area with 10% whatever
+# its Nx, so a device of n units spreads about sqrt(n) times less.
+proc amires::lna::stage_units {record n} {
+    if {[dict exists $record stage$n units]} {
+        return [dict get $record stage$n units]
+    }
+    return 1
+}
+
+proc amires::lna::bias_units {bias key} {
+    if {[dict exists $bias units $key]} {
+        return [dict get $bias units $key]
+    }
+    return 1
+}
+
+proc amires::lna::unit_names {name count} {
+    if {$count == 1} {
+        return [list $name]
+    }
+    return [lmap i [unit_numbers $count] {string cat $name _ $i}]
+}
+
+proc amires::lna::unit_numbers {count} {
+    set numbers {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend numbers $i
+    }
+    return $numbers
+}
+
+# The base feed of stage n: the stage's own rb where the record gives one,
+# else the bias's
+proc amires::lna::stage_rb {record n} {
+    if {[dict exists $record stage$n rb]} {
+        return [dict get $record stage$n rb]
+    }
+    return [dict get $record bias rb]
+}
+
+# count instances of nx emitters each
+proc amires::lna::npn {name c b e nx count} {
+    return [lmap unit [unit_names $name $count] {string cat "$unit $c $b $e VSS npn13G2 Nx=$nx"}]
+}
+
+# The sum of the units' collector currents, for a control block; path is
+# the instance path down to the device (x1. inside a bench)
+proc amires::lna::collector_current {path name count} {
+    set terms [lmap unit [unit_names $name $count] {string cat "@q.$path[string tolower $unit].qnpn13g2\[ic\]"}]
+    return "([join $terms { + }])"
+}
+
+# Stage n's device with its collector and emitter nodes
+proc amires::lna::stage_npn {record n collector emitter} {
+    set units [stage_units $record $n]
+    return [npn XQ$n $collector b$n $emitter [expr {[dict get $record stage$n nx] / $units}] $units]
+}
+
 proc amires::lna::mim {name a b c} {
     set side [amires::netlist::um [amires::tank::cmim_side $c]]
     return "$name $a $b cap_cmim w=$side l=$side"
@@ -79,11 +139,13 @@ proc amires::lna::mos {name kind d g s b size {m 1}} {
 # THE BIAS NETWORK
 # A PTAT core (npn13G2 1:8 with its emitter resistor under a PMOS mirror)
 # and one PMOS leg per stage into a diode-connected reference npn13G2. The
-# reference has an emitter resistor, because it runs at a lower current
-# density than its stage, and N x Rb in its base lead, so that its base
-# current drops as much as the stage's does in Rb. Each stage's base is fed
-# through Rb from the reference node x1, x2 or x3. values holds the core
-# resistor and the emitter resistors e1 to e3.
+# core's pair is an array of units, each XQa unit of one emitter beside an
+# XQb unit of eight, because the pair's area mismatch moves every stage at
+# once. The reference has an emitter resistor, because it runs at a lower
+# current density than its stage, and N x Rb in its base lead, so that its
+# base current drops as much as the stage's does in Rb. Each stage's base
+# is fed through Rb from the reference node x1, x2 or x3. values holds the
+# core resistor and the emitter resistors e1 to e3.
 proc amires::lna::bias_lines {record values} {
     variable pmos
     variable startup
@@ -93,11 +155,12 @@ proc amires::lna::bias_lines {record values} {
     set bias [dict get $record bias]
     set width [dict get $bias width]
     set units [pmos_units $bias]
-    set rb [dict get $bias rb]
+    set core_units [bias_units $bias core]
+    set reference_units [bias_units $bias reference]
 
     lappend lines "* PTAT core" \
-        "XQa a a VSS VSS npn13G2 Nx=1" \
-        "XQb b a ep VSS npn13G2 Nx=$core_ratio" \
+        {*}[npn XQa a a VSS 1 $core_units] \
+        {*}[npn XQb b a ep $core_ratio $core_units] \
         [rppd XRp ep VSS [dict get $values core] $width] \
         [mos XMa pmos a b VCC VCC $pmos 2] \
         [mos XMb pmos b b VCC VCC $pmos 2]
@@ -109,9 +172,10 @@ proc amires::lna::bias_lines {record values} {
         [mos XMs nmos b s VSS VSS [dict get $startup kick]]
     foreach n {1 2 3} {
         set ratio [expr {[dict get $record stage$n ic] / [dict get $bias reference]}]
+        set rb [stage_rb $record $n]
         lappend lines "* Reference of stage $n" \
             [mos XMr$n pmos x$n b VCC VCC $pmos $units] \
-            "XQr$n x$n br$n er$n VSS npn13G2 Nx=$reference_nx" \
+            {*}[npn XQr$n x$n br$n er$n $reference_nx $reference_units] \
             [rppd XRe$n er$n VSS [dict get $values e$n] $width] \
             [rppd XRn$n x$n br$n [expr {$ratio * $rb}] $width] \
             [mim XCx$n x$n VSS $reference_mim] \
@@ -186,11 +250,10 @@ proc amires::lna::tank_side {name node side width {code 8}} {
 # compresses)
 proc amires::lna::stage_device {record n collector} {
     variable degeneration_width
-    set device "XQ$n $collector b$n VSS VSS npn13G2 Nx=[dict get $record stage$n nx]"
     if {![dict exists $record stage$n re]} {
-        return [list $device]
+        return [stage_npn $record $n $collector VSS]
     }
-    return [list "XQ$n $collector b$n e$n VSS npn13G2 Nx=[dict get $record stage$n nx]" \
+    return [list {*}[stage_npn $record $n $collector e$n] \
         [rppd XRd$n e$n VSS [dict get $record stage$n re] $degeneration_width]]
 }
 
@@ -232,7 +295,7 @@ proc amires::lna::text {record path {options {}}} {
     set damping [dict get $input damping]
     lappend lines "* Loss below the band, where the base has a negative resistance" \
         [rppd XRdamp b1 bd [dict get $damping r] $tank_rppd_width] [mim XCdamp bd VSS [dict get $damping c]] \
-        "XQ1 c1 b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" [inductor XLe e1 VSS $record le]
+        {*}[stage_npn $record 1 c1 e1] [inductor XLe e1 VSS $record le]
 
     foreach n {1 2 3} {
         set load [dict get $record load$n]

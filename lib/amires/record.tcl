@@ -59,7 +59,9 @@ namespace eval amires::record {
     }
     variable z11_stage {
         ic        {= num >0 ""}
-        nx        {= int 1 10}
+        nx        {= int 1 40}
+        units?    {= int 1 8}
+        rb?       {= num 2000 ""}
         load      {= {xfmr1 xfmr2} "" ""}
         form?     {= word "" ""}
         Q1        {= num >1 ""}
@@ -67,7 +69,9 @@ namespace eval amires::record {
     }
     variable l_stage {
         ic        {= num >0 ""}
-        nx        {= int 1 10}
+        nx        {= int 1 40}
+        units?    {= int 1 8}
+        rb?       {= num 2000 ""}
         load      {= {ind3} "" ""}
         re?       {= num >0 ""}
         rtank     {= num >0 ""}
@@ -92,6 +96,7 @@ namespace eval amires::record {
         reference {= num >0 ""}
         rb        {= num 2000 ""}
         width     {= num 0.5e-6 ""}
+        units?    {core {= int 1 16} reference {= int 1 8}}
     }
     # The coil forms that the geometry search varies. A Z11 stage takes the
     # form named transformer unless its key form names another. margin is

@@ -46,6 +46,15 @@ proc amires::size::check_design {record path} {
     if {[catch {amires::lna::pmos_units [dict get $record bias]} message]} {
         lappend faults $message
     }
+    foreach n {1 2 3} {
+        set nx [dict get $record stage$n nx]
+        set units [amires::lna::stage_units $record $n]
+        if {$nx % $units != 0} {
+            lappend faults "stage$n: nx $nx is no whole number of emitters in each of $units units"
+        } elseif {$nx / $units > 10} {
+            lappend faults "stage$n: a unit of [expr {$nx / $units}] emitters is past the npn13G2's 10"
+        }
+    }
     if {[llength $faults]} {
         error "$path: [join $faults {; }]"
     }

@@ -10,7 +10,7 @@ proc amires::lna::bias_deck {record values} {
     lappend lines "* amires size: bias of the three stages at typ" \
         {*}[typ_header [dict get $record lna vcc]] \
         {*}[bias_lines $record $values] \
-        "XQ1 VCC b1 e1 VSS npn13G2 Nx=[dict get $record stage1 nx]" \
+        {*}[stage_npn $record 1 VCC e1] \
         [inductor XLe e1 VSS $record le]
     foreach n {2 3} {
         lappend lines {*}[stage_device $record $n VCC]
@@ -18,7 +18,7 @@ proc amires::lna::bias_deck {record values} {
     lappend lines "Vcc VCC 0 dc [dict get $record lna vcc]" "Vss VSS 0 dc 0" \
         ".control" "op"
     foreach n {1 2 3} {
-        lappend lines "let ic$n = @q.xq$n.qnpn13g2\[ic\]" "print ic$n"
+        lappend lines "let ic$n = [collector_current {} XQ$n [stage_units $record $n]]" "print ic$n"
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -37,7 +37,8 @@ proc amires::lna::bias_search {record folder} {
     set values [dict create core [core_resistor [dict get $bias core]]]
     foreach n {1 2 3} {
         set ic [dict get $record stage$n ic]
-        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $reference_nx)}]
+        set emitters [expr {$reference_nx * [bias_units $bias reference]}]
+        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $emitters)}]
         dict set values e$n [expr {max(20.0, 1.5 * $vt * log(max($density, 1.0)) / $reference + 20.0)}]
     }
     set history {}
@@ -59,6 +60,14 @@ proc amires::lna::bias_search {record folder} {
             set miss [expr {log($ic / $target)}]
             set worst [expr {max($worst, abs($miss))}]
             set r [dict get $values e$n]
+            dict set values ic$n $ic
+            # A stage already within the tolerance keeps its resistor. Its
+            # secant would divide the simulator's noise by a step of
+            # milliohms, and once threw the resistor to its floor.
+            if {abs($miss) <= $bias_tolerance} {
+                dict unset history $n
+                continue
+            }
             set slope [expr {$reference / (2.0 * $vt)}]
             if {[dict exists $history $n]} {
                 lassign [dict get $history $n] r0 miss0
@@ -68,7 +77,6 @@ proc amires::lna::bias_search {record folder} {
             }
             dict set history $n [list $r $miss]
             dict set next e$n [expr {max(1.0, $r - $miss / $slope)}]
-            dict set values ic$n $ic
         }
         if {$worst <= $bias_tolerance} {
             return [dict merge $values [dict create steps [expr {$step + 1}]]]

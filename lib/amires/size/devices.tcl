@@ -13,7 +13,7 @@ proc amires::size::devices {record folder {corner ""}} {
             set temp [dict get $corner temp]
         }
         dict set result $stage [amires::device::run [file join $folder stage$stage] \
-            [dict get $block ic] [dict get $block nx] $vcc $hbt $temp]
+            [dict get $block ic] [dict get $block nx] $vcc $hbt $temp [amires::lna::stage_units $record $stage]]
     }
     return $result
 }

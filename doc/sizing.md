@@ -11,22 +11,23 @@ Each load is sized on what it sees in the LNA. The first sizing takes the device
 | lna.band | the -3 dB band that the three stages together must hold at typ (25.5 to 33.5 GHz) |
 | lna.ripple | the ripple limit (4 dB), the typical target (2.5 dB) and the band it is judged on (26.5 to 32.5 GHz) |
 | lna.bank | the bank's range in frequency either way from code 8 (8%) and the share of each tank kept as a fixed MIM |
-| stageN.ic, stageN.nx | each stage's collector current and emitter count |
+| stageN.ic, stageN.nx, stageN.units | each stage's collector current, its emitters in all, and the npn13G2 units that they are drawn as |
+| stageN.rb | a stage's own base feed, where it differs from bias.rb (stage 2 has 15 kohm) |
 | stage1.Q1, stage2.Q1 | the Q of each Z11 load's primary tank in the LNA, at most what the coil and the devices give with no rppd |
 | stage3.rtank, stage3.Q, stage3.output | the stage-3 tank's resistance at resonance, its Q (the stagger picks it when it is not given) and the share of its conductance that the output match is to take |
 | stage3.re | an rppd in stage 3's emitter, in ohm, drawn as parallel units 10 um wide; none when it is not given (the record has none; attempt G of reports/ip1db_attempts.md tried 4 ohm). The first sizing's two-ports leave it out, and the passes in the circuit hold it |
 | stageN.wiring | the capacitance of rails and straps at each hot end |
 | lna.coupling, lna.decoupling | the MIM between stages and the decoupling MIM at each load's common end |
 | input | the range of Le to try, the S11 that the match must reach, the DC block, the loss at the base below the band, and the coil form of Le and Lg |
-| bias | the PTAT core's current, each stage reference's current, the base feed Rb and the width of the bias rppds |
+| bias | the PTAT core's current, each stage reference's current, the base feed Rb, the width of the bias rppds, and the units of the core's pair and of each reference |
 | geometry | the coil forms that the geometry search varies |
 | stage1.form, stage2.form | the transformer form of the stage's load, when it is not the form named transformer |
 
-The record is checked whole before the first ngspice run (size.tcl): besides each key's range, the ripple target must not lie above the limit, the ripple band must lie inside the band, and the range of Le must run upwards.
+The record is checked whole before the first ngspice run (size.tcl): besides each key's range, the ripple target must not lie above the limit, the ripple band must lie inside the band, the range of Le must run upwards, and each stage's units must share its emitters evenly, at most ten to a unit.
 
 ## Steps
 
-1. **Devices** (devices.tcl). One ngspice run per stage finds the base voltage that sets the record's collector current at typ and takes the Y-parameters of the npn13G2 from 20 to 40 GHz.
+1. **Devices** (devices.tcl). One ngspice run per stage finds the base voltage that sets the record's collector current at typ and takes the Y-parameters of the stage's npn13G2 units in parallel from 20 to 40 GHz.
 2. **Engine** (engine.tcl). `amires search` over k from 0.10 to 0.30 and Q2 from 1 to Q1 gives the k and Q2 of the largest GBW of Z11 with the ripple within the typical target, at xi = 1. The target and not the limit is used, because the coil loss falls to half at fast_cold and deepens the notch.
 3. **Stagger** (stagger.tcl). A grid over the resonances of the three loads and the stage-3 Q, refined once, picks the largest least gain over the band, with the ripple of the product of the three |Z| within the target and the band inside its -3 dB edges. Both band edges are points of the grid. The stage-3 tank is held at its stated resistance, so its Q costs no gain in this product, and the grid stops at Q = 5 so that the output match stays broad. Where the record gives stage3.Q, the grid holds it, because a tank of that resistance must hold the device, the coil, the wiring, the output match's parallel part and the bank, and the grid's least Q may leave no room for them.
 4. **Hot ends** (hot_ends.tcl). Without a cascode, Cbc ties each collector to its own base's source and to the next base, so neither side is the transistor alone. The first sizing takes them from the two-ports of step 1: the base side of stage n + 1 is Y11 - Y12 Y21 / Yn, with Yn its own collector node, and the collector side of stage n is Y22 - Y12 Y21 / (Y11 + Ys), with Ys the node of load n - 1. Stage 1's base is taken at AC ground there, because its two-port has no Le. The passes of step 12 then take the rest of the LNA at each hot end as it is: the impedance that the in-circuit check measures there, less the admittance of the side's own parts. It is not measured with the load left out, because the load returns to VCC and the devices to VSS, and the decoupling between the two couples them (on the loads of b613662, about 0.7 mS at the stage-3 collector, 5% of its tank).
@@ -53,7 +54,8 @@ Each load's Q1 was chosen with benches/q1_study.tcl (reports/q1.md, run at db7bd
 
 - **Q1 of load 1: 2.2.** With no rppd the primary reaches 2.63 in the LNA at typ, and 2.1 to 2.3 on the first sizing's draft when stage 2 runs at 1.2 to 1.6 mA; a target above what a pass reaches stops the sizing. In sizings run in copies while this record was chosen (not kept), 2.5 stopped with stage 2 at 1.5 mA ("the coil and the circuit alone bring the tank to Q = 2.34"), and 2.2 with stage 2 at 1.6 mA (2.16 and 2.13), so attempts B and G of reports/ip1db_attempts.md take 2.0. Each step up also costs S11, through stage 1's Cbc: -18.25 dB at 2.21, -14.96 dB at 2.52 and -13.68 dB at 2.63 at typ. The 1.3 dB of gain that the rppd takes is not wanted, because gain ahead of stage 3 lowers the input P1dB (doc/lna.md). On the record before this one (stage 2 at 2.5 mA), the same study, run at 98b3d9b, gave mu 0.94 at fast_cold with Q1 = 2.93 and 0.95 at typ with no rppd (Q1 = 3.18): there load 1's rppd held stage 1's stability. Stage 2's device is smaller now, and the rppd is no longer needed for it. With Q1 this low the engine's best Z11 has Q2 = Q1 and one peak, so load 1 is a broad tank whose secondary adds capacitance and no notch.
 - **Q1 of load 2: 7.** Here the premise of amires is used: Q1 = 7 beside Q2 = 4.10, with k = 0.205 from the engine for the ripple target. With no rppd the primary reaches 13.98 in the LNA, and every Q1 up to that holds mu; S21 rises by 2.1 dB from 7 to no rppd, but S11 at fast_cold rises from -14.64 dB to -10.44 dB, 0.44 dB inside its row (reports/q1.md). A sizing with Q1 = 8 did not settle in eight passes before the passes mixed two passes' rests (step 12), and its stage-1 primary jumped between two zeros of the phase (step 7). So Q1 is 7, and its gain goes into less current in stage 2 (below).
-- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1 of about 220 pH, and with it a largest tank capacitance at each f0. With stage 2 at 2.5 mA, three or four emitters in stages 2 and 3 took nearly all of it with their base sides and the Miller part, and the geometry search found no primary small enough. With stage 2 at 1.2 mA (two emitters, 0.6 mA each) load 1's primary sees less and is 298 pH, and stage 3 has three emitters (1.42 mA each, near the 1.45 mA each of its two emitters before), whose base side load 2's primary of 293 pH holds.
+- **Emitters.** The nested form draws no primary with an inner diameter much under 100 um, because the primary's gap must pass both leads of the secondary and its own two leads. This sets a least L1 of about 220 pH, and with it a largest tank capacitance at each f0. With stage 2 at 2.5 mA, three or four emitters in stages 2 and 3 took nearly all of it with their base sides and the Miller part, and the geometry search found no primary small enough. With stage 2 at 1.2 mA (two emitters, 0.6 mA each) load 1's primary sees less and is 281 pH, and stage 3 has three emitters (1.42 mA each, near the 1.45 mA each of its two emitters before), whose base side load 2's primary of 293 pH holds.
+- **Units.** Each stage is drawn as units of equal npn13G2 (four of two emitters, two of one and three of one), because the kit draws each instance's area with 10% whatever its Nx and the units average it (doc/lna.md, section Bias). The units add collector-substrate capacitance and take a little from rb: on this sizing load 1's primary holds 60.4 fF of devices at its hot end against 54.6 fF with one device of eight emitters, and its primary is 281 pH against 298 pH.
 - **Fixed MIM.** 2% of each tank is kept as a fixed MIM beyond the bank. In the LNA, load 1's primary has about 80 fF of devices at its hot end, and with 10% or 5% kept the primary it asked for (218 and 217 pH) lay under the least that the nested form draws, about 222 pH with an inner diameter of 100 um.
 - **Currents.** The stage currents are 3.6, 1.2 and 4.25 mA. Stage 1 keeps its current for the noise figure. The gain of load 2's higher Q1 is spent on a smaller stage 2 (from 2.5 to 1.2 mA), and the current saved goes to stage 3 (from 2.9 to 4.25 mA with three emitters), whose current swing sets the input P1dB (doc/lna.md). The bias scales every stage current by about 1.46 from typ to fast_hot, so the 15 mA supply-current row at fast_hot leaves about 9.6 mA at typ, bias included: 9.57 mA here.
 - **Stage-3 tank.** The tank is held at 65 ohm (rtank) with a Q of 2.5 (stage3.Q). In sizings run in copies while this record was chosen (not kept), three emitters, the coil, the wiring and the output match's parallel part took 129 fF at the collector, and the 151 fF of a Q of 2 left -12 fF after the bank. A larger rtank buys little: the share of the tank's conductance that the output may take is what the coil's loss and the device's output conductance leave, and in those sizings a tank of 65 ohm and Q 2.5 with an output share of 0.7 reached only Q = 2.21 with no rppd, and one of 120 ohm and Q 3 with 0.8 only 2.94. So the output takes 0.5, as before. Its coil is one turn of 6 um, because two turns of 3 um draw no coil under about 300 pH.
