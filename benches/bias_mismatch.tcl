@@ -62,7 +62,7 @@ The circuit is that of the dc bench (benches/supply.inc and 50 ohm at both ports
 Each group then draws alone at the same seeds while every other kit device carries mm_ok=0 and sits at nominal. A device at nominal takes no random number, so a group alone draws other values than it does in the whole draw, and each group is a sample of its own. The groups are:
 
 - each npn13G2, MOS and rppd of the bias and of the stages alone ([join $alone {, }])
-- rest, with the other $rest kit devices drawing together (tank rppds and MIMs, the damping, the coupling and decoupling MIMs, the reference MIMs and the start-up)
+- rest, with the other $rest kit devices drawing together (the tanks' rppds and MIMs, the damping, and the coupling, decoupling and bypass MIMs), which carry no DC current
 
 ## Whole draw
 

@@ -156,7 +156,7 @@ proc bias_A {values} {
         [list XQr1 to XQr3 npn13G2 "x, br, VSS" [expr {$reference_units == 1 ? "Nx = 1" : "Nx = 1, $reference_units units"}] "stage reference, diode-connected"] \
         [list XRn1 to XRn3 rppd "x to br" "1 um wide, [three $bases]" "N x Rb in the reference's base lead"] \
         [list XCx1 to XCx3 cap_cmim "x to VSS" "19.95 um, 600 fF" "reference node decoupling"] \
-        [list XRb1 to XRb3 rppd "x to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, as at $base"]]
+        [list XRb1 to XRb3 rppd "x to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, as at $::base"]]
     return [dict create head $head bias $lines rows $rows extra [reference_currents $reference_units]]
 }
 
@@ -225,7 +225,7 @@ proc bias_B {values} {
         [list XQs, XRu "npn13G2, rppd" "x, o, u and u to VSS" "Nx = 1, [ohms $shunt_re]" "shunt at the reference node"] \
         [list XCo cap_cmim "o to VSS" "30 um, m = 3, 4.1 pF" "dominant pole of each loop"] \
         [list XCx cap_cmim "x to VSS" "19.95 um, 600 fF" "reference node decoupling"] \
-        [list XRb1 to XRb3 rppd "x to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, as at $base"]]
+        [list XRb1 to XRb3 rppd "x to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, as at $::base"]]
     set extra [concat [reference_currents $units] {drop_v "v(vcc) - v(x1.k0)" tail_v "v(x1.t1)"}]
     return [dict create head $head bias $lines rows $rows extra $extra]
 }
@@ -267,7 +267,7 @@ proc bias_C {values} {
         [list XMe1 to XMe3 sg13_lv_nmos "le1, e2, e3, g, se" "100/1 um, m = [three [dict values $sinks]]" "emitter sinks"] \
         [list XRs1 to XRs3 rppd "se to VSS" "40 um wide, [three $sources]" "sink source rppd, set by the search"] \
         [list XCe1 to XCe3 cap_cmim "le1, e2, e3 to VSS" "30 um, m = 8, 10.8 pF" "emitter bypass"] \
-        [list XRb1 to XRb3 rppd "VCC to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, the Rb of $base"]]
+        [list XRb1 to XRb3 rppd "VCC to b" "1 um wide, [three [lmap n {1 2 3} {ohms [dict get $rb $n]}]]" "base feed, the Rb of $::base"]]
     set devices [npn_devices $stage]
     set extra {}
     foreach n {1 2 3} emitter {le1 e2 e3} {
@@ -668,8 +668,8 @@ set lines [list "# NMOS-mirror bias of the LNA" "" \
 # The attempts
 lappend lines "## Attempt A, references fed by rppd" "" \
     "Each stage's reference node x is fed from VCC through its own rppd XRf into a diode-connected reference\
-    npn13G2 XQr ($units_text of one emitter, as at $base), whose base hangs from x through N x Rb, and the\
-    stage's base is fed from x through Rb as at $base. This is the plan read literally. An sg13_lv_nmos mirror\
+    npn13G2 XQr ($units_text of one emitter, as at $::base), whose base hangs from x through N x Rb, and the\
+    stage's base is fed from x through Rb as at $::base. This is the plan read literally. An sg13_lv_nmos mirror\
     only sinks current, and the reference sits one VBE above VSS, so there is nothing in it for an NMOS mirror to\
     feed, and A has no core. The reference current is (VCC - Vx) / Rf, which follows VCC and rises as Vx falls with\
     temperature. An emitter rppd in the reference would multiply that swing by 1 + Iref Re / Vt, so A runs each\
@@ -686,7 +686,7 @@ lappend lines "## Attempt B, NMOS core with regulated references" "" \
     sits at the core's k0 when the reference carries its share of\
     [format %g [expr {[dict get $B_design reference] * 1e6}]] uA. An NMOS pair (XMa and XMb with the tail XMt) compares k\
     with k0 and drives an npn13G2 shunt XQs at the reference node x, which XRf feeds from VCC with more than the\
-    reference needs at 1.08 V. The reference's emitter rppd XRe sets its stage's current as at $base, and the\
+    reference needs at 1.08 V. The reference's emitter rppd XRe sets its stage's current as at $::base, and the\
     search sets each XRe. Each reference is drawn as [dict get $B_design units] units of one emitter, because the kit\
     draws each instance's area with 10% whatever its Nx." "" \
     "The shunt is an npn13G2 rather than an NMOS. The pair's output cannot fall below its tail node, which sits at\

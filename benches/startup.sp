@@ -8,8 +8,8 @@ Rsource rfin vss 50
 Rload rfout vss 50
 
 .control
-* op takes the dc value, tran starts from the pwl at 0
-* Each stage is an array of units
+* op takes the dc value, tran starts from the pwl at 0; each stage's
+* current is the sum over its units
 op
 let ic1 = @q.x1.xq1_1.qnpn13g2[ic] + @q.x1.xq1_2.qnpn13g2[ic] + @q.x1.xq1_3.qnpn13g2[ic] + @q.x1.xq1_4.qnpn13g2[ic]
 let ic2 = @q.x1.xq2_1.qnpn13g2[ic] + @q.x1.xq2_2.qnpn13g2[ic]

@@ -24,7 +24,6 @@ stage2 {
     ic 1.2m
     nx 2
     units 2
-    rb 15k
     load xfmr2
     Q1 7
     wiring {C1 8f C2 8.4f}
@@ -50,11 +49,12 @@ input {
 }
 
 bias {
-    core 50u
-    reference 150u
+    clamp 4k
+    master {r 9k w 20u l 1u}
+    sink {w 100u l 1u current 200u width 40u}
+    bypass 10.8p
     rb 5k
     width 1u
-    units {core 8 reference 1}
 }
 
 geometry {
@@ -82,39 +82,39 @@ generated {by amires from lna28.tcl}
 # the coils that the geometry search drew. Q1 and Q2 are each side's tank
 # Q in the LNA, and C1 and C2 the whole tank capacitances at f0.
 xfmr1 {
-    f0 2.74405e+10
-    L1 2.80429e-10
-    L2 4.76663e-10
-    k 0.239945
-    Q1 2.20064
-    Q2 2.19952
-    C1 1.19801e-13
-    C2 7.03319e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 120.89u}
-    secondary {metal TopMetal2 turns 2 width 4.16u spacing 2.5u diameter 55.36u}
+    f0 2.75255e+10
+    L1 2.85325e-10
+    L2 4.85057e-10
+    k 0.239926
+    Q1 2.20052
+    Q2 2.19916
+    C1 1.1702e-13
+    C2 6.86971e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 122.7u}
+    secondary {metal TopMetal2 turns 2 width 4.23u spacing 2.5u diameter 56.29u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.82942e+10
-    L1 2.93284e-10
-    L2 4.9851e-10
-    k 0.204979
-    Q1 7.00534
-    Q2 4.09832
-    C1 1.07749e-13
-    C2 6.30699e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 125.52u}
-    secondary {metal TopMetal2 turns 2 width 2.55u spacing 2.5u diameter 56.71u}
+    f0 2.83819e+10
+    L1 2.87831e-10
+    L2 4.89329e-10
+    k 0.204978
+    Q1 7.00549
+    Q2 4.09766
+    C1 1.09112e-13
+    C2 6.38393e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 123.53u}
+    secondary {metal TopMetal2 turns 2 width 2.49u spacing 2.5u diameter 55.73u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.19529e+10
-    L 1.2949e-10
-    Q 2.50345
-    C 1.91104e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.82u}
+    f0 3.20519e+10
+    L 1.29098e-10
+    Q 2.50468
+    C 1.90503e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.66u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -124,9 +124,9 @@ ind3 {
 # ohm (0 for none). output is the resistance that the output match is to
 # present at the stage-3 collector, and match its series MIM into 50 ohm,
 # whose parallel part is taken from the stage-3 MIM.
-load1 {side1 {device 6.06127e-14 gdevice 0.00702154 coil 1.94338e-14 wiring 8e-15 bank 2.69609e-14 mim 4.79318e-15 rppd 508.374} side2 {device 1.79229e-16 gdevice 7.19218e-06 coil 2.20144e-14 wiring 8.4e-15 bank 1.58281e-14 mim 2.39101e-14 rppd 208.623}}
-load2 {side1 {device 5.10936e-14 gdevice 0.000870003 coil 2.01754e-14 wiring 8e-15 bank 2.42487e-14 mim 4.23093e-15 rppd 702.53} side2 {device 5.15682e-16 gdevice 1.70032e-06 coil 2.03722e-14 wiring 8.4e-15 bank 1.41938e-14 mim 1.95883e-14 rppd 544.099}}
-load3 {side1 {device 5.10666e-14 gdevice 0.00215515 coil 9.47187e-15 wiring 8e-15 bank 4.30078e-14 mim 3.11158e-14 rppd 110.435} output 130.319 match 7.85985e-14}
+load1 {side1 {device 5.83249e-14 gdevice 0.00737586 coil 1.96957e-14 wiring 8e-15 bank 2.63352e-14 mim 4.66449e-15 rppd 692.123} side2 {device 2.34864e-16 gdevice -2.24657e-06 coil 2.23787e-14 wiring 8.4e-15 bank 1.54602e-14 mim 2.22233e-14 rppd 211.933}}
+load2 {side1 {device 5.23617e-14 gdevice 0.000812932 coil 1.98869e-14 wiring 8e-15 bank 2.45555e-14 mim 4.30789e-15 rppd 658.42} side2 {device 5.33459e-16 gdevice 3.824e-06 coil 2.00254e-14 wiring 8.4e-15 bank 1.43669e-14 mim 2.05136e-14 rppd 542.216}}
+load3 {side1 {device 5.27761e-14 gdevice 0.00206264 coil 9.4505e-15 wiring 8e-15 bank 4.28725e-14 mim 2.91121e-14 rppd 101.841} output 130.327 match 7.83522e-14}
 
 # The input match: its coils at the band's centre and its shunt MIMs
 le {
@@ -141,8 +141,8 @@ lg {
     coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 94.33u}
     underpass {metal TopMetal1 width 3u}
 }
-match {cin 0 cbase 0}
+match {cin 7.5e-15 cbase 0}
 
-# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter
-# resistor of each stage's reference, found by ngspice at typ for the stage's ic
-references {core 1075.69 e1 304.155 e2 352.505 e3 773.121}
+# The source rppd of each stage's sink in ohm, found by ngspice at typ for the
+# stage's ic
+sinks {r1 12.9997 r2 39.1251 r3 10.3687}

@@ -28,8 +28,7 @@ lna {
 # capacitance of rails and straps at each hot end. The currents spend
 # load 2's gain on stage 3, whose current swing sets the input P1dB
 # (doc/lna.md). nx is each stage's emitters in all, drawn as units of
-# equal npn13G2, and rb a stage's own base feed where it differs from the
-# bias's (doc/lna.md, section Bias).
+# equal npn13G2 (doc/lna.md, section Bias).
 stage1 {
     ic 3.6m
     nx 8
@@ -42,7 +41,6 @@ stage2 {
     ic 1.2m
     nx 2
     units 2
-    rb 15k
     load xfmr2
     Q1 7
     wiring {C1 8f C2 8.4f}
@@ -74,15 +72,19 @@ input {
     underpass {metal TopMetal1 width 3u}
 }
 
-# PTAT bias: the core current, each stage reference's current, the base
-# feed resistor Rb, the width of the bias rppds, and the npn13G2 units of
-# the core's pair and of each reference
+# Bias: each stage's emitter current is forced by an NMOS sink of units of
+# sink.current, a copy of the master diode whose source rppd amires size
+# sets for the stage's ic. The master current flows through master.r from
+# a node that a diode-connected npn13G2 holds one VBE above VSS, fed from
+# VCC through clamp. bypass is the MIM from each emitter to VSS, rb the
+# base feed from VCC, width the width of the bias rppds.
 bias {
-    core 50u
-    reference 150u
+    clamp 4k
+    master {r 9k w 20u l 1u}
+    sink {w 100u l 1u current 200u width 40u}
+    bypass 10.8p
     rb 5k
     width 1u
-    units {core 8 reference 1}
 }
 
 # The coil forms that the geometry search varies: the primary's inner

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T3, T4, T6, T7 and T9 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T2, T3, T4, T6, T7 and T9 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -49,12 +49,12 @@ Findings of the first review
      - A plain rppd feed moves the stage current by x1.63 at fast_cold, and a fully PTAT current at fast_hot is x1.31, which would pass 15 mA from 11.8 mA.
      - high
      - Typical total of 10.8 mA, a supply-independent reference, and the fast_hot corner for the dc and startup rows.
-     - The dc bench at every corner on the schematic, with its row supply_current, at most 14.15 mA at fast_hot (doc/lna.md). The bias is a PTAT core that does not follow VCC, and the typical total is 9.59 mA, because the stage currents rise by 1.48 from typ to fast_hot. The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
+     - The dc bench at every corner on the schematic, with its row supply_current, at most 11.08 mA at fast_hot (doc/lna.md). The NMOS sinks copy a master current that follows VCC only through the logarithm of its clamp's current, the stage currents rise by 1.21 from typ to fast_hot, and the typical total is 9.16 mA. At slow_hot stage 3's sink works in its linear region and the stage currents follow VCC there (tests:miss:lna-sinks-hold-slow-hot). The LNA is not laid out (lna:spec:supply_current), and the crossings run is not built yet (study:crossings).
    * - R8
      - S21 at slow_hot falls by about 5.8 dB against a 4 dB margin.
      - high
      - Typical target of 26.5 dB, N x Rb in the reference base lead, and a gain budget from simulated gm.
-     - The rf bench at slow_hot, where S21 peaks at 27.09 dB against 33.71 dB at typ, a fall of 6.6 dB (doc/lna.md). The trim and the layout are not built yet (lna:spec:s21_peak).
+     - The rf bench at slow_hot, where S21 peaks at 23.29 dB against 30.68 dB at typ, a fall of 7.4 dB (doc/lna.md). The NMOS sinks force the stage currents, so the base current's drop in Rb no longer moves them, and no N x Rb is drawn. The trim and the layout are not built yet (lna:spec:s21_peak).
    * - R9
      - CI would run over 60 minutes with 2 s per rf point, faults that re-run 20-sample rows, and a full rebuild per fault.
      - high
@@ -74,7 +74,7 @@ Findings of the first review
      - Start-up was never simulated, the register had no power-up state, mu was checked only at the chosen codes, and codes 0, 6, 9 and 15 read the same bit-reversed.
      - medium
      - A startup row, an active-low reset to code 8, the stability_codes row at bank codes 0 and 15, and a register test with codes 1, 3 and 11.
-     - The startup bench settles at every corner on the schematic, and its tests hold the reference off, release it, and leave out the start-up's pull-down (doc/lna.md). The stab bench kicks the schematic at the nominal tuning at typ, slow_hot and fast_cold, and every kick decays (doc/lna.md). It runs no end code until the banks exist, and the register test is not built yet (lna:spec:stability_codes, amires:register).
+     - The startup bench settles at every corner on the schematic, and its tests hold the master's gate at VSS to the end and release it at 2 us. The bias has no start-up device, because its clamp and master are fed by rppd from VCC and no node of it can rest without current (doc/lna.md). The stab bench kicks the schematic at the nominal tuning at typ, slow_hot and fast_cold, and every kick decays (doc/lna.md). It runs no end code until the banks exist, and the register test is not built yet (lna:spec:stability_codes, amires:register).
 
 Cases of the second review
 --------------------------
@@ -117,7 +117,7 @@ Cases of the second review
 Cases of the fourth reading
 ---------------------------
 
-The fourth reading came after the load sizing, the LNA schematic and the rf bench. T1, T4, T6 and T7 are taken here with the loads in the circuit, and T3 and T9 with the last stage's load line. The others stand with the issues that take them up.
+The fourth reading came after the load sizing, the LNA schematic and the rf bench. T1, T4, T6 and T7 are taken here with the loads in the circuit, T3 and T9 with the last stage's load line, and T2 with the bias's spread over mismatch. The others stand with the issues that take them up.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,11 @@ The fourth reading came after the load sizing, the LNA schematic and the rf benc
      - high
      - ``amires size`` sizes every side of every load on what the rest of the LNA presents at its hot end, with the match, Le, the damping and the 50 ohm ports in place, and sizes the match and the loads again in turn until every side's f0 and the band's centre move by less than 0.5% (doc/sizing.md).
      - ``amires check-loads`` in ``make test`` (CI) holds every side within 2% in f0 and 15% in Q of the record. Tests circuit-rlc, circuit-tolerance-*, circuit-sides-both-orders and circuit-check-off hold its measure and its tolerances, and size-hand-against-check-* hold the check against the resonance of the record's own figures. The fault q2_restored_to_q1 was run again on the new loads (doc/lna.md).
+   * - T2
+     - Over 120 samples at typ, S11 missed -10 dB in 5 (worst -8.46 dB) while the 20 samples of CI met it by 0.12 dB, and stage 1's current spread by 12.2%, because the kit draws each npn13G2's area with 10% whatever its Nx.
+     - high
+     - Own rows over 60 samples at typ for S21, the band edges, ripple, noise figure, S11, mu and the supply current; a study of each device's share of the stage currents' spread; and a bias whose stage currents do not rest on an npn13G2's area: each emitter current forced by an NMOS sink, a mirror of one master diode, with a MIM holding the emitter at AC ground, and each stage drawn as units of equal npn13G2, which average the devices' capacitance.
+     - The rows s21_peak_mc60 to supply_current_mc60 in signoff/lna.toml, run by signoff in CI on the schematic (worst S11 over the 60 samples -15.00 dB at sample 30, with the LNA not laid out yet). reports/bias_mismatch.md (benches/bias_mismatch.tcl) for each device's share at the head and at d77979c: the stage currents spread by 0.67%, 0.71% and 0.69% against 11.0%, 15.7% and 10.5% there, and at d77979c the PTAT core's pair carried 72% of stage 1's variance. reports/bias_nmos.md (benches/bias_nmos.tcl) for the three attempts at an NMOS-mirror bias. Tests mismatch-* hold the study's variance of one device against a finite difference and refuse a missing or garbled values file.
    * - T3
      - iP1dB is -40.4 dBm at typ (-36.1 dBm at slow_hot, -43.2 dBm at fast_cold) against the stretch row's -25 dBm, and stage 3 compresses first, its collector seeing about 57 ohm.
      - medium

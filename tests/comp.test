@@ -155,6 +155,8 @@ proc synthetic_run {gains stage1} {
             dict lappend data rfout [expr {$a * 10 ** ($g / 20.0) / 2 * $tone + 1e-3}]
             dict lappend data b1 [expr {0.84 + $base + 1e-3}]
             dict lappend data e1 1e-3
+            dict lappend data tail2 1e-3
+            dict lappend data tail3 1e-3
             dict lappend data ic1 [expr {3.6e-3 + 0.05 * 10 ** ($g1 / 20.0) * $base}]
             foreach c {c1 c2 c3} {
                 dict lappend data $c [expr {1.2 + 0.1 * $n * $tone + 1e-3}]
@@ -189,6 +191,15 @@ test comp-hand-bessel {a bare exponential junction on a held base level carries 
     lassign [amires::comp::stage_at $device [expr {$x * $slope}]] first - mean
     list [expr {abs($first / (2 * 3.6e-3 * [bessel 1 $x]) - 1) < 0.005}] \
         [expr {abs($mean / (3.6e-3 * [bessel 0 $x]) - 1) < 0.005}]
+} -result {1 1}
+
+test comp-hand-held-bessel {a bare exponential junction whose mean current a sink holds carries 2 Ic I1(x) / I0(x) at the fundamental and Ic on average} -body {
+    set device [dict merge $::quiet $::bare {held 1}]
+    set x 2.0
+    set slope [expr {1.018 * 8.617333e-5 * 300.15}]
+    lassign [amires::comp::stage_at $device [expr {$x * $slope}]] first - mean
+    list [expr {abs($first / (2 * 3.6e-3 * [bessel 1 $x] / [bessel 0 $x]) - 1) < 0.005}] \
+        [expr {abs($mean / 3.6e-3 - 1) < 1e-5}]
 } -result {1 1}
 
 test comp-hand-expands {a bare exponential junction on a held base level only expands} -body {
@@ -243,9 +254,11 @@ proc q1_device {settings record} {
     set le [dict get [amires::coil::inductor [dict get $record le]] model]
     set f 28e9
     set rle [expr {[dict get $le r] * sqrt($f / [dict get $le f0])}]
-    return [dict create ic [dict get $printed q1_ic] ikf [expr {$ikf * $count}] nf $nf temp 27 \
+    # A sink at stage 1's emitter holds its mean current
+    set held [regexp -line {^XMe1 tail1 } [amires::tools::read_file [dict get $settings SIGNOFF_NETLIST]]]
+    return [dict create held $held ic [dict get $printed q1_ic] ikf [expr {$ikf * $count}] nf $nf temp 27 \
         re [expr {$re / $count + $rle}] le [dict get $record le L] \
-        rdc [expr {[amires::lna::stage_rb $record 1] / [dict get $printed q1_beta]}] f $f]
+        rdc [expr {[dict get $record bias rb] / [dict get $printed q1_beta]}] f $f]
 }
 
 test comp-lna-second {at typ the comp bench's S21 is the rf bench's at 28 GHz within 0.3 dB, and stage 1's base swing at its 1 dB point is the hand value within 2 dB} -body {

@@ -30,12 +30,12 @@ test lna-netlist-committed {cells/lna.spice is what amires netlist writes from t
     expr {[amires::tools::read_file $out] eq [amires::tools::read_file [file join $::root cells lna.spice]]}
 } -result 1
 
-test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with its decoupling} -body {
+test lna-netlist-devices {three stages on their sinks, Le and Lg as inductor2, each load with its decoupling} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set found {}
     foreach pattern {
-        {^XQ1_1 c1 b1 e1 VSS npn13G2 Nx=2$} {^XQ2_1 c2 b2 VSS VSS npn13G2 Nx=1$} {^XQ3_1 c3 b3 VSS VSS npn13G2 Nx=1$}
-        {^XLe e1 VSS VSS inductor2 } {^XLg in b1 VSS inductor2 } {^Xload1 c1 VCC s1 VSS xfmr1$}
+        {^XQ1_1 c1 b1 e1 VSS npn13G2 Nx=2$} {^XQ2_1 c2 b2 tail2 VSS npn13G2 Nx=1$} {^XQ3_1 c3 b3 tail3 VSS npn13G2 Nx=1$}
+        {^XLe e1 tail1 VSS inductor2 } {^XLg in b1 VSS inductor2 } {^Xload1 c1 VCC s1 VSS xfmr1$}
         {^Xload2 c2 VCC s2 VSS xfmr2$} {^Xload3 c3 VCC VSS ind3$} {^XCout c3 RFOUT cap_cmim }
         {^XCd1 VCC VSS cap_cmim } {^XCd2 VCC VSS cap_cmim } {^XCd3 VCC VSS cap_cmim }
     } {
@@ -44,7 +44,7 @@ test lna-netlist-devices {three stages, Le and Lg as inductor2, each load with i
     set found
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
-test lna-stage-degeneration {stage 3 with re in the record has its emitter on an rppd of that value, and without it on VSS} -body {
+test lna-stage-degeneration {stage 3 with re in the record has its emitter on an rppd of that value to its sink, and without it on the sink} -body {
     set record [amires::record::sized $sized_path]
     dict set record stage3 units 1
     set plain [amires::lna::stage_device $record 3 c3]
@@ -52,7 +52,7 @@ test lna-stage-degeneration {stage 3 with re in the record has its emitter on an
     set lines [amires::lna::stage_device $record 3 c3]
     regexp {w=(\S+)u l=(\S+)u m=(\d+)} [lindex $lines 1] -> w l m
     list $plain [lindex $lines 0] [format %.2f [expr {[amires::tank::rppd_ohm [expr {$w * 1e-6}] [expr {$l * 1e-6}]] / $m}]]
-} -result {{{XQ3 c3 b3 VSS VSS npn13G2 Nx=3}} {XQ3 c3 b3 e3 VSS npn13G2 Nx=3} 4.00}
+} -result {{{XQ3 c3 b3 tail3 VSS npn13G2 Nx=3}} {XQ3 c3 b3 e3 VSS npn13G2 Nx=3} 4.00}
 
 test lna-stage-units {a stage of three units is three npn13G2 of one emitter on the same nodes, and its degeneration is shared} -body {
     set record [amires::record::sized $sized_path]
@@ -60,19 +60,15 @@ test lna-stage-units {a stage of three units is three npn13G2 of one emitter on 
     dict set record stage3 re 4
     set lines [amires::lna::stage_device $record 3 c3]
     list [lrange $lines 0 2] [lrange [lindex $lines 3] 0 2]
-} -result {{{XQ3_1 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_2 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_3 c3 b3 e3 VSS npn13G2 Nx=1}} {XRd3 e3 VSS}}
+} -result {{{XQ3_1 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_2 c3 b3 e3 VSS npn13G2 Nx=1} {XQ3_3 c3 b3 e3 VSS npn13G2 Nx=1}} {XRd3 e3 tail3}}
 
-# Each device of the record is drawn as its units, and the emitters add up
-# to the record's
-test lna-netlist-units {the stages, the core's pair and the references hold the record's units and emitters} -body {
+# Each stage is drawn as its units, and the emitters add up to the record's
+test lna-netlist-units {each stage holds the record's units and emitters} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set result {}
     foreach {name nx count} [list XQ1 [dict get $sized stage1 nx] [dict get $sized stage1 units] \
             XQ2 [dict get $sized stage2 nx] [dict get $sized stage2 units] \
-            XQ3 [dict get $sized stage3 nx] [dict get $sized stage3 units] \
-            XQa [dict get $sized bias units core] [dict get $sized bias units core] \
-            XQb [expr {8 * [dict get $sized bias units core]}] [dict get $sized bias units core] \
-            XQr1 [dict get $sized bias units reference] [dict get $sized bias units reference]] {
+            XQ3 [dict get $sized stage3 nx] [dict get $sized stage3 units]] {
         set emitters 0
         set found 0
         foreach {- unit each} [regexp -all -inline -line "^(${name}(?:_\\d+)?) .* npn13G2 Nx=(\\d+)\$" $text] {
@@ -82,29 +78,25 @@ test lna-netlist-units {the stages, the core's pair and the references hold the 
         lappend result [expr {$found == $count && $emitters == $nx}]
     }
     set result
-} -result {1 1 1 1 1 1}
+} -result {1 1 1}
 
 # The dc and startup benches are decks of their own, so their sums must
 # name every unit of the netlist
-test lna-benches-sum-units {the dc and startup benches sum every unit of each stage, and dc every XQa unit of the core} -body {
+test lna-benches-sum-units {the dc and startup benches sum every unit of each stage} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set dc [amires::tools::read_file [file join $::root benches dc.sp]]
     set startup [amires::tools::read_file [file join $::root benches startup.sp]]
     set result {}
-    foreach {name pattern} {XQ1 {^let ic1_ma = (.*)$} XQ2 {^let ic2_ma = (.*)$} XQ3 {^let ic3_ma = (.*)$}
-            XQa {^let core_ua = (.*)$}} {
-        set units [lmap {- unit} [regexp -all -inline -line "^(${name}(?:_\\d+)?) " $text] {string tolower $unit}]
-        regexp -line $pattern $dc -> sum
-        set probes [lmap {- unit} [regexp -all -inline {@q\.x1\.([a-z0-9_]+)\.qnpn13g2} $sum] {set unit}]
-        lappend result [expr {[lsort $probes] eq [lsort $units]}]
-        if {$name ne "XQa"} {
-            regexp -line "^let ic[string index $name end] = (.*)\$" $startup -> sum
+    foreach n {1 2 3} {
+        set units [lmap {- unit} [regexp -all -inline -line "^(XQ${n}(?:_\\d+)?) " $text] {string tolower $unit}]
+        foreach {deck pattern} [list $dc "^let ic${n}_ma = (.*)\$" $startup "^let ic$n = (.*)\$"] {
+            regexp -line $pattern $deck -> sum
             set probes [lmap {- unit} [regexp -all -inline {@q\.x1\.([a-z0-9_]+)\.qnpn13g2} $sum] {set unit}]
             lappend result [expr {[lsort $probes] eq [lsort $units]}]
         }
     }
     set result
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test lna-netlist-no-ideal {every device of the LNA is a kit device, a coil model or a cell} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
@@ -124,7 +116,7 @@ test lna-base-feed-at-least-2k {each base is fed through at least 2 kohm of rppd
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
     set values {}
     foreach n {1 2 3} {
-        if {![regexp -line "^XRb$n x$n b$n VSS rppd w=(\\S+) l=(\\S+)$" $text -> w l]} {
+        if {![regexp -line "^XRb$n VCC b$n VSS rppd w=(\\S+) l=(\\S+)$" $text -> w l]} {
             lappend values missing
             continue
         }
@@ -151,20 +143,23 @@ test lna-dc-bench-every-npn {the dc bench takes VCE of each npn13G2 of cells/lna
     }
     set wanted [lsort -unique $wanted]
     list [llength $wanted] [expr {$wanted eq [lsort $taken]}]
-} -result {8 1}
+} -result {4 1}
 
 # HAND VALUES
-test lna-core-resistor-hand {Vt ln 8 / 50 uA at 27 C is 1075.7 ohm} -body {
-    format %.1f [amires::lna::core_resistor 50e-6]
-} -result 1075.7
+test lna-sink-units {3.6, 1.2 and 4.25 mA in sink units of 200 uA are 18, 6 and 21 units} -body {
+    set record $sized
+    dict set record bias sink current 200e-6
+    foreach n {1 2 3} ic {3.6e-3 1.2e-3 4.25e-3} {
+        dict set record stage$n ic $ic
+    }
+    lmap n {1 2 3} {amires::lna::sink_units $record $n}
+} -result {18 6 21}
 
-test lna-pmos-units {150 uA is six units of half the 50 uA core} -body {
-    amires::lna::pmos_units {core 50e-6 reference 150e-6}
-} -result 6
-
-test lna-pmos-units-not-whole {160 uA is no whole number of 25 uA units} -body {
-    amires::lna::pmos_units {core 50e-6 reference 160e-6}
-} -returnCodes error -match glob -result "*no whole number of PMOS units*"
+test lna-sink-units-least {a stage of less than half a unit's current still has one unit} -body {
+    set record $sized
+    dict set record stage2 ic 50e-6
+    amires::lna::sink_units $record 2
+} -result 1
 
 test lna-output-match-hand {200 ohm at 30 GHz: Q 1.732, a series 61.26 fF, 45.94 fF in parallel} -body {
     set match [amires::size::output_match 200.0 [expr {2 * acos(-1) * 30e9}]]
@@ -229,9 +224,9 @@ test lna-record-rb-under-2k {a base feed of 1.9 kohm is under the 2 kohm floor} 
     amires::record::read [record_with {bias rb} 1.9k]
 } -returnCodes error -match glob -result "*bias.rb: must be at least 2000*"
 
-test lna-record-garbled-references {a sized record whose core resistor is not a number fails} -body {
-    amires::record::read [record_with {references core} 1o75]
-} -returnCodes error -match glob -result "*references.core: not a number*"
+test lna-record-garbled-sinks {a sized record whose sink rppd is not a number fails} -body {
+    amires::record::read [record_with {sinks r1} 1o75]
+} -returnCodes error -match glob -result "*sinks.r1: not a number*"
 
 # BIAS SEARCH
 test lna-bias-search-unreachable {30 mA in stage 3 is out of the bias search's reach and fails} -body {
@@ -241,78 +236,62 @@ test lna-bias-search-unreachable {30 mA in stage 3 is out of the bias search's r
 } -returnCodes error -match glob -result "*bias search did not set the stage currents*"
 
 # BENCHES ON THE SCHEMATIC
-# The reference current at typ from the formula: the PTAT core carries Vt ln 8
-# over the drawn core rppd at its sheet resistance, and each reference
-# leg six PMOS units of half of it. The dc bench must agree within 10%.
-test lna-reference-current-hand {the core and reference currents of the dc bench at typ agree with Vt ln 8 / R within 10%} -body {
+# A bench deck with lines added before its print
+proc bench_with {name bench corner lines} {
+    set folder [fresh_folder $name]
+    set deck [amires::lna::bench_deck $bench $corner]
+    set at [string first "print icc_ma" $deck]
+    set deck "[string range $deck 0 $at-1][join $lines \n]\n[string range $deck $at end]"
+    amires::tools::spiceinit $folder
+    return [amires::tools::ngspice $folder $deck]
+}
+
+# The master current at typ from Ohm's law on the drawn XRm, between the
+# clamp node and the master diode's gate
+test lna-master-current-hand {the dc bench's master current at typ is (Vd - Vg) over the drawn XRm within 2%} -body {
     set text [amires::tools::read_file [file join $::root cells lna.spice]]
-    regexp -line {^XRp ep VSS VSS rppd w=(\S+) l=(\S+)$} $text -> w l
+    regexp -line {^XRm d g VSS rppd w=(\S+) l=(\S+)$} $text -> w l
     set r [amires::tank::rppd_ohm [amires::record::number $w] [amires::record::number $l]]
-    set core [expr {[amires::lna::thermal_voltage] * log(8) / $r}]
-    set reference [expr {[amires::lna::pmos_units [dict get $sized bias]] * $core / 2}]
-    set printed [run_bench reference dc [dict get $corners typ]]
-    set result [list [expr {abs([dict get $printed core_ua] * 1e-6 / $core - 1) <= 0.1}]]
-    foreach n {1 2 3} {
-        lappend result [expr {abs([dict get $printed iref${n}_ua] * 1e-6 / $reference - 1) <= 0.1}]
-    }
-    set result
-} -result {1 1 1 1}
+    set printed [bench_with master dc [dict get $corners typ] [list "let vd = v(x1.d)" "let vg = v(x1.g)" "print vd vg"]]
+    set hand [expr {([dict get $printed vd] - [dict get $printed vg]) / $r}]
+    list [expr {abs([dict get $printed master_ua] * 1e-6 / $hand - 1) <= 0.02}] \
+        [format "%.1f and %.1f uA" [dict get $printed master_ua] [expr {$hand * 1e6}]]
+} -match glob -result {1 *}
 
 test lna-startup-settles {the startup bench at typ settles} -body {
     dict get [run_bench startup startup [dict get $corners typ]] settled
 } -result 1.000000e+00
 
-# The mirror's gate is shorted to VCC in the transient, from its start
-# until release, while the operating point is taken with it free
+# The master diode's gate is shorted to VSS in the transient, from its
+# start until release, while the operating point is taken with it free
 proc hold_lines {release} {
-    return [list "Shold x1.b vcc hold 0 holding" "Vhold hold 0 dc 0 pwl(0 1 $release 1 [expr {$release + 10e-9}] 0)" \
+    return [list "Shold x1.g vss hold 0 holding" "Vhold hold 0 dc 0 pwl(0 1 $release 1 [expr {$release + 10e-9}] 0)" \
         ".model holding sw vt=0.5 ron=1 roff=1g"]
 }
 
-test lna-startup-reference-held {with the reference held off to the end the startup bench prints settled = 0} -body {
+test lna-startup-master-held {with the master held off to the end the startup bench prints settled = 0} -body {
     dict get [run_bench held startup [dict get $corners typ] [hold_lines 7e-6]] settled
 } -result 0.000000e+00
 
+# The bias has no start-up device, because no node of it can rest
+# without current: released at 2 us, it settles
 test lna-startup-recovers {held off until 2 us and then let go, the bias starts again and settles} -body {
     dict get [run_bench released startup [dict get $corners typ] [hold_lines 2e-6]] settled
 } -result 1.000000e+00
 
-# The same release on a copy of the cell without the start-up's pull-down
-# XMs: the core stays in its zero-current state, which shows that XMs is
-# what starts it
-test lna-startup-needs-kick {without XMs the released bias stays off} -body {
-    set folder [fresh_folder no-kick]
-    set cell [amires::tools::read_file [file join $::root cells lna.spice]]
-    if {![regsub -line {^XMs b s VSS VSS .*$} $cell "* XMs left out" cell]} {
-        error "cells/lna.spice has no XMs"
-    }
-    set copy [file join $folder lna.spice]
-    amires::tools::write_file $copy $cell
-    set deck [amires::lna::bench_deck startup [dict get $corners typ] [hold_lines 2e-6]]
-    set deck [string map [list [file join $::root cells lna.spice] $copy] $deck]
-    amires::tools::spiceinit $folder
-    dict get [amires::tools::ngspice $folder $deck] settled
-} -result 0.000000e+00
-
-# The reference legs hold their mirror ratio at slow_hot, the corner of
-# least headroom: each leg within 10% of six units of the core's diode leg
-test lna-reference-legs-slow-hot {at 1.08 V and 85 C each reference leg carries its share of the core current} -body {
-    set lines {}
-    foreach name {1 2 3 b} {
-        lappend lines "let leg$name = @n.x1.xm[expr {$name eq "b" ? "b" : "r$name"}].nsg13_lv_pmos\[ids\]"
-    }
-    lappend lines "print leg1 leg2 leg3 legb"
-    set folder [fresh_folder legs]
-    set deck [amires::lna::bench_deck dc [dict get $corners slow_hot]]
-    set at [string first "print icc_ma" $deck]
-    set deck "[string range $deck 0 $at-1][join $lines \n]\n[string range $deck $at end]"
-    amires::tools::spiceinit $folder
-    set printed [amires::tools::ngspice $folder $deck]
-    set units [amires::lna::pmos_units [dict get $sized bias]]
-    lmap n {1 2 3} {
-        expr {abs([dict get $printed leg$n] / ($units / 2.0 * [dict get $printed legb]) - 1) <= 0.1}
-    }
-} -result {1 1 1}
+# The sinks hold their currents at slow_hot, the corner of least headroom:
+# with VCC 50 mV under the row's 1.08 V, each emitter and so each sink's
+# drain falls by about 50 mV, and a sink out of saturation would let its
+# current fall with it
+test lna-sinks-hold-slow-hot {at 85 C with VCC at 1.03 V each stage current lies within 2% of its value at 1.08 V} -body {
+    set corner [dict get $corners slow_hot]
+    set at [run_bench sinks-rated dc $corner]
+    dict set corner vdd [expr {[dict get $corner vdd] - 0.05}]
+    set under [run_bench sinks-under dc $corner]
+    set changes [lmap n {1 2 3} {expr {[dict get $under ic${n}_ma] / [dict get $at ic${n}_ma] - 1}}]
+    list {*}[lmap change $changes {expr {abs($change) <= 0.02}}] \
+        [join [lmap change $changes {format %+.1f%% [expr {100 * $change}]}] ", "]
+} -match glob -result {1 1 1 *}
 
 # An extra load on VCC in the transient alone moves the supply current
 # by a known share of its operating point

@@ -66,7 +66,7 @@ test mismatch-array-deck {a stage drawn as an array sums its units' currents and
 } -result {{{let ic2_ma = (@q.x1.xq2_1.qnpn13g2[ic] + @q.x1.xq2_2.qnpn13g2[ic]) * 1e3}} {area_xq2_1 area_xq2_2} 1 {XQ2_1 XQ2_2}}
 
 test mismatch-netlist-unknown {a name in drawn that is no kit device is an error} -body {
-    amires::mismatch::netlist $lna_text {XQ1 XQ9}
+    amires::mismatch::netlist $lna_text {XQv XQ9}
 } -returnCodes error -result {mismatch: XQ9 is no kit device of the subckt lna}
 
 test mismatch-netlist-all {drawn = all leaves the netlist as it is} -body {
@@ -111,9 +111,11 @@ test mismatch-run-failed {a failed run is an error that names its folder} -body 
 } -result {1 1}
 
 # ONE DEVICE ALONE AGAINST A FINITE DIFFERENCE
-# ic1's variance with the first unit of stage 1 alone, against the slope
+# ic1's variance with the bias's clamp XQv alone, against the slope
 # between the two samples of least and largest area times the variance of
-# the printed areas
+# the printed areas. The clamp's VBE sets the master current, so its area
+# moves every stage, where a stage's own unit moves it little against its
+# sink.
 proc agrees {measured predicted} {
     expr {abs($measured / $predicted - 1) <= 0.15}
 }
@@ -133,25 +135,25 @@ proc predicted_variance {table group} {
     return [expr {$slope ** 2 * [amires::mismatch::variance $areas]}]
 }
 
-set first_unit [lindex [dict get [amires::mismatch::stage_units $lna_text] 1] 0]
-set alone_table [amires::mismatch::study $lna_text [dict create $first_unit [list $first_unit]] {1 2 3 4 5 6 7 8} \
+set clamp XQv
+set alone_table [amires::mismatch::study $lna_text [dict create $clamp [list $clamp]] {1 2 3 4 5 6 7 8} \
     [mismatch_folder alone]]
 
-test mismatch-alone-slope {ic1's variance with stage 1's first unit alone is the finite difference's to 15%} -body {
-    set measured [dict get [amires::mismatch::shares $alone_table] ic1_ma groups $first_unit variance]
-    agrees $measured [predicted_variance $alone_table $first_unit]
+test mismatch-alone-slope {ic1's variance with the clamp alone is the finite difference's to 15%} -body {
+    set measured [dict get [amires::mismatch::shares $alone_table] ic1_ma groups $clamp variance]
+    agrees $measured [predicted_variance $alone_table $clamp]
 } -result 1
 
 test mismatch-alone-doubled {the same values with ic1's deviations doubled fall outside 15%} -body {
-    set rows [dict get $alone_table $first_unit]
+    set rows [dict get $alone_table $clamp]
     set mean [amires::mismatch::mean [lmap {seed values} $rows {dict get $values ic1_ma}]]
     dict for {seed values} $rows {
         dict set rows $seed ic1_ma [expr {$mean + 2 * ([dict get $values ic1_ma] - $mean)}]
     }
     set planted $alone_table
-    dict set planted $first_unit $rows
-    set measured [dict get [amires::mismatch::shares $planted] ic1_ma groups $first_unit variance]
-    agrees $measured [predicted_variance $alone_table $first_unit]
+    dict set planted $clamp $rows
+    set measured [dict get [amires::mismatch::shares $planted] ic1_ma groups $clamp variance]
+    agrees $measured [predicted_variance $alone_table $clamp]
 } -result 0
 
 test mismatch-alone-bound {the bound of 15% holds at 14.9% and fails at 15.1%} -body {

@@ -27,6 +27,8 @@ namespace eval amires::comp {
         c1 v(x1.c1)
         c2 v(x1.c2)
         c3 v(x1.c3)
+        tail2 v(x1.tail2)
+        tail3 v(x1.tail3)
         ic1 ic1
     }
 }
@@ -244,7 +246,7 @@ proc amires::comp::gains {data levels} {
         dict lappend result stage1 [expr {20 * log10([dict get $amplitudes ic1] / [dict get $amplitudes b1])}]
         dict lappend result base [dict get $amplitudes b1]
         set peak 0.0
-        foreach {collector emitter} {c1 e1 c2 vss c3 vss} {
+        foreach {collector emitter} {c1 e1 c2 tail2 c3 tail3} {
             lassign [window $data $collector $emitter $from $to] times values
             foreach t $times v $values {
                 if {$t >= $from && $t <= $to} {
@@ -318,7 +320,8 @@ proc amires::comp::run {{wiring ""}} {
 # knee (VBIC's qb with IKF), in series with its degeneration: re and Le
 # carry the collector current, so Le di/dt = vb - vbe(i) - re i. A tone
 # at the base drives it, on a DC level that the base feed (rdc, Rb over
-# beta) lowers as the mean current rises. The current over one period is
+# beta) lowers as the mean current rises, or that holds the mean current
+# where a sink forces it. The current over one period is
 # found by implicit Euler steps from the operating point, a fixed number
 # of periods, and its fundamental by the trapezoid rule. Returns the base
 # amplitude (V) at which the transconductance from base to collector
@@ -377,18 +380,23 @@ proc amires::comp::period {device a d} {
 }
 
 # The fundamental of the current once the base feed has settled, by
-# secant steps on the DC shift, a fixed number of rounds
+# secant steps on the DC shift, a fixed number of rounds. Where a sink at
+# the emitter holds the mean current (held 1), the shift is the one that
+# gives the quiescent current back, and its residual is taken in volts as
+# the thermal voltage times the current's relative error.
 proc amires::comp::stage_at {device a} {
     variable feed_rounds
     set rdc [dict get $device rdc]
     set ic [dict get $device ic]
+    set held [expr {[dict exists $device held] && [dict get $device held]}]
+    set scale [expr {0.025 / $ic}]
     set d0 0.0
     lassign [period $device $a $d0] mean first
-    set r0 [expr {$d0 + $rdc * ($mean - $ic)}]
-    set d1 [expr {-$rdc * ($mean - $ic)}]
+    set r0 [expr {$held ? $scale * ($mean - $ic) : $d0 + $rdc * ($mean - $ic)}]
+    set d1 [expr {$held ? -$r0 : -$rdc * ($mean - $ic)}]
     for {set round 0} {$round < $feed_rounds} {incr round} {
         lassign [period $device $a $d1] mean first
-        set r1 [expr {$d1 + $rdc * ($mean - $ic)}]
+        set r1 [expr {$held ? $scale * ($mean - $ic) : $d1 + $rdc * ($mean - $ic)}]
         if {abs($r1) < 1e-7} {
             return [list $first $a $mean]
         }

@@ -1,22 +1,7 @@
 namespace eval amires::lna {
-    # MOS DEVICES OF THE BIAS
-    # One unit of the PMOS mirror carries half the core current; every leg
-    # is a whole number of units
-    variable pmos {w 120u l 2u}
-    variable startup {
-        sense {w 5u l 1u}
-        sense_load 150e3
-        pullup 200e3
-        switch {w 1u l 0.5u}
-        kick {w 0.5u l 1u}
-    }
-    # Emitters of the PTAT pair and of each stage reference
-    variable core_ratio 8
-    variable reference_nx 1
-    # MIM at each reference node, F
-    variable reference_mim 600e-15
-    # Side of one decoupling MIM and the rppd width of the tanks, m
-    variable decoupling_side 30e-6
+    # Side of one MIM of a decoupling or bypass array and the rppd width of
+    # the tanks, m
+    variable array_side 30e-6
     variable tank_rppd_width 2e-6
     # Width of an emitter rppd of a few ohm, drawn as parallel units
     variable degeneration_width 10e-6
@@ -28,21 +13,10 @@ proc amires::lna::thermal_voltage {} {
     return [expr {1.380649e-23 * $temperature / 1.602176634e-19}]
 }
 
-# The PTAT core: the emitter resistor of the 1:8 pair for the core current,
-# Vt ln 8 / I0 at typ
-proc amires::lna::core_resistor {current} {
-    variable core_ratio
-    return [expr {[thermal_voltage] * log($core_ratio) / $current}]
-}
-
-proc amires::lna::pmos_units {bias} {
-    set unit [expr {[dict get $bias core] / 2.0}]
-    set ratio [expr {[dict get $bias reference] / $unit}]
-    if {abs($ratio - round($ratio)) > 1e-6 || round($ratio) < 1} {
-        error "bias: the reference current [amires::tools::spice [dict get $bias reference]]A is no whole number\
-            of PMOS units of [amires::tools::spice $unit]A (half the core current)"
-    }
-    return [expr {int(round($ratio))}]
+# The sink units of stage n: its current over one unit's, at least one
+proc amires::lna::sink_units {record n} {
+    set unit [dict get $record bias sink current]
+    return [expr {max(1, int(round([dict get $record stage$n ic] / $unit)))}]
 }
 
 # A resistance under the least length at the width is drawn as parallel
@@ -74,13 +48,6 @@ proc amires::lna::stage_units {record n} {
     return 1
 }
 
-proc amires::lna::bias_units {bias key} {
-    if {[dict exists $bias units $key]} {
-        return [dict get $bias units $key]
-    }
-    return 1
-}
-
 proc amires::lna::unit_names {name count} {
     if {$count == 1} {
         return [list $name]
@@ -94,15 +61,6 @@ proc amires::lna::unit_numbers {count} {
         lappend numbers $i
     }
     return $numbers
-}
-
-# The base feed of stage n: the stage's own rb where the record gives one,
-# else the bias's
-proc amires::lna::stage_rb {record n} {
-    if {[dict exists $record stage$n rb]} {
-        return [dict get $record stage$n rb]
-    }
-    return [dict get $record bias rb]
 }
 
 # count instances of nx emitters each
@@ -129,7 +87,9 @@ proc amires::lna::mim {name a b c} {
 }
 
 proc amires::lna::mos {name kind d g s b size {m 1}} {
-    set text "$name $d $g $s $b sg13_lv_$kind w=[dict get $size w] l=[dict get $size l]"
+    set w [amires::netlist::um [dict get $size w]]
+    set l [amires::netlist::um [dict get $size l]]
+    set text "$name $d $g $s $b sg13_lv_$kind w=$w l=$l"
     if {$m > 1} {
         append text " m=$m"
     }
@@ -137,49 +97,31 @@ proc amires::lna::mos {name kind d g s b size {m 1}} {
 }
 
 # THE BIAS NETWORK
-# A PTAT core (npn13G2 1:8 with its emitter resistor under a PMOS mirror)
-# and one PMOS leg per stage into a diode-connected reference npn13G2. The
-# core's pair is an array of units, each XQa unit of one emitter beside an
-# XQb unit of eight, because the pair's area mismatch moves every stage at
-# once. The reference has an emitter resistor, because it runs at a lower
-# current density than its stage, and N x Rb in its base lead, so that its
-# base current drops as much as the stage's does in Rb. Each stage's base
-# is fed through Rb from the reference node x1, x2 or x3. values holds the
-# core resistor and the emitter resistors e1 to e3.
+# Each stage's emitter current is forced by an NMOS sink, a copy of the
+# master diode with its own source rppd, and each emitter is held at AC
+# ground by a MIM (the node tail1 below Le for stage 1, tail2 and tail3 at
+# the emitters of stages 2 and 3). The master current flows through an
+# rppd from the node d, which a diode-connected npn13G2 holds one VBE
+# above VSS, so it follows VCC only through the logarithm of the clamp's
+# current. No node of the bias can rest without current, so it needs no
+# start-up. Each stage's base is fed from VCC through Rb. values holds the
+# sinks' source rppds r1 to r3.
 proc amires::lna::bias_lines {record values} {
-    variable pmos
-    variable startup
-    variable core_ratio
-    variable reference_nx
-    variable reference_mim
     set bias [dict get $record bias]
     set width [dict get $bias width]
-    set units [pmos_units $bias]
-    set core_units [bias_units $bias core]
-    set reference_units [bias_units $bias reference]
-
-    lappend lines "* PTAT core" \
-        {*}[npn XQa a a VSS 1 $core_units] \
-        {*}[npn XQb b a ep $core_ratio $core_units] \
-        [rppd XRp ep VSS [dict get $values core] $width] \
-        [mos XMa pmos a b VCC VCC $pmos 2] \
-        [mos XMb pmos b b VCC VCC $pmos 2]
-    lappend lines "* Start-up: while the sensing leg carries no current, XMs pulls the mirror's gate down" \
-        [mos XMd pmos d b VCC VCC [dict get $startup sense]] \
-        [rppd XRd d VSS [dict get $startup sense_load] 0.5e-6] \
-        [rppd XRs s VCC [dict get $startup pullup] 0.5e-6] \
-        [mos XMk nmos s d VSS VSS [dict get $startup switch]] \
-        [mos XMs nmos b s VSS VSS [dict get $startup kick]]
+    set master [dict get $bias master]
+    set sink [dict get $bias sink]
+    lappend lines "* Master, fed from one VBE above VSS" \
+        [rppd XRv VCC d [dict get $bias clamp] $width] \
+        "XQv d d VSS VSS npn13G2 Nx=1" \
+        [rppd XRm d g [dict get $master r] $width] \
+        [mos XMm nmos g g VSS VSS $master]
     foreach n {1 2 3} {
-        set ratio [expr {[dict get $record stage$n ic] / [dict get $bias reference]}]
-        set rb [stage_rb $record $n]
-        lappend lines "* Reference of stage $n" \
-            [mos XMr$n pmos x$n b VCC VCC $pmos $units] \
-            {*}[npn XQr$n x$n br$n er$n $reference_nx $reference_units] \
-            [rppd XRe$n er$n VSS [dict get $values e$n] $width] \
-            [rppd XRn$n x$n br$n [expr {$ratio * $rb}] $width] \
-            [mim XCx$n x$n VSS $reference_mim] \
-            [rppd XRb$n x$n b$n $rb $width]
+        lappend lines "* Sink of stage $n" \
+            [mos XMe$n nmos tail$n g se$n VSS $sink [sink_units $record $n]] \
+            [rppd XRs$n se$n VSS [dict get $values r$n] [dict get $sink width]] \
+            [mim_array XCe$n tail$n VSS [dict get $bias bypass]] \
+            [rppd XRb$n VCC b$n [dict get $bias rb] $width]
     }
     return $lines
 }
@@ -251,18 +193,19 @@ proc amires::lna::tank_side {name node side width {code 8}} {
 proc amires::lna::stage_device {record n collector} {
     variable degeneration_width
     if {![dict exists $record stage$n re]} {
-        return [stage_npn $record $n $collector VSS]
+        return [stage_npn $record $n $collector tail$n]
     }
     return [list {*}[stage_npn $record $n $collector e$n] \
-        [rppd XRd$n e$n VSS [dict get $record stage$n re] $degeneration_width]]
+        [rppd XRd$n e$n tail$n [dict get $record stage$n re] $degeneration_width]]
 }
 
-proc amires::lna::decoupling {name c} {
-    variable decoupling_side
-    set one [amires::tank::cmim_farad $decoupling_side]
+# At least c as MIMs of the largest side
+proc amires::lna::mim_array {name a b c} {
+    variable array_side
+    set one [amires::tank::cmim_farad $array_side]
     set count [expr {max(1, int(ceil($c / $one - 1e-9)))}]
-    set side [amires::netlist::um $decoupling_side]
-    return "$name VCC VSS cap_cmim w=$side l=$side[expr {$count > 1 ? " m=$count" : ""}]"
+    set side [amires::netlist::um $array_side]
+    return "$name $a $b cap_cmim w=$side l=$side[expr {$count > 1 ? " m=$count" : ""}]"
 }
 
 # The schematic. The options are for the sizing's own decks: match 0
@@ -295,7 +238,7 @@ proc amires::lna::text {record path {options {}}} {
     set damping [dict get $input damping]
     lappend lines "* Loss below the band, where the base has a negative resistance" \
         [rppd XRdamp b1 bd [dict get $damping r] $tank_rppd_width] [mim XCdamp bd VSS [dict get $damping c]] \
-        {*}[stage_npn $record 1 c1 e1] [inductor XLe e1 VSS $record le]
+        {*}[stage_npn $record 1 c1 e1] [inductor XLe e1 tail1 $record le]
 
     foreach n {1 2 3} {
         set load [dict get $record load$n]
@@ -316,10 +259,10 @@ proc amires::lna::text {record path {options {}}} {
         if {$n < 3} {
             lappend lines {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width $code]
         }
-        lappend lines [decoupling XCd$n [dict get $record lna decoupling]]
+        lappend lines [mim_array XCd$n VCC VSS [dict get $record lna decoupling]]
     }
 
-    lappend lines "* BIAS" {*}[bias_lines $record [dict get $record references]]
+    lappend lines "* BIAS" {*}[bias_lines $record [dict get $record sinks]]
     lappend lines ".ends lna"
     return "[join $lines \n]\n"
 }

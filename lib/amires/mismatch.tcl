@@ -275,14 +275,15 @@ proc amires::mismatch::collect {i channel folder} {
 
 # THE STUDY
 # Every kit device draws in exactly one group, so that the shares can sum
-# to the whole draw
+# to the whole draw. Each npn13G2, MOS and rppd draws alone but for the
+# tanks' rppds and the damping, which carry no DC current.
 proc amires::mismatch::default_groups {text} {
-    set pattern {^X(Q[123ab]|Rp|M[ab]|Mr\d+|Qr\d+|Re\d+|Rn\d+|Rb\d+|Rd\d+)$}
+    set quiet {^X(R[123][ps]|Rdamp)$}
     set groups {}
     set rest {}
     foreach instance [instances $text] {
         lassign $instance name model
-        if {$model ne "cap_cmim" && [regexp -nocase $pattern [array_name $name]]} {
+        if {$model ne "cap_cmim" && ![regexp $quiet $name]} {
             dict set groups $name [list $name]
         } else {
             lappend rest $name

@@ -61,7 +61,6 @@ namespace eval amires::record {
         ic        {= num >0 ""}
         nx        {= int 1 40}
         units?    {= int 1 8}
-        rb?       {= num 2000 ""}
         load      {= {xfmr1 xfmr2} "" ""}
         form?     {= word "" ""}
         Q1        {= num >1 ""}
@@ -71,7 +70,6 @@ namespace eval amires::record {
         ic        {= num >0 ""}
         nx        {= int 1 40}
         units?    {= int 1 8}
-        rb?       {= num 2000 ""}
         load      {= {ind3} "" ""}
         re?       {= num >0 ""}
         rtank     {= num >0 ""}
@@ -92,11 +90,12 @@ namespace eval amires::record {
         underpass $underpass \
     ]
     variable bias {
-        core      {= num >0 ""}
-        reference {= num >0 ""}
+        clamp     {= num >0 ""}
+        master    {r {= num >0 ""} w {= num >0 ""} l {= num >0 ""}}
+        sink      {w {= num >0 ""} l {= num >0 ""} current {= num >0 ""} width {= num 0.5e-6 ""}}
+        bypass    {= num >0 ""}
         rb        {= num 2000 ""}
         width     {= num 0.5e-6 ""}
-        units?    {core {= int 1 16} reference {= int 1 8}}
     }
     # The coil forms that the geometry search varies. A Z11 stage takes the
     # form named transformer unless its key form names another. margin is
@@ -159,7 +158,7 @@ namespace eval amires::record {
         le        $coil_device \
         lg        $coil_device \
         match     {cin {= num 0 ""} cbase {= num 0 ""}} \
-        references {core {= num >0 ""} e1 {= num >0 ""} e2 {= num >0 ""} e3 {= num >0 ""}} \
+        sinks     {r1 {= num >0 ""} r2 {= num >0 ""} r3 {= num >0 ""}} \
     ]
 }
 

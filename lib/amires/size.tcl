@@ -43,9 +43,6 @@ proc amires::size::check_design {record path} {
             }
         }
     }
-    if {[catch {amires::lna::pmos_units [dict get $record bias]} message]} {
-        lappend faults $message
-    }
     foreach n {1 2 3} {
         set nx [dict get $record stage$n nx]
         set units [amires::lna::stage_units $record $n]

@@ -2,6 +2,8 @@ namespace eval amires::lna {
     # Bias search at typ, by count
     variable bias_steps 8
     variable bias_tolerance 0.005
+    # A sink's source rppd is no smaller than this, ohm
+    variable sink_floor 2.0
 }
 
 # The bias network with the three stages' devices, collectors at VCC and
@@ -11,7 +13,7 @@ proc amires::lna::bias_deck {record values} {
         {*}[typ_header [dict get $record lna vcc]] \
         {*}[bias_lines $record $values] \
         {*}[stage_npn $record 1 VCC e1] \
-        [inductor XLe e1 VSS $record le]
+        [inductor XLe e1 tail1 $record le]
     foreach n {2 3} {
         lappend lines {*}[stage_device $record $n VCC]
     }
@@ -24,22 +26,17 @@ proc amires::lna::bias_deck {record values} {
     return "[join $lines \n]\n"
 }
 
-# The emitter resistors that set each stage's current at typ: a secant on
-# log(ic) against each resistor, all three stages in one ngspice run per
+# The sinks' source rppds that set each stage's current at typ: a secant
+# on log(ic) against each rppd, all three stages in one ngspice run per
 # step, by count. The record must hold le, the geometry of Le.
 proc amires::lna::bias_search {record folder} {
     variable bias_steps
     variable bias_tolerance
-    variable reference_nx
-    set bias [dict get $record bias]
-    set reference [dict get $bias reference]
-    set vt [thermal_voltage]
-    set values [dict create core [core_resistor [dict get $bias core]]]
+    variable sink_floor
+    # First guess: 45 mV across each source rppd
+    set values {}
     foreach n {1 2 3} {
-        set ic [dict get $record stage$n ic]
-        set emitters [expr {$reference_nx * [bias_units $bias reference]}]
-        set density [expr {$ic / [dict get $record stage$n nx] / ($reference / $emitters)}]
-        dict set values e$n [expr {max(20.0, 1.5 * $vt * log(max($density, 1.0)) / $reference + 20.0)}]
+        dict set values r$n [expr {0.045 / [dict get $record stage$n ic]}]
     }
     set history {}
     for {set step 0} {$step < $bias_steps} {incr step} {
@@ -59,24 +56,26 @@ proc amires::lna::bias_search {record folder} {
             }
             set miss [expr {log($ic / $target)}]
             set worst [expr {max($worst, abs($miss))}]
-            set r [dict get $values e$n]
+            set r [dict get $values r$n]
             dict set values ic$n $ic
-            # A stage already within the tolerance keeps its resistor. Its
+            # A stage already within the tolerance keeps its rppd. Its
             # secant would divide the simulator's noise by a step of
-            # milliohms, and once threw the resistor to its floor.
+            # milliohms, and once threw a resistor to its floor.
             if {abs($miss) <= $bias_tolerance} {
                 dict unset history $n
                 continue
             }
-            set slope [expr {$reference / (2.0 * $vt)}]
+            # The current falls as the rppd grows; half the sink's drive
+            # is taken to drop across it at first
+            set slope [expr {-1.0 / (2.0 * $r)}]
             if {[dict exists $history $n]} {
                 lassign [dict get $history $n] r0 miss0
-                if {abs($r - $r0) > 1e-6 && ($miss - $miss0) / ($r - $r0) > 0} {
+                if {abs($r - $r0) > 1e-6 && ($miss - $miss0) / ($r - $r0) < 0} {
                     set slope [expr {($miss - $miss0) / ($r - $r0)}]
                 }
             }
             dict set history $n [list $r $miss]
-            dict set next e$n [expr {max(1.0, $r - $miss / $slope)}]
+            dict set next r$n [expr {max($sink_floor, $r - $miss / $slope)}]
         }
         if {$worst <= $bias_tolerance} {
             return [dict merge $values [dict create steps [expr {$step + 1}]]]
@@ -87,4 +86,3 @@ proc amires::lna::bias_search {record folder} {
     error "the bias search did not set the stage currents within [expr {100 * $bias_tolerance}]% in $bias_steps\
         runs; the last run gave $reached A"
 }
-

@@ -87,8 +87,8 @@ proc amires::size::record_text {design_path result} {
     set match [dict get $result input match]
     lappend lines "match {cin [number [dict get $match cin]] cbase [number [dict get $match cbase]]}"
     set bias [dict get $result bias]
-    lappend lines "" "# Bias resistors in ohm: the PTAT core's, Vt ln 8 / I0 at typ, and the emitter" \
-        "# resistor of each stage's reference, found by ngspice at typ for the stage's ic" \
-        "references {core [number [dict get $bias core]] e1 [number [dict get $bias e1]] e2 [number [dict get $bias e2]] e3 [number [dict get $bias e3]]}"
+    lappend lines "" "# The source rppd of each stage's sink in ohm, found by ngspice at typ for the" \
+        "# stage's ic" \
+        "sinks {r1 [number [dict get $bias r1]] r2 [number [dict get $bias r2]] r3 [number [dict get $bias r3]]}"
     return "[join $lines \n]\n"
 }

@@ -233,12 +233,11 @@ proc amires::size::report {result record figures design_path sized_path} {
             [amires::netlist::um [dict get $coil diameter]] inside | [format %.1f [dict get $found model q]] |"
     }
     set bias [dict get $result bias]
-    lappend lines "" "The PTAT core's rppd is Vt ln 8 over the core current at typ,\
-        [format %.1f [dict get $bias core]] ohm. The emitter rppd of each stage's reference was found by\
-        [dict get $bias steps] runs of the bias network with the three stages at typ (Le in stage 1's emitter, collectors at\
-        VCC):" "" "| stage | reference emitter rppd | collector current | record |" "|---|---|---|---|"
+    lappend lines "" "The source rppd of each stage's sink was found by [dict get $bias steps] runs of the bias network\
+        with the three stages at typ (Le in stage 1's emitter, collectors at VCC):" "" \
+        "| stage | sink units | sink source rppd | collector current | record |" "|---|---|---|---|---|"
     foreach n {1 2 3} {
-        lappend lines "| $n | [format %.1f [dict get $bias e$n]] ohm |\
+        lappend lines "| $n | [amires::lna::sink_units $record $n] | [format %.1f [dict get $bias r$n]] ohm |\
             [format %.3f [expr {[dict get $bias ic$n] * 1e3}]] mA | [format %.3f [expr {[dict get $record stage$n ic] * 1e3}]] mA |"
     }
 

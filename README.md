@@ -18,7 +18,7 @@ The transformer departs from the specification's text. The specification places 
 
 The LNA departs from the plan in six places, each for a reason given in doc/lna.md:
 
-- The bias feeds each stage's reference npn13G2 from PMOS mirror legs (sg13_lv_pmos) of a PTAT core, not from NMOS mirrors. Only a device that sources current from VCC can feed a reference that sits a VBE above ground, and at 1.08 V an NMOS or a second VBE does not fit. NMOS devices start the core.
+- The bias is built from rppd and sg13_lv_nmos mirrors as the specification names it, but it forces each stage's current at the emitter with an NMOS sink, whose node a MIM holds at AC ground, instead of mirroring a reference npn13G2 into the stage. A reference npn13G2 sits a VBE above ground, and only a PMOS or an rppd can feed it from VCC. Of three recorded attempts with NMOS mirrors, only the sinks met the supply row at every corner with less spread than the PMOS legs that fed the references before, because the kit draws each npn13G2's area with 10% and a reference sets its stage's current through that area (reports/bias_nmos.md).
 - The trim banks are not built. Each tank MIM holds its bank's capacitance at code 8, and the ports T1 to T3 are not on the cell yet (amires:trim in signoff/pending).
 - The loss below the band sits at the base of stage 1, an rppd of 1 kohm with a 1 pF MIM to VSS, not in stages 2 and 3 as the plan prefers. Without it the base of stage 1 has a negative resistance from 13 to 21 GHz, from its own feedback through Cbc while load 1 is inductive, so S11 rises above 0 dB there and mu falls below 0. The loss is placed where the negative resistance appears, and loss in stages 2 and 3 was not tried. It costs 0.28 dB of noise figure at typ and 0.24 dB of gain (doc/lna.md).
 - The benches return the RF ports to the chip's VSS, as GSG probes on the chip's ground pads do, and feed the supply through the stated leads. With the ports on the board's ground the VSS lead is common to input, output and supply, and a kick does not decay (reports/supply_kick.md).
@@ -48,7 +48,7 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 `amires prove` compares the model and the exact series-loss network with ngspice `.ac` and `.pz` at the six cases of the plan and ends with `PROVE PASS` or `PROVE FAIL`. `amires search` finds the k and Q2 of the largest gain-bandwidth product of Z11 and of Z21 under a ripple limit, by default for the first reference's load of L = 200 pH, C = 155 fF and Q1 = 12.7; `--k 0.2` holds k.
 
-The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any npn13G2 and each stage's current. The startup bench (benches/startup.sp) ramps VCC from 0 in 1 us and prints settled = 1 when the supply current and every stage's current lie within 5% of the operating point 5 us later. Both take the supply leads of benches/supply.inc.
+The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any npn13G2, each stage's current, the master current of the bias, the least drain-source voltage of any sink and the least collector-base voltage of any stage. The startup bench (benches/startup.sp) ramps VCC from 0 in 1 us and prints settled = 1 when the supply current and every stage's current lie within 5% of the operating point 5 us later. Both take the supply leads of benches/supply.inc.
 
 The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample, with the sized record's wiring added at each hot end (`--wiring`). It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
 
@@ -56,7 +56,7 @@ The stab bench is the command `tclsh bin/amires bench stab`, run by signoff at t
 
 The comp bench is the command `tclsh bin/amires bench comp`, run by signoff at every corner. A 50 ohm source drives a 28 GHz tone into RFIN and a 50 ohm load closes RFOUT, both returning to the chip's VSS. In one transient with steps of 2 ps the tone steps from -60 dBm (the small-signal level) to -50 dBm and on in steps of 1 dB to -31 dBm. Where S21 has not fallen 1 dB by then, a second run goes on from -30 to -15 dBm. Each level settles for 3 ns, the first after the jump from -60 dBm for 6 ns, and is measured over the next 14 periods. The sweep stops short of where it must, because far past its 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops on a time step too small. S21 at each level comes from the fundamentals of the output and the source, by the trapezoid rule over those whole periods. The bench prints ip1db_dbm (the source power at which S21 has fallen 1 dB, interpolated between levels), s21_28g_db (S21 at -60 dBm) and vce_peak_v (the largest collector-emitter voltage of any stage at the first level at or past the 1 dB point). It fails when S21 does not fall by 1 dB within the sweep.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, kicks of the LNA schematic with its supply leads, each Z11 load's Q1 against the LNA's stability and gain, the attempts at the input P1dB stretch row, the impedance at each stage's base at 28 GHz, and which stage compresses first.
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, kicks of the LNA schematic with its supply leads, each Z11 load's Q1 against the LNA's stability and gain, the attempts at the input P1dB stretch row, the impedance at each stage's base at 28 GHz, which stage compresses first, each device's share of the stage currents' spread over mismatch, and the attempts at a bias of NMOS mirrors.
 
 ## Sign-off
 

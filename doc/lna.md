@@ -1,6 +1,6 @@
 # The LNA schematic
 
-The LNA is three common-emitter npn13G2 stages on one 1.2 V supply, with no cascode. Stage 1 drives the Z11 load xfmr1 and has emitter degeneration Le and an L input match (Lg with no shunt MIM on this record). Stage 2 drives xfmr2, stagger-tuned against xfmr1. Stage 3 drives the inductor ind3, whose tank feeds RFOUT through a series MIM. The stages are AC-coupled by MIMs and biased from a PTAT core through one reference npn13G2 per stage.
+The LNA is three common-emitter npn13G2 stages on one 1.2 V supply, with no cascode. Stage 1 drives the Z11 load xfmr1 and has emitter degeneration Le and an L input match (Lg with no shunt MIM on this record). Stage 2 drives xfmr2, stagger-tuned against xfmr1. Stage 3 drives the inductor ind3, whose tank feeds RFOUT through a series MIM. The stages are AC-coupled by MIMs. Each stage's emitter current is forced by an NMOS sink, a mirror of one master diode, and each emitter is held at AC ground by a MIM (stage 1's below Le).
 
 `amires netlist lna` writes cells/lna.spice from the sized record designs/lna28.sized.tcl. The loads are the cells xfmr1, xfmr2 and ind3, so the LNA's netlist needs no layout. The LNA itself is not laid out yet.
 
@@ -15,40 +15,36 @@ The trim ports T1 to T3 are not on the cell, because the banks are not built. Ea
 
 ## Devices
 
-Values are those of cells/lna.spice at commit 97876a4. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
+Values are those of cells/lna.spice written from the sized record of this change. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
 
 | device | type | nodes | size | role |
 |---|---|---|---|---|
 | XCblock | cap_cmim | RFIN, in | 25.77 um, 1 pF | DC block |
-| XLg | inductor2 | in, b1 | one turn of 5 um, 92.56 um inside, 215.0 pH, Q 18.2 | series L of the match (the match's sizing chose no shunt MIM) |
+| XLg | inductor2 | in, b1 | one turn of 5 um, 94.33 um inside, 220 pH, Q 18.3 | series L of the match (the match's sizing chose no shunt MIM) |
 | XRdamp, XCdamp | rppd, cap_cmim | b1 to VSS | 2 um wide, 1 kohm, and 1 pF | loss below the band |
-| XQ1 | npn13G2 | c1, b1, e1 | Nx = 8, 3.6 mA | stage 1 |
-| XLe | inductor2 | e1, VSS | one turn of 5 um, 59.13 um inside, 125.0 pH, Q 15.9 | emitter degeneration |
+| XQ1_1 to XQ1_4 | npn13G2 | c1, b1, e1 | Nx = 2 each, 3.6 mA in all | stage 1 |
+| XLe | inductor2 | e1, tail1 | one turn of 5 um, 59.13 um inside, 125.0 pH, Q 15.9 | emitter degeneration |
 | Xload1 | xfmr1 | c1, VCC, s1 | cell | Z11 load of stage 1 |
-| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | 29.8 fF, 34.3 fF | tank MIMs (fixed MIM and bank at code 8) |
-| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide, 617 ohm, 220 ohm | tank loss for Q1 = 2.2 and Q2 = 2.2 in the LNA |
+| XC1p, XC1s | cap_cmim | c1 or s1 to VCC | see cells/lna.spice | tank MIMs (fixed MIM and bank at code 8) |
+| XR1p, XR1s | rppd | c1 or s1 to VCC | 2 um wide | tank loss for Q1 = 2.2 and Q2 = 2.2 in the LNA |
 | XCc2 | cap_cmim | c1, b2 | 25.77 um, 1 pF | coupling |
-| XQ2 | npn13G2 | c2, b2, VSS | Nx = 2, 1.2 mA | stage 2 |
+| XQ2_1, XQ2_2 | npn13G2 | c2, b2, tail2 | Nx = 1 each, 1.2 mA in all | stage 2 |
 | Xload2 | xfmr2 | c2, VCC, s2 | cell | Z11 load of stage 2 |
-| XC2p, XC2s | cap_cmim | c2 or s2 to VCC | 28.4 fF, 33.7 fF | tank MIMs |
-| XR2p, XR2s | rppd | c2 or s2 to VCC | 2 um wide, 676 ohm, 545 ohm | tank loss for Q1 = 7 and Q2 = 4.10 in the LNA |
+| XC2p, XC2s, XR2p, XR2s | cap_cmim, rppd | c2 or s2 to VCC | 2 um wide rppd | tank MIMs and loss for Q1 = 7 and Q2 = 4.10 in the LNA |
 | XCc3 | cap_cmim | c2, b3 | 25.77 um, 1 pF | coupling |
-| XQ3 | npn13G2 | c3, b3, VSS | Nx = 3, 4.25 mA | stage 3 |
-| Xload3 | ind3 | c3, VCC | cell, 129.4 pH | stage-3 inductor |
-| XC3p | cap_cmim | c3, VCC | 74.7 fF | tank MIM |
-| XR3p | rppd | c3, VCC | 2 um wide, 113 ohm | tank loss for rtank = 65 ohm and Q = 2.5 |
+| XQ3_1 to XQ3_3 | npn13G2 | c3, b3, tail3 | Nx = 1 each, 4.25 mA in all | stage 3 |
+| Xload3 | ind3 | c3, VCC | cell | stage-3 inductor |
+| XC3p, XR3p | cap_cmim, rppd | c3, VCC | 2 um wide rppd | tank MIM and loss for rtank = 65 ohm and Q = 2.5 |
 | XCout | cap_cmim | c3, RFOUT | 7.18 um, 78.5 fF | output L-match and DC block |
 | XCd1 to XCd3 | cap_cmim | VCC, VSS | 30 um, m = 2, 2.7 pF each | decoupling at each load's common end |
-| XQa, XQb | npn13G2 | a, a or b, a, ep | Nx = 1 and 8 | PTAT pair |
-| XRp | rppd | ep, VSS | 1 um wide, 1076 ohm | sets the core current, Vt ln 8 / 50 uA |
-| XMa, XMb | sg13_lv_pmos | a or b, gate b | 120/2 um, m = 2 each | core mirror, 25 uA per unit |
-| XMd, XRd, XRs, XMk, XMs | pmos, rppd, nmos | d, s, b | 5/1 um, 150 kohm, 200 kohm, 1/0.5 um, 0.5/1 um | start-up |
-| XMr1 to XMr3 | sg13_lv_pmos | x1 to x3, gate b | 120/2 um, m = 6 each | 150 uA into each reference |
-| XQr1 to XQr3 | npn13G2 | x, br, er | Nx = 1 | stage references |
-| XRe1 to XRe3 | rppd | er, VSS | 1 um wide, 288, 320 and 743 ohm | reference emitter, sets each stage's current |
-| XRn1 to XRn3 | rppd | x, br | 1 um wide, 120, 40 and 142 kohm | N x Rb in the reference's base lead |
-| XCx1 to XCx3 | cap_cmim | x, VSS | 19.95 um, 600 fF | reference node decoupling |
-| XRb1 to XRb3 | rppd | x, b | 1 um wide, 5 kohm | base feed |
+| XRv | rppd | VCC, d | 1 um wide, 4 kohm | feeds the clamp |
+| XQv | npn13G2 | d, d, VSS | Nx = 1 | clamp, holds d one VBE above VSS |
+| XRm | rppd | d, g | 1 um wide, 9 kohm | sets the master current, about 51 uA at typ |
+| XMm | sg13_lv_nmos | g, g, VSS | 20/1 um | master diode |
+| XMe1 to XMe3 | sg13_lv_nmos | tail, g, se | 100/1 um, m = 18, 6 and 21 | emitter sinks |
+| XRs1 to XRs3 | rppd | se, VSS | 40 um wide, about 13, 39 and 10 ohm | each sink's source rppd, set by `amires size` for the stage's current |
+| XCe1 to XCe3 | cap_cmim | tail, VSS | 30 um, m = 8, 10.8 pF each | emitter bypass |
+| XRb1 to XRb3 | rppd | VCC, b | 1 um wide, 5 kohm | base feed |
 
 ## Input match
 
@@ -77,85 +73,114 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 ### Sized on the simulated impedance
 
-`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing run at d9ee37e:
+`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing of this change:
 
 | Le | Zb at 29.23 GHz | Lg | cin | cbase | worst S11, estimated |
 |---|---|---|---|---|---|
-| 65.4 pH | 29.1 - j25.5 ohm | 270 pH | 50 fF | 0 | -14.56 dB |
-| 85.0 pH | 35.4 - j26.1 ohm | 260 pH | 40 fF | 0 | -15.99 dB |
-| 100.0 pH | 40.2 - j26.8 ohm | 250 pH | 20 fF | 0 | -16.90 dB |
-| 125.0 pH (kept) | 48.1 - j28.1 ohm | 215 pH | 0 | 0 | -18.17 dB |
+| 65.4 pH | 28.2 - j24.9 ohm | 260 pH | 62.5 fF | 0 | -15.03 dB |
+| 85.0 pH | 34.6 - j25.2 ohm | 255 pH | 45 fF | 0 | -16.57 dB |
+| 100.0 pH | 39.4 - j25.7 ohm | 245 pH | 27.5 fF | 0 | -17.51 dB |
+| 125.0 pH (kept) | 47.3 - j26.9 ohm | 220 pH | 7.5 fF | 0 | -18.90 dB |
 
-- **Le.** Re{Zb} rises by 0.32 ohm per pH. Carried on linearly to Le = 0, it would be about 8 ohm, so Le = 125 pH carries about 83% of the 48.1 ohm. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
-- **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. In the second pass no Le under 125 pH reached it (reports/sizing.md), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 70.4 pH would reach -15.14 dB as well, for more gain; the gain that Le = 125 pH gives up is not wanted here, because gain ahead of stage 3 lowers the input P1dB. On the record of 7e676be the kept Le was 85 pH. A run of the passes that took the least Le at every pass, on that record, swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
-- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -18.17 dB, and the rf bench gives -18.25 dB at typ in the sign-off run at 97876a4 (test match-estimate-against-bench, within 1 dB).
+- **Le.** Re{Zb} rises by 0.32 ohm per pH. Carried on linearly to Le = 0, it would be about 7 ohm, so Le = 125 pH carries about 85% of the 47.3 ohm. Le returns to the sink's node tail1, which 10.8 pF holds at AC ground; at 29 GHz that MIM takes about 3 pH off Le's reactance. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
+- **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. In the second pass no Le under 125 pH reached it (reports/sizing.md), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 70.4 pH would reach -15.44 dB as well, for more gain; the gain that Le = 125 pH gives up is not wanted here, because gain ahead of stage 3 lowers the input P1dB. On the record of 7e676be the kept Le was 85 pH. A run of the passes that took the least Le at every pass, on that record, swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
+- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -18.90 dB, and the rf bench gives -18.84 dB at typ in the sign-off run of this change (test match-estimate-against-bench, within 1 dB).
 
 ### Le halved
 
-The fault half_degeneration halves Le in the sized record, from 125.0 to 62.5 pH on this record (tests/faults/half_degeneration.patch, written by tests/faults/write_patches.tcl), with its coil left as drawn. In the sign-off run at 97876a4 it gave S11 of -10.19 dB at typ, -9.68 dB at slow_hot and -12.16 dB at fast_cold, and mu fell to -0.85 at typ and -0.89 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.19 dB under it, so the fault is caught only at slow_hot, by 0.32 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
+The fault half_degeneration halves Le in the sized record, from 125.0 to 62.5 pH on this record (tests/faults/half_degeneration.patch, written by tests/faults/write_patches.tcl), with its coil left as drawn. In the sign-off run of this change it gave S11 of -10.37 dB at typ, -9.00 dB at slow_hot and -12.99 dB at fast_cold, and mu fell to -0.94 at typ and -0.95 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.37 dB under it, so the fault is caught only at slow_hot, by 1.00 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
 
-On the record of 7e676be (Le = 85 pH) the same change gave -10.10 dB at typ, and on the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, -8.81 dB.
+On the record of 57b41c6 (the PTAT core and PMOS legs with unit arrays), the same change gave -10.92 dB at typ, -10.18 dB at slow_hot and -12.81 dB at fast_cold in a copy run before that record's last sizing (not kept), so the fault was not caught there. On the record of 97876a4 it gave -10.19, -9.68 and -12.16 dB, on the record of 7e676be (Le = 85 pH) -10.10 dB at typ, and on the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, -8.81 dB.
 
 ### Loss below the band
 
 Below the band load 1 is inductive, and the Miller feedback through Cbc turns the base's conductance negative (doc/sizing.md, step 4). The figures of this section come from the schematics before 7e676be and were not run again on the new loads. In a run of the first schematic (Le = 70 pH) with its match taken out and no loss at the base, Zb had a negative real part from about 13 to 21 GHz, down to -9.3 - j154 ohm at 16 GHz. With the match of b613662 and Le = 80 pH but without the loss, the rf bench gave mu under 1 from 16.4 to 21.0 GHz at typ, down to -0.19, with S11 just above 0 dB from 17.2 to 18.5 GHz, and mu of -0.87 at fast_cold.
 
-A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stayed at least 1.0001 at every corner, and it does on the new loads too. They cost 0.28 dB of noise figure at typ and 0.24 dB of S21 on the schematic of b613662. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
+A shunt at the base cancels it cheaply. In parallel form that base was about -2.6 kohm at 16 GHz, because its reactance is large, while in the band the base is about 60 ohm in parallel form. So an rppd of 1 kohm with a 1 pF MIM to VSS (XRdamp and XCdamp) makes the conductance positive below the band and adds about 6% to the base's conductance in the band. With them mu stayed at least 1.0001 at every corner, and it does on the loads and the sinks of this record too. They cost 0.28 dB of noise figure at typ and 0.24 dB of S21 on the schematic of b613662. The plan would put such loss in stages 2 and 3. The negative resistance appears at the base of stage 1, so the loss is placed there, and loss in stages 2 and 3 was not tried.
 
-Load 1's primary rppd held stage 1 below the band as well, on the records before this one. On the schematic of b613662, raising it from 327 ohm to 500 ohm brought mu to 0.97 at fast_cold, and to 1 kohm brought it to -0.30. On this record, with stage 2 at 1.2 mA, mu holds at every corner with no primary rppd at all (reports/q1.md), and the rppd of 617 ohm sets Q1 = 2.2 for S11 and the sizing (doc/sizing.md).
+Load 1's primary rppd held stage 1 below the band as well, on the records before this one. On the schematic of b613662, raising it from 327 ohm to 500 ohm brought mu to 0.97 at fast_cold, and to 1 kohm brought it to -0.30. On the record of db7bded, with stage 2 at 1.2 mA, mu held at every corner with no primary rppd at all (reports/q1.md, not run again on this record), and here the rppd of 693 ohm sets Q1 = 2.2 for S11 and the sizing (doc/sizing.md).
 
 ## Output match
 
 The stage-3 tank is held at 65 ohm at resonance with a Q of 2.5, and the output match takes half its conductance, so it must present 130.3 ohm at the collector. A series MIM into 50 ohm does this with Q = sqrt(130.3 / 50 - 1) = 1.27, that is 78.5 fF at 31.97 GHz. The collector sees its parallel part, 78.5 fF x Q^2 / (1 + Q^2) = 48.4 fF at f0, and the sizing takes the match's admittance as it is at each frequency when it tunes the stage-3 tank (doc/sizing.md, step 7).
 
-The 65 ohm hold for the Q by the check's measure, not at f0. The conductance of the record's own figures at f0 is 20.8 mS: the rppd 8.89 mS, the devices 2.29 mS, the coil 1.94 mS and the match 7.67 mS. So the tank is 48 ohm at f0, where a Q of 2.5 with its 191 fF would be 15.4 mS. The devices' conductance at the collector rises from about 15 to 27 mS between 24 and 36 GHz with the rest of the tank, so the check's -3 dB width, from 24.1 to 36.9 GHz, is lopsided and gives 2.50. Test size-hand-against-check-3-1, which holds the two within 25% in Q, misses by 26% and is listed in signoff/pending; on the record of 7e676be, with two emitters in stage 3, it held.
+The 65 ohm hold for the Q by the check's measure, not at f0. The conductance of the record's own figures at f0 is 21.5 mS: the rppd 9.82 mS, the devices 2.06 mS, the coil 1.94 mS and the match 7.67 mS. So the tank is 47 ohm at f0, where a Q of 2.5 with its 191 fF would be 15.3 mS. The devices' conductance at the collector rises across the band with the rest of the tank, so the check's -3 dB width, from 24.0 to 37.0 GHz, is lopsided and gives 2.47. Test size-hand-against-check-3-1, which holds the two within 25% in Q, misses by 28% and is listed in signoff/pending; on the record of 7e676be, with two emitters in stage 3, it held.
 
 ## Loads in the circuit
 
 Each load is sized on what the whole LNA presents at its hot ends (doc/sizing.md), and `amires check-loads` holds every side in the LNA to its record in CI: the LNA at typ with 50 ohm ports, the supply leads and the record's wiring, an AC current into the side's hot end with the load's coupling at 0, f0 where the phase crosses zero and Q over the -3 dB width, within 2% and 15%. Before this sizing, stage 1's collector was sized with its base at AC ground, where the LNA drives it through Le, the match and the damping.
 
-| load | side | record of b613662 | in the LNA of b613662 | record of 7e676be | in the LNA of 7e676be | record of d9ee37e | in the LNA of d9ee37e |
+| load | side | record of b613662 | in the LNA of b613662 | record of d9ee37e | in the LNA of d9ee37e | record of this change | in its LNA |
 |---|---|---|---|---|---|---|---|
-| xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.88 GHz, Q 2.50 | 27.83 GHz (-0.17%), Q 2.50 | 27.46 GHz, Q 2.20 | 27.33 GHz (-0.46%), Q 2.21 |
-| xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.88 GHz, Q 2.50 | 27.87 GHz (-0.05%), Q 2.50 | 27.46 GHz, Q 2.20 | 27.45 GHz (-0.02%), Q 2.20 |
-| xfmr2 | primary | 28.81 GHz, Q 6 | 29.62 GHz (+2.8%), Q 4.85 | 28.36 GHz, Q 6.00 | 28.39 GHz (+0.09%), Q 6.02 | 28.31 GHz, Q 7.01 | 28.34 GHz (+0.11%), Q 7.13 |
-| xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.36 GHz, Q 4.15 | 28.37 GHz (+0.01%), Q 4.15 | 28.31 GHz, Q 4.10 | 28.30 GHz (-0.05%), Q 4.10 |
-| ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 32.10 GHz, Q 2.00 | 32.08 GHz (-0.06%), Q 1.98 | 31.97 GHz, Q 2.50 | 31.98 GHz (+0.01%), Q 2.50 |
+| xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.46 GHz, Q 2.20 | 27.33 GHz (-0.46%), Q 2.21 | 27.53 GHz, Q 2.20 | 27.42 GHz (-0.40%), Q 2.23 |
+| xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.46 GHz, Q 2.20 | 27.45 GHz (-0.02%), Q 2.20 | 27.53 GHz, Q 2.20 | 27.53 GHz (+0.00%), Q 2.20 |
+| xfmr2 | primary | 28.81 GHz, Q 6 | 29.62 GHz (+2.8%), Q 4.85 | 28.31 GHz, Q 7.01 | 28.34 GHz (+0.11%), Q 7.13 | 28.38 GHz, Q 7.01 | 28.40 GHz (+0.05%), Q 7.00 |
+| xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.31 GHz, Q 4.10 | 28.30 GHz (-0.05%), Q 4.10 | 28.38 GHz, Q 4.10 | 28.38 GHz (+0.00%), Q 4.10 |
+| ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 31.97 GHz, Q 2.50 | 31.98 GHz (+0.01%), Q 2.50 | 32.05 GHz, Q 2.50 | 32.10 GHz (+0.14%), Q 2.47 |
 
-The columns of the LNA come from `amires check-loads` at 7e676be and at d9ee37e, run on each sized record. On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
+The columns of the LNA come from `amires check-loads` at d9ee37e and on the record of this change (in `make test`). On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
 
-- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 54.6 fF and 6.90 mS at load 1's primary at its f0, stage 2's base included (reports/sizing.md, run at d9ee37e). On the record of 7e676be, with stage 2 at 2.5 mA, it was 72.8 fF and 7.69 mS. That conductance holds the primary under a Q of about 2.6 with no rppd, so Q1 of stage 1 is 2.2 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
+- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 58.3 fF and 7.38 mS at load 1's primary at its f0, stage 2's base included (reports/sizing.md, the sizing of this change). On the record of d9ee37e, with one device of eight emitters, it was 54.6 fF and 6.90 mS, and on the record of 7e676be, with stage 2 at 2.5 mA, 72.8 fF and 7.69 mS. That conductance holds the primary under a Q of about 2.6 with no rppd, so Q1 of stage 1 is 2.2 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
 - **The passes.** Eight passes ran. The first draft had Le = 65 pH, the match of the second pass took 125 pH, and in the eighth pass every side was within 0.5% of its f0 and 3% of its Q. From the third pass on, each pass sized the loads on the mean of the last two passes' rests (doc/sizing.md, step 12).
-- **Chain correction.** Every f0 is scaled by 0.9763, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band above the stagger's. The correction does not hide a load: each side is checked at its own f0.
-- **xi over the corners.** The devices are about half of each primary's tank and none of its secondary, so the corners move the primaries alone. In the circuit load 1's primary sits at 26.14 GHz at slow_hot and 30.06 GHz at fast_cold, against 26.71 and 28.21 GHz for its secondary, and load 2's primary at 27.92 and 28.65 GHz against 27.43 and 29.14 GHz (reports/sizing.md). The stage-3 tank's Q runs from 1.36 at slow_hot to 3.28 at fast_cold, with the devices' conductance at the collector.
+- **Chain correction.** Every f0 is scaled by 0.9787, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band above the stagger's. The correction does not hide a load: each side is checked at its own f0.
+- **xi over the corners.** The devices are about half of each primary's tank and none of its secondary, so the corners move the primaries alone. In the circuit load 1's primary sits at 26.26 GHz at slow_hot and 25.61 GHz at fast_cold, against 26.74 and 28.33 GHz for its secondary, and load 2's primary at 28.12 and 28.52 GHz against 27.49 and 29.25 GHz (reports/sizing.md). On the record of d9ee37e load 1's primary sat at 30.06 GHz at fast_cold; with the sinks the stages run at 1.18 times their typical currents there, and its Q in the circuit is 5.44 against 2.23 at typ. The stage-3 tank's Q runs from 1.31 at slow_hot to 3.21 at fast_cold, with the devices' conductance at the collector.
 
 ## Bias
 
-The core is a PTAT cell: XQa (Nx = 1, diode) and XQb (Nx = 8, with XRp in its emitter) under the PMOS mirror XMa and XMb, so I0 = Vt ln 8 / Rp, 50 uA at 27 C. Each stage has a PMOS leg of six units (150 uA) into its reference XQr, a diode-connected npn13G2 of one emitter. The stage's base is fed from the reference node x through Rb = 5 kohm.
+Each stage's emitter current is forced by an NMOS sink. The master diode XMm (20/1 um) carries about 51 uA at typ, fed through XRm (9 kohm) from the node d, which the diode-connected clamp XQv holds one VBE above VSS. Each sink XMe is a copy of the master with its own source rppd XRs, so that it is a Widlar mirror, and `amires size` finds each XRs by ngspice at typ, with the whole bias and the three stages, until every stage is within 0.5% of the record's current (reports/sizing.md). A sink has one 100/1 um unit for every 200 uA of its stage (18, 6 and 21 units). Each emitter node, below Le for stage 1, is held at AC ground by 10.8 pF of MIM (XCe), and each base is fed from VCC through Rb = 5 kohm.
 
-- **Current ratio.** The reference runs at a lower current density than its stage (150 uA in one emitter against 450 uA, 600 uA and 1.42 mA per emitter in stages 1 to 3). Its emitter rppd XRe raises the reference node by the VBE difference. `amires size` finds each XRe by ngspice at typ, with the whole bias network and the three stages, until every stage is within 0.5% of the record's current (reports/sizing.md). Because the core current is PTAT and XRe and XRp are both rppd, Iref Re / Vt stays about constant over temperature and the rppd corner.
-- **Base current.** XRn, N x Rb with N = Ic / Iref, in the reference's base lead drops as much as the stage's base current does in Rb. At slow_hot beta falls to about 300 (from the reference leg's current less the reference's own), so the drop of stage 1's base current in Rb is about 57 mV, and it cancels.
-- **Supply.** The core current does not follow VCC. The PMOS units are 120/2 um, so that the reference legs stay saturated with 0.2 V across them at 1.08 V and 85 C (test lna-reference-legs-slow-hot).
-- **Start-up.** XMd senses the core current into XRd. While it is off, XRs pulls s up and XMs pulls the mirror's gate b down, so the core starts. Once XRd carries current, XMk pulls s to ground and XMs is off.
+- **Supply.** The master current is (VBE - VGS) / Rm, which follows VCC only through the logarithm of the clamp's current: 39.8 uA at slow_hot, 65.2 uA at fast_cold and 56.7 uA at fast_hot in the sign-off run below.
+- **Start-up.** No node of the bias can rest without current, because the clamp and the master are fed by rppd from VCC, so the bias needs no start-up device. A test holds the master's gate at VSS until 2 us and releases it, and the bias settles (lna-startup-recovers).
+- **Headroom.** Each sink takes its drain voltage from its stage's VCE, because the base sits near VCC. The dc bench prints the least drain-source voltage of any sink (vds_min_v) and the least collector-base voltage of any stage (vcb_min_v).
+- **Units.** The stages are drawn as units of equal npn13G2 (four of two emitters, two of one and three of one). With the sinks the units no longer set the currents, but the kit's area mismatch also moves each device's capacitance, which is about half of each primary's tank. A sizing of the same bias with one device per stage, run in a scratch copy and not kept, gave the band's low edge up to 26.16 GHz and S11 up to -13.08 dB over the 60 samples, against 25.56 GHz and -15.00 dB with the units (section RF figures).
 
-The plan fed the references from NMOS mirrors. A reference that sits one VBE above ground needs a device that sources current from VCC, and at 1.08 V neither an NMOS nor a second VBE fits under VCC, so the legs are PMOS. NMOS devices are used in the start-up.
-
-Why PTAT and not a flat current: the stage currents rise by about 1.48 from typ to fast_hot, of which the PTAT core gives 1.34 (358 K against 300 K, rppd bcs). The rest comes from the mirror ratio, which grows at hbt bcs and with self-heating of the stages. A flatter core (half the core rppd as rsil, whose tc1 is 3100 ppm/K) was tried in a scratch deck before this netlist, with smaller PMOS units. There the PTAT core gave 1.54 at fast_hot and 0.90 at slow_hot, and the flatter one 1.41 and 0.79. slow_hot is the corner of least gain, so we kept the PTAT core. So the stage currents are set lower instead, 3.6, 1.2 and 4.25 mA (3.6, 2.5 and 2.9 mA before the stage currents were chosen for the input P1dB), which keeps fast_hot under 15 mA.
+The specification names a bias of rppd references and sg13_lv_nmos mirrors, which this is. It forces each stage's current at the emitter rather than mirroring a reference npn13G2 into the stage, and so departs from the plan's form (README).
 
 ### Figures at each corner
 
-From the sign-off run on the tree committed as 97876a4 (`signoff run signoff/lna.toml -v`), on the schematic (the dc and startup benches):
+From `signoff sim signoff/lna.toml dc --schematic` and `startup` on the tree of this change, on the schematic:
 
-| corner | Icc | largest VCE | settled |
-|---|---|---|---|
-| typ | 9.566 mA | 1.194 V | 1 |
-| slow_hot | 8.580 mA | 1.073 V | 1 |
-| fast_cold | 10.549 mA | 1.315 V | 1 |
-| fast_hot | 13.965 mA | 1.312 V | 1 |
+| corner | Icc | stage 1 | stage 2 | stage 3 | largest VCE | least sink VDS | least VCB | settled |
+|---|---|---|---|---|---|---|---|---|
+| typ | 9.155 mA | 3.602 mA | 1.202 mA | 4.231 mA | 0.931 V | 0.216 V | 6.3 mV | 1 |
+| slow_hot | 7.343 mA | 2.960 mA | 0.992 mA | 3.281 mA | 0.924 V | 0.109 V | 16.3 mV | 1 |
+| fast_cold | 10.848 mA | 4.248 mA | 1.425 mA | 5.037 mA | 0.948 V | 0.316 V | 1.3 mV | 1 |
+| fast_hot | 11.082 mA | 4.342 mA | 1.449 mA | 5.115 mA | 0.877 V | 0.384 V | 5.2 mV | 1 |
 
-The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met on the schematic at every corner. The largest VCE is the stage collectors' at the top supply, because every collector sits on VCC through its coil. Icc at typ is 9.57 mA, within the budget's 9.6 mA, and 1.46 times that at fast_hot.
+The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met at every corner. Icc at fast_hot is 1.21 times that at typ, against 1.46 with the PTAT core before. The largest VCE is stage 3's, whose emitter sits about 0.27 V above VSS at typ.
 
-Over the 20 mismatch samples at typ (supply_current_mc), Icc runs from 6.97 mA (sample 13) to 10.65 mA (sample 17) in the same run. The kit gives each npn13G2 instance an area mismatch of 10%, so each stage and its reference differ by about 14%; on the record of b613662 the stage currents spread by 14 to 17% (one standard deviation, from the run at d7949e6), and the spread was not run again on this record.
+- **Gain at slow_hot.** The master current is not PTAT, so the stage currents at slow_hot fall to 0.82, 0.83 and 0.78 of typical (0.94, 0.97 and 0.82 with the PTAT core at d77979c), and S21 at slow_hot is 23.29 dB against 24.64 dB before (section RF figures).
+- **Sink headroom at slow_hot.** Stage 3 runs at 1.1 mA per emitter there, and its VBE with Rb's drop leaves its sink 0.109 V, under the 0.172 V at which the kit's model puts the sink's saturation. The sink works in its linear region, so the stage currents follow VCC at that corner. Test lna-sinks-hold-slow-hot lowers VCC by 50 mV at slow_hot and holds each stage current within 2%; stage 3 moves by about 10% and the test is a listed miss (tests:miss:lna-sinks-hold-slow-hot in signoff/pending). At typ and the fast corners every sink has 0.21 V or more.
+- **Collector-base voltage.** Each base sits Ib Rb below VCC, so the collector junctions are reversed by only 1 to 16 mV. A collector swinging down at large signal then forward-biases its junction sooner, which costs input P1dB (section Compression).
+
+### Spread over mismatch
+
+Over the 60 samples at typ (seeds 1 to 60) the stage currents spread by 0.67%, 0.71% and 0.69% (one standard deviation over the mean) and Icc by 0.66%, from 8.97 to 9.27 mA, in the same run. reports/bias_mismatch.md (benches/bias_mismatch.tcl) gives each device's share of that variance, with every device varied alone over the same seeds, and the same study of the netlist of d77979c, whose PMOS legs fed a reference npn13G2 per stage:
+
+| netlist | stage 1 | stage 2 | stage 3 | Icc |
+|---|---|---|---|---|
+| d77979c, PTAT core and PMOS legs, one device each | 11.0% | 15.7% | 10.5% | 9.9% |
+| 57b41c6, the same bias with unit arrays | 6.3% | 6.7% | 4.9% | 4.1% |
+| this change, NMOS sinks | 0.67% | 0.71% | 0.69% | 0.66% |
+
+At d77979c the PTAT core's pair XQa and XQb carried 72% of stage 1's variance and 71% of stage 3's: the core current is Vt ln(8 Ab / Aa) / Rp, and the kit draws each instance's area with 10% whatever its Nx, so the pair's mismatch moved the core current by 6.4%, and every stage with it. Each stage device and its reference carried most of the rest (reports/bias_mismatch.md).
+
+At 57b41c6 the core's pair was drawn as eight units of one and of eight emitters, each stage as units, and stage 2's base fed through 15 kohm, whose base current's drop degenerates its current against its device's area. The stage devices and their references then carried most of the variance. A reference of two to four units did not lower stage 2's spread in scratch decks over 200 seeds (not kept); such a reference runs at a lower density and needs a larger emitter rppd. On that record the half_degeneration fault was no longer caught (section Faults).
+
+With the sinks a stage's current no longer rests on the area of its npn13G2 against a reference's, and what is left comes from the master, the clamp and the sinks themselves.
+
+### Attempts at a bias of NMOS mirrors
+
+benches/bias_nmos.tcl replaces the PMOS legs of 57b41c6 with three biases of sg13_lv_nmos mirrors and rppd, tunes each at typ and runs the dc and startup benches at the four corners and over the 60 samples, and the rf, stab and comp benches on each attempt that meets those rows with no more spread (reports/bias_nmos.md, which names its run).
+
+| attempt | circuit | Icc typ, slow_hot, fast_cold, fast_hot | spread of the stages | rows |
+|---|---|---|---|---|
+| PMOS legs (57b41c6) | PTAT core, PMOS leg into a reference per stage | 9.55, 8.52, 10.56, 13.91 mA | 6.3%, 6.7%, 4.9% | every dc, startup and RF row met |
+| A | each reference fed by an rppd from VCC | 11.52, 7.45, 16.82, 18.88 mA | 5.5%, 5.9%, 7.0% | supply_current missed at fast_cold and fast_hot |
+| B | NMOS constant-gm core; each reference's drop held to the core's by an NMOS pair and an npn13G2 shunt | 9.99, 7.75, 14.32, 14.32 mA | 3.8%, 5.0%, 4.4% | every row met; S11 at fast_cold -10.09 dB |
+| C | NMOS sinks in the emitters | 9.18, 7.34, 10.88, 11.11 mA | 0.6%, 0.7%, 0.7% | every row met; S11 at fast_cold -11.37 dB |
+
+C meets every row with the least spread, and is built here. The figures in the table are those of the attempts' copies, whose loads were sized for the PMOS legs; the built bias was sized with the loads in `amires size`, and its own figures are those of the section above. In A and B a stage's current still rests on its npn13G2 against its reference.
 
 ## Supply network of the benches
 
@@ -176,48 +201,61 @@ mu of the terminated two-port does not see a mode that grows inside the amplifie
 
 | corner | kicks_decay | largest late over early swing | mu_nominal |
 |---|---|---|---|
-| typ | 1 | 4.0e-6 | 1.0002 |
-| slow_hot | 1 | 4.8e-5 | 1.0002 |
-| fast_cold | 1 | 3.0e-6 | 1.0001 |
+| typ | 1 | 1.5e-5 | 1.0002 |
+| slow_hot | 1 | 7.7e-5 | 1.0002 |
+| fast_cold | 1 | 1.4e-5 | 1.0002 |
 
-These are the stab bench's figures in the sign-off run on the tree committed as 97876a4; on the record of 454d5fa they were 7.3e-6, 6.0e-5 and 4.0e-6. Every kick falls by more than 80 dB in 1.5 ns. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
+These are the stab bench's figures in the sign-off run of this change; on the record of 97876a4, with the PTAT core and the emitters on VSS, they were 4.0e-6, 4.8e-5 and 3.0e-6. Every kick falls by more than 80 dB in 1.5 ns. A capacitive emitter gives its base a negative resistance of about -gm / (w^2 C Cpi), -8.3 ohm at stage 2's base and -10.4 ohm at stage 3's at 28 GHz with the 10.8 pF bypass (reports/bias_nmos.md, attempt C), and more below the band; mu and the kicks hold with it at the three corners. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
-The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run on the tree committed as 97876a4 (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8:
+The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run of this change (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8, beside those of 97876a4 with the PTAT core:
 
-| figure | row | budget at typ | typ | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| peak S21 | at least 20 dB | 26.5 dB | 31.10 dB | 24.64 dB | 37.49 dB |
-| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.57 GHz | 23.82 GHz | 25.33 GHz |
-| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 34.92 GHz | 34.69 GHz | 35.35 GHz |
-| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.37 dB | 0.72 dB | 2.36 dB |
-| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 2.87 dB | 4.06 dB | 1.86 dB |
-| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -18.25 dB | -16.24 dB | -14.64 dB |
-| least mu, 1 to 100 GHz | at least 1 | 1.2 | 1.0002 | 1.0002 | 1.0001 |
+| figure | row | budget at typ | typ | slow_hot | fast_cold | 97876a4 at typ, slow_hot, fast_cold |
+|---|---|---|---|---|---|---|
+| peak S21 | at least 20 dB | 26.5 dB | 30.68 dB | 23.29 dB | 37.71 dB | 31.10, 24.64, 37.49 dB |
+| lower -3 dB edge | at most 26.5 GHz | 25.5 GHz | 24.47 GHz | 23.95 GHz | 24.89 GHz | 24.57, 23.82, 25.33 GHz |
+| upper -3 dB edge | at least 32.5 GHz | 33.5 GHz | 34.98 GHz | 34.75 GHz | 35.53 GHz | 34.92, 34.69, 35.35 GHz |
+| ripple, 26.5 to 32.5 GHz | at most 4 dB | 2.5 dB | 1.32 dB | 0.68 dB | 2.41 dB | 1.37, 0.72, 2.36 dB |
+| noise figure at 28 GHz, 290 K source | at most 5.5 dB | 3.5 dB | 2.86 dB | 4.16 dB | 1.81 dB | 2.87, 4.06, 1.86 dB |
+| largest S11, 26.5 to 32.5 GHz | at most -10 dB | -12 dB | -18.84 dB | -15.02 dB | -12.31 dB | -18.25, -16.24, -14.64 dB |
+| least mu, 1 to 100 GHz | at least 1 | 1.2 | 1.0002 | 1.0002 | 1.0002 | 1.0002, 1.0002, 1.0001 |
 
 Every row is met on the schematic at the three corners, and every budget target at typ except mu.
 
-- **Gain.** S21 is 2.6 dB below that of 7e676be at typ (33.71 dB), because stage 2 runs at 1.2 mA where it ran at 2.5 mA, and load 1's Q1 is 2.2 where it was 2.5; load 2's Q1 of 7 gives some of it back. The gain is spent for the input P1dB (section The last stage's load line). S21 falls by 6.5 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB, and stays 4.6 dB above its row there.
+- **Gain.** S21 is 2.6 dB below that of 7e676be at typ (33.71 dB), because stage 2 runs at 1.2 mA where it ran at 2.5 mA, and load 1's Q1 is 2.2 where it was 2.5; load 2's Q1 of 7 gives some of it back. The gain is spent for the input P1dB (section The last stage's load line). S21 falls by 7.4 dB from typ to slow_hot, where design review R8 foresaw 5.8 dB, and stays 3.3 dB above its row there. With the PTAT core it fell by 6.5 dB; the sinks' currents fall to about 0.8 of typical at slow_hot (section Bias).
+- **S11 at fast_cold.** S11 at fast_cold is -12.31 dB against -14.64 dB with the PTAT core, where the stage currents at fast_cold were 1.07, 1.00 and 1.19 of typical; with the sinks they are 1.18, 1.19 and 1.19, and load 1's primary sits at 25.61 GHz with a Q of 5.44 in the circuit there (section Loads in the circuit). Stage 1's input depends on load 1 through Cbc; how much of the 2.3 dB each change makes was not run apart.
 - **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
-- **Noise.** At slow_hot the noise figure is 4.06 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). At typ it is 2.87 dB, against 3.01 dB on the record of 7e676be; which of the changes (Le of 125 pH, the match without shunt MIMs, the stage currents) gives the 0.14 dB was not run apart.
+- **Noise.** At slow_hot the noise figure is 4.16 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). At typ it is 2.86 dB, against 3.01 dB on the record of 7e676be; which of the changes (Le of 125 pH, the match, the stage currents, the units) gives the 0.15 dB was not run apart.
 - **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. Above 5 GHz its least value is 1.0006 to 1.0018, at 5 to 6 GHz (reports/q1.md). The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
 - **Without the wiring.** On the record of 7e676be, the schematic without the record's wiring gave S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 missed -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does. This was not run again on this record.
 
-Over the 20 mismatch samples at typ every RF row is met too, in the same run. The worst samples are S21 29.52 dB (sample 13), lower edge 26.33 GHz (sample 2), upper edge 33.80 GHz (sample 20), ripple 2.90 dB (sample 2), noise figure 3.14 dB (sample 16), S11 -11.57 dB (sample 2) and mu 1.0002. The lower edge is the row closest to its limit over mismatch, 0.17 GHz inside it at sample 2, which is also the sample of the largest ripple and S11; on the record of 7e676be the highest lower edge was 25.63 GHz and S11 the closest row, 1.41 dB inside it. Stage 2 now runs at 0.6 mA per emitter, and the 10% area mismatch moves its current, and with it load 2's primary and the low end of the band, more than before. The spread of the stage currents over mismatch was not studied on this record.
+Over the mismatch samples at typ every RF row is met too, in the same run, over the specification's 20 samples and over the own rows' 60 (seeds 1 to 60):
+
+| figure | worst of 20 | worst of 60 | worst of 20 at 97876a4 |
+|---|---|---|---|
+| peak S21 | 30.27 dB (sample 13) | 30.27 dB (sample 13) | 29.52 dB (sample 13) |
+| lower -3 dB edge | 25.33 GHz (sample 12) | 25.56 GHz (sample 60) | 26.33 GHz (sample 2) |
+| upper -3 dB edge | 34.70 GHz (sample 11) | 34.37 GHz (sample 22) | 33.80 GHz (sample 20) |
+| ripple | 2.16 dB (sample 12) | 2.25 dB (sample 60) | 2.90 dB (sample 2) |
+| noise figure | 2.95 dB (sample 18) | 2.95 dB (sample 30) | 3.14 dB (sample 16) |
+| largest S11 | -15.88 dB (sample 18) | -15.00 dB (sample 30) | -11.57 dB (sample 2) |
+| least mu | 1.0002 | 1.0002 | 1.0002 |
+
+With the stage currents held by the sinks, what spreads the RF figures is the devices' capacitance, which the units average (section Bias). A fresh-seed draw as a review's score was not run here.
 
 ## Compression
 
-The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off run on the tree committed as 97876a4.
+The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off run of this change, beside those of 97876a4 with the PTAT core and the emitters on VSS.
 
-| corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point |
-|---|---|---|---|
-| typ | 29.73 dB | -37.98 dBm | 1.41 V |
-| slow_hot | 24.01 dB | -34.32 dBm | 1.22 V |
-| fast_cold | 35.21 dB | -41.03 dBm | 1.61 V |
-| fast_hot | 33.19 dB | -39.02 dBm | 1.60 V |
+| corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point | input P1dB and peak VCE at 97876a4 |
+|---|---|---|---|---|
+| typ | 29.38 dB | -38.99 dBm | 1.11 V | -37.98 dBm, 1.41 V |
+| slow_hot | 22.62 dB | -34.45 dBm | 1.05 V | -34.32 dBm, 1.22 V |
+| fast_cold | 35.41 dB | -43.56 dBm | 1.17 V | -41.03 dBm, 1.61 V |
+| fast_hot | 31.63 dB | -40.58 dBm | 1.08 V | -39.02 dBm, 1.60 V |
 
-The stretch row ip1db (-25 dBm) is missed by 9.3 to 16.0 dB, and stays a printed stretch row. On the record of 454d5fa the figures were -39.77, -36.08, -42.44 and -40.70 dBm, so the stage currents and Q1s chosen here gain 1.4 to 1.8 dB at each corner.
+The stretch row ip1db (-25 dBm) is missed by 9.4 to 18.6 dB, and stays a printed stretch row. With the sinks the input P1dB is 1.0 dB lower at typ and 2.5 dB lower at fast_cold than with the PTAT core. Each emitter sits about 0.27 V above VSS and each base near VCC, so a collector has about 0.93 V of VCE and its junction with the base is reversed by only a few mV (section Bias); which of the stages compresses first on this record was not run again (reports/comp_stages.md is of 454d5fa's loads). On the record of 454d5fa the figures were -39.77, -36.08, -42.44 and -40.70 dBm.
 
 The base's DC level follows the mean current of stage 1 with a time constant near 1.5 ns (the base feed and the damping MIM), so each level settles for 3 ns before it is measured. Runs at typ with 1, 2 and 4 ns of settling, on the record of 454d5fa, gave -39.24, -39.60 and -39.87 dBm, so the 3 ns of the bench read about 0.2 dB above the settled figure. Integration by Gear's method was tried at fast_cold, where the trapezoid rule first stopped on a time step too small deep in compression. At 2 ps steps Gear's damping took 0.74 dB off the small-signal S21 at typ and moved the 1 dB point by 0.95 dB, so the bench keeps the trapezoid rule and stops its sweep short of the levels where stage 2 swings into avalanche.
 
@@ -261,41 +299,41 @@ Every attempt meets every binding row at the corners that it ran (S21, band, rip
 
 ### Peak VCE against breakdown
 
-At fast_cold the comp bench gives a peak VCE of 1.61 V at the 1 dB point, and 1.60 V at fast_hot: stage 3's collector, at VCC 1.32 V plus a swing of about 0.29 V (reports/comp_stages.md). The SG13G2 Process Specification (Rev. 1.2, section 3.1 "npn13g2", with the conditions of section 4, A.p and A.q) gives for the npn13G2:
+With the sinks each stage's emitter sits about 0.27 V above VSS, so the comp bench gives a peak VCE of 1.17 V at the 1 dB point at fast_cold and 1.08 V at fast_hot. With the PTAT core and the emitters on VSS it gave 1.61 V and 1.60 V: stage 3's collector, at VCC 1.32 V plus a swing of about 0.29 V (reports/comp_stages.md). The SG13G2 Process Specification (Rev. 1.2, section 3.1 "npn13g2", with the conditions of section 4, A.p and A.q) gives for the npn13G2:
 
 | figure | minimum | target | condition |
 |---|---|---|---|
 | BVCEO | 1.4 V | 1.6 V | extrapolated from the VCE(IC) characteristic at JC = 0.3 to 0.75 mA/um2 |
 | BVCBO | 3.8 V | 4.8 V | IE = 0, ICB = 0.1 uA |
 
-The peak lies 0.21 V above BVCEO's minimum, at its target, and 2.2 V under BVCBO's minimum. BVCEO is the breakdown with the base open, where the collector junction's avalanche current flows into the base and is multiplied by beta; a base held at a low impedance carries that current away, and the breakdown moves toward BVCBO. Stage 3's base sees 91 + j93 ohm (130 ohm) at 28 GHz at fast_cold, and 89 + j80 ohm at typ (reports/base_source.md): load 2's primary through the 1 pF coupling MIM. At DC it is fed through Rb = 5 kohm from a reference node that a 600 fF MIM holds, so for the mean of any avalanche current the base is nearer open. The specification gives no breakdown figure with a resistance at the base (no BVCER), so where between 1.4 and 3.8 V this base breaks down is not stated by the kit. The kit's VBIC models carry avalanche, and the comp bench runs with them: far past the 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops, while up to the 1 dB point it runs through. The DC row vce_max (1.4 V, the minimum BVCEO) is met at 1.315 V at fast_cold; the swing at the 1 dB point goes past that minimum, so the LNA should not be driven past its 1 dB point at fast_cold and fast_hot. A higher load line would swing further above VCC, which is one more reason that it is not the way to the stretch row here.
+The peak now lies 0.23 V under BVCEO's minimum and 2.6 V under BVCBO's; with the PTAT core it lay 0.21 V above BVCEO's minimum, at its target. BVCEO is the breakdown with the base open, where the collector junction's avalanche current flows into the base and is multiplied by beta; a base held at a low impedance carries that current away, and the breakdown moves toward BVCBO. Stage 3's base sees 91 + j93 ohm (130 ohm) at 28 GHz at fast_cold, and 89 + j80 ohm at typ (reports/base_source.md): load 2's primary through the 1 pF coupling MIM. At DC it is fed from VCC through Rb = 5 kohm, so for the mean of any avalanche current the base is nearer open. The specification gives no breakdown figure with a resistance at the base (no BVCER), so where between 1.4 and 3.8 V this base breaks down is not stated by the kit. The kit's VBIC models carry avalanche, and the comp bench runs with them: far past the 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops, while up to the 1 dB point it runs through. The DC row vce_max (1.4 V, the minimum BVCEO) is met at 0.948 V at fast_cold, and the swing at the 1 dB point stays under that minimum at every corner. A higher load line would swing further above VCC.
 
 ## Faults
 
-| fault | patch | result in the sign-off run on the tree of 97876a4 |
+| fault | patch | result in the sign-off run of this change |
 |---|---|---|
-| half_degeneration | Le in the sized record halved, from 125.0 to 62.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.68 dB; -10.19 dB at typ and -12.16 dB at fast_cold |
-| q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (219.8 ohm, unchanged, and 1432.1 ohm) | caught by the ripple row at typ, 4.74 dB, and at fast_cold, 7.44 dB; 2.49 dB at slow_hot |
+| half_degeneration | Le in the sized record halved, from 125.0 to 62.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.00 dB; -10.37 dB at typ and -12.99 dB at fast_cold |
+| q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (211.9 ohm, unchanged, and 1441.9 ohm) | caught by the ripple row at typ, 4.67 dB, and at fast_cold, 7.30 dB; 2.51 dB at slow_hot |
 
 Both patches are written from the sized record by tests/faults/write_patches.tcl, so that they follow each sizing. q2_restored_to_q1 is caught at two corners now. Load 1 has Q1 = Q2 = 2.2, so the fault leaves it as it is, while load 2's secondary goes from Q2 = 4.10 to 7.01 beside a primary of Q1 = 7.01 in the LNA, and the notch between its two peaks deepens past the row. On the record of 7e676be (load 2's Q1 = 6) it was caught at fast_cold alone, by 5.31 dB.
 
-half_degeneration is caught by 0.32 dB at one corner, and design review R6's 1 dB at typ is not met (section Le halved and tests:miss:lna-le-halved-r6 in signoff/pending).
+half_degeneration is caught by 1.00 dB at one corner, and design review R6's 1 dB at typ is not met (section Le halved and tests:miss:lna-le-halved-r6 in signoff/pending). On the unit arrays' record before the sinks it was not caught (section Le halved); with the PTAT core at 97876a4 it was caught by 0.32 dB.
 
 ## Second computations
 
-- **Reference current.** From the formula, I0 = Vt ln 8 / R with R = 260 ohm/sq x 3.91 um / 1.012 um + 2 x 35 ohm = 1075 ohm, so 50.0 uA, and each reference leg carries 150 uA. The dc bench at typ gives 51.2 uA in the core and 146 to 148 uA in the references, whose leg also carries the stage's base current (test lna-reference-current-hand, within 10%).
-- **Start-up.** A copy of the startup bench whose mirror gate is held at VCC through the whole transient prints settled = 0 (lna-startup-reference-held). Held until 2 us and let go, the bias starts again and settles (lna-startup-recovers), and the same release without XMs stays off (lna-startup-needs-kick). An extra draw of 4.5% of the supply current in the transient still counts as settled, 5.5% more or less does not (lna-startup-just-within, lna-startup-just-past, lna-startup-just-past-below).
+- **Master current.** Ohm's law on XRm, with its resistance from its drawn size at the kit's sheet and head resistance and the voltages of d and g that the dc bench prints, gives the master current that the bench reads off the diode XMm at typ within 2% (test lna-master-current-hand).
+- **Start-up.** A copy of the startup bench whose master gate is held at VSS through the whole transient prints settled = 0 (lna-startup-master-held). Held until 2 us and let go, the bias starts again and settles with no start-up device (lna-startup-recovers). An extra draw of 4.5% of the supply current in the transient still counts as settled, 5.5% more or less does not (lna-startup-just-within, lna-startup-just-past, lna-startup-just-past-below).
 - **Noise figure against 290 K.** A matched 6 dB pad (16.61, 66.93 and 16.61 ohm) runs through the rf bench's own deck and correction. It gives 6.70 dB at 85 C and 5.31 dB at -40 C, the values of 10 log10(1 + 2.981 T / 290), within 0.05 dB (tests bench-pad-nf-hot and bench-pad-nf-cold). Uncorrected, ngspice reads 6.00 dB at 85 C (bench-pad-nf-raw).
-- **Noise figure by .noise.** `.noise` of the LNA at 28 GHz at typ with the record's wiring and a 50 ohm source resistor, corrected to 290 K in the same way, gives 3.01 dB, as the rf bench does (test bench-lna-noise-second, within 0.3 dB).
+- **Noise figure by .noise.** `.noise` of the LNA at 28 GHz at typ with the record's wiring and a 50 ohm source resistor, corrected to 290 K in the same way, gives 2.86 dB, as the rf bench does (test bench-lna-noise-second, within 0.3 dB).
 - **Loads in the circuit.** The check's measure on a parallel RLC of 300 ohm, 200 pH and 150 fF gives its closed-form f0 and Q within 0.1% and 0.5% (test circuit-rlc). Each side's f0 and Q from the record's own figures (the coil's parallel inductance with the whole tank capacitance, and the whole conductance at f0) agree with the check within 2% and 25%; load 1's primary is the one near the Q bound, because its devices' conductance rises from about 5 to 9 mS across its -3 dB width (tests size-hand-against-check-*).
 - **Band edges, ripple and S11.** A shunt parallel RLC (300 ohm, 50 pH, 600 fF) between the ports is run through the bench. Its S21 is the tank loaded by 25 ohm, so its edges are those of 23.1 ohm with the same L and C, 23.87 and 35.37 GHz from the closed form. The bench's edges agree within 0.02 GHz, and its peak, ripple and largest S11 within 0.01 dB (bench-rlc-figures).
 - **mu.** On the same pad S11 = S22 = 0 and S21 = S12 = 0.501, so mu = 1 / 0.501^2 = 3.98, Rollett's K = 2.12 and |Delta| = 0.251. The bench's mu and K agree within 0.5% (bench-pad-mu).
 - **mu and K of an amplifier stage.** A stage of 100 ohm in, 200 ohm out, 40 mS and a feedback capacitor runs through the rf bench's deck. Its S-parameters agree with those converted from its Y-parameters within 1e-4. Rollett's K from the Y-parameters, (2 Re y11 Re y22 - Re y12 y21) / |y12 y21|, is 1.464 with 10 fF and 0.600 with 30 fF, and the bench's K from S agrees. mu is checked against its meaning, the least |gamma_L| of a load that makes |S11'| reach 1, found by a scan of 720 directions: 1.165 and 0.760 both ways (stab-stage-stable, stab-stage-unstable). The same scan tells mu from its source-side twin, which gives 1.309 and 0.691 here.
 - **Kicks.** A 28 GHz tank of 300 pH and 107.7 fF with 500 ohm across it decays, and with -450 ohm beside the 500 ohm it grows, and the judgement gives 1 and 0 (stab-kick-damped, stab-kick-growing). On the LNA at typ every kick decays with the ports on the chip's VSS, and one does not with the ports on the board's ground (stab-lna-chip-ground, stab-lna-board-ground).
-- **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 29.72 dB, against 29.79 dB for the rf bench at 28 GHz on this record (comp-lna-second, within 0.3 dB; 32.22 and 32.32 dB on the record of 454d5fa).
-- **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -5.86 dBm on this record, with 183.6 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF 18 mA and NF 1.018 for Nx = 8 from the kit's model) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base on a DC level that the 5 kohm feed lowers by Rb / beta times the rise of the mean current. It steps that one equation through four periods and reads the fundamental. It gives 149.6 mV, 1.78 dB from the bench (comp-lna-second, within 2 dB). On the record of 454d5fa, with Le = 85 pH, the point lay at -11.66 dBm and the two were 106.5 and 108.6 mV, 0.17 dB apart. With Le = 125 pH the point lies 6 dB further up, where the base swings 0.18 V. The hand calculation leaves out the AC action of the base feed and of the damping at the base; how much of the 1.78 dB they make was not run. The test still holds, by 0.22 dB. A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at the swing of 454d5fa, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
+- **S21 of the comp bench.** Its small-signal S21 at typ, twice the output's fundamental over the source's, is 29.37 dB, against 29.47 dB for the rf bench at 28 GHz on this record (comp-lna-second, within 0.3 dB; 29.72 and 29.79 dB on the record of 97876a4).
+- **Compression of stage 1.** The comp bench at typ, run from -30 to -5 dBm, finds stage 1's transconductance from its base to its collector current 1 dB down at -9.41 dBm on this record, with 119.5 mV at the base. The hand calculation takes the npn13G2's transport law (the exponential with VBIC's high-injection knee, IKF and NF from the kit's model, the four units taken as one device of their summed current, re over four and IKF times four) in series with re and Le, so that Le di/dt = vb - vbe(i) - re i, driven by a tone at the base. Its DC level is the one at which the mean current is the quiescent current, because the sink holds stage 1's mean current (a bare junction held so carries 2 Ic I1(x) / I0(x) at the fundamental, test comp-hand-held-bessel). It steps that one equation through four periods and reads the fundamental. It gives 107.7 mV, 0.90 dB from the bench (comp-lna-second, within 2 dB). With the PTAT core the base's DC level was the one that the 5 kohm feed lowers by Rb / beta times the rise of the mean current, the point lay at -5.86 dBm on the record of 97876a4, and the two were 183.6 and 149.6 mV, 1.78 dB apart. The hand calculation leaves out the AC action of the base feed and of the damping at the base; how much of the 0.90 dB they make was not run. A first form of the calculation, not kept, took the junction voltage as a pure sine and so left out Le's action on the harmonics. It compressed by only 0.14 dB at the swing of 454d5fa, so the harmonics that Le puts on the emitter carry most of stage 1's compression.
 
-- **Impedance at a base.** reports/base_source.md parts each device from its base by 1 H and drives the node with 1 A. With the device taken out of the netlist instead, the impedance at typ is the same within 0.06% at each stage's base (54.0 + j17.9 ohm at stage 1's, 89.5 + j80.3 ohm at stage 3's), so the 1 H neither loads the node at 28 GHz nor moves the bias (test circuit-base-parted-removed, within 0.5%).
+- **Impedance at a base.** reports/base_source.md parts each device from its base by 1 H and drives the node with 1 A. With the device taken out of the netlist instead, the impedance at typ is the same within 0.05% at each stage's base (52.0 + j16.5 ohm at stage 1's, 88.3 + j79.6 ohm at stage 3's), so the 1 H neither loads the node at 28 GHz nor moves the bias (test circuit-base-parted-removed, within 0.5%).
 
 ## Not done yet
 
@@ -303,5 +341,6 @@ half_degeneration is caught by 0.32 dB at one corner, and design review R6's 1 d
 - The layout of the LNA with the rail between the stages.
 - The stab bench's end codes, which need the trim banks.
 - The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
-- The spread of the stage currents over mismatch on this record, where stage 2 runs at 0.6 mA per emitter.
+- Sinks that stay in saturation at slow_hot, so that the stage currents there do not follow VCC (tests:miss:lna-sinks-hold-slow-hot).
+- A master current that rises with temperature, for the gain at slow_hot.
 - A last stage that reaches the input P1dB stretch row (section The last stage's load line).
