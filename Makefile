@@ -87,9 +87,10 @@ reports/comp_stages.md: benches/comp_stages.tcl $(STUDY)
 reports/bias_mismatch.md: benches/bias_mismatch.tcl lib/amires/mismatch.tcl benches/supply.inc $(STUDY)
 	tclsh benches/bias_mismatch.tcl --jobs 2 --before d77979c
 
-# Three NMOS-mirror biases and the PMOS legs, each tuned and run in a copy, about four minutes
+# Three NMOS-mirror biases in place of the PMOS legs of 57b41c6, and those legs, each tuned and run in a
+# copy of that commit, about five minutes
 reports/bias_nmos.md: benches/bias_nmos.tcl $(STUDY)
-	tclsh benches/bias_nmos.tcl
+	tclsh benches/bias_nmos.tcl --base 57b41c6
 
 reports/search.md: benches/search_report.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_report.tcl

@@ -18,7 +18,7 @@ The transformer departs from the specification's text. The specification places 
 
 The LNA departs from the plan in six places, each for a reason given in doc/lna.md:
 
-- The bias is built from rppd and sg13_lv_nmos mirrors as the specification names it, but it forces each stage's current at the emitter with an NMOS sink, whose node a MIM holds at AC ground, instead of mirroring a reference npn13G2 into the stage. A reference npn13G2 sits a VBE above ground, and only a PMOS or an rppd can feed it from VCC. Of three recorded attempts with NMOS mirrors, only the sinks met the supply row at every corner with less spread than the PMOS legs that fed the references before, because the kit draws each npn13G2's area with 10% and a reference sets its stage's current through that area (reports/bias_nmos.md).
+- The bias is built from rppd and sg13_lv_nmos mirrors as the specification names it, but it forces each stage's current at the emitter with an NMOS sink, whose node a MIM holds at AC ground, instead of mirroring a reference npn13G2 into the stage. A reference npn13G2 sits a VBE above ground, and only a PMOS or an rppd can feed it from VCC. Of three recorded attempts with NMOS mirrors in place of the PMOS legs that fed the references before, two met every row with less spread, and the sinks spread least (0.7% against 6.7% in a stage), because a reference sets its stage's current through the npn13G2's area, which the kit draws with 10% (reports/bias_nmos.md).
 - The trim banks are not built. Each tank MIM holds its bank's capacitance at code 8, and the ports T1 to T3 are not on the cell yet (amires:trim in signoff/pending).
 - The loss below the band sits at the base of stage 1, an rppd of 1 kohm with a 1 pF MIM to VSS, not in stages 2 and 3 as the plan prefers. Without it the base of stage 1 has a negative resistance from 13 to 21 GHz, from its own feedback through Cbc while load 1 is inductive, so S11 rises above 0 dB there and mu falls below 0. The loss is placed where the negative resistance appears, and loss in stages 2 and 3 was not tried. It costs 0.28 dB of noise figure at typ and 0.24 dB of gain (doc/lna.md).
 - The benches return the RF ports to the chip's VSS, as GSG probes on the chip's ground pads do, and feed the supply through the stated leads. With the ports on the board's ground the VSS lead is common to input, output and supply, and a kick does not decay (reports/supply_kick.md).

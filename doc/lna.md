@@ -129,7 +129,7 @@ The columns of the LNA come from `amires check-loads` at d9ee37e and on the reco
 
 Each stage's emitter current is forced by an NMOS sink. The master diode XMm (20/1 um) carries about 51 uA at typ, fed through XRm (9 kohm) from the node d, which the diode-connected clamp XQv holds one VBE above VSS. Each sink XMe is a copy of the master with its own source rppd XRs, so that it is a Widlar mirror, and `amires size` finds each XRs by ngspice at typ, with the whole bias and the three stages, until every stage is within 0.5% of the record's current (reports/sizing.md). A sink has one 100/1 um unit for every 200 uA of its stage (18, 6 and 21 units). Each emitter node, below Le for stage 1, is held at AC ground by 10.8 pF of MIM (XCe), and each base is fed from VCC through Rb = 5 kohm.
 
-- **Supply.** The master current is (VBE - VGS) / Rm, which follows VCC only through the logarithm of the clamp's current: 39.8 uA at slow_hot, 65.2 uA at fast_cold and 56.7 uA at fast_hot in the sign-off run below.
+- **Supply.** The master current is (VBE - VGS) / Rm, which follows VCC only through the logarithm of the clamp's current. The corners move it: 50.9 uA at typ, 39.8 uA at slow_hot, 65.2 uA at fast_cold and 56.7 uA at fast_hot in the run below.
 - **Start-up.** No node of the bias can rest without current, because the clamp and the master are fed by rppd from VCC, so the bias needs no start-up device. A test holds the master's gate at VSS until 2 us and releases it, and the bias settles (lna-startup-recovers).
 - **Headroom.** Each sink takes its drain voltage from its stage's VCE, because the base sits near VCC. The dc bench prints the least drain-source voltage of any sink (vds_min_v) and the least collector-base voltage of any stage (vcb_min_v).
 - **Units.** The stages are drawn as units of equal npn13G2 (four of two emitters, two of one and three of one). With the sinks the units no longer set the currents, but the kit's area mismatch also moves each device's capacitance, which is about half of each primary's tank. A sizing of the same bias with one device per stage, run in a scratch copy and not kept, gave the band's low edge up to 26.16 GHz and S11 up to -13.08 dB over the 60 samples, against 25.56 GHz and -15.00 dB with the units (section RF figures).
@@ -150,8 +150,8 @@ From `signoff sim signoff/lna.toml dc --schematic` and `startup` on the tree of 
 The rows supply_current (at most 15 mA), vce_max (at most 1.4 V) and startup are met at every corner. Icc at fast_hot is 1.21 times that at typ, against 1.46 with the PTAT core before. The largest VCE is stage 3's, whose emitter sits about 0.27 V above VSS at typ.
 
 - **Gain at slow_hot.** The master current is not PTAT, so the stage currents at slow_hot fall to 0.82, 0.83 and 0.78 of typical (0.94, 0.97 and 0.82 with the PTAT core at d77979c), and S21 at slow_hot is 23.29 dB against 24.64 dB before (section RF figures).
-- **Sink headroom at slow_hot.** Stage 3 runs at 1.1 mA per emitter there, and its VBE with Rb's drop leaves its sink 0.109 V, under the 0.172 V at which the kit's model puts the sink's saturation. The sink works in its linear region, so the stage currents follow VCC at that corner. Test lna-sinks-hold-slow-hot lowers VCC by 50 mV at slow_hot and holds each stage current within 2%; stage 3 moves by about 10% and the test is a listed miss (tests:miss:lna-sinks-hold-slow-hot in signoff/pending). At typ and the fast corners every sink has 0.21 V or more.
-- **Collector-base voltage.** Each base sits Ib Rb below VCC, so the collector junctions are reversed by only 1 to 16 mV. A collector swinging down at large signal then forward-biases its junction sooner, which costs input P1dB (section Compression).
+- **Sink headroom at slow_hot.** Stage 3 runs at 1.1 mA per emitter there, and its VBE, the drop of its base current in Rb and that of its current in the source rppd leave its sink 0.109 V, under the 0.172 V at which the kit's model puts the sink's saturation. The sink works in its linear region, so the stage currents follow VCC at that corner. Test lna-sinks-hold-slow-hot lowers VCC by 50 mV at slow_hot and holds each stage current within 2%; stage 3 moves by about 10% and the test is a listed miss (tests:miss:lna-sinks-hold-slow-hot in signoff/pending). At typ and the fast corners every sink has 0.21 V or more.
+- **Collector-base voltage.** Each base sits Ib Rb below VCC, so the collector junctions are reversed by only 1 to 16 mV. A collector swinging down at large signal then forward-biases its junction sooner. The input P1dB is lower than with the PTAT core (section Compression); how much of that this makes was not run apart.
 
 ### Spread over mismatch
 
@@ -167,7 +167,7 @@ At d77979c the PTAT core's pair XQa and XQb carried 72% of stage 1's variance an
 
 At 57b41c6 the core's pair was drawn as eight units of one and of eight emitters, each stage as units, and stage 2's base fed through 15 kohm, whose base current's drop degenerates its current against its device's area. The stage devices and their references then carried most of the variance. A reference of two to four units did not lower stage 2's spread in scratch decks over 200 seeds (not kept); such a reference runs at a lower density and needs a larger emitter rppd. On that record the half_degeneration fault was no longer caught (section Faults).
 
-With the sinks a stage's current no longer rests on the area of its npn13G2 against a reference's, and what is left comes from the master, the clamp and the sinks themselves.
+With the sinks a stage's current no longer rests on the area of its npn13G2 against a reference's. Of what is left, the master diode XMm carries 64 to 72% in each stage and the clamp XQv 14 to 16%, through the master current that every sink copies (reports/bias_mismatch.md).
 
 ### Attempts at a bias of NMOS mirrors
 
@@ -261,11 +261,13 @@ The base's DC level follows the mean current of stage 1 with a time constant nea
 
 ### Which stage compresses
 
-benches/comp_stages.tcl runs the comp bench's deck again with each stage's nodes saved (reports/comp_stages.md). At typ, at -38 dBm, the gain from the source to stage 3's collector has fallen 1.04 dB, while the gain to its base has fallen 0.01 dB and the gain to stage 1's base has risen 0.30 dB, as stage 1 expands. Stage 3's base then swings 96 mV and its collector 192 mV. slow_hot and fast_cold read the same way: stage 3 compresses first at each corner.
+benches/comp_stages.tcl runs the comp bench's deck again with each stage's nodes saved (reports/comp_stages.md, run on this record). At typ, at -39 dBm, the gain from the source to stage 3's collector has fallen 1.05 dB, while the gain to its base has fallen 0.07 dB and the gain to stage 1's base has risen 0.40 dB, as stage 1 expands. Stage 3's base then swings 85 mV and its collector 164 mV. slow_hot and fast_cold read the same way: stage 3 compresses first at each corner.
+
+At fast_cold stage 1's base expands far more than it did with the PTAT core: the gain to it has risen 8.97 dB at -43 dBm, where stage 3 reaches its 1 dB point, against 2.40 dB on the record of db7bded, and the gain to RFIN has fallen 1.90 dB there, so stage 1's input moves with the drive. Its mean current is held by the sink, so its fundamental transconductance falls with the swing, where the base feed let it rise before; how much of the expansion that makes was not run apart. It comes after the 1 dB point of the whole LNA at typ and slow_hot, and it costs input P1dB at fast_cold (section Compression).
 
 ### The last stage's load line
 
-At the 1 dB point stage 3's collector swings 0.19 V at typ and 0.29 V at fast_cold, far from the 0.8 V below VCC where saturation begins. Its collector sees about 48 ohm at f0 (section Output match), so the fundamental of its collector current is about 4.0 mA against its DC current of 4.25 mA: stage 3 runs out of current, not out of swing, as a class-A stage does where its current reaches zero on each cycle.
+At the 1 dB point stage 3's collector swings 0.16 V at typ and 0.22 V at fast_cold (reports/comp_stages.md). With the sinks its VCE is about 0.93 V and its base sits near VCC, so its collector junction is forward-biased by about the swing at the bottom of each cycle; with the PTAT core it swung 0.19 and 0.29 V with 0.8 V below VCC before saturation began. Its collector sees about 48 ohm at f0 (section Output match), so the fundamental of its collector current is about 4.0 mA against its DC current of 4.25 mA: stage 3 runs out of current, not out of swing, as a class-A stage does where its current reaches zero on each cycle.
 
 A current limit of this kind makes the input P1dB a property of what comes before stage 3's junction. At the limit the collector's fundamental is about Ic3, and the junction's swing is about Ic3 / gm3, the thermal voltage, whatever Ic3 is. So:
 
@@ -275,7 +277,7 @@ A current limit of this kind makes the input P1dB a property of what comes befor
 
 The attempts below bear this out. Between attempts C and F, stage 3's current differs by 0.15 mA and stage 2 is the same: the input P1dB differs by 0.13 dB. Against the record of 98b3d9b, F has 3.1 dB less gain from the source to stage 3's base (24.0 mV there at -50 dBm, against 34.4 mV in a run of benches/comp_stages.tcl on 98b3d9b, not kept), and its base's swing at the 1 dB point is 1.2 dB smaller (96 mV against 110 mV, with three emitters for two): the input P1dB rises by the difference, 1.8 dB.
 
-So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration takes from stage 3's gain about what it gives to its swing: 4 ohm in its emitter (attempt G) gave 1.4 dB more input P1dB at typ for 0.8 dB less S21 at 28 GHz, so 0.6 dB net, and a stage 2 of more current to win back the gain. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F, which is the record. A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
+So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB at fast_cold, with S21 kept at 20 dB at slow_hot, where it is now 24.6 dB. From stage 3's base to RFOUT the gain at 28 GHz would have to rise by about 9 dB to hold that: stage 3's voltage gain from base to collector is 2.25 at typ (24 mV at the base and 54 mV at the collector at -50 dBm), and raising it 9 dB needs |Zc| or gm3 about 2.8 times larger. |Zc| is held under about 50 ohm by the coil's loss and the device's output conductance (doc/sizing.md, Stage-3 tank), and 2.8 times gm3 is about 12 mA in stage 3 alone, beyond the supply row's 15 mA at fast_hot (1.46 times the typical current). Degeneration takes from stage 3's gain about what it gives to its swing: 4 ohm in its emitter (attempt G) gave 1.4 dB more input P1dB at typ for 0.8 dB less S21 at 28 GHz, so 0.6 dB net, and a stage 2 of more current to win back the gain. So the stretch row is out of reach for three common-emitter stages on this supply and current, by analysis and by the attempts below; the best figure is -37.98 dBm at typ (-41.03 dBm at fast_cold), from attempt F with the PTAT core. With the NMOS sinks the record gives -38.99 dBm at typ and -43.56 dBm at fast_cold (section Compression). A larger input P1dB would need a different last stage (a cascode with a higher load line, or a stage of its own current), not the sizing of this one.
 
 ### Attempts at the input P1dB
 
@@ -306,7 +308,7 @@ With the sinks each stage's emitter sits about 0.27 V above VSS, so the comp ben
 | BVCEO | 1.4 V | 1.6 V | extrapolated from the VCE(IC) characteristic at JC = 0.3 to 0.75 mA/um2 |
 | BVCBO | 3.8 V | 4.8 V | IE = 0, ICB = 0.1 uA |
 
-The peak now lies 0.23 V under BVCEO's minimum and 2.6 V under BVCBO's; with the PTAT core it lay 0.21 V above BVCEO's minimum, at its target. BVCEO is the breakdown with the base open, where the collector junction's avalanche current flows into the base and is multiplied by beta; a base held at a low impedance carries that current away, and the breakdown moves toward BVCBO. Stage 3's base sees 91 + j93 ohm (130 ohm) at 28 GHz at fast_cold, and 89 + j80 ohm at typ (reports/base_source.md): load 2's primary through the 1 pF coupling MIM. At DC it is fed from VCC through Rb = 5 kohm, so for the mean of any avalanche current the base is nearer open. The specification gives no breakdown figure with a resistance at the base (no BVCER), so where between 1.4 and 3.8 V this base breaks down is not stated by the kit. The kit's VBIC models carry avalanche, and the comp bench runs with them: far past the 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops, while up to the 1 dB point it runs through. The DC row vce_max (1.4 V, the minimum BVCEO) is met at 0.948 V at fast_cold, and the swing at the 1 dB point stays under that minimum at every corner. A higher load line would swing further above VCC.
+The peak now lies 0.23 V under BVCEO's minimum and 2.6 V under BVCBO's; with the PTAT core it lay 0.21 V above BVCEO's minimum, at its target. BVCEO is the breakdown with the base open, where the collector junction's avalanche current flows into the base and is multiplied by beta; a base held at a low impedance carries that current away, and the breakdown moves toward BVCBO. Stage 3's base sees 93 + j94 ohm (133 ohm) at 28 GHz at fast_cold, and 88 + j80 ohm at typ (reports/base_source.md): load 2's primary through the 1 pF coupling MIM. At DC it is fed from VCC through Rb = 5 kohm, so for the mean of any avalanche current the base is nearer open. The specification gives no breakdown figure with a resistance at the base (no BVCER), so where between 1.4 and 3.8 V this base breaks down is not stated by the kit. The kit's VBIC models carry avalanche, and the comp bench runs with them: far past the 1 dB point at fast_cold stage 2 swings into avalanche and the transient stops, while up to the 1 dB point it runs through. The DC row vce_max (1.4 V, the minimum BVCEO) is met at 0.948 V at fast_cold, and the swing at the 1 dB point stays under that minimum at every corner. A higher load line would swing further above VCC.
 
 ## Faults
 
