@@ -107,6 +107,17 @@ test comp-compressed {a sweep whose gain falls 0.99 dB is not compressed, one th
     list [amires::comp::compressed {s21 {30 29.5 29.01}}] [amires::comp::compressed {s21 {30 28.99 29.5}}]
 } -result {0 1}
 
+# STAGE 1'S CURRENT
+test comp-stage1-units {stage 1's current is the sum over its units, read from a file the circuit includes} -body {
+    set path [file join [scratch] comp-units.spice]
+    amires::tools::write_file $path ".subckt lna a b\nXQ1_1 c1 b1 e1 VSS npn13G2 Nx=2\nXQ1_2 c1 b1 e1 VSS npn13G2 Nx=2\nXQ2 c2 b2 tail2 VSS npn13G2 Nx=2\n.ends lna\n"
+    join [amires::comp::stage1_probes [list "* circuit" ".include $path"]] " + "
+} -result {@q.x1.xq1_1.qnpn13g2[ic] + @q.x1.xq1_2.qnpn13g2[ic]}
+
+test comp-stage1-none {a circuit with no device of stage 1 fails} -body {
+    amires::comp::stage1_probes [list "* circuit" "XQ2 c2 b2 tail2 VSS npn13G2 Nx=2"]
+} -returnCodes error -match glob -result {*no device of stage 1*}
+
 # THE DATA FILE
 proc comp_file {name text} {
     set path [file join [scratch] comp-$name.data]

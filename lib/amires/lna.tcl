@@ -5,12 +5,6 @@ namespace eval amires::lna {
     variable tank_rppd_width 2e-6
     # Width of an emitter rppd of a few ohm, drawn as parallel units
     variable degeneration_width 10e-6
-    variable temperature 300.15
-}
-
-proc amires::lna::thermal_voltage {} {
-    variable temperature
-    return [expr {1.380649e-23 * $temperature / 1.602176634e-19}]
 }
 
 # The sink units of stage n: its current over one unit's, at least one
@@ -52,20 +46,11 @@ proc amires::lna::unit_names {name count} {
     if {$count == 1} {
         return [list $name]
     }
-    return [lmap i [unit_numbers $count] {string cat $name _ $i}]
-}
-
-proc amires::lna::unit_numbers {count} {
-    set numbers {}
+    set names {}
     for {set i 1} {$i <= $count} {incr i} {
-        lappend numbers $i
+        lappend names ${name}_$i
     }
-    return $numbers
-}
-
-# count instances of nx emitters each
-proc amires::lna::npn {name c b e nx count} {
-    return [lmap unit [unit_names $name $count] {string cat "$unit $c $b $e VSS npn13G2 Nx=$nx"}]
+    return $names
 }
 
 # The sum of the units' collector currents, for a control block; path is
@@ -75,10 +60,12 @@ proc amires::lna::collector_current {path name count} {
     return "([join $terms { + }])"
 }
 
-# Stage n's device with its collector and emitter nodes
+# Stage n's device with its collector and emitter nodes, its units of equal
+# emitters
 proc amires::lna::stage_npn {record n collector emitter} {
     set units [stage_units $record $n]
-    return [npn XQ$n $collector b$n $emitter [expr {[dict get $record stage$n nx] / $units}] $units]
+    set nx [expr {[dict get $record stage$n nx] / $units}]
+    return [lmap unit [unit_names XQ$n $units] {string cat "$unit $collector b$n $emitter VSS npn13G2 Nx=$nx"}]
 }
 
 proc amires::lna::mim {name a b c} {
