@@ -15,7 +15,7 @@ The trim ports T1 to T3 are not on the cell, because the banks are not built. Ea
 
 ## Devices
 
-Values are those of cells/lna.spice written from the sized record of this change. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
+Values are those of cells/lna.spice written from the sized record of f82d51f. Every MIM is a square cap_cmim, every resistor an rppd and every coil an inductor2 with our model (models/inductors.lib).
 
 | device | type | nodes | size | role |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 ### Sized on the simulated impedance
 
-`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing of this change:
+`amires size` sizes the match on the impedance Zb at the base of stage 1 in the whole LNA at typ, with its real loads, its bias, the supply leads, the record's wiring and the damping below (doc/sizing.md, step 11), and sizes the loads and the match again in turn until they settle (step 12). The table in reports/sizing.md gives Zb and the best pi match for each Le from 65 to 125 pH on the loads of the kept draft. Some of its rows at the band's centre, 29.23 GHz, from the sizing of f82d51f:
 
 | Le | Zb at 29.23 GHz | Lg | cin | cbase | worst S11, estimated |
 |---|---|---|---|---|---|
@@ -84,11 +84,11 @@ Without Le the real part is already 16.5 ohm, from rb, re and the Miller feedbac
 
 - **Le.** Re{Zb} rises by 0.32 ohm per pH. Carried on linearly to Le = 0, it would be about 7 ohm, so Le = 125 pH carries about 85% of the 47.3 ohm. Le returns to the sink's node tail1, which 10.8 pF holds at AC ground; at 29 GHz that MIM takes about 3 pH off Le's reactance. One turn of 5 um draws no coil under about 62 pH, so Le = 0 was not run.
 - **Choice.** S11 falls as Le rises and so does the gain. The record asks for -15 dB over the ripple band at typ, the budget's -12 dB with 3 dB held for the corners and mismatch. In the second pass no Le under 125 pH reached it (reports/sizing.md), and the passes keep an Le while its match still reaches the target, so that they do not swap Le back and forth. On the loads of the kept draft 70.4 pH would reach -15.44 dB as well, for more gain; the gain that Le = 125 pH gives up is not wanted here, because gain ahead of stage 3 lowers the input P1dB. On the record of 7e676be the kept Le was 85 pH. A run of the passes that took the least Le at every pass, on that record, swapped between 65, 85 and 70 pH and put load 1's primary 3 to 4% off its f0 at each swap.
-- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -18.90 dB, and the rf bench gives -18.84 dB at typ in the sign-off run of this change (test match-estimate-against-bench, within 1 dB).
+- **Second computation.** The sizing's own estimate of the worst S11, from Zb and the models of the parts, is -18.90 dB, and the rf bench gives -18.84 dB at typ in the sign-off run at f82d51f (test match-estimate-against-bench, within 1 dB).
 
 ### Le halved
 
-The fault half_degeneration halves Le in the sized record, from 125.0 to 62.5 pH on this record (tests/faults/half_degeneration.patch, written by tests/faults/write_patches.tcl), with its coil left as drawn. In the sign-off run of this change it gave S11 of -10.37 dB at typ, -9.00 dB at slow_hot and -12.99 dB at fast_cold, and mu fell to -0.94 at typ and -0.95 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.37 dB under it, so the fault is caught only at slow_hot, by 1.00 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
+The fault half_degeneration halves Le in the sized record, from 125.0 to 62.5 pH on this record (tests/faults/half_degeneration.patch, written by tests/faults/write_patches.tcl), with its coil left as drawn. In the sign-off run at f82d51f it gave S11 of -10.37 dB at typ, -9.00 dB at slow_hot and -12.99 dB at fast_cold, and mu fell to -0.94 at typ and -0.95 at fast_cold. Design review R6 asks for S11 at least 1 dB above -10 dB at typ, and it is 0.37 dB under it, so the fault is caught only at slow_hot, by 1.00 dB. Test lna-le-halved-r6 holds R6 and is a listed miss in signoff/pending. The design is not made weaker to catch it.
 
 On the record of 57b41c6 (the PTAT core and PMOS legs with unit arrays), the same change gave -10.92 dB at typ, -10.18 dB at slow_hot and -12.81 dB at fast_cold in a copy run before that record's last sizing (not kept), so the fault was not caught there. On the record of 97876a4 it gave -10.19, -9.68 and -12.16 dB, on the record of 7e676be (Le = 85 pH) -10.10 dB at typ, and on the loads of b613662, whose Le was 80 pH and whose load 1's primary sat 5% below its record's f0 in the LNA, -8.81 dB.
 
@@ -110,7 +110,7 @@ The 65 ohm hold for the Q by the check's measure, not at f0. The conductance of 
 
 Each load is sized on what the whole LNA presents at its hot ends (doc/sizing.md), and `amires check-loads` holds every side in the LNA to its record in CI: the LNA at typ with 50 ohm ports, the supply leads and the record's wiring, an AC current into the side's hot end with the load's coupling at 0, f0 where the phase crosses zero and Q over the -3 dB width, within 2% and 15%. Before this sizing, stage 1's collector was sized with its base at AC ground, where the LNA drives it through Le, the match and the damping.
 
-| load | side | record of b613662 | in the LNA of b613662 | record of d9ee37e | in the LNA of d9ee37e | record of this change | in its LNA |
+| load | side | record of b613662 | in the LNA of b613662 | record of d9ee37e | in the LNA of d9ee37e | record of f82d51f | in its LNA |
 |---|---|---|---|---|---|---|---|
 | xfmr1 | primary | 27.38 GHz, Q 6 | 25.97 GHz (-5.2%), Q 2.66 | 27.46 GHz, Q 2.20 | 27.33 GHz (-0.46%), Q 2.21 | 27.53 GHz, Q 2.20 | 27.42 GHz (-0.40%), Q 2.23 |
 | xfmr1 | secondary | 27.38 GHz, Q 4.16 | 27.27 GHz (-0.4%), Q 4.16 | 27.46 GHz, Q 2.20 | 27.45 GHz (-0.02%), Q 2.20 | 27.53 GHz, Q 2.20 | 27.53 GHz (+0.00%), Q 2.20 |
@@ -118,9 +118,9 @@ Each load is sized on what the whole LNA presents at its hot ends (doc/sizing.md
 | xfmr2 | secondary | 28.81 GHz, Q 4.16 | 28.71 GHz (-0.4%), Q 4.16 | 28.31 GHz, Q 4.10 | 28.30 GHz (-0.05%), Q 4.10 | 28.38 GHz, Q 4.10 | 28.38 GHz (+0.00%), Q 4.10 |
 | ind3 | coil | 31.08 GHz, Q 2 | 31.69 GHz (+1.9%), Q 2.48 | 31.97 GHz, Q 2.50 | 31.98 GHz (+0.01%), Q 2.50 | 32.05 GHz, Q 2.50 | 32.10 GHz (+0.14%), Q 2.47 |
 
-The columns of the LNA come from `amires check-loads` at d9ee37e and on the record of this change (in `make test`). On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
+The columns of the LNA come from `amires check-loads` at d9ee37e and on the record of f82d51f (in `make test`). On b613662's record the check fails five figures: load 1's primary in f0 and Q, load 2's primary in f0 and Q, and ind3's Q. The review run that found the fault gave load 1's primary at 24.60 GHz with Q 3.21 on the same record; the check's f0 is the phase's zero rather than a point of |Z|, because load 1's primary has a broad, lopsided top.
 
-- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 58.3 fF and 7.38 mS at load 1's primary at its f0, stage 2's base included (reports/sizing.md, the sizing of this change). On the record of d9ee37e, with one device of eight emitters, it was 54.6 fF and 6.90 mS, and on the record of 7e676be, with stage 2 at 2.5 mA, 72.8 fF and 7.69 mS. That conductance holds the primary under a Q of about 2.6 with no rppd, so Q1 of stage 1 is 2.2 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
+- **What stage 1's collector sees.** With Le, the match and the damping on its base, the rest of the LNA presents 58.3 fF and 7.38 mS at load 1's primary at its f0, stage 2's base included (reports/sizing.md, the sizing of f82d51f). On the record of d9ee37e, with one device of eight emitters, it was 54.6 fF and 6.90 mS, and on the record of 7e676be, with stage 2 at 2.5 mA, 72.8 fF and 7.69 mS. That conductance holds the primary under a Q of about 2.6 with no rppd, so Q1 of stage 1 is 2.2 (doc/sizing.md). The engine then gives Q2 = Q1 and one peak for load 1, so its secondary adds capacitance and no notch.
 - **The passes.** Eight passes ran. The first draft had Le = 65 pH, the match of the second pass took 125 pH, and in the eighth pass every side was within 0.5% of its f0 and 3% of its Q. From the third pass on, each pass sized the loads on the mean of the last two passes' rests (doc/sizing.md, step 12).
 - **Chain correction.** Every f0 is scaled by 0.9787, from the LNA's own S21 with its match and wiring in the passes. The stagger places the loads on the product of their |Z| alone, while S21 also holds the input match and each stage's gain, whose slope across the band moves the centre of S21's band above the stagger's. The correction does not hide a load: each side is checked at its own f0.
 - **xi over the corners.** The devices are about half of each primary's tank and none of its secondary, so the corners move the primaries alone. In the circuit load 1's primary sits at 26.26 GHz at slow_hot and 25.61 GHz at fast_cold, against 26.74 and 28.33 GHz for its secondary, and load 2's primary at 28.12 and 28.52 GHz against 27.49 and 29.25 GHz (reports/sizing.md). On the record of d9ee37e load 1's primary sat at 30.06 GHz at fast_cold; with the sinks the stages run at 1.18 times their typical currents there, and its Q in the circuit is 5.44 against 2.23 at typ. The stage-3 tank's Q runs from 1.31 at slow_hot to 3.21 at fast_cold, with the devices' conductance at the collector.
@@ -138,7 +138,7 @@ The specification names a bias of rppd references and sg13_lv_nmos mirrors, whic
 
 ### Figures at each corner
 
-From `signoff sim signoff/lna.toml dc --schematic` and `startup` on the tree of this change, on the schematic:
+From `signoff sim signoff/lna.toml dc --schematic` and `startup` on the tree committed as f82d51f, on the schematic; the sign-off run of CI at f82d51f gave the same figures:
 
 | corner | Icc | stage 1 | stage 2 | stage 3 | largest VCE | least sink VDS | least VCB | settled |
 |---|---|---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ Over the 60 samples at typ (seeds 1 to 60) the stage currents spread by 0.67%, 0
 |---|---|---|---|---|
 | d77979c, PTAT core and PMOS legs, one device each | 11.0% | 15.7% | 10.5% | 9.9% |
 | 57b41c6, the same bias with unit arrays | 6.3% | 6.7% | 4.9% | 4.1% |
-| this change, NMOS sinks | 0.67% | 0.71% | 0.69% | 0.66% |
+| f82d51f, NMOS sinks | 0.67% | 0.71% | 0.69% | 0.66% |
 
 At d77979c the PTAT core's pair XQa and XQb carried 72% of stage 1's variance and 71% of stage 3's: the core current is Vt ln(8 Ab / Aa) / Rp, and the kit draws each instance's area with 10% whatever its Nx, so the pair's mismatch moved the core current by 6.4%, and every stage with it. Each stage device and its reference carried most of the rest (reports/bias_mismatch.md).
 
@@ -205,11 +205,11 @@ mu of the terminated two-port does not see a mode that grows inside the amplifie
 | slow_hot | 1 | 7.7e-5 | 1.0002 |
 | fast_cold | 1 | 1.4e-5 | 1.0002 |
 
-These are the stab bench's figures in the sign-off run of this change; on the record of 97876a4, with the PTAT core and the emitters on VSS, they were 4.0e-6, 4.8e-5 and 3.0e-6. Every kick falls by more than 80 dB in 1.5 ns. A capacitive emitter gives its base a negative resistance of about -gm / (w^2 C Cpi), -8.3 ohm at stage 2's base and -10.4 ohm at stage 3's at 28 GHz with the 10.8 pF bypass (reports/bias_nmos.md, attempt C), and more below the band; mu and the kicks hold with it at the three corners. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
+These are the stab bench's figures in the sign-off run at f82d51f; on the record of 97876a4, with the PTAT core and the emitters on VSS, they were 4.0e-6, 4.8e-5 and 3.0e-6. Every kick falls by more than 80 dB in 1.5 ns. A capacitive emitter gives its base a negative resistance of about -gm / (w^2 C Cpi), -8.3 ohm at stage 2's base and -10.4 ohm at stage 3's at 28 GHz with the 10.8 pF bypass (reports/bias_nmos.md, attempt C), and more below the band; mu and the kicks hold with it at the three corners. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
-The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run of this change (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8, beside those of 97876a4 with the PTAT core:
+The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run at f82d51f (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8, beside those of 97876a4 with the PTAT core:
 
 | figure | row | budget at typ | typ | slow_hot | fast_cold | 97876a4 at typ, slow_hot, fast_cold |
 |---|---|---|---|---|---|---|
@@ -246,7 +246,7 @@ With the stage currents held by the sinks, what spreads the RF figures is the de
 
 ## Compression
 
-The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off run of this change, beside those of 97876a4 with the PTAT core and the emitters on VSS.
+The comp bench (README) steps a 28 GHz tone from -60 dBm to -50 dBm and on in steps of 1 dB to -31 dBm, and takes S21 from the fundamentals by the trapezoid rule over 14 whole periods of each level. The figures below are those of the sign-off run at f82d51f, beside those of 97876a4 with the PTAT core and the emitters on VSS.
 
 | corner | small-signal S21 at 28 GHz | input P1dB | peak VCE at the 1 dB point | input P1dB and peak VCE at 97876a4 |
 |---|---|---|---|---|
@@ -281,7 +281,7 @@ So the row needs 13 dB less gain from RFIN to stage 3's base at typ, and 16 dB a
 
 ### Attempts at the input P1dB
 
-Seven attempts were run. benches/ip1db_attempts.tcl sizes each with `amires size` in a copy of the project and runs the rf, dc, comp and stab benches at typ, slow_hot and fast_cold, and dc and comp at fast_hot (reports/ip1db_attempts.md, which names its run; the load cells there are the coil models, because the copies draw no layout). The record before this change had stage currents of 3.6, 2.5 and 2.9 mA (Nx 8, 2 and 2), Q1 of 2.5 and 6, and the stage-3 tank at 65 ohm with its Q from the stagger.
+Seven attempts were run. benches/ip1db_attempts.tcl sizes each with `amires size` in a copy of the project and runs the rf, dc, comp and stab benches at typ, slow_hot and fast_cold, and dc and comp at fast_hot (reports/ip1db_attempts.md, which names its run; the load cells there are the coil models, because the copies draw no layout). The record before these attempts had stage currents of 3.6, 2.5 and 2.9 mA (Nx 8, 2 and 2), Q1 of 2.5 and 6, and the stage-3 tank at 65 ohm with its Q from the stagger.
 
 | attempt | stage currents, Nx | Q1 of loads 1, 2 | stage 3 | ip1db typ, slow_hot, fast_cold, fast_hot | S21 peak typ, slow_hot | worst NF, S11 | Icc typ, fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -312,7 +312,7 @@ The peak now lies 0.23 V under BVCEO's minimum and 2.6 V under BVCBO's; with the
 
 ## Faults
 
-| fault | patch | result in the sign-off run of this change |
+| fault | patch | result in the sign-off run at f82d51f |
 |---|---|---|
 | half_degeneration | Le in the sized record halved, from 125.0 to 62.5 pH, the coil left as drawn | caught by the s11 row on the schematic at slow_hot only, -9.00 dB; -10.37 dB at typ and -12.99 dB at fast_cold |
 | q2_restored_to_q1 | Q2 set to Q1 in both Z11 loads, each secondary rppd sized again in the LNA (211.9 ohm, unchanged, and 1441.9 ohm) | caught by the ripple row at typ, 4.67 dB, and at fast_cold, 7.30 dB; 2.51 dB at slow_hot |
