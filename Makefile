@@ -4,17 +4,20 @@ AMIRES := tclsh bin/amires
 DESIGN := designs/lna28.tcl
 RECORD := designs/lna28.sized.tcl
 PACKAGE := $(wildcard lib/amires/*.tcl lib/amires/size/*.tcl)
-DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/build.tcl layout/gds_marks.py layout/measure.py
+DRAWING := layout/magic_setup.tcl layout/transformer.tcl layout/tank.tcl layout/bank.tcl layout/build.tcl layout/gds_marks.py \
+	layout/measure.py
 
 CELLS := xfmr1 xfmr2 tank1 ind3
+BANKS := bank1p bank1s bank2p bank2s bank3
+TRIM := build/trim_register/trim_register.so
 VIEWS := $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).measure cells/$(cell).spice build/extracted/$(cell).spice) \
-	cells/lna.spice
+	$(foreach bank,$(BANKS),build/gds/$(bank).gds cells/$(bank).spice) cells/lna.spice
 
 .PHONY: all views size test prove check-loads signoff study clean
 
 all: views
 
-views: $(VIEWS)
+views: $(VIEWS) $(TRIM)
 
 build/gds/%.gds build/layout/%.measure: $(RECORD) $(PACKAGE) $(DRAWING)
 	$(AMIRES) layout $*
@@ -22,9 +25,26 @@ build/gds/%.gds build/layout/%.measure: $(RECORD) $(PACKAGE) $(DRAWING)
 cells/%.spice: build/layout/%.measure $(RECORD) $(PACKAGE)
 	$(AMIRES) netlist $*
 
+# The trim banks: no coil to measure, and no own extraction, because the
+# sign-off's extraction serves them
+$(BANKS:%=build/gds/%.gds): build/gds/%.gds: $(RECORD) $(PACKAGE) $(DRAWING)
+	$(AMIRES) layout $* $(RECORD)
+
+$(BANKS:%=cells/%.spice): cells/%.spice: $(RECORD) $(PACKAGE)
+	$(AMIRES) netlist $* $(RECORD)
+
 # The LNA's schematic: its loads are cells of their own, so it needs only the record
 cells/lna.spice: $(RECORD) $(PACKAGE)
 	$(AMIRES) netlist lna
+
+# The trim register as a d_cosim model. vlnggen writes the library into
+# the folder it starts in and quits with status 0 when Verilator or the
+# compiler fails, which the recipe catches by checking for a new library.
+$(TRIM): rtl/trim_register.v
+	rm -rf $(@D)
+	mkdir -p $(@D)/tmp
+	cd $(@D) && TMPDIR=$(CURDIR)/$(@D)/tmp ngspice vlnggen $(CURDIR)/$< < /dev/null > vlnggen.log 2>&1; \
+		test -f $(CURDIR)/$@ || { cat $(CURDIR)/$(@D)/vlnggen.log; exit 1; }
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice layout/magic_setup.tcl layout/extract.tcl $(PACKAGE)
 	$(AMIRES) extract $*
@@ -58,7 +78,7 @@ STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/search.md \
 	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md \
 	reports/q1.md reports/ip1db_attempts.md reports/base_source.md reports/comp_stages.md \
-	reports/bias_mismatch.md reports/bias_nmos.md
+	reports/bias_mismatch.md reports/bias_nmos.md reports/bank_range.md reports/xi.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -101,5 +121,13 @@ reports/supply_kick.md: benches/supply_kick.tcl benches/startup.sp benches/suppl
 reports/search_benchmark.md: benches/search_benchmark.tcl benches/study.tcl $(PACKAGE)
 	tclsh benches/search_benchmark.tcl
 
+reports/bank_range.md: benches/bank_range.tcl $(STUDY)
+	tclsh benches/bank_range.tcl
+
+# 5 sides in the circuit at three corners and over 20 mismatch samples
+reports/xi.md: benches/xi_study.tcl $(STUDY)
+	tclsh benches/xi_study.tcl
+
 clean:
 	rm -rf build
+

@@ -7,7 +7,14 @@ lna {
     vcc 1.2
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
-    bank {range 0.08 margin 0.02}
+    bank {
+        range 0.08
+        margin 0.02
+        q {load1 8 load2 8 load3 5}
+        most {load1 0.225 load2 0.225 load3 0.225}
+        switch {l 0.13u fingers 2}
+        hold {width 0.5u length 18u}
+    }
     coupling 1p
     decoupling 2.7p
 }
@@ -82,39 +89,39 @@ generated {by amires from lna28.tcl}
 # the coils that the geometry search drew. Q1 and Q2 are each side's tank
 # Q in the LNA, and C1 and C2 the whole tank capacitances at f0.
 xfmr1 {
-    f0 2.75255e+10
-    L1 2.85325e-10
-    L2 4.85057e-10
-    k 0.239926
-    Q1 2.20052
-    Q2 2.19916
-    C1 1.1702e-13
-    C2 6.86971e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 122.7u}
-    secondary {metal TopMetal2 turns 2 width 4.23u spacing 2.5u diameter 56.29u}
+    f0 2.74888e+10
+    L1 2.84181e-10
+    L2 4.83155e-10
+    k 0.240075
+    Q1 2.20059
+    Q2 2.19938
+    C1 1.17805e-13
+    C2 6.91502e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 122.28u}
+    secondary {metal TopMetal2 turns 2 width 4.22u spacing 2.5u diameter 56.08u}
     underpass {metal TopMetal1 width 3u}
 }
 xfmr2 {
-    f0 2.83819e+10
-    L1 2.87831e-10
-    L2 4.89329e-10
-    k 0.204978
-    Q1 7.00549
-    Q2 4.09766
-    C1 1.09112e-13
-    C2 6.38393e-14
-    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 123.53u}
-    secondary {metal TopMetal2 turns 2 width 2.49u spacing 2.5u diameter 55.73u}
+    f0 2.8344e+10
+    L1 2.8903e-10
+    L2 4.91401e-10
+    k 0.204938
+    Q1 7.00484
+    Q2 4.098
+    C1 1.0895e-13
+    C2 6.37429e-14
+    primary {metal TopMetal2 turns 1 width 8u spacing 0u diameter 123.97u}
+    secondary {metal TopMetal2 turns 2 width 2.5u spacing 2.5u diameter 55.95u}
     underpass {metal TopMetal1 width 3u}
 }
 
 # The stage-3 inductor and its tank
 ind3 {
-    f0 3.20519e+10
-    L 1.29098e-10
-    Q 2.50468
-    C 1.90503e-13
-    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.66u}
+    f0 3.20092e+10
+    L 1.29264e-10
+    Q 2.50402
+    C 1.90767e-13
+    coil {metal TopMetal2 turns 1 width 6u spacing 0u diameter 61.73u}
     underpass {metal TopMetal1 width 3u}
 }
 
@@ -124,9 +131,9 @@ ind3 {
 # ohm (0 for none). output is the resistance that the output match is to
 # present at the stage-3 collector, and match its series MIM into 50 ohm,
 # whose parallel part is taken from the stage-3 MIM.
-load1 {side1 {device 5.83249e-14 gdevice 0.00737586 coil 1.96957e-14 wiring 8e-15 bank 2.63352e-14 mim 4.66449e-15 rppd 692.123} side2 {device 2.34864e-16 gdevice -2.24657e-06 coil 2.23787e-14 wiring 8.4e-15 bank 1.54602e-14 mim 2.22233e-14 rppd 211.933}}
-load2 {side1 {device 5.23617e-14 gdevice 0.000812932 coil 1.98869e-14 wiring 8e-15 bank 2.45555e-14 mim 4.30789e-15 rppd 658.42} side2 {device 5.33459e-16 gdevice 3.824e-06 coil 2.00254e-14 wiring 8.4e-15 bank 1.43669e-14 mim 2.05136e-14 rppd 542.216}}
-load3 {side1 {device 5.27761e-14 gdevice 0.00206264 coil 9.4505e-15 wiring 8e-15 bank 4.28725e-14 mim 2.91121e-14 rppd 101.841} output 130.327 match 7.83522e-14}
+load1 {side1 {device 5.89586e-14 gdevice 0.00751322 coil 1.96342e-14 wiring 8e-15 bank 2.65061e-14 mim 4.70605e-15 rppd 694.035} side2 {device 1.47692e-16 gdevice 1.03898e-05 coil 2.23037e-14 wiring 8.4e-15 bank 2.32326e-14 mim 1.50662e-14 rppd 211.502}}
+load2 {side1 {device 5.21865e-14 gdevice 0.000768989 coil 1.99505e-14 wiring 8e-15 bank 2.45137e-14 mim 4.29905e-15 rppd 647.678} side2 {device 5.16547e-16 gdevice 4.29718e-06 coil 2.00981e-14 wiring 8.4e-15 bank 2.32326e-14 mim 1.14957e-14 rppd 542.959}}
+load3 {side1 {device 5.25271e-14 gdevice 0.0020001 coil 9.45955e-15 wiring 8e-15 bank 4.29225e-14 mim 2.95004e-14 rppd 103.122} output 130.321 match 7.84597e-14}
 
 # The input match: its coils at the band's centre and its shunt MIMs
 le {
@@ -137,11 +144,21 @@ le {
 }
 lg {
     f0 2.92276e+10
-    L 2.20002e-10
-    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 94.33u}
+    L 2.03745e-10
+    coil {metal TopMetal2 turns 1 width 5u spacing 0u diameter 88.57u}
     underpass {metal TopMetal1 width 3u}
 }
-match {cin 7.5e-15 cbase 0}
+match {cin 0 cbase 0}
+
+# The trim banks: each unit MIM's side and each unit switch's width, and
+# each bank's C and Q at 28 GHz at typ at codes 0, 8 and 15
+banks {
+    bank1p {side 1.23u switch 2.2u C0 1.58683e-14 Q0 81.6087 C8 2.67796e-14 Q8 10.156 C15 3.57027e-14 Q15 7.61589}
+    bank1s {side 1.15u switch 1.93u C0 1.40813e-14 Q0 76.2711 C8 2.36173e-14 Q8 10.0439 C15 3.13482e-14 Q15 7.52991}
+    bank2p {side 1.18u switch 2.03u C0 1.47411e-14 Q0 78.2964 C8 2.47811e-14 Q8 10.0912 C15 3.29488e-14 Q15 7.56594}
+    bank2s {side 1.15u switch 1.93u C0 1.40813e-14 Q0 76.2711 C8 2.36173e-14 Q8 10.0439 C15 3.13482e-14 Q15 7.52991}
+    bank3 {side 1.66u switch 2.5u C0 2.11336e-14 Q0 72.9968 C8 4.3233e-14 Q8 6.29594 C15 6.16566e-14 Q15 4.94579}
+}
 
 # The source rppd of each stage's sink in ohm, found by ngspice at typ for the
 # stage's ic

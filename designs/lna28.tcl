@@ -7,14 +7,29 @@ kit ihp-sg13g2
 
 # Band and ripple at typ, from the budget. The -3 dB band must hold from
 # low to high, and the ripple is judged from ripple.low to ripple.high.
-# The bank must move each load's resonance by range either way from code
-# 8, and margin is the share of each tank kept as a fixed MIM beyond the
-# bank.
+# Each tank side has a 4-bit trim bank of binary-weighted MIM units, each
+# in series with an sg13_lv_nmos switch. Code 15 must lower and code 0
+# raise each load's resonance by range from code 8 at every corner, and
+# margin is the share of each tank kept as a fixed MIM beyond the bank.
+# most caps each load's share of bank at the ideal bank's share, because
+# the share that reaches range would take L1 below the smallest that the
+# nested transformer draws at its k (doc/bank.md). q is each load's bank
+# Q at 28 GHz with every bit on, which sets the switch's width against
+# its unit MIM. hold is the rhigh (about 50 kohm) that keeps a switched
+# node at VSS while its bit is off; its own capacitance to the substrate
+# adds to the off bits, so it is no longer.
 lna {
     vcc 1.2
     band {low 25.5g high 33.5g}
     ripple {limit 4 target 2.5 low 26.5g high 32.5g}
-    bank {range 0.08 margin 0.02}
+    bank {
+        range 0.08
+        margin 0.02
+        q {load1 8 load2 8 load3 5}
+        most {load1 0.225 load2 0.225 load3 0.225}
+        switch {l 0.13u fingers 2}
+        hold {width 0.5u length 18u}
+    }
     coupling 1p
     decoupling 2.7p
 }

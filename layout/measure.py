@@ -1,6 +1,7 @@
-"""Measures the drawn coils of a cell in a GDS file.
+"""Measures the drawn coils of a cell in a GDS file, or the devices of a bank cell.
 
 usage: measure.py GDS CELL
+       measure.py --bank GDS CELL
 
 Prints a Tcl dict on one line: 'deck' holds the device (inductor2 or
 inductor3) and the w, s, d (um) and nr_r that the kit's LVS deck derives for
@@ -9,6 +10,14 @@ and the x order of the ports; 'coils' lists each coil inside the
 IND area, outermost first, with its turns, width, spacing and inner
 diameter (flat to flat) in um. Anything that can't be measured is an
 error with a non-zero exit.
+
+With --bank, the cell's nets are traced from its labels. 'bits' holds for
+each gate pin (B0, B1, ...) the switched nodes that its transistors reach
+besides VSS, and on the one such node the MIMs (width, length, whether the
+top plate is on TOP), the fingers (width, length, whether the other side
+is on VSS) and the rhighs (width, length, whether the other end is on VSS),
+in um. 'mims', 'fingers' and 'holds' count the cell's devices. An rhigh
+counts only under its EXTBlock and nSD marks.
 """
 import sys
 
@@ -142,7 +151,93 @@ def tcl(value):
     return str(value)
 
 
-def main(path, name):
+# BANK CELLS
+BANK_LAYERS = {"activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "nsd": (7, 0), "cont": (6, 0), "metal1": (8, 0),
+               "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+               "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0), "mim": (36, 0),
+               "vmim": (129, 0), "polyres": (128, 0), "extblock": (111, 0)}
+STACK = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1")
+
+
+def bank(layout, cell):
+    """The bank's devices by bit, traced from the gate pins."""
+    # Only the top cell's labels name nets: the generators label their own pins
+    labels = {}
+    for metal in ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"):
+        for shape in cell.shapes(layout.layer(BANK_LAYERS[metal][0], 25)).each():
+            if shape.is_text():
+                labels[shape.text_string] = (metal, shape.text_dpos)
+    cell.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layer = {name: l2n.make_polygon_layer(layout.layer(*spec), name) for name, spec in BANK_LAYERS.items()}
+    ndiff = layer["activ"] - layer["psd"]
+    derived = {"tap": layer["activ"] & layer["psd"], "gate": layer["poly"] & ndiff, "sd": ndiff - layer["poly"],
+               "body": layer["polyres"] & layer["psd"] & layer["nsd"] & layer["extblock"]}
+    for name, region in derived.items():
+        l2n.register(region, name)
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": derived["sd"], "G": derived["gate"], "P": layer["poly"]})
+    l2n.extract_devices(db.DeviceExtractorResistor("RHIGH", 1.0), {"R": derived["body"], "C": layer["poly"]})
+    conductors = [layer["poly"], derived["sd"], derived["tap"], layer["mim"], *(layer[name] for name in STACK)]
+    for conductor in conductors:
+        l2n.connect(conductor)
+    for conductor in conductors[:3]:
+        l2n.connect(conductor, layer["cont"])
+    l2n.connect(layer["cont"], layer["metal1"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layer[lower], layer[upper])
+    l2n.connect(layer["mim"], layer["vmim"])
+    l2n.connect(layer["vmim"], layer["topmetal1"])
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    if circuit is None:
+        raise Unmeasured(f"no circuit {cell.name} was extracted")
+
+    def named(name):
+        if name not in labels:
+            raise Unmeasured(f"no net is labelled {name}")
+        metal, point = labels[name]
+        net = l2n.probe_net(layer[metal], point)
+        if net is None:
+            raise Unmeasured(f"the label {name} is on no {metal}")
+        return net.cluster_id
+
+    vss, top = named("VSS"), named("TOP")
+
+    def ends(device, *terminals):
+        kind = device.device_class()
+        return [device.net_for_terminal(kind.terminal_id(name)).cluster_id for name in terminals]
+
+    dbu = layout.dbu
+    fingers = [(device.parameter("W"), device.parameter("L"), *ends(device, "G", "S", "D")) for device in circuit.each_device()
+               if device.device_class().name == "NMOS"]
+    holds = [(device.parameter("W"), device.parameter("L"), *ends(device, "A", "B")) for device in circuit.each_device()
+             if device.device_class().name == "RHIGH"]
+    mims = []
+    for piece in db.Region(cell.begin_shapes_rec(layout.layer(*BANK_LAYERS["mim"]))).merged().each():
+        box = piece.bbox()
+        centre = db.DPoint(box.center().x * dbu, box.center().y * dbu)
+        plates = [l2n.probe_net(layer[name], centre) for name in ("metal5", "mim")]
+        if None in plates:
+            raise Unmeasured(f"a MIM at {centre} has no plate on metal5 or no top plate")
+        mims.append((box.width() * dbu, box.height() * dbu, *(plate.cluster_id for plate in plates)))
+
+    bits, number = {}, 0
+    while f"B{number}" in labels:
+        gate = named(f"B{number}")
+        mine = [finger for finger in fingers if finger[2] == gate]
+        nodes = {net for finger in mine for net in finger[3:] if net != vss}
+        found = {"nodes": len(nodes), "mims": [], "fingers": [], "holds": []}
+        if len(nodes) == 1:
+            node = next(iter(nodes))
+            found["mims"] = [[w, l, int(plate == top)] for w, l, bottom, plate in mims if bottom == node]
+            found["fingers"] = [[w, l, int(vss in (source, drain))] for w, l, _, source, drain in mine]
+            found["holds"] = [[w, l, int({a, b} == {node, vss})] for w, l, a, b in holds if node in (a, b)]
+        bits[f"B{number}"] = found
+        number += 1
+    return {"bits": bits, "mims": len(mims), "fingers": len(fingers), "holds": len(holds)}
+
+
+def main(path, name, measured=None):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -151,13 +246,20 @@ def main(path, name):
     cell = layout.cell(name)
     if cell is None:
         raise Unmeasured(f"no cell {name} in {path}")
-    print(f"deck {tcl(deck_values(layout, cell))} coils {tcl(coils(layout, cell))}")
+    if measured == "bank":
+        print(" ".join(f"{key} {tcl(value)}" for key, value in bank(layout, cell).items()))
+    else:
+        print(f"deck {tcl(deck_values(layout, cell))} coils {tcl(coils(layout, cell))}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    arguments = sys.argv[1:]
+    measured = None
+    if arguments[:1] == ["--bank"]:
+        measured, arguments = "bank", arguments[1:]
+    if len(arguments) != 2:
         sys.exit(__doc__.strip())
     try:
-        main(*sys.argv[1:])
+        main(*arguments, measured)
     except Unmeasured as error:
         sys.exit(f"measure: {error}")

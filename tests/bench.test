@@ -331,7 +331,7 @@ test bench-ngspice-error-word {a line that merely holds the word errors is no er
 # same correction to 290 K. It must lie within 0.3 dB of the rf bench.
 proc lna_netlist {} {
     set text ""
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names] lna] {
         append text [amires::tools::read_file [file join $::root cells $cell.spice]]
     }
     return $text
@@ -347,7 +347,7 @@ test bench-lna-noise-second {.noise at 28 GHz and the rf bench agree within 0.3 
     amires::tools::spiceinit $folder
     set printed [amires::tools::ngspice $folder [join [list "* .noise of the lna at 28 GHz" \
         ".include [dict get $settings SIGNOFF_HEADER]" ".include [dict get $settings SIGNOFF_NETLIST]" $supply \
-        "X1 rfin rfout vcc vss lna" "Vsupply vcc_board 0 dc {vdd}" \
+        [amires::lna::instance] "Vsupply vcc_board 0 dc {vdd}" {*}[amires::lna::code_sources 8] \
         "Vsource source vss dc 0 ac 1" "Rsource source rfin 50" "Rload rfout vss 50" \
         {*}[amires::circuit::wiring_lines [amires::record::sized $record]] \
         ".control" "noise v(rfout) Vsource lin 1 28g 28g" "setplot noise1" \

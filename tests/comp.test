@@ -233,7 +233,7 @@ test comp-hand-missing {a device without its knee current fails} -body {
 # operating point
 proc lna_settings {name} {
     set text ""
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names] lna] {
         append text [amires::tools::read_file [file join $::root cells $cell.spice]]
     }
     set settings [signoff_folder $name [amires::lna::typ_header 1.2] $text 27]

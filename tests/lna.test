@@ -341,7 +341,7 @@ test lna-le-halved-r6 {with Le halved the rf bench at typ gives S11 at least 1 d
     }
     set record [file join $folder designs lna28.sized.tcl]
     set netlist ""
-    foreach cell {xfmr1 xfmr2 ind3} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names]] {
         append netlist [amires::tools::read_file [file join $::root cells $cell.spice]]
     }
     append netlist [amires::lna::text [amires::record::sized $record] $record]

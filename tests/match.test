@@ -126,7 +126,7 @@ test match-estimate-against-bench {the sized match's worst S11 over the ripple b
     file mkdir $folder
     amires::tools::write_file [file join $folder header.spice] "[join [amires::lna::typ_header 1.2] \n]\n"
     set netlist ""
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names] lna] {
         append netlist [amires::tools::read_file [file join $::root cells $cell.spice]]
     }
     amires::tools::write_file [file join $folder cells.spice] $netlist

@@ -171,15 +171,16 @@ test size-record-name-path {a sized record whose source names a folder fails} -b
 #   down by 8% at code 15: (1 / 0.92^2 - 1) / 7 = 0.181474 / 7 = 0.0259249
 #   up by 8% at code 0:    (1 - 1 / 1.08^2) / 8 = 0.142661 / 8 = 0.0178326
 #   share = 8 x 0.0259249 = 0.207399
-test size-bank-share {the bank's share for a range of 8% is the hand value} -body {
-    expr {abs([amires::size::bank_share 0.08] - 0.207399) < 1e-6}
+# An ideal bank keeps nothing at code 0 and 15 / 8 at code 15.
+test size-bank-share {the ideal bank's share for a range of 8% is the hand value} -body {
+    expr {abs([amires::size::bank_share 0.08 {typ {0 0.0 8 1.0 15 1.875}}] - 0.207399) < 1e-6}
 } -result 1
 
 # With the units at 0.9 and the share y = 8 u: code 15 needs
 # (1 - y + 1.6875 y) >= 1.18147 (1 - 0.1 y), so y >= 0.18147 / 0.805647 = 0.22525,
 # and code 0 needs (1 - y) <= 0.857339 (1 - 0.1 y), so y >= 0.15604
-test size-bank-share-corner {the bank's share with the MIM units at 0.9 is the hand value} -body {
-    expr {abs([amires::size::bank_share 0.08 0.9] - 0.22525) < 1e-4}
+test size-bank-share-corner {the ideal bank's share with the MIM units at 0.9 at a corner is the hand value} -body {
+    expr {abs([amires::size::bank_share 0.08 {typ {0 0.0 8 1.0 15 1.875} wcs {0 0.0 8 0.9 15 1.6875}}] - 0.22525) < 1e-4}
 } -result 1
 
 # l 225 pH, qc 27.5, q 6 at 30 GHz, where w l = 42.4115 ohm:
@@ -263,7 +264,7 @@ proc sized_case {coil device {match 0}} {
     if {$match > 0} {
         dict set part cvar [expr {[dict get $part cvar] - [amires::size::match_c $part $::w30]}]
     }
-    return [amires::size::sized_side "stage 1 primary" $part 30e9 $coil 8e-15 0.2 0.1]
+    return [amires::size::sized_side "stage 1 primary" $part 30e9 $coil 8e-15 {share 0.2 least 0} 0.1]
 }
 
 test size-side-past {a MIM 0.1 fF under the margin is refused} -body {

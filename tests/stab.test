@@ -157,7 +157,7 @@ test stab-kick-damped {a kick into the damped tank decays} -body {
 # reports/supply_kick.md found a kick that does not decay at every corner
 proc lna_kicks {name ground} {
     set text ""
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names] lna] {
         append text [amires::tools::read_file [file join $::root cells $cell.spice]]
     }
     set settings [signoff_folder stab-$name [amires::lna::typ_header 1.2] $text 27]

@@ -6,7 +6,7 @@ namespace eval amires {
 }
 
 foreach part {record model network search prove coil tank tools device size lna netlist layout extract check measure bench
-        circuit stab comp mismatch} {
+        circuit stab comp mismatch bank range register} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 foreach part [lsort [glob -directory [file join [file dirname [info script]] size] *.tcl]] {

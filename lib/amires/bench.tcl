@@ -173,11 +173,12 @@ proc amires::bench::lines {figures names} {
 }
 
 # THE CIRCUIT OF THE BENCHES
-# The LNA on its supply leads, without its ports
-proc amires::bench::circuit {header netlist} {
+# The LNA on its supply leads with its trim ports at codes, without its RF
+# ports
+proc amires::bench::circuit {header netlist {codes 8}} {
     set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
-    return [list ".include $header" ".include $netlist" $supply "X1 rfin rfout vcc vss lna" \
-        "Vsupply vcc_board 0 dc {vdd}"]
+    return [list ".include $header" ".include $netlist" $supply [amires::lna::instance] \
+        "Vsupply vcc_board 0 dc {vdd}" {*}[amires::lna::code_sources $codes]]
 }
 
 # THE RF BENCH

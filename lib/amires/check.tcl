@@ -42,6 +42,9 @@ proc amires::check::near {a b tolerance} {
 proc amires::check::layout {name record_path gds netlist} {
     variable step
     variable model_tolerance
+    if {$name in [amires::bank::names]} {
+        return [bank $name $record_path $gds $netlist]
+    }
     set lines {}
     set ok 1
     set record [amires::record::read $record_path]
@@ -124,5 +127,139 @@ proc amires::check::layout {name record_path gds netlist} {
         lappend lines "deck.$key: [expr {$good ? {ok} : {FAIL}}] [format %.4g $got] against [format %.4g $want] measured as the deck measures"
         set ok [expr {$ok && $good}]
     }
+    return [list $lines $ok]
+}
+
+# THE BANK CELLS
+proc amires::check::verdict {good} {
+    return [expr {$good ? "ok" : "FAIL"}]
+}
+
+# How many of a list of {w l ...} there are, and their distinct sizes in um
+proc amires::check::drawn {items} {
+    if {![llength $items]} {
+        return none
+    }
+    set found {}
+    foreach item $items {
+        lassign $item w l
+        set text "[format %.3f $w] x [format %.3f $l]"
+        if {$text ni $found} {
+            lappend found $text
+        }
+    }
+    return "[llength $items] of [join $found {, }] um"
+}
+
+# Compares each bit's drawn MIMs, switches and hold rhigh, traced from its
+# gate pin, with the record, and the netlist's devices with the record's.
+# A switch's fingers can't be told apart where units share a diffusion, so
+# the count of switches is the count of fingers over the record's fingers.
+proc amires::check::bank {name record_path gds netlist} {
+    variable step
+    set devices [amires::bank::of [amires::record::read $record_path] $name]
+    set side [expr {[dict get $devices side] * 1e6}]
+    set fingers [dict get $devices fingers]
+    set finger [expr {[dict get $devices switch] * 1e6 / $fingers}]
+    set length [expr {[dict get $devices length] * 1e6}]
+    set hold_w [expr {[dict get $devices hold_w] * 1e6}]
+    set hold_l [expr {[dict get $devices hold_l] * 1e6}]
+    set measured [amires::tools::run_python measure.py --bank $gds $name]
+    set lines {}
+    set ok 1
+
+    set bits $amires::bank::bits
+    for {set k 0} {$k < $bits} {incr k} {
+        set units [expr {1 << $k}]
+        if {![dict exists $measured bits B$k]} {
+            lappend lines "bit$k: FAIL no pin B$k"
+            set ok 0
+            continue
+        }
+        set bit [dict get $measured bits B$k]
+        if {[dict get $bit nodes] != 1} {
+            lappend lines "bit$k: FAIL the switches on B$k reach [dict get $bit nodes] nodes besides VSS, not 1"
+            set ok 0
+            continue
+        }
+
+        # MIMs
+        set mims [dict get $bit mims]
+        set good [expr {[llength $mims] == $units}]
+        set off 0
+        foreach mim $mims {
+            lassign $mim w l on_top
+            set good [expr {$good && [near $w $side $step] && [near $l $side $step]}]
+            incr off [expr {!$on_top}]
+        }
+        set text "[drawn $mims] against $units of [format %.3f $side] um square"
+        if {$off} {
+            set good 0
+            append text ", $off with the top plate off TOP"
+        }
+        lappend lines "bit$k.mim: [verdict $good] $text"
+        set ok [expr {$ok && $good}]
+
+        # Switches
+        set fingers_drawn [dict get $bit fingers]
+        set good [expr {[llength $fingers_drawn] == $fingers * $units}]
+        set off 0
+        foreach one $fingers_drawn {
+            lassign $one w l on_vss
+            set good [expr {$good && [near $w $finger $step] && [near $l $length $step]}]
+            incr off [expr {!$on_vss}]
+        }
+        set text "[drawn $fingers_drawn] against $units x $fingers fingers of\
+            [format %.3f $finger] x [format %.3f $length] um"
+        if {$off} {
+            set good 0
+            append text ", $off with no side on VSS"
+        }
+        lappend lines "bit$k.switch: [verdict $good] $text"
+        set ok [expr {$ok && $good}]
+
+        # Hold
+        set holds [dict get $bit holds]
+        set good [expr {[llength $holds] == 1}]
+        foreach hold $holds {
+            lassign $hold w l on_vss
+            set good [expr {$good && [near $w $hold_w $step] && [near $l $hold_l $step] && $on_vss}]
+        }
+        lappend lines "bit$k.hold: [verdict $good] [drawn $holds] against 1 of\
+            [format %.3f $hold_w] x [format %.3f $hold_l] um, the other end on VSS"
+        set ok [expr {$ok && $good}]
+    }
+
+    # Devices on no bit
+    set all [expr {(1 << $bits) - 1}]
+    lassign [lmap key {mims fingers holds} {dict get $measured $key}] all_mims all_fingers all_holds
+    set good [expr {$all_mims == $all && $all_fingers == $fingers * $all && $all_holds == $bits}]
+    lappend lines "cell: [verdict $good] $all_mims MIMs, $all_fingers fingers and $all_holds rhighs against $all,\
+        [expr {$fingers * $all}] and $bits"
+    set ok [expr {$ok && $good}]
+
+    # The netlist's devices must be the record's
+    if {![file exists $netlist]} {
+        error "$netlist is missing"
+    }
+    set written {}
+    foreach line [split [amires::tools::read_file $netlist] \n] {
+        if {[string match X* $line]} {
+            lappend written [join $line]
+        }
+    }
+    set stated [lmap line [amires::bank::lines $devices] {join $line}]
+    set good [expr {$written eq $stated}]
+    if {$good} {
+        lappend lines "netlist: ok the [llength $stated] devices of [file tail $netlist] are the record's"
+    } else {
+        set index 0
+        while {[lindex $written $index] eq [lindex $stated $index]} {
+            incr index
+        }
+        lappend lines "netlist: FAIL [file tail $netlist] has '[lindex $written $index]' where the record gives\
+            '[lindex $stated $index]'"
+    }
+    set ok [expr {$ok && $good}]
     return [list $lines $ok]
 }

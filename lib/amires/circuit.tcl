@@ -12,6 +12,9 @@ namespace eval amires::circuit {
     }
     # The in-circuit check: f0 and Q of every side against the record
     variable tolerance {f0 0.02 Q 0.15}
+    # 1 for ideal banks in place of the bank cells, as in the LNA's
+    # netlist until the loads are sized with the cells (doc/bank.md)
+    variable ideal_banks 1
 }
 
 proc amires::circuit::frequencies {} {
@@ -43,22 +46,40 @@ proc amires::circuit::load_cells {record {zero {}}} {
     set model [dict get [amires::coil::inductor [dict get $record $name]] model]
     lappend lines ".subckt $name P VCC VSS" \
         [amires::netlist::line {XL1 P VCC VSS inductor2} [amires::netlist::inductor2_model $model]] ".ends $name"
+    foreach bank [amires::bank::names] {
+        lappend lines {*}[amires::bank::subckt $bank [amires::bank::of $record $bank] [amires::bank::about $bank]]
+    }
     return $lines
 }
 
 # The LNA of a record at a corner on its supply leads, with 50 ohm
 # terminations at both ports for an .ac, or the two ports of an .sp.
-# The options: match and code as amires::lna::text takes them, zero (loads
-# whose coupling is set to 0), wiring (1 for the record's wiring
-# capacitance at every hot end) and sp (1 for ports).
+# The options: match as amires::lna::text takes it, code (one code for
+# every bank, or a dict of load and code), zero (loads whose coupling is
+# set to 0), wiring (1 for the record's wiring capacitance at every hot
+# end), sp (1 for ports) and header (the model lines, such as a mismatch
+# sample's, in place of the corner's).
 proc amires::circuit::deck {record corner title options extra control} {
     variable port
-    set options [dict merge {match 1 code 8 zero {} wiring 1 sp 0} $options]
+    variable ideal_banks
+    set options [dict merge {match 1 code 8 zero {} wiring 1 sp 0 header {}} $options]
+    set text_options [dict create match [dict get $options match] ideal ""]
+    if {$ideal_banks} {
+        if {[llength [dict get $options code]] != 1} {
+            error "an ideal bank takes one code for every load, not '[dict get $options code]'"
+        }
+        dict set text_options ideal [dict get $options code]
+    }
     set supply [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]]
-    lappend lines "* amires: $title at [dict get $corner name]" {*}[amires::lna::header $corner] \
+    set header [dict get $options header]
+    if {![llength $header]} {
+        set header [amires::lna::header $corner]
+    }
+    lappend lines "* amires: $title at [dict get $corner name]" {*}$header \
         {*}[load_cells $record [dict get $options zero]] \
-        [string trimright [amires::lna::text $record "" [dict filter $options key match code]]] \
-        $supply "X1 rfin rfout vcc vss lna" "Vsupply vcc_board 0 dc {vdd}"
+        [string trimright [amires::lna::text $record "" $text_options]] \
+        $supply [amires::lna::instance] "Vsupply vcc_board 0 dc {vdd}" \
+        {*}[amires::lna::code_sources [dict get $options code]]
     if {[dict get $options sp]} {
         lappend lines "V1 rfin vss dc 0 ac 1 portnum 1 z0 $port" "V2 rfout vss dc 0 ac 0 portnum 2 z0 $port"
     } else {

@@ -158,17 +158,68 @@ proc amires::lna::inductor {name a b record key} {
         [amires::netlist::inductor2 $model [coil_deck $geometry]]]
 }
 
-# The parts of a tank side that the schematic draws: the MIM (with the
-# bank's capacitance at code until the bank is built) and the rppd, both
-# to the load's common end. At a code under 8 the fixed MIM alone may be
-# under the kit's smallest, and is then drawn at the smallest, which
-# shifts that code a little less than a bank of its own would.
-proc amires::lna::tank_side {name node side width {code 8}} {
-    set smallest [amires::tank::cmim_farad [expr {[dict get $amires::tank::cmim min_side] * 1e-6}]]
-    set c [expr {max($smallest, [dict get $side mim] + [dict get $side bank] * $code / 8.0)}]
-    set lines [list [mim XC$name $node VCC $c]]
+# The parts of a tank side that the schematic draws: the fixed MIM, the
+# trim bank on the load's bits, and the rppd. The MIM and the rppd return
+# to the load's common end, the bank's switches to VSS. A fixed MIM under
+# the kit's smallest is drawn at the smallest, a little high. The sizing's
+# own decks take an ideal bank (ideal holds the code): the fixed MIM with
+# the bank's capacitance at that code, and no bank cell.
+proc amires::lna::tank_side {name node side width bank n {ideal ""}} {
+    set smallest [amires::tank::cmim_farad $amires::bank::min_side]
+    set c [dict get $side mim]
+    if {$ideal ne ""} {
+        set c [expr {$c + [dict get $side bank] * $ideal / 8.0}]
+    }
+    set c [expr {max($smallest, $c)}]
+    set lines [list "XC$name $node VCC cap_cmim w=[amires::netlist::um [amires::bank::unit_side $c]]\
+        l=[amires::netlist::um [amires::bank::unit_side $c]]"]
+    if {$ideal eq ""} {
+        lappend lines "Xbank$name $node [join [bit_ports $n]] VSS $bank"
+    }
     if {[dict get $side rppd] > 0} {
         lappend lines [rppd XR$name $node VCC [dict get $side rppd] $width]
+    }
+    return $lines
+}
+
+# THE TRIM PORTS
+# Tn_k is bit k of load n's code, active high at VCC
+proc amires::lna::bit_ports {n} {
+    return [lmap k {0 1 2 3} {string cat T${n}_ $k}]
+}
+
+# The trim ports come with the bank cells: while the LNA holds ideal banks
+# it has none
+proc amires::lna::ports {} {
+    if {$amires::circuit::ideal_banks} {
+        return {RFIN RFOUT VCC VSS}
+    }
+    return [list RFIN RFOUT VCC VSS {*}[bit_ports 1] {*}[bit_ports 2] {*}[bit_ports 3]]
+}
+
+# The LNA instance X1 in a bench, its trim ports on nodes t1_0 and on
+proc amires::lna::instance {} {
+    return [join [list X1 {*}[string tolower [ports]] lna]]
+}
+
+# Sources that hold the trim ports at codes: one code for every load, or a
+# dict of load and code. A bit that is set sits at the corner's supply.
+proc amires::lna::code_sources {codes} {
+    if {[llength [ports]] == 4} {
+        return {}
+    }
+    if {[llength $codes] == 1} {
+        set codes [dict create 1 $codes 2 $codes 3 $codes]
+    }
+    set lines {}
+    foreach n {1 2 3} {
+        if {![dict exists $codes $n]} {
+            error "no code for load $n in '$codes'"
+        }
+        foreach bit [amires::bank::code_bits [dict get $codes $n]] port [bit_ports $n] {
+            set node [string tolower $port]
+            lappend lines "V$node $node vss dc [expr {$bit ? "{vdd}" : 0}]"
+        }
     }
     return $lines
 }
@@ -197,16 +248,20 @@ proc amires::lna::mim_array {name a b c} {
 
 # The schematic. The options are for the sizing's own decks: match 0
 # takes RFIN to the base of stage 1 through an ideal DC block in place of
-# the match, and code sets every tank's bank capacitance.
+# the match, and ideal, a code, puts ideal banks at that code in place of
+# the bank cells ("" for the cells). While the bank cells are not placed,
+# ideal is 8 unless given.
 proc amires::lna::text {record path {options {}}} {
     variable tank_rppd_width
-    set options [dict merge {match 1 code 8} $options]
-    set code [dict get $options code]
+    set options [dict merge [dict create match 1 ideal [expr {$amires::circuit::ideal_banks ? 8 : ""}]] $options]
+    set ideal [dict get $options ideal]
     set input [dict get $record input]
     lappend lines "* lna: the 28 GHz LNA, three npn13G2 stages with their loads and bias" \
-        "* Written by amires netlist from [file tail $path]; edit the design record, not this file." \
-        "* The trim banks are not built: each tank MIM holds its bank's capacitance at code 8." \
-        ".subckt lna RFIN RFOUT VCC VSS"
+        "* Written by amires netlist from [file tail $path]; edit the design record, not this file."
+    if {$ideal ne ""} {
+        lappend lines "* The bank cells are not placed yet: each tank MIM holds its bank's capacitance at code $ideal."
+    }
+    lappend lines ".subckt lna [join [ports]]"
 
     lappend lines "* STAGE 1"
     if {[dict get $options match]} {
@@ -237,14 +292,14 @@ proc amires::lna::text {record path {options {}}} {
         set name [dict get $record stage$n load]
         if {$n < 3} {
             lappend lines "Xload$n c$n VCC s$n VSS $name" \
-                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width $code]
+                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width [amires::bank::name_of $n 1] $n $ideal]
         } else {
             lappend lines "Xload$n c$n VCC VSS $name" \
-                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width $code] \
+                {*}[tank_side ${n}p c$n [dict get $load side1] $tank_rppd_width [amires::bank::name_of $n 1] $n $ideal] \
                 [mim XCout c3 RFOUT [dict get $load match]]
         }
         if {$n < 3} {
-            lappend lines {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width $code]
+            lappend lines {*}[tank_side ${n}s s$n [dict get $load side2] $tank_rppd_width [amires::bank::name_of $n 2] $n $ideal]
         }
         lappend lines [mim_array XCd$n VCC VSS [dict get $record lna decoupling]]
     }
@@ -267,7 +322,7 @@ proc amires::lna::write {record_path out} {
 # control block. corner is a corner dict of amires::size::corners.
 proc amires::lna::bench_deck {bench corner {extra {}}} {
     lappend lines "* $bench at [dict get $corner name]" {*}[header $corner]
-    foreach cell {xfmr1 xfmr2 ind3 lna} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names] lna] {
         lappend lines ".include [file join $amires::root cells $cell.spice]"
     }
     set body {}

@@ -147,12 +147,13 @@ proc amires::mismatch::deck {text seed} {
         error "mismatch: the seed must be a whole number, not '$seed'"
     }
     set lines [list "* lna bias mismatch, seed $seed" {*}[header $seed]]
-    foreach cell {xfmr1 xfmr2 ind3} {
+    foreach cell [list xfmr1 xfmr2 ind3 {*}[amires::bank::names]] {
         lappend lines ".include [file join $amires::root cells $cell.spice]"
     }
     lappend lines {*}[split [string trimright $text] \n]
     lappend lines {*}[split [string trimright [amires::tools::read_file [file join $amires::root benches supply.inc]]] \n]
-    lappend lines "X1 rfin rfout vcc vss lna" "Vsupply vcc_board 0 dc {vdd}" "Rsource rfin vss 50" "Rload rfout vss 50"
+    lappend lines [amires::lna::instance] "Vsupply vcc_board 0 dc {vdd}" "Rsource rfin vss 50" "Rload rfout vss 50" \
+        {*}[amires::lna::code_sources 8]
 
     lappend lines .control "* as many digits as signoff prints" "set numdgt=10" op "let icc_ma = -i(Vsupply) * 1e3"
     set printed icc_ma

@@ -147,6 +147,9 @@ proc amires::netlist::write {name record_path out} {
     if {$name eq "lna"} {
         return [amires::lna::write $record_path $out]
     }
+    if {$name in [amires::bank::names]} {
+        return [amires::bank::write $name $record_path $out]
+    }
     set spec [block $name]
     set record [amires::record::read $record_path]
     set load_name [load_of $record $name]

@@ -53,7 +53,14 @@ namespace eval amires::record {
         vcc       {= num >0 ""}
         band      {low {= num >0 ""} high {= num >0 ""}}
         ripple    {limit {= num >0 ""} target {= num >0 ""} low {= num >0 ""} high {= num >0 ""}}
-        bank      {range {= num >0 0.5} margin {= num 0 0.5}}
+        bank      {
+            range {= num >0 0.5}
+            margin {= num 0 0.5}
+            q {load1 {= num >0 ""} load2 {= num >0 ""} load3 {= num >0 ""}}
+            most {load1 {= num >0 1} load2 {= num >0 1} load3 {= num >0 1}}
+            switch {l {= num 0.13e-6 ""} fingers {= int 1 16}}
+            hold {width {= num 0.5e-6 ""} length {= num 0.5e-6 ""}}
+        }
         coupling  {= num >0 ""}
         decoupling {= num >0 ""}
     }
@@ -134,6 +141,19 @@ namespace eval amires::record {
         rppd      {= num 0 ""}
     }
 
+    # A trim bank: the unit MIM's side and the unit switch's width, and
+    # the bank's C and Q at 28 GHz at typ at codes 0, 8 and 15
+    variable bank {
+        side      {= num >0 ""}
+        switch    {= num >0 ""}
+        C0        {= num >0 ""}
+        Q0        {= num >0 ""}
+        C8        {= num >0 ""}
+        Q8        {= num >0 ""}
+        C15       {= num >0 ""}
+        Q15       {= num >0 ""}
+    }
+
     variable top [dict create \
         kit       {= {ihp-sg13g2} "" ""} \
         lna       $lna \
@@ -159,6 +179,7 @@ namespace eval amires::record {
         lg        $coil_device \
         match     {cin {= num 0 ""} cbase {= num 0 ""}} \
         sinks     {r1 {= num >0 ""} r2 {= num >0 ""} r3 {= num >0 ""}} \
+        banks     [dict create bank1p $bank bank1s $bank bank2p $bank bank2s $bank bank3 $bank] \
     ]
 }
 

@@ -62,10 +62,15 @@ proc amires::size::check_design {record path} {
 # the devices' two-ports, the bias and the match on that first draft, and
 # then the loads and the match in turn on what the LNA presents at each
 # hot end, with the band's centre corrected at each pass.
-proc amires::size::run {record design_path folder typ} {
+proc amires::size::run {record design_path folder corners} {
+    set typ [dict get $corners typ]
     set admittance [devices $record [file join $folder typ]]
     set mim [mim_factors $folder]
-    set share [bank_share [dict get $record lna bank range] [tcl::mathfunc::min {*}[dict values $mim]]]
+    set switches [bank_switches $record $corners [file join $folder switches]]
+    set share [dict map {n switch} $switches {
+        dict create share [dict get $switch share] least [expr {[dict get $switch c8_per_unit] * \
+            [amires::tank::cmim_farad $amires::bank::min_side] * 1.001}]
+    }]
     set engines {}
     set shapes {}
     foreach n {1 2} {
@@ -80,8 +85,8 @@ proc amires::size::run {record design_path folder typ} {
     set q3 [expr {[dict exists $record stage3 Q] ? [dict get $record stage3 Q] : ""}]
     set stagger [stagger $shapes $band $ripple_band [dict get $record lna ripple target] $q3]
     set f0s [dict create 1 [dict get $stagger f1] 2 [dict get $stagger f2] 3 [dict get $stagger f3]]
-    set result [dict create admittance $admittance mim $mim share $share engines $engines shapes $shapes \
-        stagger $stagger f0s $f0s scale 1.0]
+    set result [dict create admittance $admittance mim $mim switches $switches share $share engines $engines \
+        shapes $shapes stagger $stagger f0s $f0s scale 1.0]
 
     # The first sizing
     set first [loads $record $admittance $shapes $f0s [dict get $stagger q3] $share]
@@ -89,6 +94,7 @@ proc amires::size::run {record design_path folder typ} {
         dict set result load$n [dict get $first $n]
     }
     dict set result first $first
+    dict set result banks [bank_sizes $record $result $typ [file join $folder banks-first]]
     set input [first_input $record]
     set le [dict merge [dict get $input le found geometry] [dict create L [dict get $input le L]]]
     dict set result bias [amires::lna::bias_search [dict merge $record [dict create le $le]] $folder]
@@ -114,7 +120,15 @@ proc amires::size::write {design_path sized_path report_path} {
     }
     set folder [file join $amires::root build size]
     file delete -force $folder
-    set result [run $record $design_path $folder [dict get $corners typ]]
+
+    # The passes tune the loads with ideal banks, whose admittance is
+    # what the tuning's part holds. With the bank cells in the circuit,
+    # load 1's primary missed its Q or its tuning did not settle in every
+    # sizing tried (doc/bank.md). The report's figures at the corners are
+    # those of the LNA with its bank cells.
+    set amires::circuit::ideal_banks 1
+    set result [run $record $design_path $folder $corners]
+    set amires::circuit::ideal_banks 0
     amires::tools::write_file $sized_path [record_text $design_path $result]
     set sized [amires::record::sized $sized_path]
     set written [list $sized_path]
@@ -126,5 +140,6 @@ proc amires::size::write {design_path sized_path report_path} {
         amires::tools::write_file $report_path [report $result $record $figures $design_path $sized_path]
         lappend written $report_path
     }
+    set amires::circuit::ideal_banks 1
     return $written
 }

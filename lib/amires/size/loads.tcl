@@ -17,7 +17,7 @@ proc amires::size::aim {fixed share margin} {
 # rows of 'f g b'. The stage-3 tank has the record's resistance at
 # resonance, so its capacitance is Q / (w rtank); the output match takes
 # its share of the tank's conductance and the rppd the rest.
-proc amires::size::stage3 {record rest f0 q share} {
+proc amires::size::stage3 {record rest f0 q bank {strict 1}} {
     set block [dict get $record stage3]
     set margin [dict get $record lna bank margin]
     set w0 [w $f0]
@@ -33,8 +33,8 @@ proc amires::size::stage3 {record rest f0 q share} {
     set match [output_match [expr {1.0 / $output}] $w0]
     set coil [expr {[dict get $model csub] / 2.0}]
     set part [first_part $l $qc $f0 $q [expr {$coil + $wiring}] $rest [dict get $match series]]
-    set part [tune "stage 3" $part $f0 $q]
-    set side1 [sized_side "stage 3" $part $f0 $coil $wiring $share $margin]
+    set part [tune "stage 3" $part $f0 $q $strict]
+    set side1 [sized_side "stage 3" $part $f0 $coil $wiring $bank $margin]
     dict set side1 output [expr {1.0 / $output}]
     dict set side1 match [dict get $match series]
     return [dict create kind inductor name [dict get $block load] f0 $f0 L $l Q [dict get $side1 Q] \
@@ -53,7 +53,7 @@ proc amires::size::form_of {record n} {
 # A Z11 load of stage n on the rests of its primary and its secondary.
 # The coil's own capacitance depends on the drawing, so the geometry is
 # searched again until it moves by less than 0.05 fF, by count.
-proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
+proc amires::size::stage_z11 {record rest rest2 n f0 engine bank {strict 1}} {
     variable capacitance_rounds
     set block [dict get $record stage$n]
     set margin [dict get $record lna bank margin]
@@ -70,7 +70,7 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
     set coil1 16e-15
     set start ""
     for {set round 0} {$round < $capacitance_rounds} {incr round} {
-        set total [aim [expr {$cdevice + $wiring1 + $coil1}] $share $margin1]
+        set total [aim [expr {$cdevice + $wiring1 + $coil1}] [dict get $bank share] $margin1]
         set targets [dict create L1 [expr {1.0 / ($w0 ** 2 * $total)}] k $k]
         dict set targets L2 [expr {[dict get $form ratio] * [dict get $targets L1]}]
         set found [transformer $form $f0 $targets $start]
@@ -88,12 +88,12 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine share} {
     set coil2 [expr {[dict get $model csub2] / 2.0}]
     set primary [first_part [dict get $model l1] [dict get $model q1] $f0 [dict get $block Q1] \
         [expr {$coil1 + $wiring1}] $rest 0]
-    set primary [tune "stage $n primary" $primary $f0 [dict get $block Q1]]
+    set primary [tune "stage $n primary" $primary $f0 [dict get $block Q1] $strict]
     set secondary [first_part [dict get $model l2] [dict get $model q2] $f0 [dict get $engine Q2] \
         [expr {$coil2 + $wiring2}] $rest2 0]
-    set secondary [tune "stage $n secondary" $secondary $f0 [dict get $engine Q2]]
-    set side1 [sized_side "stage $n primary" $primary $f0 $coil1 $wiring1 $share $margin1]
-    set side2 [sized_side "stage $n secondary" $secondary $f0 $coil2 $wiring2 $share $margin]
+    set secondary [tune "stage $n secondary" $secondary $f0 [dict get $engine Q2] $strict]
+    set side1 [sized_side "stage $n primary" $primary $f0 $coil1 $wiring1 $bank $margin1]
+    set side2 [sized_side "stage $n secondary" $secondary $f0 $coil2 $wiring2 $bank $margin]
     return [dict create kind z11 name [dict get $block load] f0 $f0 L1 [dict get $model l1] L2 [dict get $model l2] \
         k [dict get $model k] Q1 [dict get $side1 Q] Q2 [dict get $side2 Q] C1 [dict get $side1 total] \
         C2 [dict get $side2 total] targets $targets found $found side1 $side1 side2 $side2]
@@ -122,10 +122,10 @@ proc amires::size::loads {record admittance shapes f0s q3 share} {
             set rest [constant_rest [expr {[dict get $parts cout] + [dict get $parts cin]}] \
                 [expr {[dict get $parts gout] + [dict get $parts gin]}]]
             if {$n == 3} {
-                set load [stage3 $record $rest [dict get $f0s 3] $q3 $share]
+                set load [stage3 $record $rest [dict get $f0s 3] $q3 [dict get $share 3]]
             } else {
                 set load [stage_z11 $record $rest [constant_rest 0.0 0.0] $n [dict get $f0s $n] \
-                    [dict get $shapes $n] $share]
+                    [dict get $shapes $n] [dict get $share $n]]
             }
             dict set sized $n [dict merge $load [dict create parts $parts]]
         }
@@ -137,10 +137,10 @@ proc amires::size::loads {record admittance shapes f0s q3 share} {
 # Each load on what the LNA presents at its hot ends, as rests_of found it
 # on the last draft
 proc amires::size::loads_in_circuit {record rests shapes f0s q3 share} {
-    set sized [dict create 3 [stage3 $record [dict get $rests 3 1] [dict get $f0s 3] $q3 $share]]
+    set sized [dict create 3 [stage3 $record [dict get $rests 3 1] [dict get $f0s 3] $q3 [dict get $share 3] 0]]
     foreach n {2 1} {
         dict set sized $n [stage_z11 $record [dict get $rests $n 1] [dict get $rests $n 2] $n [dict get $f0s $n] \
-            [dict get $shapes $n] $share]
+            [dict get $shapes $n] [dict get $share $n] 0]
     }
     return $sized
 }

@@ -119,6 +119,7 @@ proc amires::size::passes {record design_path folder result corner} {
         foreach n {1 2 3} {
             dict set result load$n [dict get $sized $n]
         }
+        dict set result banks [bank_sizes $record $result $corner [file join $work banks]]
         set match [amires::match::size [draft $design_path $result [file join $work loads.sized.tcl]] \
             [file join $work match] [dict get $result input le L]]
         dict set result match $match

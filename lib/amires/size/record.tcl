@@ -86,6 +86,19 @@ proc amires::size::record_text {design_path result} {
     }
     set match [dict get $result input match]
     lappend lines "match {cin [number [dict get $match cin]] cbase [number [dict get $match cbase]]}"
+    lappend lines "" "# The trim banks: each unit MIM's side and each unit switch's width, and" \
+        "# each bank's C and Q at 28 GHz at typ at codes 0, 8 and 15" "banks \{"
+    dict for {name sizes} [dict get $result banks] {
+        set words {}
+        foreach key {side switch} {
+            lappend words $key [amires::netlist::um [dict get $sizes $key]]
+        }
+        foreach key {C0 Q0 C8 Q8 C15 Q15} {
+            lappend words $key [number [dict get $sizes $key]]
+        }
+        lappend lines "    $name {[join $words]}"
+    }
+    lappend lines "\}"
     set bias [dict get $result bias]
     lappend lines "" "# The source rppd of each stage's sink in ohm, found by ngspice at typ for the" \
         "# stage's ic" \

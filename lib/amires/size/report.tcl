@@ -119,11 +119,43 @@ proc amires::size::report {result record figures design_path sized_path} {
         "- The f0 of every load is scaled by [format %.4f [dict get $result scale]] in the passes below, to bring the\
         centre of the LNA's band at typ to the record's,\
         [GHz [expr {sqrt([dict get $record lna band low] * [dict get $record lna band high])}]] GHz." \
-        "- The bank holds [format %.1f [expr {100 * [dict get $result share]}]]% of each tank's capacitance at code 8, so\
-        that codes 0 and 15 move f0 by at least [format %g [expr {100 * [dict get $record lna bank range]}]]% either way with\
-        ideal switches, also with the MIM units at their smallest corner ([format %.3f [tcl::mathfunc::min {*}[dict values [dict get $result mim]]]]\
-        of typical, from an ngspice run of a cap_cmim at each cap corner). At least\
-        [format %g [expr {100 * [dict get $record lna bank margin]}]]% of each tank is kept as a fixed MIM."
+        "- Each load's banks hold the share of each tank's capacitance at code 8 below. The share needed is the least\
+        for which codes 0 and 15 move the tank's resonance by at least [format %g [expr {100 * [dict get $record lna bank range]}]]%\
+        either way at typ, slow_hot and fast_cold, with the rest of the tank taken as not scaling. It comes from ngspice\
+        runs of a bank of [format %.2f [expr {$amires::bank::reference * 1e15}]] fF units alone at 28 GHz at each corner,\
+        its switch sized for the record's Q with every bit on. The share kept is the needed one, capped by the record's\
+        lna.bank.most, and the last columns give the rise at code 0 and the fall at code 15 that the kept share reaches\
+        by the same rule. A side whose bank at that share would need a unit MIM under the kit's smallest side,\
+        [amires::netlist::um $amires::bank::min_side], takes the bank of units of that side instead, so its share is larger. At\
+        least [format %g [expr {100 * [dict get $record lna bank margin]}]]% of each tank is kept as a fixed MIM." "" \
+        "| load | bank Q at code 15 | switch per fF of unit | C at code 0 / 8 / 15 over code 8 at typ | at slow_hot | at fast_cold | share needed | kept | reach at typ | at slow_hot | at fast_cold |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    dict for {n switch} [dict get $result switches] {
+        set cells {}
+        foreach name {typ slow_hot fast_cold} {
+            set swing [dict get $switch swing $name]
+            lappend cells [join [lmap code {0 8 15} {format %.3f [dict get $swing $code]}] " / "]
+        }
+        set reach {}
+        foreach name {typ slow_hot fast_cold} {
+            lassign [dict get $switch reach $name] up down
+            lappend reach [format "+%.1f%% / -%.1f%%" $up $down]
+        }
+        lappend lines "| $n | [format %g [dict get $switch q]] | [format %.3f [expr {[dict get $switch width_per_farad] * 1e-9}]] um |\
+            [join $cells " | "] | [format %.1f%% [expr {100 * [dict get $switch needed]}]] |\
+            [format %.1f%% [expr {100 * [dict get $switch share]}]] | [join $reach " | "] |"
+    }
+    lappend lines "" "Each bank alone at 28 GHz at typ, as the sized record states it:" "" \
+        "| bank | unit MIM | unit switch | C at code 0 | Q | C at code 8 | Q | C at code 15 | Q |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    dict for {name sizes} [dict get $result banks] {
+        set cells {}
+        foreach code {0 8 15} {
+            lappend cells "[format %.2f [expr {[dict get $sizes C$code] * 1e15}]] fF" [format %.2f [dict get $sizes Q$code]]
+        }
+        lappend lines "| $name | [amires::netlist::um [dict get $sizes side]] square | [amires::netlist::um [dict get $sizes switch]] |\
+            [join $cells " | "] |"
+    }
 
     # Passes
     set history [dict get $result passes]

@@ -108,7 +108,11 @@ proc amires::size::whole_c {part w0} {
 # them; a step that leaves the side further off than the last is halved.
 # A Q that the side misses with no rppd is an error. When the count runs
 # out, the best step seen is kept if it lies within the passes' settling.
-proc amires::size::tune {name part f0 q} {
+# Inside the passes (strict 0) neither is an error: the side keeps no rppd
+# or its best step, because the rest at its hot end moves with the other
+# loads' tuning in the same pass, and the passes keep a draft only once
+# every side sits within their settling.
+proc amires::size::tune {name part f0 q {strict 1}} {
     variable tune_steps
     variable tune_f0
     variable tune_q
@@ -137,7 +141,7 @@ proc amires::size::tune {name part f0 q} {
         dict set part cvar [expr {[dict get $part cvar] + $relax * $whole * (($f / $f0) ** 2 - 1)}]
         set g [expr {[dict get $part g] + $relax * $w0 * $whole * (1.0 / $q - 1.0 / $reached)}]
         if {$g < 0} {
-            if {[dict get $part g] == 0 && $reached < $q} {
+            if {$strict && [dict get $part g] == 0 && $reached < $q} {
                 error "$name: the coil and the circuit alone bring the tank to Q = [format %.3g $reached],\
                     below the target of [format %.3g $q]"
             }
@@ -148,7 +152,7 @@ proc amires::size::tune {name part f0 q} {
     set kept [lindex $best 1]
     set f [dict get $kept figures f0]
     set reached [dict get $kept figures Q]
-    if {abs($f / $f0 - 1) < $settled && abs($reached / $q - 1) < $settled_q} {
+    if {!$strict || (abs($f / $f0 - 1) < $settled && abs($reached / $q - 1) < $settled_q)} {
         return $kept
     }
     error "$name: the tuning did not settle in $tune_steps steps: at best f0 [GHz $f] GHz against [GHz $f0] GHz,\
@@ -157,14 +161,15 @@ proc amires::size::tune {name part f0 q} {
 
 # The record's side from a tuned part: the devices' capacitance and
 # conductance at f0, the coil's own capacitance, the wiring, the bank's
-# share of the whole capacitance at f0, the MIM that is left and the rppd.
-# A side whose MIM falls under the margin is an error.
-proc amires::size::sized_side {name part f0 coil wiring share margin} {
+# share of the whole capacitance at f0 (at least the least bank of unit
+# MIMs at the kit's smallest side), the MIM that is left and the rppd. A
+# side whose MIM falls under the margin is an error.
+proc amires::size::sized_side {name part f0 coil wiring banks margin} {
     set w0 [w $f0]
     lassign [rest_at [dict get $part rest] $f0] gdevice b
     set device [expr {$b / $w0}]
     set total [whole_c $part $w0]
-    set bank [expr {$share * $total}]
+    set bank [expr {max([dict get $banks share] * $total, [dict get $banks least])}]
     set mim [expr {[dict get $part cvar] - $bank}]
     if {$mim < $margin * $total} {
         set parts [expr {[dict get $part match] > 0 ? "the devices, the wiring, the coil and the output match" \

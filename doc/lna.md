@@ -11,7 +11,7 @@ The LNA is three common-emitter npn13G2 stages on one 1.2 V supply, with no casc
 | VCC | supply, 1.08 to 1.32 V |
 | VSS | ground and substrate |
 
-The trim ports T1 to T3 are not on the cell, because the banks are not built. Each tank MIM holds its bank's capacitance at code 8 until they are.
+The LNA has no trim ports yet, because the bank cells are drawn and signed off on their own but not placed in it (doc/bank.md). Each tank MIM holds its bank's capacitance at code 8 until they are.
 
 ## Devices
 
@@ -205,7 +205,7 @@ mu of the terminated two-port does not see a mode that grows inside the amplifie
 | slow_hot | 1 | 7.7e-5 | 1.0002 |
 | fast_cold | 1 | 1.4e-5 | 1.0002 |
 
-These are the stab bench's figures in the sign-off run at f82d51f; on the record of 97876a4, with the PTAT core and the emitters on VSS, they were 4.0e-6, 4.8e-5 and 3.0e-6. Every kick falls by more than 80 dB in 1.5 ns. A capacitive emitter gives its base a negative resistance of about -gm / (w^2 C Cpi), -8.3 ohm at stage 2's base and -10.4 ohm at stage 3's at 28 GHz with the 10.8 pF bypass (reports/bias_nmos.md, attempt C), and more below the band; mu and the kicks hold with it at the three corners. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which do not exist yet, so the bench prints no mu_min and the row stays open.
+These are the stab bench's figures in the sign-off run at f82d51f; on the record of 97876a4, with the PTAT core and the emitters on VSS, they were 4.0e-6, 4.8e-5 and 3.0e-6. Every kick falls by more than 80 dB in 1.5 ns. A capacitive emitter gives its base a negative resistance of about -gm / (w^2 C Cpi), -8.3 ohm at stage 2's base and -10.4 ohm at stage 3's at 28 GHz with the 10.8 pF bypass (reports/bias_nmos.md, attempt C), and more below the band; mu and the kicks hold with it at the three corners. The own row stability_nominal holds mu_nominal to 1 or more, and it is 0 when a kick does not decay. The specification's stability_codes row needs the eight end codes of the banks, which are not in the LNA yet, so the bench prints no mu_min and the row stays open.
 
 ## RF figures
 
@@ -339,9 +339,10 @@ half_degeneration is caught by 1.00 dB at one corner, and design review R6's 1 d
 
 ## Not done yet
 
-- The trim banks, and with them the rows at the codes that the trim picks. Every RF figure above is at the nominal tuning.
+- The bank cells in the LNA, the code search (`amires trim`), and with them the rows at the codes that it picks. Every RF figure above is at the nominal tuning.
 - The layout of the LNA with the rail between the stages.
-- The stab bench's end codes, which need the trim banks.
+- The stab bench's end codes, which come with the bank cells in the LNA.
+- A bank that moves each primary by 8% either way (doc/bank.md).
 - The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
 - Sinks that stay in saturation at slow_hot, so that the stage currents there do not follow VCC (tests:miss:lna-sinks-hold-slow-hot).
 - A master current that rises with temperature, for the gain at slow_hot.
