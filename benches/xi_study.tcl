@@ -39,7 +39,7 @@ for {set seed 1} {$seed <= $samples} {incr seed} {
 proc ripple_at {load xi} {
     dict set load C1 [expr {[dict get $load L2] * [dict get $load C2] / ([dict get $load L1] * $xi)}]
     set figures [dict get [amires::search::load_figures [dict filter $load key L1 L2 C1 C2 k Q1 Q2]] Z11]
-    return [dict get $figures ripple]
+    return [dict get $figures ripple_db]
 }
 
 set stated {}
