@@ -23,7 +23,7 @@ The passes in the circuit run with ideal banks. With the bank cells in the circu
 
 ## The range
 
-A real switch keeps an off bit's MIM in series with its own capacitance, and at slow_hot a gate at 1.08 V leaves the on switch's resistance high. A bank alone at code 0 therefore keeps about 0.4 of its capacitance at code 8, and code 15 adds about 0.5 of it, where ideal switches give 0 and 0.875. An 8% shift either way at every corner needs a bank of at least 36% of each tank (reports/bank_range.md). The primary's devices hold about half of its tank, so such a bank needs a larger tank, that is a smaller L1, and the nested transformer of the record's form does not reach the L1 that this needs at its k. A share near the largest that fits did not settle in the sizing, because the rest at load 1's primary then varies steeply across the band. The design record keeps the share at 22.5%, the share of the plan's ideal bank (the needed share at its bank Qs is 54.7% on loads 1 and 2 and 44.7% on load 3). With the bank cells in the LNA of the sized record, the secondaries move by +7.1 to +8.6% at code 0 and -4.9 to -5.8% at code 15, the primaries by +3.2 to +5.0% and -2.5 to -3.7%, and the stage-3 tank by +5.5 to +7.1% and -3.8 to -5.0% (reports/sizing.md, at typ, slow_hot and fast_cold). The own rows trim_range_up and trim_range_down, which hold the least shift over the five sides to 8%, come with the bank cells in the LNA.
+A real switch keeps an off bit's MIM in series with its own capacitance, and at slow_hot a gate at 1.08 V leaves the on switch's resistance high. A bank alone at code 0 therefore keeps about 0.4 of its capacitance at code 8, and code 15 adds about 0.5 of it, where ideal switches give 0 and 0.875. An 8% shift either way at every corner needs a bank of at least 37% of each tank, at a bank Q of 3 with a hold of 5 um, and 54.7% at the record's Q of 8 and hold of 18 um (reports/bank_range.md). The primary's devices hold about half of its tank, so such a bank needs a larger tank, that is a smaller L1. The nested transformer of the record's form draws no L1 under 235.6 pH at load 1's k, which leaves at most 35.3% of load 1's primary tank to a bank. A share near the largest that fits did not settle in the sizing, because the rest at load 1's primary then varies steeply across the band. The design record keeps the share at 22.5%, the share of the plan's ideal bank (the needed share at its bank Qs is 54.7% on loads 1 and 2 and 44.7% on load 3). With the bank cells in the LNA of the sized record, the secondaries move by +7.1 to +8.6% at code 0 and -4.9 to -5.8% at code 15, the primaries by +3.2 to +5.0% and -2.5 to -3.7%, and the stage-3 tank by +5.5 to +7.1% and -3.8 to -5.0% (reports/sizing.md, at typ, slow_hot and fast_cold). The own rows trim_range_up and trim_range_down, which hold the least shift over the five sides to 8%, come with the bank cells in the LNA.
 
 The devices sit on the primaries alone, so the corners and mismatch move each primary against its secondary, and one code per load moves both sides together. reports/xi.md gives how far xi moves over the corners and 20 samples, and the ripple of Z11 that this costs.
 
