@@ -110,9 +110,9 @@ test bank-range-uncoupled-missing {a netlist without the cell fails} -body {
 } -returnCodes error -match glob -result {*0 inductor3 lines*}
 
 # SECOND COMPUTATION OF A BANK
-# The record's C and Q at code 8 against the bank put together by hand
-# from its parts simulated one at a time at 28 GHz: the unit MIM, the
-# unit switch on and off at its drain, and the hold rhigh. Bit k is 2^k
+# The record's C and Q at code 8 against the bank combined in Tcl from
+# its parts simulated one at a time at 28 GHz: the unit MIM, the unit
+# switch on and off at its drain, and the hold rhigh. Bit k is 2^k
 # MIMs in series with 2^k switches and the hold across them.
 proc part_admittance {folder element} {
     amires::tools::spiceinit $folder
@@ -126,7 +126,7 @@ proc times {value m} {
     return [lmap part $value {expr {$part * $m}}]
 }
 
-test bank-second-computation {each bank's C and Q at code 8 within 5% of its parts put together by hand} -body {
+test bank-second-computation {each bank's C and Q at code 8 within 5% of its parts simulated one at a time and combined} -body {
     set results {}
     foreach name [amires::bank::names] {
         set devices [amires::bank::of $record $name]
