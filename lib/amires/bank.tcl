@@ -127,6 +127,12 @@ proc amires::bank::code_bits {code} {
     return $result
 }
 
+# A source's level for bit k of the deck's parameter code, at the supply
+# when the bit is set
+proc amires::bank::bit_level {k} {
+    return "{vdd * (floor(code / [expr {1 << $k}]) - 2 * floor(code / [expr {1 << ($k + 1)}]))}"
+}
+
 # THE BANK ALONE
 # C and Q at frequency of a bank driven at TOP, at the codes, with every
 # bit's gate at the corner's supply: one ngspice run with alterparam and
@@ -140,7 +146,7 @@ proc amires::bank::alone {devices corner codes folder {frequency ""}} {
         ".param code=[lindex $codes 0]"]
     lappend lines {*}[subckt bank $devices "the bank under test"] "Xbank top b0 b1 b2 b3 0 bank"
     for {set k 0} {$k < $bits} {incr k} {
-        lappend lines "Vb$k b$k 0 dc {vdd * (floor(code / [expr {1 << $k}]) - 2 * floor(code / [expr {1 << ($k + 1)}]))}"
+        lappend lines "Vb$k b$k 0 dc [bit_level $k]"
     }
     lappend lines "Vtop top 0 dc 0 ac 1" ".control"
     set first 1

@@ -43,8 +43,7 @@ proc amires::range::deck {header netlist node extra} {
         "Rsource rfin vss 50" "Rload rfout vss 50" ".param code=[lindex $codes 0]" "Iprobe vcc x1.$node dc 0 ac 1"
     foreach n {1 2 3} {
         foreach k {0 1 2 3} {
-            lappend lines "Vt${n}_$k t${n}_$k vss dc {vdd * (floor(code / [expr {1 << $k}]) -\
-                2 * floor(code / [expr {1 << ($k + 1)}]))}"
+            lappend lines "Vt${n}_$k t${n}_$k vss dc [amires::bank::bit_level $k]"
         }
     }
     lappend lines {*}$extra ".control" "set wr_singlescale"

@@ -65,7 +65,6 @@ proc amires::size::check_design {record path} {
 proc amires::size::run {record design_path folder corners} {
     set typ [dict get $corners typ]
     set admittance [devices $record [file join $folder typ]]
-    set mim [mim_factors $folder]
     set switches [bank_switches $record $corners [file join $folder switches]]
     set share [dict map {n switch} $switches {
         dict create share [dict get $switch share] least [expr {[dict get $switch c8_per_unit] * \
@@ -85,7 +84,7 @@ proc amires::size::run {record design_path folder corners} {
     set q3 [expr {[dict exists $record stage3 Q] ? [dict get $record stage3 Q] : ""}]
     set stagger [stagger $shapes $band $ripple_band [dict get $record lna ripple target] $q3]
     set f0s [dict create 1 [dict get $stagger f1] 2 [dict get $stagger f2] 3 [dict get $stagger f3]]
-    set result [dict create admittance $admittance mim $mim switches $switches share $share engines $engines \
+    set result [dict create admittance $admittance switches $switches share $share engines $engines \
         shapes $shapes stagger $stagger f0s $f0s scale 1.0]
 
     # The first sizing

@@ -122,28 +122,3 @@ proc amires::size::bank_sizes {record result corner folder} {
     }
     return $banks
 }
-
-# The factor by which each of the kit's MIM corners scales a cap_cmim:
-# one AC run of a 10 um MIM at each cap corner
-proc amires::size::mim_factors {folder} {
-    set models [file join [amires::tools::pdk_root] ihp-sg13g2 libs.tech ngspice models]
-    set values {}
-    foreach corner {typ bcs wcs} {
-        set result [amires::tools::ngspice [file join $folder mim-$corner] "* amires size: a cap_cmim at cap_$corner
-.lib $models/cornerCAP.lib cap_$corner
-X1 a 0 cap_cmim w=10u l=10u
-V1 a 0 dc 0 ac 1
-.control
-ac lin 1 30g 30g
-let c = -imag(i(V1)) / (2 * pi * 30e9)
-print c
-.endc
-.end
-"]
-        if {![dict exists $result c] || [dict get $result c] <= 0} {
-            error "ngspice printed no capacitance of the MIM at cap_$corner"
-        }
-        dict set values $corner [dict get $result c]
-    }
-    return [dict map {corner c} $values {expr {$c / [dict get $values typ]}}]
-}

@@ -17,7 +17,7 @@ proc amires::size::aim {fixed share margin} {
 # rows of 'f g b'. The stage-3 tank has the record's resistance at
 # resonance, so its capacitance is Q / (w rtank); the output match takes
 # its share of the tank's conductance and the rppd the rest.
-proc amires::size::stage3 {record rest f0 q bank {strict 1}} {
+proc amires::size::stage3 {record rest f0 q bank} {
     set block [dict get $record stage3]
     set margin [dict get $record lna bank margin]
     set w0 [w $f0]
@@ -33,7 +33,7 @@ proc amires::size::stage3 {record rest f0 q bank {strict 1}} {
     set match [output_match [expr {1.0 / $output}] $w0]
     set coil [expr {[dict get $model csub] / 2.0}]
     set part [first_part $l $qc $f0 $q [expr {$coil + $wiring}] $rest [dict get $match series]]
-    set part [tune "stage 3" $part $f0 $q $strict]
+    set part [tune "stage 3" $part $f0 $q]
     set side1 [sized_side "stage 3" $part $f0 $coil $wiring $bank $margin]
     dict set side1 output [expr {1.0 / $output}]
     dict set side1 match [dict get $match series]
@@ -53,7 +53,7 @@ proc amires::size::form_of {record n} {
 # A Z11 load of stage n on the rests of its primary and its secondary.
 # The coil's own capacitance depends on the drawing, so the geometry is
 # searched again until it moves by less than 0.05 fF, by count.
-proc amires::size::stage_z11 {record rest rest2 n f0 engine bank {strict 1}} {
+proc amires::size::stage_z11 {record rest rest2 n f0 engine bank} {
     variable capacitance_rounds
     set block [dict get $record stage$n]
     set margin [dict get $record lna bank margin]
@@ -88,10 +88,10 @@ proc amires::size::stage_z11 {record rest rest2 n f0 engine bank {strict 1}} {
     set coil2 [expr {[dict get $model csub2] / 2.0}]
     set primary [first_part [dict get $model l1] [dict get $model q1] $f0 [dict get $block Q1] \
         [expr {$coil1 + $wiring1}] $rest 0]
-    set primary [tune "stage $n primary" $primary $f0 [dict get $block Q1] $strict]
+    set primary [tune "stage $n primary" $primary $f0 [dict get $block Q1]]
     set secondary [first_part [dict get $model l2] [dict get $model q2] $f0 [dict get $engine Q2] \
         [expr {$coil2 + $wiring2}] $rest2 0]
-    set secondary [tune "stage $n secondary" $secondary $f0 [dict get $engine Q2] $strict]
+    set secondary [tune "stage $n secondary" $secondary $f0 [dict get $engine Q2]]
     set side1 [sized_side "stage $n primary" $primary $f0 $coil1 $wiring1 $bank $margin1]
     set side2 [sized_side "stage $n secondary" $secondary $f0 $coil2 $wiring2 $bank $margin]
     return [dict create kind z11 name [dict get $block load] f0 $f0 L1 [dict get $model l1] L2 [dict get $model l2] \
@@ -137,10 +137,10 @@ proc amires::size::loads {record admittance shapes f0s q3 share} {
 # Each load on what the LNA presents at its hot ends, as rests_of found it
 # on the last draft
 proc amires::size::loads_in_circuit {record rests shapes f0s q3 share} {
-    set sized [dict create 3 [stage3 $record [dict get $rests 3 1] [dict get $f0s 3] $q3 [dict get $share 3] 0]]
+    set sized [dict create 3 [stage3 $record [dict get $rests 3 1] [dict get $f0s 3] $q3 [dict get $share 3]]]
     foreach n {2 1} {
         dict set sized $n [stage_z11 $record [dict get $rests $n 1] [dict get $rests $n 2] $n [dict get $f0s $n] \
-            [dict get $shapes $n] [dict get $share $n] 0]
+            [dict get $shapes $n] [dict get $share $n]]
     }
     return $sized
 }

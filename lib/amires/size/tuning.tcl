@@ -108,11 +108,7 @@ proc amires::size::whole_c {part w0} {
 # them; a step that leaves the side further off than the last is halved.
 # A Q that the side misses with no rppd is an error. When the count runs
 # out, the best step seen is kept if it lies within the passes' settling.
-# Inside the passes (strict 0) neither is an error: the side keeps no rppd
-# or its best step, because the rest at its hot end moves with the other
-# loads' tuning in the same pass, and the passes keep a draft only once
-# every side sits within their settling.
-proc amires::size::tune {name part f0 q {strict 1}} {
+proc amires::size::tune {name part f0 q} {
     variable tune_steps
     variable tune_f0
     variable tune_q
@@ -141,7 +137,7 @@ proc amires::size::tune {name part f0 q {strict 1}} {
         dict set part cvar [expr {[dict get $part cvar] + $relax * $whole * (($f / $f0) ** 2 - 1)}]
         set g [expr {[dict get $part g] + $relax * $w0 * $whole * (1.0 / $q - 1.0 / $reached)}]
         if {$g < 0} {
-            if {$strict && [dict get $part g] == 0 && $reached < $q} {
+            if {[dict get $part g] == 0 && $reached < $q} {
                 error "$name: the coil and the circuit alone bring the tank to Q = [format %.3g $reached],\
                     below the target of [format %.3g $q]"
             }
@@ -152,7 +148,7 @@ proc amires::size::tune {name part f0 q {strict 1}} {
     set kept [lindex $best 1]
     set f [dict get $kept figures f0]
     set reached [dict get $kept figures Q]
-    if {!$strict || (abs($f / $f0 - 1) < $settled && abs($reached / $q - 1) < $settled_q)} {
+    if {abs($f / $f0 - 1) < $settled && abs($reached / $q - 1) < $settled_q} {
         return $kept
     }
     error "$name: the tuning did not settle in $tune_steps steps: at best f0 [GHz $f] GHz against [GHz $f0] GHz,\

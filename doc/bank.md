@@ -19,7 +19,7 @@ The LNA's netlist (cells/lna.spice) does not place the bank cells yet, because t
 3. The share kept is that one, capped by lna.bank.most. Each side's bank is then the share of its tank, or the bank of unit MIMs at the smallest side where that is larger. That side is 1.15 um, because 1.14 um (the kit's MIM.a) gives 1.2996 um2, under MIM.f's 1.30 um2.
 4. Each bank's unit MIM follows from its capacitance at code 8, and its switch from the width per farad, on the 10 nm grid. One ngspice run of the bank alone at typ gives the C and Q at codes 0, 8 and 15 that the sized record states.
 
-The passes in the circuit run with ideal banks. With the bank cells in the circuit, every sizing of this change failed on load 1's primary: with lna.bank.most from 0.225 to 0.32, bank Qs from 3 to 12 and stage 1's Q1 from 1.75 to 2.2, it missed its Q with no rppd (2.03 to 2.13 against 2.1 or 2.2) or its tuning did not settle. The rest at its hot end changes steeply across the band (in the first pass with bank Qs of 12, its conductance at 27 GHz is 10.8 mS against 8.6 mS with ideal banks, and its capacitance falls from 93 to 65 fF from 24 to 28 GHz against 87 to 72 fF), because the banks' loss on load 2 lowers the Miller conductance that stage 2 puts on load 1's primary. With the tunings of a pass allowed to keep no rppd or their best step, as the sizing now does inside the passes, three such sizings reached the third or fourth pass, where load 1's primary tank fell to 99 to 101 fF and left no room for its bank. With the cells placed in the LNA of the sized record, the in-circuit check misses load 1's primary by +5.2% in f0 and -17.3% in Q and load 2's primary by -17.9% in Q, mostly from the banks' loss (Q about 10 at code 8).
+The passes in the circuit run with ideal banks. With the bank cells in the circuit, every sizing of this change failed on load 1's primary: with lna.bank.most from 0.225 to 0.32, bank Qs from 3 to 12 and stage 1's Q1 from 1.75 to 2.2, it missed its Q with no rppd (2.03 to 2.13 against 2.1 or 2.2) or its tuning did not settle. The rest at its hot end changes steeply across the band (in the first pass with bank Qs of 12, its conductance at 27 GHz is 10.8 mS against 8.6 mS with ideal banks, and its capacitance falls from 93 to 65 fF from 24 to 28 GHz against 87 to 72 fF), because the banks' loss on load 2 lowers the Miller conductance that stage 2 puts on load 1's primary. With the tunings of a pass allowed to keep no rppd or their best step (tried in copies and not kept, because it eases the tuning's check), three such sizings reached the third or fourth pass, and one that first settled on ideal banks went on with the cells to the 14th. Each then stopped where load 1's primary tank fell to 99 to 103 fF and left no room for its bank. With the cells placed in the LNA of the sized record, the in-circuit check misses load 1's primary by +5.2% in f0 and -17.3% in Q and load 2's primary by -17.9% in Q, mostly from the banks' loss (Q about 10 at code 8).
 
 ## The range
 

@@ -33,7 +33,7 @@ The record is checked whole before the first ngspice run (size.tcl): besides eac
 5. **Loads from the output back** (loads.tcl). In the first sizing stage 3 comes first, because its base side on load 2 depends on its own load, and so on, three times over, each time with the sources of the last. Each tank's capacitance at f0 tunes the coil's parallel inductance L (1 + 1/Qc^2), and is the devices, the wiring and the coil's own capacitance at the hot end over what the bank and the fixed MIM leave, with room for the geometry's tolerance. The secondary's inductance follows from the record's ratio L2 / L1. The coil's capacitance depends on the drawing, so each load is drawn again until it moves by less than 0.05 fF, at most eight times.
 6. **Geometry search** (geometry.tcl). For a transformer, Newton steps on the logarithms of L1, L2 and k vary the primary's inner diameter, the secondary's inner diameter and the secondary's width, with the Jacobian from finite differences taken over the step that is left after the geometry is snapped to its grid, at most 12 steps. A form with `arrangement inside` puts the one-turn primary inside the secondary, and the same three sizes are varied (the secondary's inner diameter then sets the gap between the coils, which must keep 3 um). Its ratio L2 / L1 must be far above the drawn form's 1.7, because k near 0.2 needs the secondary well outside a small primary (about 6.5 at k = 0.235). Such a form also carries `margin`, the share of the primary's tank kept as a fixed MIM in place of lna.bank.margin, because the primary's L, and with it the level of Z11, is chosen by it. The primary inside is modelled and not drawn, so `amires layout`, `netlist`, `extract` and `check-layout` refuse a record that holds it (doc/xfmr1.md). For the inductor, secant steps vary the inner diameter. A geometry that the generator can't draw halves the step. The search fails, naming the closest it reached, unless the coil model meets L1, L2 and k within 3%, 3% and 5%.
 7. **Tuning** (tuning.tcl). Each side is the coil model (L with the series R of its own Q), its own capacitance and the wiring, the MIM with the bank at code 8, the rppd, for the stage-3 coil the output match's series MIM into 50 ohm, and the rest of the LNA at its hot end, all over the check's sweep. The MIM and the rppd are stepped until the side's resonance lies within 0.05% of f0 and its Q within 0.2% of the target, by the measure of the in-circuit check below, at most 30 steps. A step scales the whole capacitance by the square of the frequency's error and the whole conductance by the Q's, and is halved when it leaves the side further off. A side that misses its Q with no rppd is an error that names the Q it reaches. Where the rest has a wiggle (a high-Q load 2 seen through stage 2's Cbc puts one on load 1's primary), the check's zero of the phase can jump between two crossings, and no MIM then reaches f0 within 0.05%: in a sizing with load 2's Q1 at 8, run in a copy while this change was made and not kept, load 1's primary jumped from 27.87 to 26.93 GHz between two steps. When the 30 steps run out, the best step seen is kept if it lies within the passes' own settling (0.5% and 3%), and otherwise the tuning fails (tests size-tune-jump-kept and size-tune-jump-refused). The record's Q1, Q2 and Q are the Qs that the tuning reaches, so they are always the tank Qs in the LNA (design review T7).
-8. **Bank** (bank.tcl). Each side has a 4-bit bank of binary-weighted MIM units with sg13_lv_nmos switches (doc/bank.md). Its switch is sized on a bank alone for the record's Q with every bit on, and its share of the tank is the least that moves f0 by the record's range at codes 0 and 15 at typ, slow_hot and fast_cold by ngspice runs of that bank alone, capped by lna.bank.most. A side whose share would need units under the kit's smallest MIM takes the bank of smallest units. What is left after the bank and the fixed share is the tank's MIM, and a side with less is an error. After each sizing of the loads, each side's unit MIM and switch follow from its bank capacitance, and one run of each bank alone gives the C and Q at codes 0, 8 and 15 that the record states. In the circuit the bank's own loss and its departure from a pure capacitance are part of the rest at the hot end.
+8. **Bank** (bank.tcl). Each side has a 4-bit bank of binary-weighted MIM units with sg13_lv_nmos switches (doc/bank.md). Its switch is sized on a bank alone for the record's Q with every bit on, and its share of the tank is the least that moves f0 by the record's range at codes 0 and 15 at typ, slow_hot and fast_cold by ngspice runs of that bank alone, capped by lna.bank.most. A side whose share would need units under the kit's smallest MIM takes the bank of smallest units. What is left after the bank and the fixed share is the tank's MIM, and a side with less is an error. After each sizing of the loads, each side's unit MIM and switch follow from its bank capacitance, and one run of each bank alone gives the C and Q at codes 0, 8 and 15 that the record states. The passes in the circuit run with ideal banks, a MIM of the bank's capacitance at code 8, because the loads did not settle with the bank cells in the circuit (doc/bank.md).
 9. **Output match** (output.tcl). The output match is a series MIM into the 50 ohm port. It must present the stage-3 collector with the share of the tank's conductance that the record gives (stage3.output), so its Q is sqrt(R / 50 - 1) and the MIM is 1 / (w0 50 Q). The tuning takes its admittance as it is at each frequency.
 10. **Bias** (bias.tcl). Each stage's sink has one unit for every bias.sink.current of its stage's current, rounded. The source rppd of each sink is found by a secant on log(Ic), with the whole bias network, the three stages (collectors at VCC, Le in stage 1's emitter) in one ngspice run at typ per step, at most eight runs. A stage already within 0.5% of the record's current keeps its rppd, and the search stops when every stage is. Le is the middle of the record's range here, and its DC resistance is under 0.5 ohm.
 11. **Input match** (match.tcl). The whole LNA is built from a draft of the sized record with the base of stage 1 taken to a 50 ohm port through a large ideal DC block in place of the match. For each Le of the record's range (65 to 125 pH in steps of 5 pH, each drawn by the inductor's secant search), one `.sp` at typ on the supply leads and with the record's wiring gives the impedance at the base Zb from 25.5 to 33.5 GHz. On each Zb a grid search finds the pi match of least worst S11 over the ripple band: Lg from 60 to 400 pH as its coil model, the shunt MIM cin on the port's side and cbase at the base from 0 to 200 fF, then a finer grid about the best point. S11 falls as Le rises, and so does the gain, so the least Le whose match reaches the record's s11 is kept.
