@@ -78,7 +78,8 @@ STUDY := benches/study.tcl benches/tank.sp $(VIEWS)
 study: reports/tank1_q2.md reports/tank1_own_loss.md reports/search.md \
 	reports/search_benchmark.md reports/supply_kick.md reports/primary_inside_lna.md \
 	reports/q1.md reports/ip1db_attempts.md reports/base_source.md reports/comp_stages.md \
-	reports/bias_mismatch.md reports/bias_nmos.md reports/bank_range.md reports/xi.md
+	reports/bias_mismatch.md reports/bias_nmos.md reports/bank_range.md reports/xi.md \
+	reports/review_draw.md reports/band_edges.md
 
 reports/tank1_q2.md: benches/tank_q2.tcl $(STUDY)
 	tclsh benches/tank_q2.tcl
@@ -127,6 +128,14 @@ reports/bank_range.md: benches/bank_range.tcl $(STUDY)
 # 5 sides in the circuit at three corners and over 20 mismatch samples
 reports/xi.md: benches/xi_study.tcl $(STUDY)
 	tclsh benches/xi_study.tcl
+
+# The review's draw of 60 samples with seed 1221, through signoff sim
+reports/review_draw.md: benches/review_draw.tcl $(STUDY)
+	tclsh benches/review_draw.tcl
+
+# Each stage current and load 1's and load 2's f0 moved alone, about 150 runs of a few seconds
+reports/band_edges.md: benches/band_edges.tcl $(STUDY)
+	tclsh benches/band_edges.tcl
 
 clean:
 	rm -rf build

@@ -128,6 +128,41 @@ test size-check-before-runs {a ripple target above the limit fails before any ng
         [file exists $out]
 } -result {1 1 0}
 
+test size-check-supply-slipped {a supply of 12 V fails before any ngspice run, naming lna.vcc} -body {
+    set copy [own_design supply.tcl {lna vcc} 12]
+    set out [file join [scratch] supply.sized.tcl]
+    file delete $out
+    lassign [run_command env PATH=[file join [scratch] no-tools] [info nameofexecutable] \
+        [file join $::root bin amires] size --record $copy --out $out] code output
+    list $code [string match "*supply.tcl: lna.vcc: 12 V lies outside the specification's supply of 1.08 to 1.32 V*" \
+        $output] [file exists $out]
+} -result {1 1 0}
+
+# SUPPLY RANGE OF THE SPECIFICATION
+# The ends pass, a step of 10 mV past either end fails, as do the slipped
+# decimal points 0.12 V and 12 V
+foreach {name vcc} {low 1.08 high 1.32} {
+    test size-check-supply-$name "a supply of $vcc V passes the check" -body {
+        set copy [own_design supply.tcl {lna vcc} $vcc]
+        amires::size::check_design [amires::record::read $copy] $copy
+    } -result {}
+}
+foreach {name vcc} {below 1.07 above 1.33 tenth 0.12 tenfold 12} {
+    test size-check-supply-$name "a supply of $vcc V fails the check, naming lna.vcc" -body {
+        set copy [own_design supply.tcl {lna vcc} $vcc]
+        amires::size::check_design [amires::record::read $copy] $copy
+    } -returnCodes error -result "[file join [scratch] supply.tcl]: lna.vcc: $vcc V lies outside the specification's\
+        supply of 1.08 to 1.32 V"
+}
+
+test size-check-supply-missing {a record without a supply fails, naming lna.vcc} -body {
+    set record [amires::record::text $::design_path]
+    dict unset record lna vcc
+    set copy [file join [scratch] supply.tcl]
+    amires::tools::write_file $copy $record
+    amires::record::read $copy
+} -returnCodes error -result "[file join [scratch] supply.tcl]: lna.vcc: missing key"
+
 test size-check-just-within {a ripple target equal to the limit passes the check} -body {
     set copy [own_design my_lna.tcl {lna ripple target} 4]
     amires::size::check_design [amires::record::read $copy] $copy

@@ -7,6 +7,14 @@ proc amires::size::w {f} {
     return [expr {2 * acos(-1) * $f}]
 }
 
+# The least and the largest supply of the specification's corners
+proc amires::size::supply_range {} {
+    set supplies [lmap {name corner} [corners [file join $amires::root signoff lna.limits.toml]] {
+        dict get $corner vdd
+    }]
+    return [list [tcl::mathfunc::min {*}$supplies] [tcl::mathfunc::max {*}$supplies]]
+}
+
 # THE DESIGN RECORD AS A WHOLE
 # What the schema of amires::record can't see: the relations between the
 # record's figures. Every fault is named in one error, before any run.
@@ -27,6 +35,12 @@ proc amires::size::check_design {record path} {
     if {[dict get $ripple target] > [dict get $ripple limit]} {
         lappend faults "lna.ripple.target: [format %g [dict get $ripple target]] dB lies above the limit of\
             [format %g [dict get $ripple limit]] dB"
+    }
+    lassign [supply_range] least most
+    set vcc [dict get $lna vcc]
+    if {$vcc < $least || $vcc > $most} {
+        lappend faults "lna.vcc: [format %g $vcc] V lies outside the specification's supply of\
+            [format %g $least] to [format %g $most] V"
     }
     if {[dict get $lna bank range] + [dict get $lna bank margin] >= 1} {
         lappend faults "lna.bank: range and margin leave no tank"

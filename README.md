@@ -62,7 +62,7 @@ The comp bench is the command `tclsh bin/amires bench comp`, run by signoff at e
 
 The register bench (benches/register.sp) runs the trim register's Verilator model under d_cosim, which `make views` builds into build/trim_register/. It reads the reset state and three loads of codes back (doc/bank.md), and tests/register.test runs it. `tclsh bin/amires bench range` takes each side's f0 at codes 0, 8 and 15 under signoff; it is not in signoff/lna.toml while the LNA does not place the bank cells.
 
-The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, kicks of the LNA schematic with its supply leads, each Z11 load's Q1 against the LNA's stability and gain, the attempts at the input P1dB stretch row, the impedance at each stage's base at 28 GHz, which stage compresses first, each device's share of the stage currents' spread over mismatch, and the attempts at a bias of NMOS mirrors.
+The tank bench (benches/tank.sp) drives 1 A AC into the primary of tank1 and writes |Z11| from 10 to 60 GHz. Its post step, `amires measure z11`, prints the peak, the outer -3 dB edges, the band and the ripple. `make study` runs the studies in benches/ and writes their reports to reports/: tank1 with Q2 set to Q1, tank1 without its secondary rppd at typ and fast_cold, three LNAs sized with the primary of load 1 inside the secondary, the search on the first reference's load, a benchmark of the search against an ngspice sweep of the same grid, kicks of the LNA schematic with its supply leads, each Z11 load's Q1 against the LNA's stability and gain, the attempts at the input P1dB stretch row, the impedance at each stage's base at 28 GHz, which stage compresses first, each device's share of the stage currents' spread over mismatch, the attempts at a bias of NMOS mirrors, the share of a tank that a bank needs for its range, xi of the Z11 loads over the corners and mismatch, the review's draw of 60 samples with seed 1221, and what moves the band's edges.
 
 ## Sign-off
 
