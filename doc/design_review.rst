@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), and a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T2, T3, T4, T6, T7 and T9 are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
+A first round of review of the plan and the locked specification found R1 to R12 before design work began, a second reading added five cases (S1 to S5), a fourth reading, after the load sizing and the LNA schematic, brought T1 to T10, of which T1, T2, T3, T4, T6, T7 and T9 are taken here, and a fifth reading, with a fresh Monte Carlo draw, brought U1 to U5, of which U5 and the draw's finding are taken here. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where that test or run is not built yet, the row says so, and the item is open in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -163,3 +163,28 @@ The fourth reading came after the load sizing, the LNA schematic and the rf benc
      - medium
      - The comp bench prints the peak VCE of any stage at the 1 dB point, and doc/lna.md states it at fast_cold against the npn13G2's BVCEO and BVCBO of the kit's process specification, with the impedance that each base sees at 28 GHz.
      - The comp bench's vce_peak_v at every corner in CI. reports/base_source.md (benches/base_source.tcl) for the base's impedance; doc/lna.md, section Peak VCE against breakdown.
+
+Cases of the fifth reading
+--------------------------
+
+The fifth reading ran the schematic of d77979c with a draw of 60 samples at typ and a fresh seed (1221), and read the changed plan. The draw's finding and U5 are taken here. U1 to U4 stand with the issues of the nested transformer and the LNA's layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - draw
+     - The draw with seed 1221 missed two rows that CI's 20 samples met: band_low_mc in 2 of 60 samples (29.44 GHz at sample 12210026 and 29.29 GHz at sample 12210030) and ripple_mc in 1 (4.11 dB at sample 12210026). Both samples had the lowest supply currents of the draw (7.90 and 7.57 mA against 9.57 mA at typ). A low edge at 29.4 GHz means that S21 lay more than 3 dB under its peak over the lower part of the band.
+     - high
+     - The bias of NMOS sinks (doc/lna.md, section Bias) holds each stage's current to 0.7% over mismatch, against 10.5 to 15.7% at d77979c. On the loads sized with it the low edge moves most with load 2's primary and with the currents of stages 2 and 3, and stays below 26.5 GHz with every stage's current 40% low (doc/lna.md, section The band's low edge).
+     - reports/review_draw.md (benches/review_draw.tcl) runs the same draw again: every row is met, the worst low edge 25.39 GHz and the worst ripple 2.16 dB, both at sample 12210022, and the draw's current spans 9.03 to 9.31 mA. reports/band_edges.md (benches/band_edges.tcl) moves each stage's current and load 1's and load 2's f0 alone. The rows band_low_mc60 and ripple_mc60 over seeds 1 to 60 in CI.
+   * - U5
+     - The supply check of the design record was tested only above its range, so a check that refuses only values above 1.32 V passes, and ``vcc 0.12`` (the same slipped decimal point as ``vcc 12``) goes through. Before that, ``vcc 12`` passed the record check and failed only inside ngspice.
+     - low
+     - ``amires size`` refuses a supply outside the least and largest supply of the specification's corners (1.08 to 1.32 V), naming lna.vcc, before any run.
+     - Tests size-check-supply-low and size-check-supply-high (1.08 and 1.32 V pass), size-check-supply-below, -above, -tenth and -tenfold (1.07, 1.33, 0.12 and 12 V fail), size-check-supply-missing, and size-check-supply-slipped (12 V with no ngspice on PATH fails naming lna.vcc).

@@ -242,7 +242,20 @@ Over the mismatch samples at typ every RF row is met too, in the same run, over 
 | largest S11 | -15.88 dB (sample 18) | -15.00 dB (sample 30) | -11.57 dB (sample 2) |
 | least mu | 1.0002 | 1.0002 | 1.0002 |
 
-With the stage currents held by the sinks, what spreads the RF figures is the devices' capacitance, which the units average (section Bias). A fresh-seed draw as a review's score was not run here.
+With the stage currents held by the sinks, what spreads the RF figures is the devices' capacitance, which the units average (section Bias).
+
+### The band's low edge
+
+The review's draw of 60 samples at typ with seed 1221 (reports/review_draw.md, benches/review_draw.tcl, run at b7752ce) meets every row at the nominal tuning. Its worst low edge is 25.39 GHz and its worst ripple 2.16 dB, both at sample 12210022, and its supply current spans 9.03 to 9.31 mA. On the schematic of d77979c the same draw spanned 7.57 to 12.20 mA, and its two samples of the lowest current missed band_low_mc (29.44 and 29.29 GHz) and one of them ripple_mc (4.11 dB).
+
+reports/band_edges.md (benches/band_edges.tcl, run at b7752ce) moves each stage's current, and load 1's and load 2's f0, alone at typ:
+
+- The low edge follows load 2. Load 2's f0 moved by +3% raises it by 0.42 GHz, and by -3% lowers it by 0.43 GHz, while load 1's f0 moved by 3% either way moves it by 0.02 GHz.
+- Stage 3's input capacitance hangs on load 2's primary through the coupling MIM. With stage 3's current 20% low, load 2's primary rises from 28.33 to 28.55 GHz and the low edge by 0.25 GHz. Stage 2's current 20% low raises the low edge by 0.19 GHz, and load 1's primary by 0.7%. Stage 1's current moves the low edge by 0.02 GHz at most.
+- With every stage's current 20% low, as in the tail of the draw at d77979c, the low edge lies at 24.87 GHz with a ripple of 1.61 dB. With every current 40% low it lies at 25.52 GHz, with 2.07 dB of ripple and S11 at -10.66 dB.
+- Load 1's largest |Z| with the load coupled, as the LNA presents it, lies at 23.53 GHz, 15% below its primary's resonance of 27.58 GHz, and moves by less than 1 GHz in every run.
+
+The design therefore needs no further change to hold the low edge below 26.5 GHz over the draw's current tail without trim. The sinks hold the draw's supply current within 1.7% of typical (9.16 mA), and the loads hold the low edge with every current 40% low. The study was not run on the schematic of d77979c, because there the bias search did not settle on stage 2's current 10% low.
 
 ## Compression
 

@@ -22,7 +22,7 @@ Each load is sized on what it sees in the LNA. The first sizing takes the device
 | geometry | the coil forms that the geometry search varies |
 | stage1.form, stage2.form | the transformer form of the stage's load, when it is not the form named transformer |
 
-The record is checked whole before the first ngspice run (size.tcl): besides each key's range, the ripple target must not lie above the limit, the ripple band must lie inside the band, the range of Le must run upwards, and each stage's units must share its emitters evenly, at most ten to a unit.
+The record is checked whole before the first ngspice run (size.tcl): besides each key's range, the supply must lie within the least and largest supply of the specification's corners (1.08 to 1.32 V), the ripple target must not lie above the limit, the ripple band must lie inside the band, the range of Le must run upwards, and each stage's units must share its emitters evenly, at most ten to a unit.
 
 ## Steps
 
