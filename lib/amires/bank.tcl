@@ -138,6 +138,12 @@ proc amires::bank::bit_level {k} {
 # bit's gate at the corner's supply: one ngspice run with alterparam and
 # reset between the codes. Returns {code {C c Q q} ...}.
 proc amires::bank::alone {devices corner codes folder {frequency ""}} {
+    set log [amires::tools::ngspice_log {*}[alone_run $devices $corner $codes $folder $frequency]]
+    return [alone_values $log $corner $codes $folder]
+}
+
+# Its run {folder deck}
+proc amires::bank::alone_run {devices corner codes folder {frequency ""}} {
     variable bits
     if {$frequency eq ""} {
         set frequency $amires::bank::frequency
@@ -162,7 +168,12 @@ proc amires::bank::alone {devices corner codes folder {frequency ""}} {
     }
     lappend lines ".endc" ".end"
     amires::tools::spiceinit $folder
-    set values [amires::tools::ngspice $folder "[join $lines \n]\n"]
+    return [list $folder "[join $lines \n]\n"]
+}
+
+# The figures of its log
+proc amires::bank::alone_values {log corner codes folder} {
+    set values [amires::tools::parse_values $log [file join $folder run.log]]
     set result {}
     foreach code $codes {
         foreach key {c q} {

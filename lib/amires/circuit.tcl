@@ -110,14 +110,19 @@ proc amires::circuit::wiring_lines {record} {
 # The complex impedance from VCC into a node of the LNA, driven by 1 A,
 # over the sweep: rows of 'f re im'
 proc amires::circuit::impedance {record corner folder node options} {
+    amires::tools::ngspice_many [list [impedance_run $record $corner $folder $node $options]]
+    return [read_rows [file join $folder z.data]]
+}
+
+# Its run {folder deck outputs}
+proc amires::circuit::impedance_run {record corner folder node options} {
     variable sweep
     dict with sweep {}
     set control [list "ac lin $points $start $stop" "let z = v(x1.$node) - v(vcc)" "set wr_singlescale" \
         "wrdata z.data z"]
     amires::tools::spiceinit $folder
-    amires::tools::ngspice_log $folder [deck $record $corner "impedance at $node" $options \
-        [list "Iprobe vcc x1.$node dc 0 ac 1"] $control]
-    return [read_rows [file join $folder z.data]]
+    return [list $folder [deck $record $corner "impedance at $node" $options \
+        [list "Iprobe vcc x1.$node dc 0 ac 1"] $control] z.data]
 }
 
 # Rows of 'f re im', one for each frequency of the sweep
@@ -197,12 +202,29 @@ proc amires::circuit::resonance_of {rows} {
 # corner, with the record's wiring and the coupling of the load under test
 # at 0, and its resonance
 proc amires::circuit::side_rows {record corner folder {options {}}} {
+    amires::tools::ngspice_many [side_runs $record $corner $folder $options]
+    return [read_sides $folder]
+}
+
+# The runs of the check, one for each side in the order of sides, so that
+# a step can run them beside its other runs
+proc amires::circuit::side_runs {record corner folder {options {}}} {
+    variable sides
+    set runs {}
+    foreach entry $sides {
+        lassign $entry n side node
+        lappend runs [impedance_run $record $corner [file join $folder $node] $node \
+            [dict merge $options [dict create zero [list $n]]]]
+    }
+    return $runs
+}
+
+proc amires::circuit::read_sides {folder} {
     variable sides
     set rows {}
     foreach entry $sides {
         lassign $entry n side node
-        dict set rows $n $side [impedance $record $corner [file join $folder $node] $node \
-            [dict merge $options [dict create zero [list $n]]]]
+        dict set rows $n $side [read_rows [file join $folder $node z.data]]
     }
     return $rows
 }
@@ -280,12 +302,16 @@ proc amires::circuit::check {record corner folder} {
 # S21 OF THE LNA IN THE CIRCUIT
 # |S21| over the sweep, with the record's wiring
 proc amires::circuit::s21 {record corner folder} {
+    amires::tools::ngspice_many [list [s21_run $record $corner $folder]]
+    return [amires::measure::read_curve [file join $folder s21.data]]
+}
+
+proc amires::circuit::s21_run {record corner folder} {
     variable sweep
     dict with sweep {}
     set control [list "sp lin $points $start $stop 0" "let g = mag(s_2_1)" "wrdata s21.data g"]
     amires::tools::spiceinit $folder
-    amires::tools::ngspice_log $folder [deck $record $corner "S21" {sp 1} {} $control]
-    return [amires::measure::read_curve [file join $folder s21.data]]
+    return [list $folder [deck $record $corner "S21" {sp 1} {} $control] s21.data]
 }
 
 # THE IMPEDANCE AT A STAGE'S BASE

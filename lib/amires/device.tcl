@@ -63,7 +63,12 @@ proc amires::device::columns {path} {
 # The admittance of a stage at its bias, over the sweep: a dict of the
 # collector current that ngspice set and the rows {f y11 y12 y21 y22}
 proc amires::device::run {folder ic nx vcc {hbt typ} {temp 27} {units 1}} {
-    set values [amires::tools::ngspice $folder [deck $ic $nx $vcc $hbt $temp $units]]
+    return [admittance [amires::tools::ngspice_log $folder [deck $ic $nx $vcc $hbt $temp $units]] $folder $ic $nx]
+}
+
+# The same from the log of a run of the deck in folder
+proc amires::device::admittance {log folder ic nx} {
+    set values [amires::tools::parse_values $log [file join $folder run.log]]
     if {![dict exists $values ic_bias]} {
         error "ngspice printed no bias current in $folder"
     }

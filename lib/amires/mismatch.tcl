@@ -2,7 +2,6 @@ namespace eval amires::mismatch {
     variable kit_models {npn13G2 sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
     variable currents {icc_ma ic1_ma ic2_ma ic3_ma}
     variable whole all              ;# group name of the whole draw
-    variable pool
 }
 
 # THE NETLIST
@@ -185,93 +184,15 @@ proc amires::mismatch::drawn_npn {text} {
 }
 
 # THE RUNS
-# After a failed run no further one starts, and the first failure in the
-# order of the runs is raised once the running ones have ended.
+# Each run's values, in the order of the runs
 proc amires::mismatch::run {runs {jobs 2}} {
-    variable pool
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "mismatch: jobs must be a whole number of at least 1, not '$jobs'"
+    foreach run $runs {
+        amires::tools::spiceinit [lindex $run 0]
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    array unset pool
-    array set pool [list next 0 running 0 stop 0 count [llength $runs] changed 0]
-    set pool(runs) $runs
-    while {$pool(running) < $jobs && $pool(next) < $pool(count)} {
-        start
-    }
-    while {$pool(running) > 0} {
-        vwait amires::mismatch::pool(changed)
-        while {!$pool(stop) && $pool(running) < $jobs && $pool(next) < $pool(count)} {
-            start
-        }
-    }
-
-    set results {}
-    for {set i 0} {$i < $pool(next)} {incr i} {
-        if {[info exists pool(error,$i)]} {
-            set message $pool(error,$i)
-            array unset pool
-            error $message
-        }
-        lappend results $pool(values,$i)
-    }
-    array unset pool
-    return $results
-}
-
-proc amires::mismatch::start {} {
-    variable pool
-    set i $pool(next)
-    incr pool(next)
-    lassign [lindex $pool(runs) $i] folder deck
-    amires::tools::spiceinit $folder
-    file delete [file join $folder run.log]
-    amires::tools::write_file [file join $folder deck.sp] $deck
-
-    set saved [pwd]
-    set env_saved [array get ::env OMP_NUM_THREADS]
-    set ::env(OMP_NUM_THREADS) 1
-    cd $folder
-    set failed [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
-    cd $saved
-    array unset ::env OMP_NUM_THREADS
-    array set ::env $env_saved
-    if {$failed} {
-        set pool(error,$i) "ngspice failed to start in $folder: $channel"
-        set pool(stop) 1
-        return
-    }
-    set pool(output,$i) ""
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list amires::mismatch::collect $i $channel $folder]
-    incr pool(running)
-}
-
-proc amires::mismatch::collect {i channel folder} {
-    variable pool
-    append pool(output,$i) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    set log $pool(output,$i)
-    unset pool(output,$i)
-    amires::tools::write_file [file join $folder run.log] $log
-    if {$failed} {
-        set pool(error,$i) "ngspice failed in $folder: $message"
-    } elseif {[catch {amires::tools::parse_values $log [file join $folder run.log]} values]} {
-        set pool(error,$i) $values
-    } else {
-        set pool(values,$i) $values
-    }
-    if {[info exists pool(error,$i)]} {
-        set pool(stop) 1
-    }
-    incr pool(running) -1
-    incr pool(changed)
+    set logs [amires::tools::ngspice_many $runs $jobs]
+    return [lmap run $runs log $logs {
+        amires::tools::parse_values $log [file join [lindex $run 0] run.log]
+    }]
 }
 
 # THE STUDY

@@ -146,9 +146,14 @@ proc amires::size::write {design_path sized_path report_path} {
     set sized [amires::record::sized $sized_path]
     set written [list $sized_path]
     if {$report_path ne ""} {
+        set runs {}
+        foreach name {typ slow_hot fast_cold} {
+            lappend runs {*}[corner_runs $sized [dict get $corners $name] [file join $folder corner-$name]]
+        }
+        amires::tools::ngspice_many $runs
         set figures {}
         foreach name {typ slow_hot fast_cold} {
-            dict set figures $name [corner_figures $sized [dict get $corners $name] [file join $folder corner-$name]]
+            dict set figures $name [corner_figures $sized [file join $folder corner-$name]]
         }
         amires::tools::write_file $report_path [report $result $record $figures $design_path $sized_path]
         lappend written $report_path

@@ -75,28 +75,150 @@ proc amires::tools::ngspice {folder deck} {
 
 # The same run, returning what ngspice printed
 proc amires::tools::ngspice_log {folder deck} {
+    return [lindex [ngspice_many [list [list $folder $deck]]] 0]
+}
+
+# RUNS SIDE BY SIDE
+# How many ngspice runs go at once: AMIRES_JOBS when it is set, else the
+# processors online
+proc amires::tools::jobs {} {
+    if {[info exists ::env(AMIRES_JOBS)]} {
+        set count $::env(AMIRES_JOBS)
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "AMIRES_JOBS must be a whole number of 1 or more, not '$count'"
+        }
+        return $count
+    }
+    if {![catch {exec getconf _NPROCESSORS_ONLN} count] && [regexp {^[1-9][0-9]*$} $count]} {
+        return $count
+    }
+    if {![catch {read_file /proc/cpuinfo} text]} {
+        set count [regexp -all -line {^processor\s*:} $text]
+        if {$count > 0} {
+            return $count
+        }
+    }
+    return 1
+}
+
+# Runs ngspice in batch on each run {folder deck ?outputs?}, each in its
+# own folder on one thread, as many at once as jobs gives (by default the
+# count of amires::tools::jobs), and returns the logs in the order given.
+# outputs names the files that the deck must write. Every deck is written
+# before the first run starts. After a failed run no further one starts,
+# and once the running ones have ended the first failure in the order
+# given is raised.
+proc amires::tools::ngspice_many {runs {jobs ""}} {
+    variable pool
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
-    file mkdir $folder
-    if {![file exists [file join $folder .spiceinit]]} {
-        write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    if {$jobs eq ""} {
+        set jobs [jobs]
+    } elseif {![regexp {^[1-9][0-9]*$} $jobs]} {
+        error "jobs must be a whole number of 1 or more, not '$jobs'"
     }
-    write_file [file join $folder deck.sp] $deck
+
+    # Every folder and deck
+    set folders {}
+    set wanted {}
+    foreach run $runs {
+        lassign $run folder deck outputs
+        if {$folder in $folders} {
+            error "two runs share the folder $folder"
+        }
+        lappend folders $folder
+        lappend wanted $outputs
+        file mkdir $folder
+        if {![file exists [file join $folder .spiceinit]]} {
+            write_file [file join $folder .spiceinit] "set num_threads=1\n"
+        }
+        write_file [file join $folder deck.sp] $deck
+        foreach name [list run.log {*}$outputs] {
+            file delete [file join $folder $name]
+        }
+    }
+
+    # The runs
+    array unset pool
+    array set pool [list next 0 running 0 stop 0 ended 0 folders $folders wanted $wanted]
+    while {1} {
+        while {!$pool(stop) && $pool(running) < $jobs && $pool(next) < [llength $folders]} {
+            start_run
+        }
+        if {!$pool(running)} {
+            break
+        }
+        vwait amires::tools::pool(ended)
+    }
+
+    set logs {}
+    for {set i 0} {$i < $pool(next)} {incr i} {
+        if {[info exists pool(error,$i)]} {
+            set message $pool(error,$i)
+            array unset pool
+            error $message
+        }
+        lappend logs $pool(log,$i)
+    }
+    array unset pool
+    return $logs
+}
+
+# OMP_NUM_THREADS goes through env(1), as for magic, so that ::env is
+# left alone
+proc amires::tools::start_run {} {
+    variable pool
+    set i $pool(next)
+    incr pool(next)
+    set folder [lindex $pool(folders) $i]
     set saved [pwd]
-    cd $folder
-    set env_saved [array get ::env OMP_NUM_THREADS]
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    array unset ::env OMP_NUM_THREADS
-    array set ::env $env_saved
+    set failed [catch {
+        cd $folder
+        open |[list env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1] r
+    } channel]
     cd $saved
-    set log [read_file [file join $folder run.log]]
     if {$failed} {
-        error "ngspice failed in $folder: $message"
+        set pool(error,$i) "ngspice failed in $folder: $channel"
+        set pool(stop) 1
+        return
     }
-    scan_errors $log [file join $folder run.log]
-    return $log
+    set pool(log,$i) ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list amires::tools::end_run $i $channel]
+    incr pool(running)
+}
+
+# Closing the channel waits for ngspice and gives its exit code
+proc amires::tools::end_run {i channel} {
+    variable pool
+    append pool(log,$i) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    set folder [lindex $pool(folders) $i]
+    set path [file join $folder run.log]
+    if {[catch {write_file $path $pool(log,$i)} written]} {
+        set pool(error,$i) $written
+    } elseif {$failed} {
+        set pool(error,$i) "ngspice failed in $folder: $message"
+    } elseif {[catch {scan_errors $pool(log,$i) $path} reported]} {
+        set pool(error,$i) $reported
+    } else {
+        foreach name [lindex $pool(wanted) $i] {
+            if {![file exists [file join $folder $name]]} {
+                set pool(error,$i) "ngspice failed in $folder: it wrote no $name"
+                break
+            }
+        }
+    }
+    if {[info exists pool(error,$i)]} {
+        set pool(stop) 1
+    }
+    incr pool(running) -1
+    incr pool(ended)
 }
 
 proc amires::tools::scan_errors {text source} {

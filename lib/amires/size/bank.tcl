@@ -43,13 +43,19 @@ proc amires::size::share_holds {share swing down up} {
 # reference units (the Q goes about as the width), and the bank's swing
 # at each corner. corners is a dict of corner dicts.
 proc amires::size::bank_switch {record n corners folder} {
+    set found [switch_width $record $n [dict get $corners typ] $folder]
+    set logs [amires::tools::ngspice_many [swing_runs $found $n $corners $folder]]
+    return [switch_of $record $n $found $corners $folder $logs]
+}
+
+# The secant, one run at a time
+proc amires::size::switch_width {record n typ folder} {
     set design [dict get $record lna bank]
     set q [dict get $design q load$n]
     set unit $amires::bank::reference
     set side [amires::bank::unit_side $unit]
     set unit [amires::tank::cmim_farad $side]
     set width 1e-6
-    set typ [dict get $corners typ]
     for {set step 0} {$step < 8} {incr step} {
         set sizes [dict create side $side switch $width]
         set devices [amires::bank::devices $design $sizes]
@@ -63,19 +69,34 @@ proc amires::size::bank_switch {record n corners folder} {
         error "load $n: no unit switch gives its bank a Q of [format %g $q] at code 15 in 8 steps,\
             the last [format %.3g $reached] at [format %.3f [expr {$width * 1e6}]] um"
     }
+    return [dict create q $q unit $unit width $width devices $devices]
+}
+
+# The swing's runs, one for each corner
+proc amires::size::swing_runs {found n corners folder} {
+    return [lmap name {typ slow_hot fast_cold} {
+        amires::bank::alone_run [dict get $found devices] [dict get $corners $name] {0 8 15} \
+            [file join $folder swing$n-$name]
+    }]
+}
+
+# The switch from its swing's logs
+proc amires::size::switch_of {record n found corners folder logs} {
+    set design [dict get $record lna bank]
     set swing {}
     set c8 ""
-    foreach name {typ slow_hot fast_cold} {
-        set values [amires::bank::alone $devices [dict get $corners $name] {0 8 15} [file join $folder swing$n-$name]]
+    foreach name {typ slow_hot fast_cold} log $logs {
+        set values [amires::bank::alone_values $log [dict get $corners $name] {0 8 15} [file join $folder swing$n-$name]]
         if {$name eq "typ"} {
             set c8 [dict get $values 8 C]
         }
         dict set swing $name [dict map {code one} $values {expr {[dict get $one C] / $c8}}]
     }
+    set unit [dict get $found unit]
     set needed [bank_share [dict get $design range] $swing [dict get $design margin]]
     set share [expr {min($needed, [dict get $design most load$n])}]
-    return [dict create q $q unit $unit width_per_farad [expr {$width / $unit}] c8_per_unit [expr {$c8 / $unit}] \
-        swing $swing needed $needed share $share reach [bank_reach $share $swing]]
+    return [dict create q [dict get $found q] unit $unit width_per_farad [expr {[dict get $found width] / $unit}] \
+        c8_per_unit [expr {$c8 / $unit}] swing $swing needed $needed share $share reach [bank_reach $share $swing]]
 }
 
 # The shift of a tank whose bank holds share at code 8, by the same rule:
@@ -89,10 +110,19 @@ proc amires::size::bank_reach {share swing} {
     }]
 }
 
+# Each load's secant in turn, then the swings of all three side by side
 proc amires::size::bank_switches {record corners folder} {
+    set found {}
+    set runs {}
+    foreach n {1 2 3} {
+        dict set found $n [switch_width $record $n [dict get $corners typ] $folder]
+        lappend runs {*}[swing_runs [dict get $found $n] $n $corners $folder]
+    }
+    set logs [amires::tools::ngspice_many $runs]
     set result {}
     foreach n {1 2 3} {
-        dict set result $n [bank_switch $record $n $corners $folder]
+        set first [expr {3 * ($n - 1)}]
+        dict set result $n [switch_of $record $n [dict get $found $n] $corners $folder [lrange $logs $first $first+2]]
     }
     return $result
 }
@@ -104,6 +134,7 @@ proc amires::size::bank_switches {record corners folder} {
 proc amires::size::bank_sizes {record result corner folder} {
     set design [dict get $record lna bank]
     set banks {}
+    set runs {}
     foreach name [amires::bank::names] {
         set cell [amires::bank::cell $name]
         set n [dict get $cell load]
@@ -112,13 +143,18 @@ proc amires::size::bank_sizes {record result corner folder} {
         set side [amires::bank::unit_side [expr {$c / [dict get $switch c8_per_unit]}]]
         set unit [amires::tank::cmim_farad $side]
         set width [expr {max(0.15, [amires::tank::snap [expr {$unit * [dict get $switch width_per_farad] * 1e6}]]) * 1e-6}]
-        set sizes [dict create side $side switch $width]
-        set values [amires::bank::alone [amires::bank::devices $design $sizes] $corner {0 8 15} [file join $folder $name]]
+        dict set banks $name [dict create side $side switch $width]
+        lappend runs [amires::bank::alone_run [amires::bank::devices $design [dict get $banks $name]] $corner {0 8 15} \
+            [file join $folder $name]]
+    }
+
+    # Every bank's run at once
+    foreach name [amires::bank::names] log [amires::tools::ngspice_many $runs] {
+        set values [amires::bank::alone_values $log $corner {0 8 15} [file join $folder $name]]
         foreach code {0 8 15} {
-            dict set sizes C$code [dict get $values $code C]
-            dict set sizes Q$code [dict get $values $code Q]
+            dict set banks $name C$code [dict get $values $code C]
+            dict set banks $name Q$code [dict get $values $code Q]
         }
-        dict set banks $name $sizes
     }
     return $banks
 }

@@ -63,10 +63,13 @@ proc amires::match::frequencies {record} {
 }
 
 proc amires::match::base_impedance {record folder} {
-    set frequencies [frequencies $record]
+    amires::tools::ngspice_many [list [base_run $record $folder]]
+    return [read_impedance [file join $folder zb.data] [llength [frequencies $record]]]
+}
+
+proc amires::match::base_run {record folder} {
     amires::tools::spiceinit $folder
-    amires::tools::ngspice_log $folder [base_deck $record $frequencies]
-    return [read_impedance [file join $folder zb.data] [llength $frequencies]]
+    return [list $folder [base_deck $record [frequencies $record]] zb.data]
 }
 
 # THE PI MATCH
@@ -200,8 +203,9 @@ proc amires::match::band_rows {record rows} {
 # THE SIZING
 # For each Le of the record's range: the impedance at the base, then the
 # pi match of least worst S11 over the ripple band, coarse and then fine.
-# S11 falls as Le rises, and so does the gain, so the least Le whose match
-# reaches the record's S11 is kept, or the largest when none does.
+# The impedance runs of every Le go side by side. S11 falls as Le rises,
+# and so does the gain, so the least Le whose match reaches the record's
+# S11 is kept, or the largest when none does.
 proc amires::match::size {record folder {keep ""}} {
     variable lg_grid
     variable c_grid
@@ -211,12 +215,20 @@ proc amires::match::size {record folder {keep ""}} {
     set block [dict get $input block]
     set coarse [lg_models $input $f0 [grid {*}$lg_grid]]
     set cs [grid {*}$c_grid 1]
-    set table {}
+    set coils {}
+    set runs {}
     foreach le [le_values $input] {
         set found [amires::size::inductor [form $input] $f0 $le]
         set trial [dict replace $record le [dict create f0 $f0 L [dict get $found model l] \
             coil [dict get $found geometry coil] underpass [dict get $found geometry underpass]]]
-        set rows [base_impedance $trial [file join $folder le-[format %.0f [expr {$le * 1e12}]]p]]
+        lappend coils $found
+        lappend runs [base_run $trial [file join $folder le-[format %.0f [expr {$le * 1e12}]]p]]
+    }
+    amires::tools::ngspice_many $runs
+
+    set table {}
+    foreach found $coils run $runs {
+        set rows [read_impedance [file join [lindex $run 0] zb.data] [llength [frequencies $record]]]
         set band [band_rows $record $rows]
         set best [best_network $band $coarse $cs $cs $block]
 

@@ -64,23 +64,31 @@ proc amires::size::worst_move {placed ratio} {
     return [list $move $q_move]
 }
 
-# The LNA's S21 at typ with the record's wiring: its peak, outer -3 dB
-# edges and their geometric mean
-proc amires::size::chain {draft corner folder} {
-    lassign [amires::circuit::s21 $draft $corner $folder] frequencies gains
+# The runs of a pass, side by side: the in-circuit check in check/ and
+# S21 in s21/
+proc amires::size::pass_runs {draft corner work} {
+    set runs [amires::circuit::side_runs $draft $corner [file join $work check]]
+    lappend runs [amires::circuit::s21_run $draft $corner [file join $work s21]]
+    return $runs
+}
+
+# The LNA's S21 at typ with the record's wiring, from its run in folder:
+# its peak, outer -3 dB edges and their geometric mean
+proc amires::size::chain {folder} {
+    lassign [amires::measure::read_curve [file join $folder s21.data]] frequencies gains
     set chain [amires::measure::band $frequencies $gains]
     dict set chain centre [expr {sqrt([dict get $chain low] * [dict get $chain high])}]
     return $chain
 }
 
 # THE PASSES
-# Each pass runs the in-circuit check on the last draft and takes S21.
-# When every side sits within settled of its f0 and settled_q of its Q,
-# and the band's centre within settled of the record's, the draft is the
-# sized record. Otherwise every f0 is scaled by the band's correction,
-# the loads are sized again on what the rest of the LNA presents at their
-# hot ends, and the match again on those loads, keeping its Le while that
-# still reaches the record's S11.
+# Each pass runs the in-circuit check on the last draft and takes S21,
+# all six runs at once. When every side sits within settled of its f0 and
+# settled_q of its Q, and the band's centre within settled of the
+# record's, the draft is the sized record. Otherwise every f0 is scaled
+# by the band's correction, the loads are sized again on what the rest of
+# the LNA presents at their hot ends, and the match again on those loads,
+# keeping its Le while that still reaches the record's S11.
 proc amires::size::passes {record design_path folder result corner} {
     variable most_passes
     variable settled
@@ -92,7 +100,8 @@ proc amires::size::passes {record design_path folder result corner} {
     for {set pass 1} {$pass <= $most_passes} {incr pass} {
         set work [file join $folder pass-$pass]
         set draft [draft $design_path $result [file join $work draft.sized.tcl]]
-        set rows [amires::circuit::side_rows $draft $corner [file join $work check]]
+        amires::tools::ngspice_many [pass_runs $draft $corner $work]
+        set rows [amires::circuit::read_sides [file join $work check]]
         set placed [placed $draft $rows]
         set rests [rests_of $draft $rows]
         set measured $rests
@@ -100,7 +109,7 @@ proc amires::size::passes {record design_path folder result corner} {
             set rests [mixed_rests $rests $previous $rest_mixing]
         }
         set previous $measured
-        set chain [chain $draft $corner [file join $work s21]]
+        set chain [chain [file join $work s21]]
         set ratio [expr {$centre / [dict get $chain centre]}]
         lassign [worst_move $placed $ratio] move q_move
         lappend history [dict create placed $placed chain $chain ratio $ratio scale [dict get $result scale] \

@@ -37,11 +37,21 @@ proc amires::size::flat {frequencies values low high} {
 # THE LOADS AT THE CORNERS
 # Each side in the LNA at a corner by the in-circuit check's measure,
 # with every bank at codes 8, 0 and 15, and the LNA's S21, each with the
-# record's wiring
-proc amires::size::corner_figures {sized corner folder} {
+# record's wiring. The runs of every corner go side by side, and the
+# figures are read from their folders.
+proc amires::size::corner_runs {sized corner folder} {
+    set runs {}
+    foreach code {8 0 15} {
+        lappend runs {*}[amires::circuit::side_runs $sized $corner [file join $folder code$code] [dict create code $code]]
+    }
+    lappend runs [amires::circuit::s21_run $sized $corner [file join $folder s21]]
+    return $runs
+}
+
+proc amires::size::corner_figures {sized folder} {
     set figures {}
     foreach code {8 0 15} {
-        set rows [amires::circuit::side_rows $sized $corner [file join $folder code$code] [dict create code $code]]
+        set rows [amires::circuit::read_sides [file join $folder code$code]]
         dict set figures code$code [dict map {n sides} $rows {
             dict map {side one} $sides {
                 if {$code != 8 && [catch {amires::circuit::resonance_of $one} reached]} {
@@ -53,7 +63,7 @@ proc amires::size::corner_figures {sized corner folder} {
             }
         }]
     }
-    lassign [amires::circuit::s21 $sized $corner [file join $folder s21]] frequencies gains
+    lassign [amires::measure::read_curve [file join $folder s21 s21.data]] frequencies gains
     set s21 [amires::measure::band $frequencies $gains]
     dict set s21 flat [flat $frequencies $gains [dict get $sized lna ripple low] [dict get $sized lna ripple high]]
     dict set figures s21 $s21

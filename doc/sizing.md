@@ -41,6 +41,10 @@ The record is checked whole before the first ngspice run (size.tcl): besides eac
 
 The sized record is written by record.tcl and the report by report.tcl. The report gives each pass, and each side in the circuit at typ, slow_hot and fast_cold with every bank at codes 8, 0 and 15, and the LNA's S21 at those corners.
 
+## The runs
+
+Every ngspice run has its own folder under build/size and one thread. The runs of a step that do not depend on each other run side by side: the three devices, the swings of the three switches, the banks after each sizing of the loads, the base impedance at every Le, the six runs of each pass and the report's runs at its three corners. As many run at once as the machine has processors online (`getconf _NPROCESSORS_ONLN`), unless AMIRES_JOBS gives the count, which must be a whole number of 1 or more. Each step writes all its decks first and reads the results in its own order, whatever order the runs end in (tests runs-order and runs-pass). When a run fails, no further run of the step starts, and once the running ones have ended the first failure in that order is raised. The secants of the bias and of each switch run one step at a time, because each step needs the last.
+
 ## The in-circuit check
 
 `amires check-loads` (lib/amires/circuit.tcl, run by `make test` in CI) builds the LNA of the sized record at typ, with 50 ohm at both ports, the supply leads and the record's wiring at each hot end, until the LNA is extracted (design review T6). For each side of each load it sets the coupling of that load to 0 and drives 1 A AC from VCC into the side's hot end, from 10 to 60 GHz every 25 MHz. f0 is where the phase of the impedance crosses zero from inductive to capacitive, nearest the largest |Z|, and Q is f0 over the distance between the nearest -3 dB crossings on either side of the largest |Z|. For a parallel RLC these are its resonance and its Q (test circuit-rlc). Each side's f0 must lie within 2% of the load's f0 in the record and its Q within 15% of Q1, Q2 or Q. The check fails naming the load, the side and the figure, and a check that can't run fails too.
