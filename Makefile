@@ -56,7 +56,7 @@ test: views
 
 # The sized record and its report. Not a dependency of the views, because
 # the sizing runs ngspice, the engine's search and the passes in the
-# circuit for about eight minutes; CI checks that the committed record is
+# circuit for about ten minutes; CI checks that the committed record is
 # what it writes.
 size:
 	$(AMIRES) size --record $(DESIGN) --out $(RECORD) --report reports/sizing.md

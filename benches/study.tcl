@@ -95,6 +95,9 @@ proc sized_copy {copy name changes generator} {
     amires::tools::write_file [file join $folder designs $name.tcl] [attempt_record $changes]
     cd $folder
     set ::env(OMP_NUM_THREADS) 1
+    # The attempts run at once, one core each, so each sizing runs one
+    # ngspice run at a time
+    set ::env(AMIRES_JOBS) 1
     if {[catch {run tclsh bin/amires size --record designs/$name.tcl --out designs/lna28.sized.tcl \
             --report reports/sizing-$name.md} message]} {
         if {![regexp -line {^amires: (.*)$} $message -> reason]} {

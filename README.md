@@ -46,7 +46,7 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
     make prove    # the Release 1 proof alone, writing reports/release1.md
     make check-loads  # each load's f0 and Q in the LNA at typ against the sized record
 
-`make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
+`amires size` runs the independent ngspice runs of each step side by side, one thread each, as many at once as the machine has processors online, or as many as AMIRES_JOBS gives (doc/sizing.md). `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
 
 `amires check-loads` builds the LNA of the sized record at typ with 50 ohm at both ports, the supply leads and the record's wiring capacitance at each hot end, which the schematic lacks until the LNA is extracted. For each side of each load it sets that load's coupling to 0, drives an AC current into the side's hot end, and holds its f0 within 2% and its Q within 15% of the record. It ends with `CHECK-LOADS PASS` or `CHECK-LOADS FAIL`, naming the load, the side and the figure that is off.
 
