@@ -248,7 +248,7 @@ With the stage currents held by the sinks, what spreads the RF figures is the de
 
 The review's draw of 60 samples at typ with seed 1221 (reports/review_draw.md, benches/review_draw.tcl, run at b7752ce) meets every row at the nominal tuning. Its worst low edge is 25.39 GHz and its worst ripple 2.16 dB, both at sample 12210022, and its supply current spans 9.03 to 9.31 mA. On the schematic of d77979c the same draw spanned 7.57 to 12.20 mA, and its two samples of the lowest current missed band_low_mc (29.44 and 29.29 GHz) and one of them ripple_mc (4.11 dB).
 
-reports/band_edges.md (benches/band_edges.tcl, run at b7752ce) moves each stage's current, and load 1's and load 2's f0, alone at typ:
+reports/band_edges.md (benches/band_edges.tcl, run at b7752ce) moves each stage's current, and load 1's and load 2's f0, alone at typ. It runs the rf bench's `.sp` on the sizing's own deck of the LNA, and its nominal run gives the figures of the rf bench at typ in the draw's run to the last digit printed (S21 30.73 dB, edges 24.44 and 34.94 GHz, ripple 1.33 dB, S11 -18.59 dB, NF 2.83 dB). The study finds:
 
 - The low edge follows load 2. Load 2's f0 moved by +3% raises it by 0.42 GHz, and by -3% lowers it by 0.43 GHz, while load 1's f0 moved by 3% either way moves it by 0.02 GHz.
 - Stage 3's input capacitance hangs on load 2's primary through the coupling MIM. With stage 3's current 20% low, load 2's primary rises from 28.33 to 28.55 GHz and the low edge by 0.25 GHz. Stage 2's current 20% low raises the low edge by 0.19 GHz, and load 1's primary by 0.7%. Stage 1's current moves the low edge by 0.02 GHz at most.
