@@ -27,7 +27,7 @@ The LNA departs from the plan in six places, each for a reason given in doc/lna.
 - The loss below the band sits at the base of stage 1, an rppd of 1 kohm with a 1 pF MIM to VSS, not in stages 2 and 3 as the plan prefers. Without it the base of stage 1 has a negative resistance from 13 to 21 GHz, from its own feedback through Cbc while load 1 is inductive, so S11 rises above 0 dB there and mu falls below 0. The loss is placed where the negative resistance appears, and loss in stages 2 and 3 was not tried. It costs 0.28 dB of noise figure at typ and 0.24 dB of gain (doc/lna.md).
 - The benches return the RF ports to the chip's VSS, as GSG probes on the chip's ground pads do, and feed the supply through the stated leads. With the ports on the board's ground the VSS lead is common to input, output and supply, and a kick does not decay (reports/supply_kick.md).
 - The stab bench kicks the LNA and runs its `.sp` at the nominal tuning only. It prints mu_nominal and kicks_decay in place of mu_min over the eight end codes, which come with the code search (lna:spec:stability_codes in signoff/pending).
-- The rf bench adds the sized record's wiring capacitance at each hot end (`--wiring designs/lna28.sized.tcl` in signoff/lna.toml), because the schematic has none and the loads are sized with it. Without it every load sits about 3% high, and S11 at typ reads -13 dB where the record's circuit gives -17 dB, because stage 1's input depends on load 1 through Cbc. The option goes when the LNA is extracted.
+- The rf bench adds the sized record's wiring capacitance from each hot end to VCC (`--wiring designs/lna28.sized.tcl` in signoff/lna.toml), because the schematic has none and the loads are sized with it. Without it every load sits about 3% high, and S11 at typ reads -13 dB where the record's circuit gives -17 dB, because stage 1's input depends on load 1 through Cbc. The option goes when the LNA is extracted.
 
 ## Set-up
 
@@ -48,13 +48,13 @@ PDK_ROOT must hold ihp-sg13g2, and PYTHON_EXE must be a Python with the klayout 
 
 `amires size` runs the independent ngspice runs of each step side by side, one thread each, as many at once as the machine has processors online, or as many as AMIRES_JOBS gives (doc/sizing.md). `make` writes the GDS to build/gds/, the netlists to cells/ (committed, written by `amires netlist`) and the own extractions to build/extracted/. `tclsh bin/amires` with no argument lists the subcommands.
 
-`amires check-loads` builds the LNA of the sized record at typ with 50 ohm at both ports, the supply leads and the record's wiring capacitance at each hot end, which the schematic lacks until the LNA is extracted. For each side of each load it sets that load's coupling to 0, drives an AC current into the side's hot end, and holds its f0 within 2% and its Q within 15% of the record. It ends with `CHECK-LOADS PASS` or `CHECK-LOADS FAIL`, naming the load, the side and the figure that is off.
+`amires check-loads` builds the LNA of the sized record at typ with 50 ohm at both ports, the supply leads and the record's wiring capacitance from each hot end to VCC, which the schematic lacks until the LNA is extracted. For each side of each load it sets that load's coupling to 0, drives an AC current into the side's hot end, and holds its f0 within 2% and its Q within 15% of the record. It ends with `CHECK-LOADS PASS` or `CHECK-LOADS FAIL`, naming the load, the side and the figure that is off.
 
 `amires prove` compares the model and the exact series-loss network with ngspice `.ac` and `.pz` at the six cases of the plan and ends with `PROVE PASS` or `PROVE FAIL`. `amires search` finds the k and Q2 of the largest gain-bandwidth product of Z11 and of Z21 under a ripple limit, by default for the first reference's load of L = 200 pH, C = 155 fF and Q1 = 12.7; `--k 0.2` holds k.
 
 The dc bench (benches/dc.sp) prints the supply current, the largest VCE of any npn13G2, each stage's current, the master current of the bias, the least drain-source voltage of any sink and the least collector-base voltage of any stage. The startup bench (benches/startup.sp) ramps VCC from 0 in 1 us and prints settled = 1 when the supply current and every stage's current lie within 5% of the operating point 5 us later. Both take the supply leads of benches/supply.inc.
 
-The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample, with the sized record's wiring added at each hot end (`--wiring`). It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
+The rf bench is the command `tclsh bin/amires bench rf`, which signoff runs in its own folder at each corner and sample, with the sized record's wiring added from each hot end to VCC (`--wiring`). It puts the LNA between two 50 ohm ports on the supply leads and runs one `.sp` with noise from 1 to 100 GHz in steps of 100 MHz. It prints s21_peak_db, band_low_ghz and band_high_ghz (the outer -3 dB edges of S21), ripple_db (largest less smallest S21 from 26.5 to 32.5 GHz), s11_max_db (largest S11 over the same band), nf_28g_db and mu_min (Edwards-Sinsky, 1 to 100 GHz). ngspice refers the noise to a source at the circuit's temperature, so F - 1 is scaled by T / 290 to a 290 K source. The bench exits non-zero when ngspice fails, when its data can't be read, or when a band edge lies outside the sweep. It prints no recovered until the trim is built.
 
 The stab bench is the command `tclsh bin/amires bench stab`, run by signoff at typ, slow_hot and fast_cold with the same circuit and wiring as the rf bench and 50 ohm at both ports. From the operating point it kicks RFIN, RFOUT and each collector in turn with 100 uA for 2 ps, 2 ns apart, in one transient with steps of 0.5 ps. For each kick it takes the largest peak-to-peak swing of the ports, the collectors, the secondaries and VCC (each against its own return) in the first 0.5 ns after the kick and in the last two windows of 0.5 ns before the next. A kick decays when the last swing is under a tenth of the first and is still falling from the window before, or lies under 1e-4 of the first swing, where only the simulator's own error is left. The bench then runs the rf bench's `.sp`, and prints kicks_decay (1 or 0), mu_nominal (the least mu from 1 to 100 GHz at the nominal tuning, or 0 when a kick does not decay) and kick_ratio_max. The own row stability_nominal holds mu_nominal to 1 or more. Until the bank cells are in the LNA the bench runs no end codes and prints no mu_min, so the specification's stability_codes row stays open.
 

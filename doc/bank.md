@@ -17,7 +17,7 @@ The LNA's netlist (cells/lna.spice) does not place the bank cells yet, because t
 1. For each load, the unit switch's width per farad of unit MIM is found on a bank of 5 fF units alone, by a secant on its Q at code 15 at typ.
 2. The same bank at codes 0, 8 and 15 at typ, slow_hot and fast_cold gives its capacitance at each code over its capacitance at code 8 at typ. The share of a tank that the bank must hold at code 8 is the least for which code 15 lowers and code 0 raises the tank's resonance by lna.bank.range at every corner, with the rest of the tank taken as not scaling.
 3. The share kept is that one, capped by lna.bank.most. Each side's bank is then the share of its tank, or the bank of unit MIMs at the smallest side where that is larger. That side is 1.15 um, because 1.14 um (the kit's MIM.a) gives 1.2996 um2, under MIM.f's 1.30 um2.
-4. Each bank's unit MIM follows from its capacitance at code 8, and its switch from the width per farad, on the 10 nm grid. One ngspice run of the bank alone at typ gives the C and Q at codes 0, 8 and 15 that the sized record states.
+4. Each bank's unit MIM follows from its capacitance at code 8, and its switch from the width per farad, on the 10 nm grid. One ngspice run of the bank alone at typ gives the C and Q at codes 0, 8 and 15 that the sized record states. These are the schematic bank's figures. The drawn cells hold more capacitance at every code, from their wiring at TOP and at the switched nodes, which neither the record nor the tank MIMs count.
 
 The passes in the circuit run with ideal banks. With the bank cells in the circuit, every sizing of this change failed on load 1's primary: with lna.bank.most from 0.225 to 0.32, bank Qs from 3 to 12 and stage 1's Q1 from 1.75 to 2.2, it missed its Q with no rppd (2.03 to 2.13 against 2.1 or 2.2) or its tuning did not settle. The rest at its hot end changes steeply across the band (in the first pass with bank Qs of 12, its conductance at 27 GHz is 10.8 mS against 8.6 mS with ideal banks, and its capacitance falls from 93 to 65 fF from 24 to 28 GHz against 87 to 72 fF), because the banks' loss on load 2 lowers the Miller conductance that stage 2 puts on load 1's primary. With the tunings of a pass allowed to keep no rppd or their best step (tried in copies and not kept, because it eases the tuning's check), three such sizings reached the third or fourth pass, and one that first settled on ideal banks went on with the cells to the 14th. Each then stopped where load 1's primary tank fell to 99 to 103 fF and left no room for its bank. With the cells placed in the LNA of the sized record, the in-circuit check misses load 1's primary by +5.2% in f0 and -17.3% in Q and load 2's primary by -17.9% in Q, mostly from the banks' loss (Q about 10 at code 8).
 
@@ -39,7 +39,7 @@ rtl/trim_register.v is a 12-bit serial-in, parallel-out shift register. `make vi
 |---|---|
 | clk | shifts the chain by one bit at its rising edge |
 | din | serial data, MSB first: T3[3] first, T1[0] last |
-| le | at a rising clk edge, copies the chain to the outputs |
+| le | at a rising clk edge, copies the chain as it stood before that edge, so it is raised for an edge after the twelfth bit |
 | rst_n | active low; loads code 8 into the chain and every output |
 | t1[3:0], t2[3:0], t3[3:0] | the codes of loads 1, 2 and 3 |
 

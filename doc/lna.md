@@ -209,7 +209,7 @@ These are the stab bench's figures in the sign-off run at f82d51f; on the record
 
 ## RF figures
 
-The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring at each hot end, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run at f82d51f (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8, beside those of 97876a4 with the PTAT core:
+The rf bench (`tclsh bin/amires bench rf --wiring designs/lna28.sized.tcl`, README) puts the LNA between two 50 ohm ports on the supply leads, adds the sized record's wiring from each hot end to VCC, and runs one `.sp` with noise from 1 to 100 GHz. The figures below are those of the sign-off run at f82d51f (spec/values.csv), on the schematic at the nominal tuning, every bank's capacitance at code 8, beside those of 97876a4 with the PTAT core:
 
 | figure | row | budget at typ | typ | slow_hot | fast_cold | 97876a4 at typ, slow_hot, fast_cold |
 |---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ Every row is met on the schematic at the three corners, and every budget target 
 - **Band.** The band's centre, the geometric mean of the edges, is 29.23 GHz at typ, the record's, because the passes of the sizing put it there with the same wiring.
 - **Noise.** At slow_hot the noise figure is 4.16 dB. ngspice's own figure there is lower, because it refers the noise to a source at 85 C. The bench scales F - 1 by T / 290 at every corner (design review S5). At typ it is 2.86 dB, against 3.01 dB on the record of 7e676be; which of the changes (Le of 125 pH, the match, the stage currents, the units) gives the 0.15 dB was not run apart.
 - **Stability.** mu is least at 1 GHz, the sweep's low end. There the output's 78 fF series MIM leaves S22 near 1, and as S22 tends to 1, so does mu. Above 5 GHz its least value is 1.0006 to 1.0018, at 5 to 6 GHz (reports/q1.md). The budget's 1.2 would need loss at the output below the band. mu of the terminated two-port does not show a mode inside the amplifier, so the stab bench kicks it (section Stability).
-- **Without the wiring.** On the record of 7e676be, the schematic without the record's wiring gave S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 missed -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does. This was not run again on this record.
+- **Without the wiring.** On the record of 7e676be, the schematic without the record's wiring gave S21 34.48 dB, edges 25.30 and 35.66 GHz and S11 -13.01 dB at typ, and over the 20 samples S11 missed -10 dB in two (-8.61 dB at sample 4). Stage 1's input depends on load 1 through Cbc, so an error of 8 fF at its hot end costs 4 dB of S11. The layout must hold the record's wiring, and the extraction will show whether it does. This was not run again on this record. Returned to VSS instead, the band's dip at fast_cold passes 3 dB, and with fast transistors and slow passives at -40 C and 1.32 V the low edge misses 26.5 GHz, so the layout must return the hot ends' wiring to VCC, or the rows be run again on its extraction.
 
 Over the mismatch samples at typ every RF row is met too, in the same run, over the specification's 20 samples and over the own rows' 60 (seeds 1 to 60):
 
@@ -356,7 +356,7 @@ half_degeneration is caught by 1.00 dB at one corner, and design review R6's 1 d
 - The layout of the LNA with the rail between the stages.
 - The stab bench's end codes, which come with the bank cells in the LNA.
 - A bank that moves each primary by 8% either way (doc/bank.md).
-- The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add until the LNA is extracted.
+- The schematic has no wiring capacitance. The sized record counts 8 and 8.4 fF at each hot end, which the in-circuit check and the rf bench add from the hot end to VCC until the LNA is extracted.
 - Sinks that stay in saturation at slow_hot, so that the stage currents there do not follow VCC (tests:miss:lna-sinks-hold-slow-hot).
 - A master current that rises with temperature, for the gain at slow_hot.
 - A last stage that reaches the input P1dB stretch row (section The last stage's load line).

@@ -47,7 +47,7 @@ Every ngspice run has its own folder under build/size and one thread. The runs o
 
 ## The in-circuit check
 
-`amires check-loads` (lib/amires/circuit.tcl, run by `make test` in CI) builds the LNA of the sized record at typ, with 50 ohm at both ports, the supply leads and the record's wiring at each hot end, until the LNA is extracted (design review T6). For each side of each load it sets the coupling of that load to 0 and drives 1 A AC from VCC into the side's hot end, from 10 to 60 GHz every 25 MHz. f0 is where the phase of the impedance crosses zero from inductive to capacitive, nearest the largest |Z|, and Q is f0 over the distance between the nearest -3 dB crossings on either side of the largest |Z|. For a parallel RLC these are its resonance and its Q (test circuit-rlc). Each side's f0 must lie within 2% of the load's f0 in the record and its Q within 15% of Q1, Q2 or Q. The check fails naming the load, the side and the figure, and a check that can't run fails too.
+`amires check-loads` (lib/amires/circuit.tcl, run by `make test` in CI) builds the LNA of the sized record at typ, with 50 ohm at both ports, the supply leads and the record's wiring from each hot end to VCC, until the LNA is extracted (design review T6). For each side of each load it sets the coupling of that load to 0 and drives 1 A AC from VCC into the side's hot end, from 10 to 60 GHz every 25 MHz. f0 is where the phase of the impedance crosses zero from inductive to capacitive, nearest the largest |Z|, and Q is f0 over the distance between the nearest -3 dB crossings on either side of the largest |Z|. For a parallel RLC these are its resonance and its Q (test circuit-rlc). Each side's f0 must lie within 2% of the load's f0 in the record and its Q within 15% of Q1, Q2 or Q. The check fails naming the load, the side and the figure, and a check that can't run fails too.
 
 The resonance is taken at the phase's zero and not at the largest |Z| because a low-Q side whose loss rises with frequency, as load 1's primary does, has a broad and lopsided top whose largest point moves by several GHz with a small change of the MIM.
 
